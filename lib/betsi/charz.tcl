@@ -101,6 +101,15 @@ proc betsi::charz::op_job {ctx base} {
   return [betsi::spice::job $deck [includes $ctx $base] [dict create temps $temps measures $measures files $files]]
 }
 
+# An output's DC level in input vector n, from the stored operating point
+proc betsi::charz::op_level {key n pin} {
+  set text [betsi::spice::read_file [betsi::spice::kept $key op_$n.ic]]
+  if {![regexp -line "^\\.ic v\\([node $pin]\\) = (\\S+)" $text -> level] || ![string is double -strict $level]} {
+    error "operating point $n of job $key gives no level for $pin"
+  }
+  return $level
+}
+
 proc betsi::charz::ic_lines {key n} {
   set text [betsi::spice::read_file [betsi::spice::kept $key op_$n.ic]]
   set lines {}
@@ -157,7 +166,7 @@ proc betsi::charz::out_edge {sense in} {
 # ngspice then holds those nodes while it solves the rest, which brings the devices' internal
 # nodes along. With uic they would start at 0 V, since ngspice takes no .ic on an OSDI
 # internal node, and a NAND2 stack node fell from 0.67 V to 0.22 V at the first step.
-# stored 0 lets the transient solve its own operating point.
+# stored 0 lets the transient solve its own operating point; the stored one still gives the output's levels.
 proc betsi::charz::arc_job {ctx base arc side points settle op_key {probe 0} {stored 1}} {
   set vdd [dict get $ctx vdd]
   set pin [dict get $arc related]
@@ -169,6 +178,8 @@ proc betsi::charz::arc_job {ctx base arc side points settle op_key {probe 0} {st
   }
   set start [dict merge $side [list $pin 0]]
   set ic [expr {$stored ? [ic_lines $op_key [vector_index $base $start]] : "* the transient solves its own operating point"}]
+  set low_level [op_level $op_key [vector_index $base $start] $out]
+  set high_level [op_level $op_key [vector_index $base [dict merge $side [list $pin 1]]] $out]
   set lines {}
   set waves {}
   set k 0
@@ -182,8 +193,8 @@ proc betsi::charz::arc_job {ctx base arc side points settle op_key {probe 0} {st
     lappend lines "tran [fmt $step] [fmt $end] 0 [fmt $most]"
     lappend lines "wrdata wave_$k.txt v([node $pin]) v([node $out]) i(vin)" "destroy all"
     set edges [list \
-      [dict create name e1 in rise out [out_edge $sense rise] from [dict get $timing start] to [dict get $timing second]] \
-      [dict create name e2 in fall out [out_edge $sense fall] from [dict get $timing second] to $end]]
+      [dict create name e1 in rise out [out_edge $sense rise] from [dict get $timing start] to [dict get $timing second] level $high_level] \
+      [dict create name e2 in fall out [out_edge $sense fall] from [dict get $timing second] to $end level $low_level]]
     lappend waves [dict create id $k file wave_$k.txt edges $edges probe $probe]
     incr k
   }
@@ -348,7 +359,7 @@ proc betsi::charz::characterise {ctx bases} {
     set item [lindex [dict get $arcs $name] 0]
     lassign [dict get $axes $name] slews loads
     set point [list [lindex $slews 2] [lindex $loads 2]]
-    set plain [arc_job $ctx $base [dict get $item arc] [dict get $item side] [list $point] [dict get $item settle] "" 0 0]
+    set plain [arc_job $ctx $base [dict get $item arc] [dict get $item side] [list $point] [dict get $item settle] [dict get $ops $base] 0 0]
     set stored [arc_job $ctx $base [dict get $item arc] [dict get $item side] [list $point] [dict get $item settle] [dict get $ops $base]]
     dict set checks $base [list $name $point $plain $stored [dict get $item arc sense]]
   }

@@ -93,7 +93,7 @@ proc betsi::measure::one_crossing {times values level direction from to what} {
   return [lindex $found 0]
 }
 
-# One edge: the input crosses once, the output crosses once and settles at its rail.
+# One edge: the input crosses once, the output crosses once and settles at its level.
 # th holds fractions of the swing: in_rise in_fall out_rise out_fall lower_rise upper_rise lower_fall upper_fall, and derate.
 proc betsi::measure::edge {wave vdd th edge} {
   set times [dict get $wave time]
@@ -109,12 +109,26 @@ proc betsi::measure::edge {wave vdd th edge} {
   if {$slew <= 0} {
     error "output slew between [format %.4g $from] s and [format %.4g $to] s is not positive"
   }
-  set rail [expr {$out eq "rise" ? $vdd : 0.0}]
+  set level [final_level $edge $vdd]
   set end [value_at $times [dict get $wave vout] $to]
-  if {abs($end - $rail) > 0.02 * $vdd} {
-    error "output is [format %.4g $end] V at [format %.4g $to] s, not settled at its rail of [format %g $rail] V"
+  if {abs($end - $level) > 0.02 * $vdd} {
+    error "output is [format %.4g $end] V at [format %.4g $to] s, not settled at its DC level of [format %.4g $level] V"
   }
   return [list delay [expr {$t_out - $t_in}] slew [expr {$slew / [dict get $th derate]}]]
+}
+
+# Where the output settles after an edge: its DC level when the edge gives one, which must lie
+# within 10% of the supply from the rail, else the rail
+proc betsi::measure::final_level {edge vdd} {
+  set rail [expr {[dict get $edge out] eq "rise" ? $vdd : 0.0}]
+  if {![dict exists $edge level]} {
+    return $rail
+  }
+  set level [dict get $edge level]
+  if {abs($level - $rail) > 0.1 * $vdd} {
+    error "the output's DC level of [format %.4g $level] V lies more than 10% of the supply from its rail of [format %g $rail] V"
+  }
+  return $level
 }
 
 # Charge into the input over an edge, less the standing current at the edge's end
@@ -145,7 +159,7 @@ proc betsi::measure::charge {wave edge} {
   return $delivered
 }
 
-# Time after the input's crossing at which the output last stood outside 0.5% of its rail
+# Time after the input's crossing at which the output last stood outside 0.5% of the supply from its level
 proc betsi::measure::settle {wave vdd th edge} {
   set times [dict get $wave time]
   set in [dict get $edge in]
@@ -153,15 +167,15 @@ proc betsi::measure::settle {wave vdd th edge} {
   set from [dict get $edge from]
   set to [dict get $edge to]
   set t_in [one_crossing $times [dict get $wave vin] [expr {[dict get $th in_$in] * $vdd}] $in $from $to input]
-  set rail [expr {$out eq "rise" ? $vdd : 0.0}]
+  set level [final_level $edge $vdd]
   set last $from
   foreach t $times v [dict get $wave vout] {
-    if {$t >= $from && $t <= $to && abs($v - $rail) > 0.005 * $vdd} {
+    if {$t >= $from && $t <= $to && abs($v - $level) > 0.005 * $vdd} {
       set last $t
     }
   }
   set end [value_at $times [dict get $wave vout] $to]
-  return [list settle [expr {$last - $t_in}] settled [expr {abs($end - $rail) <= 0.005 * $vdd}]]
+  return [list settle [expr {$last - $t_in}] settled [expr {abs($end - $level) <= 0.005 * $vdd}]]
 }
 
 # What a job's waves give: per wave w and edge e, d_w_e, s_w_e and q_w_e (or settle_w_e and settled_w_e for a probe)

@@ -21,7 +21,6 @@ namespace eval betsi::spice {
     {unable to open}
     {could not be simulated}
     {solution failed}
-    {singular matrix}
     {is not a valid}
     {undefined parameter}
     {too (few|many) parameters}
@@ -165,9 +164,12 @@ proc betsi::spice::tmp_folder {} {
   return $folder
 }
 
-proc betsi::spice::key {deck includes} {
-  set parts [list $deck]
-  foreach path $includes sum [digests $includes] {
+# The key also holds what the worker measures and how (the job's meta and the measuring code),
+# since the cache keeps measured figures and not waves.
+proc betsi::spice::key {deck includes {meta ""}} {
+  set measuring [file join $betsi::root lib betsi measure.tcl]
+  set parts [list $deck $meta]
+  foreach path [concat $includes [list $measuring]] sum [digests [concat $includes [list $measuring]]] {
     lappend parts "[file tail $path] $sum"
   }
   lappend parts [ngspice_version]
@@ -197,7 +199,7 @@ proc betsi::spice::job {deck includes meta} {
   foreach celsius [dict get $meta temps] {
     note [temperature_note $celsius]
   }
-  set key [key $deck $includes]
+  set key [key $deck $includes $meta]
   set transients [llength [dict_get $meta waves {}]]
   if {[cached $key]} {
     dict incr counts cached

@@ -1,0 +1,18 @@
+# Two entry points: make study (the characterisation) and make check (the tests, the sample and signoff)
+
+FLAVOURS ?= R,L,SL
+CORNERS ?= tt
+
+.PHONY: study sample check netlists
+
+netlists:
+	bin/betsi netlists
+
+study: netlists
+	bin/betsi liberty --set full --flavours $(FLAVOURS) --corners $(CORNERS)
+
+sample: netlists
+	bin/betsi liberty --set sample --flavours $(FLAVOURS) --corners $(CORNERS)
+
+check:
+	bin/check
