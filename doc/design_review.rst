@@ -109,15 +109,18 @@ in ``signoff/pending`` until it is built.
        its report. The cost on FAx1 waits for that cell
        (``betsi:charz/op-cost``).
    * - 8\. CI over budget
-     - On 2 cores the sample Liberty alone took 37 to 127 CPU minutes. With
-       signoff, a kelvin fault that rebuilt every R library and a card swap at
-       three corners, CI took 61 to 145 minutes against a limit of 60.
+     - The sample Liberty alone came to 37 to 127 CPU minutes. With signoff,
+       a kelvin fault that rebuilt every R library and a card swap at three
+       corners, CI came to 61 to 145 minutes on 2 cores, against a limit of
+       60.
      - high
      - The budget is counted in transients and includes signoff and each
-       fault's build. Each fault rebuilds only what it must fail. ``.ci/run``
-       prints the transients, ``nproc`` and the elapsed time of each part.
-       The first figure, from this session's first runs on an 8-core
-       machine, is 448 transients and 13 CPU s for the R library at tt.
+       fault's build. Each fault rebuilds only what it must fail (the card swap
+       NAND3xp33_R at tt, the kelvin fault the R library at tt). ``.ci/run``
+       prints ``nproc``, the elapsed time of each part and the transients of
+       the sample libraries. The first figure, from the first runs of the
+       sample on an 8-core machine, is 448 transients and 13 CPU s for the R
+       library at tt.
      - The figures in CI's log of each landing are the record.
    * - 9\. Sample run rewrites the committed supply
      - The sample's supply search rewrote the committed flavour supply from two

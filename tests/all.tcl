@@ -30,7 +30,13 @@ foreach file [lsort [glob -directory $folder *.test]] {
   }
   set wrong 0
   set missed 0
+  set failing {}
   foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED\s*$} $output] {
+    if {$name ni $failing} {
+      lappend failing $name
+    }
+  }
+  foreach name $failing {
     if {$name in $misses} {
       lappend listed $name
       incr missed

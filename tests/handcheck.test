@@ -221,4 +221,78 @@ test handcheck-3.2 {cell_rise against twice the deck's tplh misses by more than 
   expr {[against cell_rise tplh 2] ne ""}
 } -result 1
 
+# Pin capacitance and leakage of the same cell, from a second deck of our own
+
+proc run_static_deck {folder} {
+  set deck [string map [list MODELS [betsi::kit::model_card] NETLIST [file join $::project build netlists R $::cell.sp]] \
+    [read_text [case_file nand3_hand_static.sp]]]
+  file mkdir $folder
+  write_text [file join $folder static.sp] $deck
+  write_text [file join $folder .spiceinit] "set num_threads=1\nosdi [betsi::kit::osdi]\n"
+  if {[catch {
+    exec env SPICE_USERINIT_DIR=$folder sh -c {cd "$1" && exec ngspice -b static.sp > static.log 2>&1} sh $folder
+  } message]} {
+    error "ngspice failed on the static deck ($message); log [file join $folder static.log]"
+  }
+  set log [read_text [file join $folder static.log]]
+  set values [dict create]
+  foreach name {qrise qfall leak_high} {
+    if {![regexp -line -nocase "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+      error "the static deck's log lacks $name"
+    }
+    dict set values $name $value
+  }
+  return $values
+}
+
+proc pin_attribute {text cell pin name} {
+  if {![regexp -indices "\\mcell\\s*\\(\\s*$cell\\s*\\)\\s*\\x7b" $text head]} {
+    error "the library has no cell $cell"
+  }
+  set body [group_body $text [lindex $head 1]]
+  if {![regexp -indices "\\mpin\\s*\\(\\s*$pin\\s*\\)\\s*\\x7b" $body head]} {
+    error "$cell has no pin $pin"
+  }
+  if {![regexp "\\m$name\\s*:\\s*(\\S+)\\s*;" [group_body $body [lindex $head 1]] -> value]} {
+    error "pin $pin of $cell has no $name"
+  }
+  return $value
+}
+
+proc leakage_when {text cell when} {
+  if {![regexp -indices "\\mcell\\s*\\(\\s*$cell\\s*\\)\\s*\\x7b" $text head]} {
+    error "the library has no cell $cell"
+  }
+  set body [group_body $text [lindex $head 1]]
+  set at [string first "when : \"$when\";" $body]
+  if {$at < 0 || ![regexp {^when : "[^"]*";\s*value : (\S+);} [string range $body $at end] -> value]} {
+    error "$cell has no leakage_power when \"$when\""
+  }
+  return $value
+}
+
+test handcheck-4.1 {the static deck runs and prints its charges and leakage} -body {
+  set static_values [run_static_deck [file join [test_build handcheck_static] nand3]]
+  lsort [dict keys $static_values]
+} -result {leak_high qfall qrise}
+
+test handcheck-4.2 {rise_capacitance of A lies within 2% of the deck's charge over swing} -body {
+  set library_text [read_text $library]
+  set deck [expr {-[dict get $static_values qrise] / 0.7 * 1e15}]
+  set lib [pin_attribute $library_text $cell A rise_capacitance]
+  list [near $lib $deck 0.02] [near $lib [expr {2 * $deck}] 0.02]
+} -result {1 0}
+
+test handcheck-4.3 {fall_capacitance of A lies within 2% of the deck's charge over swing} -body {
+  set deck [expr {[dict get $static_values qfall] / 0.7 * 1e15}]
+  set lib [pin_attribute $library_text $cell A fall_capacitance]
+  list [near $lib $deck 0.02] [near $lib [expr {2 * $deck}] 0.02]
+} -result {1 0}
+
+test handcheck-4.4 {leakage with A, B and C high lies within 2% of the deck's, in pW} -body {
+  set deck [expr {[dict get $static_values leak_high] * 1e12}]
+  set lib [leakage_when $library_text $cell "A * B * C"]
+  list [near $lib $deck 0.02] [near $lib [expr {2 * $deck}] 0.02]
+} -result {1 0}
+
 cleanupTests

@@ -44,12 +44,23 @@ proc betsi::charz::node {pin} {
   return [string tolower $pin]
 }
 
+# The instance follows the port order of the netlist's .subckt line, which must hold
+# the supplies and exactly the pins of the cell table
 proc betsi::charz::instance {ctx base} {
+  set cell [betsi::kit::cell_name $base [dict get $ctx flavour]]
+  set text [betsi::spice::read_file [netlist $ctx $base]]
+  if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+    error "[netlist $ctx $base] has no .subckt $cell"
+  }
+  set ports [string trim $ports]
+  if {[lsort $ports] ne [lsort [betsi::cells::ports $base]]} {
+    error "$cell has ports $ports in its netlist and [betsi::cells::ports $base] in the cell table"
+  }
   set nodes {}
-  foreach port [betsi::cells::ports $base] {
+  foreach port $ports {
     lappend nodes [node $port]
   }
-  return "xdut [join $nodes] [betsi::kit::cell_name $base [dict get $ctx flavour]]"
+  return "xdut [join $nodes] $cell"
 }
 
 proc betsi::charz::start_grid {ctx base} {
@@ -73,7 +84,8 @@ proc betsi::charz::vector_index {base levels} {
   return $n
 }
 
-# Operating points of every input vector, each written for .ic, with the supply's leakage
+# Operating points of every input vector, each written for .ic, with the leakage power that
+# the supply and the input sources deliver
 proc betsi::charz::op_job {ctx base} {
   set vdd [dict get $ctx vdd]
   set sources {}
@@ -88,7 +100,11 @@ proc betsi::charz::op_job {ctx base} {
     dict for {pin level} $levels {
       lappend lines "alter v[node $pin] dc = [fmt [expr {$level * $vdd}]]"
     }
-    lappend lines "op" "wrnodev op_$n.ic" "let leak_$n = -i(vvdd) * [fmt $vdd]" "print leak_$n"
+    set power "-i(vvdd) * [fmt $vdd]"
+    dict for {pin level} $levels {
+      append power " - i(v[node $pin]) * [fmt [expr {$level * $vdd}]]"
+    }
+    lappend lines "op" "wrnodev op_$n.ic" "let leak_$n = $power" "print leak_$n"
     lappend measures leak_$n
     lappend files op_$n.ic
     incr n
@@ -266,7 +282,7 @@ proc betsi::charz::characterise {ctx bases} {
       break
     }
     if {$round > $probe_rounds} {
-      error "$tag: an output did not settle in $probe_rounds doublings of the probe's window"
+      error "$tag: an output did not settle in $probe_rounds probe runs, the window doubling after each"
     }
     betsi::spice::run_jobs $tag.probe$round
     set next {}
@@ -385,7 +401,11 @@ proc betsi::charz::characterise {ctx bases} {
     set values [betsi::spice::results [dict get $ops $base]]
     set n 0
     foreach levels [vectors $base] {
-      lappend leakage [list [betsi::cells::when $levels] [dict get $values leak_$n]]
+      set power [dict get $values leak_$n]
+      if {$power <= 0} {
+        error "$tag: $base draws [format %.4g $power] W in state [betsi::cells::when $levels]; leakage must be positive"
+      }
+      lappend leakage [list [betsi::cells::when $levels] $power]
       incr n
     }
     set arcs_out {}

@@ -45,23 +45,28 @@ proc betsi::grid::interpolate {xs ys values x y} {
   if {[llength $values] != [llength $xs]} {
     error "table has [llength $values] rows for [llength $xs] points"
   }
+  foreach row $values {
+    if {[llength $row] != [llength $ys]} {
+      error "table has a row of [llength $row] entries for [llength $ys] points"
+    }
+    foreach f $row {
+      if {![string is double -strict $f] || [string match -nocase *n* $f]} {
+        error "table holds \"$f\""
+      }
+    }
+  }
   set i [interval $xs $x first]
   set j [interval $ys $y second]
   set x0 [lindex $xs $i]
   set x1 [lindex $xs [expr {$i + 1}]]
   set y0 [lindex $ys $j]
   set y1 [lindex $ys [expr {$j + 1}]]
-  set u [expr {($x - $x0) / ($x1 - $x0)}]
-  set v [expr {($y - $y0) / ($y1 - $y0)}]
+  set u [expr {double($x - $x0) / ($x1 - $x0)}]
+  set v [expr {double($y - $y0) / ($y1 - $y0)}]
   set f00 [lindex $values $i $j]
   set f01 [lindex $values $i [expr {$j + 1}]]
   set f10 [lindex $values [expr {$i + 1}] $j]
   set f11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
-  foreach f [list $f00 $f01 $f10 $f11] {
-    if {![string is double -strict $f]} {
-      error "table holds \"$f\""
-    }
-  }
   return [expr {(1 - $u) * (1 - $v) * $f00 + (1 - $u) * $v * $f01 + $u * (1 - $v) * $f10 + $u * $v * $f11}]
 }
 

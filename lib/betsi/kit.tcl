@@ -266,21 +266,15 @@ proc betsi::kit::liberty_header {flavour} {
   return [parse_header [read_text $path] [file tail $path]]
 }
 
-# Scale to SI of a Liberty unit such as "1ps" or "1pW"
+# Scale to SI of a Liberty unit such as "1ps", "1pW", "1kohm" or "1ff". A capital M is refused,
+# since some readers take unit text without case and M would then be milli.
 proc betsi::kit::unit_scale {unit} {
-  if {![regexp {^([0-9.]+)\s*([a-zA-Z]+)$} $unit -> scale name]} {
+  if {![regexp {^([0-9.]+)\s*([A-Za-z]*?)(s|V|A|W|ohm|F|f)$} $unit -> scale prefix name] || ![string is double -strict $scale]} {
     error "\"$unit\" is not a unit"
   }
-  set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
-  set prefix [string range $name 0 end-1]
-  if {[string length $name] == 1} {
-    return $scale
-  }
-  if {$name eq "kohm"} {
-    return [expr {$scale * 1e3}]
-  }
-  if {![dict exists $prefixes [string tolower $prefix]] || $prefix eq "M"} {
+  set prefixes {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+  if {![dict exists $prefixes $prefix]} {
     error "\"$unit\" has no known prefix"
   }
-  return [expr {$scale * [dict get $prefixes [string tolower $prefix]]}]
+  return [expr {$scale * [dict get $prefixes $prefix]}]
 }

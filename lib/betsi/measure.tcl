@@ -27,7 +27,7 @@ proc betsi::measure::read_wave {path names} {
     }
     set at 0
     foreach value $line {
-      if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+      if {![string is double -strict $value] || [string match -nocase *n* $value]} {
         error "$path line $row holds \"$value\""
       }
       lset columns $at end+1 $value

@@ -37,7 +37,9 @@ proc betsi::pending::tables {text} {
       }
       set current ""
     } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
-      lset current 1 [dict set [lindex $current 1] $key $value]
+      set fields [lindex $current 1]
+      dict set fields $key $value
+      lset current 1 $fields
     }
   }
   if {$current ne ""} {
@@ -92,7 +94,7 @@ proc betsi::pending::faults {text configs} {
     set key [dict get $row key]
     set reason [dict get $row reason]
     set where "signoff/pending line [dict get $row line] ($key)"
-    if {[llength [split $reason]] < 3} {
+    if {[llength [regexp -all -inline {\S+} $reason]] < 3} {
       lappend wrong "$where: the reason needs three words or more"
     }
     lassign [split $key :] name check item

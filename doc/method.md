@@ -1,0 +1,115 @@
+# Method
+
+BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33 and NAND3xp33 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C). Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
+
+```
+bin/betsi netlists
+bin/betsi liberty --set sample --flavours R,L,SL --corners tt
+```
+
+The cells, their pins and functions, the cell sets and the corners are our own table in `cells/asap7.tcl`. The arcs are derived from the functions. For every output and input we take the side states (assignments of the other inputs) in which the input controls the output and group them by sense. An input that has both senses gets one arc per sense, each with a `when` naming its side states.
+
+## Netlists
+
+`bin/betsi netlists` reads `asap7sc7p5t_28_<flavour>.sp` under `$PDK_ROOT/asap7/netlist` and writes one file per cell to `build/netlists/<flavour>/<cell>_ASAP7_75t_<flavour>.sp`. Each file holds the cell's `.subckt` and its `PM_<cell>%*` subcircuits, which carry the layout RC. Continuation lines are joined and comments dropped. ngspice wants OSDI instances to start with N and BSIM-CMG has no W, so every `M` device becomes `NM`, and `W=` and the `$`-annotations are dropped. The first line of each file names its source and these changes. A missing kit file, a cell the kit does not have, an unknown flavour or a kit other than asap7 is an error.
+
+The port order of the instance in our decks is VSS, VDD, the inputs and then the outputs, in the order of the cell table, which must match the kit's `.subckt` line.
+
+## Simulation layer
+
+Every ngspice run goes through `lib/betsi/spice.tcl`. A deck is rendered from a template in `decks/` (`op.sp` for operating points, `arc.sp` for transients) by replacing its `@name@` tokens. A token left without a value, or a value for a token the template lacks, is an error.
+
+A job is a rendered deck together with what its run must show: the temperatures of its analyses, the measures it prints, the waves it writes and the files it keeps. Its cache key is the SHA-256 of the rendered deck, the job's description, the `sha256sum` digests of the model card, the netlist, the OSDI library and `lib/betsi/measure.tcl`, and the ngspice version. The parent process takes each file's digest with `sha256sum` once per step, because a pure-Tcl SHA-256 of the OSDI library alone takes seconds. The cache keeps measured figures and not waves, which is why the key holds the job's description and the measuring code.
+
+| Folder | Contents |
+|---|---|
+| `build/jobs/<key>/` | `deck.sp` and `meta.tcl` of a job not yet cached |
+| `build/jobs/<step>.list`, `.joblog` | the command list given to GNU parallel and its job log |
+| `build/runs/<key>/` | the run folder: `deck.sp`, `.spiceinit`, `ngspice.log`, the waves; kept with a `FAILED` note when the run fails |
+| `build/cache/<key>/` | `deck.sp`, `ngspice.log`, `results.tcl` (the measured figures) and kept files such as `op_<n>.ic` |
+
+On a miss, `bin/betsi job <folder>` runs `ngspice -b` in a fresh run folder whose `.spiceinit` loads the OSDI library and sets `num_threads=1`. The run is a failed run if ngspice exits non-zero, the log holds an error line, or a measure is missing or not a number. It is also a failed run if the log shows no analysis temperature or another one than the deck asked for, if a wave or a file to keep is missing or garbled, or if a measurement on a wave fails. A failed run gets no default and is never cached. Its run folder is kept, and the step stops with a message naming the deck and the log.
+
+Every deck sets its temperature with `option temp` in its `.control` block and uses no `reset`, because `reset` restores the netlist's options and silently puts every later analysis back at the first temperature. The log's "Doing analysis at TEMP" lines must then match the temperatures of the deck in order. A temperature outside -40 C to 125 C runs, and a note that it lies outside that range and extrapolates the models goes into the step's output, the library's report (`build/lib/<set>/<flavour>_<corner>.md`) and a comment at the top of the library. Far above that range the cards give NaN (at 398.15 C, for example) and ngspice finds no operating point, which is a failed run like any other.
+
+The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The number of jobs at once is `-j` on the command line, else `BETSI_JOBS`, else `nproc`. Each library step prints the transients it simulated, those it took from the cache, the CPU seconds from the job logs and the elapsed time, and writes the same into its report.
+
+## Characterisation
+
+`bin/betsi liberty` characterises each flavour and corner in stages, and each stage runs the jobs of all the cells together.
+
+### Operating points and leakage
+
+One `op.sp` deck per cell steps the input sources through every input vector. For each vector it solves the operating point, writes it with `wrnodev` as `.ic` lines (`op_<n>.ic`), and prints the leakage power as the supply current times VDD.
+
+### Probe
+
+For every arc and side state, one transient at the slowest start point (largest slew, largest load) finds how long the output takes to settle. The probe starts with a settling allowance of 1 ns and doubles it after every run in which the output has not come within 0.005 × VDD of its final level. The step fails if the output has not settled after six probe runs. The settling time found sets the timing of every transient of that arc and side state. The input waits 0.2 times the settling time, rises, holds for 1.5 times the settling time, falls and holds again.
+
+### Start grid
+
+Every table starts on 7 by 7 points, each axis a factor of 2 apart.
+
+| Axis | First point | At tt |
+|---|---|---|
+| input slew | 5 ps × 0.7 V / VDD | 5 to 320 ps |
+| load | 0.72 fF × drive | INVx1 (drive 1) 0.72 to 46.08 fF, NAND2xp33 and NAND3xp33 (drive 0.5) 0.36 to 23.04 fF |
+
+One transient gives both edges of a point (the input rises, the output settles, the input falls). The input is a straight ramp from rail to rail whose time between the header's slew thresholds, divided by `slew_derate_from_library`, equals the index. Each transient starts from the stored operating point of its starting vector, given as `.ic` without `uic`. With `uic`, ngspice leaves the BSIM-CMG devices' internal nodes at 0 V, since they take no `.ic`, and a NAND2 stack node fell from 0.67 V to 0.22 V at the first step. Without `uic` ngspice holds the stored nodes while it solves the rest. The transients use KLU, gear integration, `reltol=1e-4`, `chgtol=1e-16` and `trtol=1`, with a print step of 1/20 of the shorter ramp and a largest step of 1/200 of the run.
+
+### Measurement
+
+ngspice writes the input, the output and the input current with `wrdata`, and `lib/betsi/measure.tcl` measures them in Tcl. Delay runs from the input's crossing of the header's input threshold to the output's crossing of its output threshold. Slew is the time between the header's slew thresholds, divided by `slew_derate_from_library`. Within each edge's window the input and the output must cross each threshold exactly once. At the end of the window the output must lie within 0.02 × VDD of its DC level in the new input vector, which is read from the stored operating point and must itself lie within 0.1 × VDD of the rail.
+
+### Refinement
+
+For every interval of an axis we predict the midpoint error of linear interpolation from the parabola through the interval and each neighbour, relative to the larger end value. The prediction is the largest over the other axis and over the four tables (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`). Every interval predicted above 2% gets its midpoint, worst first, until the axis holds its 7 start points plus 6, and the new points are simulated in the next round. Rounds go on until no interval is flagged or the axis is full. The cap is a count of points, not a time. Refinement works on the merged tables, in which an arc holds its slowest side state at each point. Each library's report gives the grid sizes chosen and the largest remaining predicted error per axis.
+
+### Stored operating point check
+
+Once per cell, one transient started from the stored point is compared with one that solves its own operating point. This uses the cell's first arc in name order, its first side state, and the third slew and third load of its final grid. If any of the four tables differs by more than 0.5%, the step fails. The report lists both values for every cell.
+
+### Pin capacitance and leakage
+
+An input's charge over its swing is the integral of the input source's current over the edge's window, less the standing current at the end of the window. It is taken at the third slew and the lightest load of the start grid, for the rising and for the falling input, and it is the largest over the pin's arcs and side states. The charge divided by VDD gives `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. `leakage_power` is written per input vector and `cell_leakage_power` is their mean.
+
+## Liberty
+
+Each flavour and corner gives one library, `build/lib/<set>/<flavour>_<corner>.lib`, named `betsi_asap7_<flavour>_<corner>`. Its first line names the command that generated it and the ngspice version, and any temperature note follows it. The committed copies of the sample libraries are in `liberty/sample/`.
+
+| Part | Source |
+|---|---|
+| `time_unit`, `voltage_unit`, `current_unit`, `pulling_resistance_unit`, `leakage_power_unit`, `capacitive_load_unit` | the shipped INVBUF TT Liberty of the flavour, read at run time |
+| input, output and slew thresholds, `slew_derate_from_library` | the same header |
+| `nom_voltage`, `nom_temperature`, `voltage_map`, `operating_conditions` (for example `PVT_0P7V_25C`) | the corner in `cells/asap7.tcl` |
+| `area` | the cell's `SIZE` in the kit LEF of the flavour |
+| pin `direction` and output `function` | `cells/asap7.tcl` |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` | the pin charge above |
+| `cell_leakage_power`, `leakage_power` with `when` | the operating points |
+| `timing` groups | the characterised arcs |
+
+Every timing group has `related_pin`, `timing_sense`, `timing_type : combinational` and the tables `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`. An arc whose input has both senses also gets `when` and `sdf_cond`. There is one `lu_table_template` per table size, and each table gives its own `index_1` (input slew) and `index_2` (load). Values are written in the header's units. No arc starts at an output pin, and no `internal_power` is written yet.
+
+## What is checked
+
+`signoff` is the project's sign-off tool and runs on `signoff/R.toml`, `L.toml`, `SL.toml` and `devices.toml` with `-D set=sample` in `make check`. We do not reproduce, wrap or test its checks. The limits are in the locked `signoff/NAME.limits.toml` files.
+
+| Check | By | What it compares |
+|---|---|---|
+| `liberty` | signoff | our libraries as OpenSTA and Yosys read them, with pins, area and senses against the kit's other views |
+| `logic` | signoff | the functions of `cells/asap7.tcl` against the transistors |
+| `arcs` | signoff | delays and slews on and between our grid points against fresh ngspice runs (5% or 2 ps), and pin capacitance and leakage |
+| `reference` | signoff | our tables against the kit's tables at tt (median 25%) |
+| `rebuilt` | signoff | the sample libraries rebuilt in CI against `liberty/sample/` |
+| `lock` | signoff | that the locked files are unchanged |
+| `faults` | signoff | each `[[fault]]` patch in `tests/faults/` is applied and its build run, and the check it names must fail |
+| `tests/kit.test` | tcltest | the netlist text for ngspice, cell extraction, a wrong kit (`nokit`), flavour or `PDK_ROOT`, LEF area, the Liberty header reader and unit scales |
+| `tests/spice.test` | tcltest | templates, temperatures in one session, forged logs, the cache key, failed runs (including 398.15 C), the temperature note, the stored operating point against the transient's own |
+| `tests/measure.test` | tcltest | delay, slew, charge and settling on waveforms with known crossings, swapped edges, and garbled wave files |
+| `tests/grid.test` | tcltest | interpolation off the grid, the worst side state in both orders, the 2% trigger and the cap of 6 points |
+| `tests/handcheck.test` | tcltest | one NAND3xp33_R point of `liberty/sample/R_tt.lib` against a deck of our own in `tests/cases/` |
+| `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
+| pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more |
+| stored operating point | every library build | the check above, at one point per cell, within 0.5% |
+
+`tests/all.tcl` runs every `tests/*.test` in its own `tclsh` and ends with `N passed, N failed`. A test listed in `tests/known_misses.txt` is reported as a listed miss and does not fail the run, and one that passes again fails the run until it leaves the list.
