@@ -190,39 +190,55 @@ in ``signoff/pending`` until it is built.
      - Rule for the part that will carry it
      - Where it stands
    * - 1\. TID libraries built at the previous run's supply
-     - to be filled from the probe
-     - to be filled
+     - Reasoned from the step table, not simulated (no supply search
+       yet): a study would build tid25 and tid125 at the supply the
+       previous study committed, and on the first study the file does
+       not exist.
+     - holds (reasoned)
      - In the full study the liberty step reads this run's supply from
        ``build/tid/``, and only the sample reads the committed
        ``results/tid_supply.tsv``. Before anything is committed, a library or
        signoff corner whose voltage differs from the new supply fails.
      - ``signoff/pending``, ``betsi:review2/1``
    * - 2\. Model predictor compared at 0.7 V
-     - to be filled from the probe
-     - to be filled
+     - An exponential through an nmos_rvt device's currents at VGS =
+       0.10 V and 0.15 V (VDS = 0.7 V) gives 6.0e4 times ngspice's
+       current at VGS = 0.7 V
+       (``tests/cases/review2/case2_weakinv_extrapolation.sp``). This
+       estimates the model predictor's error; the fit is not built.
+     - holds
      - The comparison with the kit's tables at 0.7 V applies only to a
        predictor whose stated domain holds 0.7 V. The model predictor writes
        no delay there and the report says why. It is checked inside its
        window by ``fit_id``.
      - ``signoff/pending``, ``betsi:review2/2``
    * - 3\. First stage of two-stage cells left out
-     - to be filled from the probe
-     - to be filled
+     - BUFx8_ASAP7_75t_R driving four INVx1 inputs from a 20 ps ramp:
+       the first stage is 66% of the rising delay and 68% of the falling
+       one (``tests/cases/review2/case3_bufx8_stage_split.sp``).
+     - holds
      - The LUT and model predictors sum k*C*V/Ieff over every stage of the
        critical arc. Each stage uses its own devices and edge, and an inner
        stage's C is the gate and layout capacitance of the internal net it
        drives.
      - ``signoff/pending``, ``betsi:review2/3``
    * - 4\. Paths that never time FAx1 or BUFx8
-     - to be filled from the probe
-     - to be filled
+     - Yosys with ``abc -liberty`` mapped a 4-bit adder onto a probe
+       library of the eight cells (cut from the shipped Liberty for this
+       run only) as 4 INVx1, 4 MAJIxp5 and 8 XNOR2xp5. ABC does not map
+       the two-output FAx1, and BUFx8 is not used.
+     - holds
      - A design instantiates every library cell, with both FAx1 outputs in
        use, and a path through each cell is exported. The ``paths`` bench
        fails if a cell of the set lies on no exported path.
      - ``signoff/pending``, ``betsi:review2/4``
    * - 5\. Pin capacitance needs VDS below 10 mV
-     - to be filled from the probe
-     - to be filled
+     - A DC sweep of INVx1_ASAP7_75t_R's input: one device or the other
+       has abs(VDS) below 10 mV with abs(VGS) above 0.35 V over 0.58 V
+       of the 0.7 V swing, about three fifths of each device's
+       integrated gate capacitance
+       (``tests/cases/review2/case5_inv_vds_trajectory.sp``).
+     - holds
      - The capacitance tables get a VDS = 0 row and accept queries down to it.
        The 10 mV floor stays for ID, gm/ID, gds and noise.
      - ``signoff/pending``, ``betsi:review2/5``

@@ -243,19 +243,27 @@ proc betsi::charz::arc_name {arc} {
 
 # A whole library's cells at one corner, stage by stage so that every stage runs its jobs together
 proc betsi::charz::characterise {ctx bases} {
-  variable probe_rounds
-  variable plain_tolerance
-  set flavour [dict get $ctx flavour]
-  set tag ${flavour}_[dict get $ctx corner]
-
-  # operating points and leakage
+  set tag [dict get $ctx flavour]_[dict get $ctx corner]
   set ops [dict create]
   foreach base $bases {
     dict set ops $base [op_job $ctx $base]
   }
   betsi::spice::run_jobs $tag.op
+  set arcs [probe $ctx $bases $ops]
+  lassign [grid_rounds $ctx $arcs $ops] axes done
+  set plain [plain_check $ctx $bases $arcs $axes $ops]
+  set cells [dict create]
+  foreach base $bases {
+    dict set cells $base [gather $ctx $base $arcs $axes $done [dict get $ops $base]]
+  }
+  return [dict create cells $cells plain $plain]
+}
 
-  # probes at the slowest point, window doubled until the output settles
+# The probe: one transient per arc and side state at the slowest start point, its window doubled
+# until the output settles. Returns {arc name: [items]}, each item one side state with its settling time.
+proc betsi::charz::probe {ctx bases ops} {
+  variable probe_rounds
+  set tag [dict get $ctx flavour]_[dict get $ctx corner]
   set work {}
   foreach base $bases {
     lassign [start_grid $ctx $base] slews loads
@@ -265,28 +273,22 @@ proc betsi::charz::characterise {ctx bases} {
       }
     }
   }
-  for {set round 1} {1} {incr round} {
-    set open 0
+  for {set round 1} {[llength [lsearch -all -not [lmap item $work {dict exists $item settle}] 1]]} {incr round} {
+    if {$round > $probe_rounds} {
+      error "$tag: an output did not settle in $probe_rounds probe runs, the window doubling after each"
+    }
     set next {}
     foreach item $work {
       if {![dict exists $item settle]} {
         set point [list [list [lindex [dict get $item slews] end] [lindex [dict get $item loads] end]]]
         dict set item probe [arc_job $ctx [dict get $item base] [dict get $item arc] [dict get $item side] $point \
           [dict get $item window] [dict get $ops [dict get $item base]] 1]
-        incr open
       }
       lappend next $item
     }
-    set work $next
-    if {!$open} {
-      break
-    }
-    if {$round > $probe_rounds} {
-      error "$tag: an output did not settle in $probe_rounds probe runs, the window doubling after each"
-    }
     betsi::spice::run_jobs $tag.probe$round
-    set next {}
-    foreach item $work {
+    set work {}
+    foreach item $next {
       if {![dict exists $item settle]} {
         set values [betsi::spice::results [dict get $item probe]]
         if {[dict get $values settled_0_e1] && [dict get $values settled_0_e2]} {
@@ -295,18 +297,20 @@ proc betsi::charz::characterise {ctx bases} {
           dict set item window [expr {2 * [dict get $item window]}]
         }
       }
-      lappend next $item
+      lappend work $item
     }
-    set work $next
   }
-
-  # the start grid, then rounds of refinement
   set arcs [dict create]
   foreach item $work {
-    set name [dict get $item base]/[arc_name [dict get $item arc]]
-    dict lappend arcs $name $item
+    dict lappend arcs [dict get $item base]/[arc_name [dict get $item arc]] $item
   }
-  set results [dict create]
+  return $arcs
+}
+
+# The start grid, then rounds of refinement on the merged tables until no interval is flagged
+# or the axes are full. Returns {axes done}: each arc's final axes, and {arc slew load: [per state values]}.
+proc betsi::charz::grid_rounds {ctx arcs ops} {
+  set tag [dict get $ctx flavour]_[dict get $ctx corner]
   set done [dict create]
   set axes [dict create]
   dict for {name items} $arcs {
@@ -325,123 +329,117 @@ proc betsi::charz::characterise {ctx bases} {
           }
         }
       }
-      if {![llength $points]} {
-        continue
+      if {[llength $points]} {
+        set keys {}
+        foreach item $items {
+          lappend keys [arc_job $ctx [dict get $item base] [dict get $item arc] [dict get $item side] $points \
+            [dict get $item settle] [dict get $ops [dict get $item base]]]
+        }
+        dict set pending $name [list $points $keys]
       }
-      set keys {}
-      foreach item $items {
-        lappend keys [arc_job $ctx [dict get $item base] [dict get $item arc] [dict get $item side] $points \
-          [dict get $item settle] [dict get $ops [dict get $item base]]]
-      }
-      dict set pending $name [list $points $keys]
     }
     if {![dict size $pending]} {
-      break
+      return [list $axes $done]
     }
     betsi::spice::run_jobs $tag.grid$round
     dict for {name job} $pending {
       lassign $job points keys
-      set items [dict get $arcs $name]
       set k 0
       foreach point $points {
-        lassign $point slew load
         set states {}
-        foreach key $keys item $items {
+        foreach key $keys item [dict get $arcs $name] {
           lappend states [point_values $key $k [dict get $item arc sense]]
         }
-        dict set done $name $slew $load $states
+        dict set done $name {*}$point $states
         incr k
       }
     }
-    # refine where the merged tables bend
     dict for {name items} $arcs {
       lassign [dict get $axes $name] slews loads
-      set tables [merged_tables [dict get $done $name] $slews $loads]
+      set tables [dict values [merged_tables [dict get $done $name] $slews $loads]]
       lassign [start_grid $ctx [dict get [lindex $items 0] base]] start_slews start_loads
-      set more_slews [betsi::grid::refine_axis $slews [dict values $tables] [llength $start_slews]]
-      set flipped {}
-      foreach table [dict values $tables] {
-        lappend flipped [betsi::grid::transpose $table]
-      }
-      set more_loads [betsi::grid::refine_axis $loads $flipped [llength $start_loads]]
+      set more_slews [betsi::grid::refine_axis $slews $tables [llength $start_slews]]
+      set more_loads [betsi::grid::refine_axis $loads [lmap table $tables {betsi::grid::transpose $table}] [llength $start_loads]]
       dict set axes $name [list [betsi::grid::merge_axis $slews $more_slews] [betsi::grid::merge_axis $loads $more_loads]]
     }
   }
+}
 
-  # a transient that solves its own operating point, once per cell, against the stored one
+# Once per cell, a transient that solves its own operating point against one from the stored point,
+# at the third slew and load of the cell's first arc in name order
+proc betsi::charz::plain_check {ctx bases arcs axes ops} {
+  variable plain_tolerance
+  set tag [dict get $ctx flavour]_[dict get $ctx corner]
   set checks [dict create]
   foreach base $bases {
-    set name [lindex [lsort [dict keys $arcs]] [lsearch -glob [lsort [dict keys $arcs]] $base/*]]
+    set name [lindex [lsort [lsearch -all -inline -glob [dict keys $arcs] $base/*]] 0]
     set item [lindex [dict get $arcs $name] 0]
     lassign [dict get $axes $name] slews loads
     set point [list [lindex $slews 2] [lindex $loads 2]]
-    set plain [arc_job $ctx $base [dict get $item arc] [dict get $item side] [list $point] [dict get $item settle] [dict get $ops $base] 0 0]
-    set stored [arc_job $ctx $base [dict get $item arc] [dict get $item side] [list $point] [dict get $item settle] [dict get $ops $base]]
-    dict set checks $base [list $name $point $plain $stored [dict get $item arc sense]]
+    set common [list $ctx $base [dict get $item arc] [dict get $item side] [list $point] [dict get $item settle] [dict get $ops $base]]
+    dict set checks $base [list $name $point [arc_job {*}$common 0 0] [arc_job {*}$common] [dict get $item arc sense]]
   }
   betsi::spice::run_jobs $tag.plain
-  set plain_report {}
+  set report {}
   dict for {base check} $checks {
     lassign $check name point plain stored sense
-    set a [point_values $plain 0 $sense]
-    set b [point_values $stored 0 $sense]
+    set own [point_values $plain 0 $sense]
+    set from_stored [point_values $stored 0 $sense]
     foreach key {cell_rise cell_fall rise_transition fall_transition} {
-      set share [expr {abs([dict get $b $key] - [dict get $a $key]) / abs([dict get $a $key])}]
+      set share [expr {abs([dict get $from_stored $key] - [dict get $own $key]) / abs([dict get $own $key])}]
       if {$share > $plain_tolerance} {
-        error "$tag: $base $name at [join $point {, }]: $key from the stored operating point differs by [format %.3f [expr {100 * $share}]]% from a transient that solves its own"
+        error "$tag: $name at [join $point {, }]: $key from the stored operating point differs by [format %.3f [expr {100 * $share}]]% from a transient that solves its own"
       }
-      lappend plain_report [list $base $name $key [dict get $a $key] [dict get $b $key]]
+      lappend report [list $base $name $key [dict get $own $key] [dict get $from_stored $key]]
     }
   }
+  return $report
+}
 
-  # gather per cell
-  set cells [dict create]
-  foreach base $bases {
-    set leakage {}
-    set values [betsi::spice::results [dict get $ops $base]]
-    set n 0
-    foreach levels [vectors $base] {
-      set power [dict get $values leak_$n]
-      if {$power <= 0} {
-        error "$tag: $base draws [format %.4g $power] W in state [betsi::cells::when $levels]; leakage must be positive"
-      }
-      lappend leakage [list [betsi::cells::when $levels] $power]
-      incr n
+# One cell's arcs with their merged tables, its pins' capacitance and its leakage states
+proc betsi::charz::gather {ctx base arcs axes done op_key} {
+  set tag [dict get $ctx flavour]_[dict get $ctx corner]
+  set leakage {}
+  set values [betsi::spice::results $op_key]
+  set n 0
+  foreach levels [vectors $base] {
+    set power [dict get $values leak_$n]
+    if {$power <= 0} {
+      error "$tag: $base draws [format %.4g $power] W in state [betsi::cells::when $levels]; leakage must be positive"
     }
-    set arcs_out {}
-    set charges [dict create]
-    dict for {name items} $arcs {
-      if {![string match $base/* $name]} {
-        continue
-      }
-      lassign [dict get $axes $name] slews loads
-      set tables [merged_tables [dict get $done $name] $slews $loads]
-      set arc [dict get [lindex $items 0] arc]
-      lassign [start_grid $ctx $base] start_slews start_loads
-      set predicted [list \
-        [max_of [betsi::grid::predicted $slews [dict values $tables]]] \
-        [max_of [betsi::grid::predicted $loads [lmap table [dict values $tables] {betsi::grid::transpose $table}]]]]
-      lappend arcs_out [dict merge $arc [dict create slews $slews loads $loads tables $tables \
-        predicted $predicted states [llength $items]]]
-      # pin charge over swing at the third slew and the lightest load, slowest side state
-      set pin [dict get $arc related]
-      set point [dict get $done $name [lindex $start_slews 2] [lindex $start_loads 0]]
-      foreach in {rise fall} {
-        set charge [max_of [lmap state $point {dict get $state charge_$in}]]
-        if {![dict exists $charges $pin $in] || $charge > [dict get $charges $pin $in]} {
-          dict set charges $pin $in $charge
-        }
-      }
-    }
-    set pins [dict create]
-    dict for {pin both} $charges {
-      dict set pins $pin [dict create rise [expr {[dict get $both rise] / [dict get $ctx vdd]}] \
-        fall [expr {[dict get $both fall] / [dict get $ctx vdd]}]]
-    }
-    dict set cells $base [dict create arcs $arcs_out pins $pins leakage $leakage \
-      area [betsi::kit::lef_area $flavour $base]]
+    lappend leakage [list [betsi::cells::when $levels] $power]
+    incr n
   }
-  return [dict create cells $cells plain $plain_report]
+  lassign [start_grid $ctx $base] start_slews start_loads
+  set found {}
+  set charges [dict create]
+  dict for {name items} $arcs {
+    if {![string match $base/* $name]} {
+      continue
+    }
+    lassign [dict get $axes $name] slews loads
+    set tables [merged_tables [dict get $done $name] $slews $loads]
+    set predicted [list \
+      [max_of [betsi::grid::predicted $slews [dict values $tables]]] \
+      [max_of [betsi::grid::predicted $loads [lmap table [dict values $tables] {betsi::grid::transpose $table}]]]]
+    set arc [dict get [lindex $items 0] arc]
+    lappend found [dict merge $arc [dict create slews $slews loads $loads tables $tables predicted $predicted states [llength $items]]]
+    # charge over swing at the third slew and the lightest load, the largest over side states and arcs
+    set pin [dict get $arc related]
+    set states [dict get $done $name [lindex $start_slews 2] [lindex $start_loads 0]]
+    foreach in {rise fall} {
+      set charge [max_of [lmap state $states {dict get $state charge_$in}]]
+      if {![dict exists $charges $pin $in] || $charge > [dict get $charges $pin $in]} {
+        dict set charges $pin $in $charge
+      }
+    }
+  }
+  set pins [dict create]
+  dict for {pin both} $charges {
+    dict set pins $pin [dict create rise [expr {[dict get $both rise] / [dict get $ctx vdd]}] \
+      fall [expr {[dict get $both fall] / [dict get $ctx vdd]}]]
+  }
+  return [dict create arcs $found pins $pins leakage $leakage area [betsi::kit::lef_area [dict get $ctx flavour] $base]]
 }
 
 proc betsi::charz::max_of {values} {

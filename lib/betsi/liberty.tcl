@@ -145,6 +145,16 @@ proc betsi::liberty::write {path ctx cells command} {
     foreach pin [betsi::cells::outputs $base] {
       lappend out "    pin ($pin) \{" "      direction : output;" "      function : \"[betsi::cells::function $base $pin]\";" \
         "      related_power_pin : VDD;" "      related_ground_pin : VSS;"
+      # the heaviest load characterised, so that a tool never reads a table beyond its end
+      set heaviest {}
+      foreach arc [dict get $cell arcs] {
+        if {[dict get $arc pin] eq $pin} {
+          lappend heaviest [lindex [dict get $arc loads] end]
+        }
+      }
+      if {[llength $heaviest]} {
+        lappend out "      max_capacitance : [number [expr {[tcl::mathfunc::min {*}$heaviest] / $load_scale}]];"
+      }
       foreach arc [dict get $cell arcs] {
         if {[dict get $arc pin] ne $pin} {
           continue

@@ -13,7 +13,7 @@ The cells, their pins and functions, the cell sets and the corners are our own t
 
 `bin/betsi netlists` reads `asap7sc7p5t_28_<flavour>.sp` under `$PDK_ROOT/asap7/netlist` and writes one file per cell to `build/netlists/<flavour>/<cell>_ASAP7_75t_<flavour>.sp`. Each file holds the cell's `.subckt` and its `PM_<cell>%*` subcircuits, which carry the layout RC. Continuation lines are joined and comments dropped. ngspice wants OSDI instances to start with N and BSIM-CMG has no W, so every `M` device becomes `NM`, and `W=` and the `$`-annotations are dropped. The first line of each file names its source and these changes. A missing kit file, a cell the kit does not have, an unknown flavour or a kit other than asap7 is an error.
 
-The port order of the instance in our decks is VSS, VDD, the inputs and then the outputs, in the order of the cell table, which must match the kit's `.subckt` line.
+The instance in our decks follows the port order of the netlist's `.subckt` line, and its ports must be VSS, VDD and exactly the pins of the cell table, else the step stops.
 
 ## Simulation layer
 
@@ -40,7 +40,7 @@ The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The numb
 
 ### Operating points and leakage
 
-One `op.sp` deck per cell steps the input sources through every input vector. For each vector it solves the operating point, writes it with `wrnodev` as `.ic` lines (`op_<n>.ic`), and prints the leakage power as the supply current times VDD.
+One `op.sp` deck per cell steps the input sources through every input vector. For each vector it solves the operating point, writes it with `wrnodev` as `.ic` lines (`op_<n>.ic`), and prints the leakage power, which is the power that the supply and the input sources deliver. A state whose leakage is not positive stops the step.
 
 ### Probe
 
@@ -88,7 +88,7 @@ Each flavour and corner gives one library, `build/lib/<set>/<flavour>_<corner>.l
 | `cell_leakage_power`, `leakage_power` with `when` | the operating points |
 | `timing` groups | the characterised arcs |
 
-Every timing group has `related_pin`, `timing_sense`, `timing_type : combinational` and the tables `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`. An arc whose input has both senses also gets `when` and `sdf_cond`. There is one `lu_table_template` per table size, and each table gives its own `index_1` (input slew) and `index_2` (load). Values are written in the header's units. No arc starts at an output pin, and no `internal_power` is written yet.
+Every timing group has `related_pin`, `timing_sense`, `timing_type : combinational` and the tables `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`. An arc whose input has both senses also gets `when` and an `sdf_cond` that gives the same condition in SDF's terms (`B == 1'b0`). There is one `lu_table_template` per table size, and each table gives its own `index_1` (input slew) and `index_2` (load). Values are written in the header's units. No arc starts at an output pin, and no `internal_power` is written yet.
 
 ## What is checked
 
@@ -107,7 +107,10 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `tests/spice.test` | tcltest | templates, temperatures in one session, forged logs, the cache key, failed runs (including 398.15 C), the temperature note, the stored operating point against the transient's own |
 | `tests/measure.test` | tcltest | delay, slew, charge and settling on waveforms with known crossings, swapped edges, and garbled wave files |
 | `tests/grid.test` | tcltest | interpolation off the grid, the worst side state in both orders, the 2% trigger and the cap of 6 points |
-| `tests/handcheck.test` | tcltest | one NAND3xp33_R point of `liberty/sample/R_tt.lib` against a deck of our own in `tests/cases/` |
+| `tests/handcheck.test` | tcltest | one NAND3xp33_R point of `liberty/sample/R_tt.lib` (delays, slews, pin A's capacitance and one leakage state) against two decks of our own in `tests/cases/` |
+| `tests/charz.test` | tcltest | ramp and edge timing, the start grid, the instance's port order, the merged tables and the stored output levels |
+| `tests/cells.test` | tcltest | Liberty functions, side states, senses and `when` against a truth table worked out in the test, and the sets and corner against `signoff/` |
+| `tests/liberty.test` | tcltest | the writer's header, units, tables, `when` and `sdf_cond`, read back and read by OpenSTA |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
 | pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more |
 | stored operating point | every library build | the check above, at one point per cell, within 0.5% |
