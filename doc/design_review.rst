@@ -118,9 +118,11 @@ in ``signoff/pending`` until it is built.
        fault's build. Each fault rebuilds only what it must fail (the card swap
        NAND3xp33_R at tt, the kelvin fault the R library at tt). ``.ci/run``
        prints ``nproc``, the elapsed time of each part and the transients of
-       the sample libraries. The first figure, from the first runs of the
-       sample on an 8-core machine, is 448 transients and 13 CPU s for the R
-       library at tt.
+       the sample libraries. A run of ``.ci/run`` on a clean clone on
+       2026-12-19, held to 2 cores with ``taskset``, simulated 1,515
+       transients for the three sample libraries (43 CPU s by the job logs)
+       and took 59 s and 89 CPU s in all, signoff and its two faults
+       included.
      - The figures in CI's log of each landing are the record.
    * - 9\. Sample run rewrites the committed supply
      - The sample's supply search rewrote the committed flavour supply from two

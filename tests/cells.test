@@ -214,4 +214,8 @@ foreach flavour {R L SL} {
   } -result {1 1}
 }
 
+test cells-9.1 {a missing cell table is an error} -body {
+  betsi::cells::load [file join [test_build cells_missing] asap7.tcl]
+} -returnCodes error -match glob -result {no cell table */cells_missing/asap7.tcl}
+
 cleanupTests

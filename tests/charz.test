@@ -115,4 +115,48 @@ test charz-6.3 {an operating point that was not kept is an error} -body {
   betsi::charz::op_level KEY 2 Y
 } -returnCodes error -result {job KEY kept no file op_2.ic}
 
+test charz-7.1 {a start from the stored point within 0.5% of the transient's own passes, in either direction} -body {
+  set own {cell_rise 100.0 cell_fall 100.0 rise_transition 100.0 fall_transition 100.0}
+  list [betsi::charz::same_start $own {cell_rise 100.49 cell_fall 99.51 rise_transition 100.0 fall_transition 100.0}] \
+    [betsi::charz::same_start {cell_rise 100.49 cell_fall 99.51 rise_transition 100.0 fall_transition 100.0} $own]
+} -result {{} {}}
+
+test charz-7.2 {0.51% apart is an error that names the table} -body {
+  betsi::charz::same_start {cell_rise 100.0 cell_fall 100.0 rise_transition 100.0 fall_transition 100.0} \
+    {cell_rise 100.0 cell_fall 100.0 rise_transition 100.0 fall_transition 100.51}
+} -returnCodes error -result {fall_transition from the stored operating point differs by 0.510% from a transient that solves its own}
+
+# The probe on INVx1 R from a 10 ps window: the rounds it needs are the least limit that passes
+set probe_ctx [betsi::charz::context asap7 R tt [file join $project build netlists R]]
+betsi::spice::configure -build [test_build charz_probe]
+betsi::spice::reset_step
+set probe_ops [dict create INVx1 [betsi::charz::op_job $probe_ctx INVx1]]
+betsi::spice::run_jobs probe_test.op
+
+proc probe_with {first rounds} {
+  set betsi::charz::first_window $first
+  set betsi::charz::probe_rounds $rounds
+  try {
+    return [betsi::charz::probe $::probe_ctx INVx1 $::probe_ops]
+  } finally {
+    set betsi::charz::first_window 1e-9
+    set betsi::charz::probe_rounds 6
+  }
+}
+
+test charz-8.1 {from a 10 ps window the probe needs more than one run, and reaches a settling time} -body {
+  set arcs [probe_with 1e-11 12]
+  set item [lindex [dict values $arcs] 0 0]
+  set needed [dict get $item rounds]
+  list [expr {$needed > 1}] [expr {[dict get $item settle] > 0}]
+} -result {1 1}
+
+test charz-8.2 {a limit of exactly the runs needed passes} -body {
+  dict get [lindex [dict values [probe_with 1e-11 $needed]] 0 0] rounds
+} -result $needed
+
+test charz-8.3 {a limit one run short is an error} -body {
+  probe_with 1e-11 [expr {$needed - 1}]
+} -returnCodes error -result "R_tt: an output did not settle in [expr {$needed - 1}] probe runs, the window doubling after each"
+
 cleanupTests

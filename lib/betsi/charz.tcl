@@ -6,6 +6,7 @@ namespace eval betsi::charz {
   variable lead 0.2
   variable hold 1.5
   variable probe_rounds 6
+  variable first_window 1e-9
   variable plain_tolerance 0.005
 }
 
@@ -263,13 +264,14 @@ proc betsi::charz::characterise {ctx bases} {
 # until the output settles. Returns {arc name: [items]}, each item one side state with its settling time.
 proc betsi::charz::probe {ctx bases ops} {
   variable probe_rounds
+  variable first_window
   set tag [dict get $ctx flavour]_[dict get $ctx corner]
   set work {}
   foreach base $bases {
     lassign [start_grid $ctx $base] slews loads
     foreach arc [betsi::cells::arcs $base] {
       foreach side [dict get $arc states] {
-        lappend work [dict create base $base arc $arc side $side slews $slews loads $loads window 1e-9]
+        lappend work [dict create base $base arc $arc side $side slews $slews loads $loads window $first_window]
       }
     }
   }
@@ -293,6 +295,7 @@ proc betsi::charz::probe {ctx bases ops} {
         set values [betsi::spice::results [dict get $item probe]]
         if {[dict get $values settled_0_e1] && [dict get $values settled_0_e2]} {
           dict set item settle [expr {max([dict get $values settle_0_e1], [dict get $values settle_0_e2])}]
+          dict set item rounds $round
         } else {
           dict set item window [expr {2 * [dict get $item window]}]
         }
@@ -368,7 +371,6 @@ proc betsi::charz::grid_rounds {ctx arcs ops} {
 # Once per cell, a transient that solves its own operating point against one from the stored point,
 # at the third slew and load of the cell's first arc in name order
 proc betsi::charz::plain_check {ctx bases arcs axes ops} {
-  variable plain_tolerance
   set tag [dict get $ctx flavour]_[dict get $ctx corner]
   set checks [dict create]
   foreach base $bases {
@@ -385,15 +387,24 @@ proc betsi::charz::plain_check {ctx bases arcs axes ops} {
     lassign $check name point plain stored sense
     set own [point_values $plain 0 $sense]
     set from_stored [point_values $stored 0 $sense]
+    if {[catch {same_start $own $from_stored} message]} {
+      error "$tag: $name at [join $point {, }]: $message"
+    }
     foreach key {cell_rise cell_fall rise_transition fall_transition} {
-      set share [expr {abs([dict get $from_stored $key] - [dict get $own $key]) / abs([dict get $own $key])}]
-      if {$share > $plain_tolerance} {
-        error "$tag: $name at [join $point {, }]: $key from the stored operating point differs by [format %.3f [expr {100 * $share}]]% from a transient that solves its own"
-      }
       lappend report [list $base $name $key [dict get $own $key] [dict get $from_stored $key]]
     }
   }
   return $report
+}
+
+proc betsi::charz::same_start {own from_stored} {
+  variable plain_tolerance
+  foreach key {cell_rise cell_fall rise_transition fall_transition} {
+    set share [expr {abs([dict get $from_stored $key] - [dict get $own $key]) / abs([dict get $own $key])}]
+    if {$share > $plain_tolerance} {
+      error "$key from the stored operating point differs by [format %.3f [expr {100 * $share}]]% from a transient that solves its own"
+    }
+  }
 }
 
 # One cell's arcs with their merged tables, its pins' capacitance and its leakage states

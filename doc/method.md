@@ -44,7 +44,7 @@ One `op.sp` deck per cell steps the input sources through every input vector. Fo
 
 ### Probe
 
-For every arc and side state, one transient at the slowest start point (largest slew, largest load) finds how long the output takes to settle. The probe starts with a settling allowance of 1 ns and doubles it after every run in which the output has not come within 0.005 × VDD of its final level. The step fails if the output has not settled after six probe runs. The settling time found sets the timing of every transient of that arc and side state. The input waits 0.2 times the settling time, rises, holds for 1.5 times the settling time, falls and holds again.
+For every arc and side state, one transient at the slowest start point (largest slew, largest load) finds how long the output takes to settle. The probe starts with a settling allowance of 1 ns and doubles it after every run in which the output has not come within 0.005 × VDD of its final level. The step fails if the output has not settled after six probe runs. `tests/charz.test` finds how many runs INVx1 needs from a 10 ps allowance, and checks that exactly that limit passes and one fewer fails. The settling time found sets the timing of every transient of that arc and side state. The input waits 0.2 times the settling time, rises, holds for 1.5 times the settling time, falls and holds again.
 
 ### Start grid
 
