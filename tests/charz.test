@@ -159,4 +159,12 @@ test charz-8.3 {a limit one run short is an error} -body {
   probe_with 1e-11 [expr {$needed - 1}]
 } -returnCodes error -result "R_tt: an output did not settle in [expr {$needed - 1}] probe runs, the window doubling after each"
 
+test charz-9.1 {is_number takes finite numbers and refuses Inf, NaN and words} -body {
+  lmap value {1e-3 -0.5 7 Inf -inf NaN nan 1x ""} {betsi::is_number $value}
+} -result {1 1 1 0 0 0 0 0 0}
+
+test charz-9.2 {a temperature of NaN is refused before any deck is written} -body {
+  betsi::spice::deck_temperatures {25 NaN}
+} -returnCodes error -result {temperature "NaN" is not a number}
+
 cleanupTests

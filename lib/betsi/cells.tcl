@@ -35,7 +35,7 @@ proc betsi::cells::cell_set {name cells} {
 proc betsi::cells::corner {name spec} {
   variable corners
   foreach key {vdd temp} {
-    if {![dict exists $spec $key] || ![string is double -strict [dict get $spec $key]]} {
+    if {![dict exists $spec $key] || ![betsi::is_number [dict get $spec $key]]} {
       error "corner $name needs a number for $key"
     }
   }

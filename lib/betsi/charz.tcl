@@ -121,7 +121,7 @@ proc betsi::charz::op_job {ctx base} {
 # An output's DC level in input vector n, from the stored operating point
 proc betsi::charz::op_level {key n pin} {
   set text [betsi::spice::read_file [betsi::spice::kept $key op_$n.ic]]
-  if {![regexp -line "^\\.ic v\\([node $pin]\\) = (\\S+)" $text -> level] || ![string is double -strict $level]} {
+  if {![regexp -line "^\\.ic v\\([node $pin]\\) = (\\S+)" $text -> level] || ![betsi::is_number $level]} {
     error "operating point $n of job $key gives no level for $pin"
   }
   return $level
@@ -275,7 +275,7 @@ proc betsi::charz::probe {ctx bases ops} {
       }
     }
   }
-  for {set round 1} {[llength [lsearch -all -not [lmap item $work {dict exists $item settle}] 1]]} {incr round} {
+  for {set round 1} {[unsettled $work]} {incr round} {
     if {$round > $probe_rounds} {
       error "$tag: an output did not settle in $probe_rounds probe runs, the window doubling after each"
     }
@@ -308,6 +308,14 @@ proc betsi::charz::probe {ctx bases ops} {
     dict lappend arcs [dict get $item base]/[arc_name [dict get $item arc]] $item
   }
   return $arcs
+}
+
+proc betsi::charz::unsettled {work} {
+  set count 0
+  foreach item $work {
+    incr count [expr {![dict exists $item settle]}]
+  }
+  return $count
 }
 
 # The start grid, then rounds of refinement on the merged tables until no interval is flagged

@@ -50,7 +50,7 @@ proc betsi::grid::interpolate {xs ys values x y} {
       error "table has a row of [llength $row] entries for [llength $ys] points"
     }
     foreach f $row {
-      if {![string is double -strict $f] || [string match -nocase *n* $f]} {
+      if {![betsi::is_number $f]} {
         error "table holds \"$f\""
       }
     }

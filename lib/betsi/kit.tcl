@@ -246,7 +246,7 @@ proc betsi::kit::parse_header {text {source "the Liberty header"}} {
       if {![regexp {^([0-9.]+)\s*([a-zA-Z]+)$} $value -> scale unit] || ![string is double -strict $scale]} {
         error "$source: $key \"$value\" is not a unit"
       }
-    } elseif {![string is double -strict $value]} {
+    } elseif {![betsi::is_number $value]} {
       error "$source: $key \"$value\" is not a number"
     }
     dict set header $key $value

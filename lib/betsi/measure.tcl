@@ -27,7 +27,7 @@ proc betsi::measure::read_wave {path names} {
     }
     set at 0
     foreach value $line {
-      if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+      if {![betsi::is_number $value]} {
         error "$path line $row holds \"$value\""
       }
       lset columns $at end+1 $value

@@ -85,7 +85,7 @@ proc betsi::spice::temperature_note {celsius} {
 proc betsi::spice::deck_temperatures {celsius} {
   set found {}
   foreach value $celsius {
-    if {![string is double -strict $value]} {
+    if {![betsi::is_number $value]} {
       error "temperature \"$value\" is not a number"
     }
     lappend found [format %.10g $value]
@@ -150,18 +150,7 @@ proc betsi::spice::ngspice_version {} {
 }
 
 proc betsi::spice::sha256 {text} {
-  set name [file join [tmp_folder] text.[pid].[clock clicks]]
-  write_file $name $text
-  set sum [lindex [exec sha256sum $name] 0]
-  file delete $name
-  return $sum
-}
-
-proc betsi::spice::tmp_folder {} {
-  variable build
-  set folder [file join $build tmp]
-  file mkdir $folder
-  return $folder
+  return [lindex [exec sha256sum << $text] 0]
 }
 
 # The key also holds what the worker measures and how (the job's meta and the measuring code),
@@ -370,7 +359,7 @@ proc betsi::spice::measures {text names} {
       error "the log lacks the measure $name"
     }
     set value [lindex $found end]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![betsi::is_number $value]} {
       error "the measure $name is \"$value\", not a number"
     }
     dict set values $name $value
