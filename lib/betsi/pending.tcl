@@ -62,7 +62,7 @@ proc betsi::pending::read_text {path} {
   return $text
 }
 
-# {config: {specs {row: bench} benches {names}}} from signoff/NAME.toml and its limits
+# {config: {specs {row: bench} benches {names} variants {sets}}} from signoff/NAME.toml, its limits and sets
 proc betsi::pending::configs {folder} {
   set found [dict create]
   foreach path [glob -nocomplain -directory $folder *.limits.toml] {
@@ -75,7 +75,12 @@ proc betsi::pending::configs {folder} {
       }
     }
     set benches {}
-    foreach path [concat [list [file join $folder $name.toml]] [glob -nocomplain -directory [file join $folder sets] ${name}_*.toml]] {
+    set variants {}
+    set sets [lsort [glob -nocomplain -directory [file join $folder sets] ${name}_*.toml]]
+    foreach path $sets {
+      lappend variants [string range [file rootname [file tail $path]] [string length ${name}_] end]
+    }
+    foreach path [concat [list [file join $folder $name.toml]] $sets] {
       foreach table [tables [read_text $path]] {
         lassign $table kind fields
         if {$kind eq "bench" && [dict exists $fields name]} {
@@ -83,7 +88,48 @@ proc betsi::pending::configs {folder} {
         }
       }
     }
-    dict set found $name [dict create specs $specs benches $benches]
+    dict set found $name [dict create specs $specs benches $benches variants $variants]
+  }
+  return $found
+}
+
+# Only * is special, as in signoff, since item names can hold brackets
+proc betsi::pending::matches {pattern name} {
+  return [string match [string map {\\ \\\\ ? \\? [ \\[ ] \\]} $pattern] $name]
+}
+
+# Configurations a key's name reaches: its base name against each configuration,
+# or the whole name against each CONFIG-VARIANT, the way signoff names a run (R-full).
+proc betsi::pending::reached {name configs} {
+  set found {}
+  dict for {config fields} $configs {
+    set variants {}
+    if {[dict exists $fields variants]} {
+      set variants [dict get $fields variants]
+    }
+    if {[matches [config_of $name] $config]} {
+      lappend found $config
+      continue
+    }
+    foreach variant $variants {
+      if {[matches $name $config-$variant]} {
+        lappend found $config
+        break
+      }
+    }
+  }
+  return $found
+}
+
+# {config spec} pairs of the locked spec rows that a key covers. A key with no item covers them all.
+proc betsi::pending::covered_specs {name item configs} {
+  set found {}
+  foreach config [reached $name $configs] {
+    foreach spec [dict keys [dict get $configs $config specs]] {
+      if {$item eq "" || [matches $item $spec]} {
+        lappend found [list $config $spec]
+      }
+    }
   }
   return $found
 }
@@ -97,23 +143,44 @@ proc betsi::pending::faults {text configs} {
     if {[llength [regexp -all -inline {\S+} $reason]] < 3} {
       lappend wrong "$where: the reason needs three words or more"
     }
-    lassign [split $key :] name check item
-    set config [config_of $name]
-    set accuracy 0
-    if {$check in {arcs reference}} {
-      set accuracy 1
+
+    # signoff splits at the first two colons only
+    set parts [split $key :]
+    set name [lindex $parts 0]
+    set check [lindex $parts 1]
+    set item [join [lrange $parts 2 end] :]
+    set wild [expr {[string first * $key] >= 0 || $item eq ""}]
+
+    set specs {}
+    if {$check eq "spec"} {
+      set specs [covered_specs $name $item $configs]
     }
-    if {$check eq "spec" && [dict exists $configs $config specs $item]} {
-      set accuracy 1
-    }
+    set accuracy [expr {$check in {arcs reference} || [llength $specs] > 0}]
+
     set built [expr {![string match "not built:*" $reason]}]
     if {$accuracy && $built && ![string match "tool:*" $reason]} {
-      lappend wrong "$where: an accuracy check may stand here only as \"not built:\" or \"tool:\"; leave the part that misses out and list it by name"
+      set message "$where: an accuracy check may stand here only as \"not built:\" or \"tool:\"; leave the part that misses out and list it by name"
+      if {$wild && [llength $specs]} {
+        set names {}
+        foreach pair $specs {
+          lappend names [lindex $pair 0]:spec:[lindex $pair 1]
+        }
+        append message " (the key covers [join $names {, }])"
+      }
+      lappend wrong $message
     }
-    if {!$built && $check eq "spec" && [dict exists $configs $config specs $item]} {
-      set bench [dict get $configs $config specs $item]
-      if {$bench in [dict get $configs $config benches]} {
-        lappend wrong "$where: says not built, and the bench $bench exists"
+
+    if {!$built} {
+      foreach pair $specs {
+        lassign $pair config spec
+        set bench [dict get $configs $config specs $spec]
+        if {$bench in [dict get $configs $config benches]} {
+          set message "$where: says not built, and the bench $bench exists"
+          if {$wild} {
+            append message " (for $config:spec:$spec)"
+          }
+          lappend wrong $message
+        }
       }
     }
   }
