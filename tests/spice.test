@@ -144,6 +144,22 @@ test spice-log-3.5 {two temperatures in the wrong order are refused} -body {
   list [catch {betsi::spice::check_log $text {temps {25 125}}} message] $message
 } -result {1 {the log shows an analysis at 125.000000 C, and the deck asked for 25 C}}
 
+test spice-log-3.6 {the four parameters the asap7 cards leave to BSIM-CMG are passed over, tox is not} -body {
+  set found {}
+  foreach name {version coremod capmod nseg tox} {
+    lappend found [betsi::spice::log_errors "unrecognized parameter ($name) - ignored"]
+  }
+  set found
+} -result {{} {} {} {} {{unrecognized parameter (tox) - ignored}}}
+
+test spice-log-3.7 {a name that only starts like an accepted one is refused} -body {
+  betsi::spice::log_errors "unrecognized parameter (versions) - ignored\nunrecognized parameter (nseg) - ignored twice"
+} -result {{unrecognized parameter (versions) - ignored} {unrecognized parameter (nseg) - ignored twice}}
+
+test spice-log-3.8 {a file that wrnodev could not open is an error line} -body {
+  betsi::spice::log_errors "Doing analysis at TEMP = 25.000000\nnodir/op.ic: No such file or directory\n"
+} -result {{nodir/op.ic: No such file or directory}}
+
 # Cache
 
 test spice-cache-4.1 {the same deck runs once and is then a cache hit} -body {
@@ -174,6 +190,107 @@ test spice-cache-4.2 {a changed included file gives a new key} -body {
   set after [betsi::spice::key $deck [list $copy $osdi]]
   list [string length $before] [expr {$before ne $after}]
 } -result {64 1}
+
+# Every code file in the key: the copy's list against the real tree, then one line more in each
+test spice-cache-4.3 {one more line in any module, deck template or bin/betsi gives a new key} -setup {
+  set root $betsi::spice::code_root
+} -body {
+  betsi::spice::reset_step
+  set tree [file join $build tree]
+  set names {}
+  foreach pattern {lib/betsi/*.tcl decks/* bin/betsi} {
+    foreach path [glob -types f -directory $project -- $pattern] {
+      set name [string range $path [string length $project]+1 end]
+      if {$name in {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl}} {
+        continue
+      }
+      lappend names $name
+      file mkdir [file dirname [file join $tree $name]]
+      file copy -force $path [file join $tree $name]
+    }
+  }
+  set betsi::spice::code_root $tree
+  set listed {}
+  foreach path [betsi::spice::code_files] {
+    lappend listed [string range $path [string length $tree]+1 end]
+  }
+  set deck [nmos_deck "nmos_rvt against a copied tree" [current_controls 25]]
+  set before [betsi::spice::key $deck [list $models $osdi] {temps 25}]
+  set unchanged {}
+  foreach name $names {
+    set path [file join $tree $name]
+    set text [betsi::spice::read_file $path]
+    set mark [expr {[string match *.sp $name] ? "*" : "#"}]
+    betsi::spice::write_file $path "$text$mark one more line\n"
+    betsi::spice::forget_digests
+    if {[betsi::spice::key $deck [list $models $osdi] {temps 25}] eq $before} {
+      lappend unchanged $name
+    }
+    betsi::spice::write_file $path $text
+    betsi::spice::forget_digests
+  }
+  set again [betsi::spice::key $deck [list $models $osdi] {temps 25}]
+  list [expr {[llength $names] > 5}] [expr {[lsort $listed] eq [lsort $names]}] $unchanged [expr {$again eq $before}]
+} -cleanup {
+  set betsi::spice::code_root $root
+  betsi::spice::forget_digests
+} -result {1 1 {} 1}
+
+test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty and pending modules are not} -setup {
+  set root $betsi::spice::code_root
+} -body {
+  set tree [file join $build tree_outside]
+  foreach pattern {lib/betsi/*.tcl decks/* bin/betsi} {
+    foreach path [glob -types f -directory $project -- $pattern] {
+      set name [string range $path [string length $project]+1 end]
+      file mkdir [file dirname [file join $tree $name]]
+      file copy -force $path [file join $tree $name]
+    }
+  }
+  set betsi::spice::code_root $tree
+  betsi::spice::forget_digests
+  set deck [nmos_deck "nmos_rvt against another copied tree" [current_controls 25]]
+  set before [betsi::spice::key $deck [list $models $osdi] {temps 25}]
+  set same {}
+  foreach name {kit.tcl liberty.tcl pending.tcl} {
+    set path [file join $tree lib betsi $name]
+    betsi::spice::write_file $path "[betsi::spice::read_file $path]# one more line\n"
+    betsi::spice::forget_digests
+    lappend same [expr {[betsi::spice::key $deck [list $models $osdi] {temps 25}] eq $before}]
+  }
+  betsi::spice::write_file [file join $tree lib betsi devices.tcl] "# a new module\n"
+  betsi::spice::forget_digests
+  lappend same [expr {[betsi::spice::key $deck [list $models $osdi] {temps 25}] eq $before}]
+} -cleanup {
+  set betsi::spice::code_root $root
+  betsi::spice::forget_digests
+} -result {1 1 1 0}
+
+test spice-cache-4.4 {a code root without the modules fails} -setup {
+  set root $betsi::spice::code_root
+} -body {
+  set betsi::spice::code_root [file join $build empty]
+  file mkdir $betsi::spice::code_root
+  betsi::spice::key "* empty" {}
+} -cleanup {
+  set betsi::spice::code_root $root
+} -returnCodes error -match glob -result {no modules (lib/betsi/\*.tcl) under */empty}
+
+test spice-cache-4.6 {a deck whose includes moved to another folder keeps its key while their content does} -body {
+  betsi::spice::reset_step
+  set copy [file join $build moved 7nm_TT.pm]
+  file mkdir [file dirname $copy]
+  file copy -force $models $copy
+  set here [string map [list $models $copy] [nmos_deck "nmos_rvt against a moved card" [current_controls 25]]]
+  set there [nmos_deck "nmos_rvt against a moved card" [current_controls 25]]
+  set moved [betsi::spice::key $here [list $copy $osdi] {temps 25}]
+  set first [betsi::spice::key $there [list $models $osdi] {temps 25}]
+  set handle [open $copy a]
+  puts $handle "* one more comment line"
+  close $handle
+  betsi::spice::forget_digests
+  list [expr {$moved eq $first}] [expr {[betsi::spice::key $here [list $copy $osdi] {temps 25}] eq $first}]
+} -result {1 0}
 
 # The key also holds the ngspice version, but this machine has one ngspice, so no
 # test changes it.
@@ -224,6 +341,111 @@ test spice-note-5.5 {the temperature note at and just past each limit} -body {
     [betsi::spice::temperature_note -40.01]
 } -result {{298.15 C lies outside -40 C to 125 C and extrapolates the models} {} {} {125.01 C lies outside -40 C to 125 C and extrapolates the models} {-40.01 C lies outside -40 C to 125 C and extrapolates the models}}
 
+test spice-fail-5.6 {a deck that quits with status 3 names code 3 and is not cached} -body {
+  betsi::spice::reset_step
+  set deck [nmos_deck "nmos_rvt that quits with status 3" [concat [current_controls 25] {{quit 3}}]]
+  set key [betsi::spice::job $deck [list $models $osdi] {temps 25 measures id25}]
+  set message [failed_step fail5f]
+  list [string match "*: ngspice exited with code 3; deck *" $message] [names_run $message $key] {*}[nothing_cached $key]
+} -result {1 1 0 0}
+
+test spice-fail-5.7 {wrnodev to a missing folder is a failed run and is not cached} -body {
+  betsi::spice::reset_step
+  set deck [nmos_deck "nmos_rvt written to a missing folder" [concat [current_controls 25] {{wrnodev nodir/x.ic}}]]
+  set key [betsi::spice::job $deck [list $models $osdi] {temps 25 measures id25}]
+  set message [failed_step fail5g]
+  list [string match "*nodir/x.ic: No such file or directory*" $message] [names_run $message $key] {*}[nothing_cached $key]
+} -result {1 1 0 0}
+
+# Kept node files
+
+set good_ic "* Intermediate Transient Solution
+* Circuit: * one inverter
+.ic v(vdd) = 0.7
+.ic v(vss) = 0
+.ic v(a) = 0
+.ic v(xdut.x_pm_invx1_asap7_75t_r%y.3) = 0.699997
+.ic v(y) = 6.92e-06
+"
+
+test spice-ic-7.1 {a node file that sets every listed node passes} -body {
+  betsi::spice::check_ic $good_ic {vss vdd a y}
+} -result {}
+
+test spice-ic-7.2 {a garbled value, NaN, an unparsed line and a missing node each fail} -body {
+  set found {}
+  foreach {from to} {
+    {v(a) = 0} {v(a) = 0.7x}
+    {v(a) = 0} {v(a) = nan}
+    {.ic v(a) = 0} {.ic v(a) 0}
+    {.ic v(y) = 6.92e-06} {}
+  } {
+    catch {betsi::spice::check_ic [string map [list $from $to] $good_ic] {vss vdd a y}} message
+    lappend found $message
+  }
+  set found
+} -result {{line 5 sets v(a) to "0.7x", not a number} {line 5 sets v(a) to "nan", not a number} {line 5 is neither a comment nor an .ic line: ".ic v(a) 0"} {it lacks the nodes y}}
+
+test spice-ic-7.3 {a node file with comments only fails} -body {
+  betsi::spice::check_ic "* Intermediate Transient Solution\n" {}
+} -returnCodes error -result {it sets no node}
+
+test spice-ic-7.4 {a kept node file that lacks a listed node is a failed run and is not cached} -body {
+  betsi::spice::reset_step
+  set deck [nmos_deck "nmos_rvt node file" [concat [current_controls 25] {{wrnodev op.ic}}]]
+  set key [betsi::spice::job $deck [list $models $osdi] {temps 25 measures id25 files op.ic ic_nodes {d g b}}]
+  set message [failed_step ic7]
+  list [string match "*ngspice run failed: op.ic: it lacks the nodes b; deck *" $message] [names_run $message $key] \
+    {*}[nothing_cached $key]
+} -result {1 1 0 0}
+
+test spice-ic-7.5 {the same deck with the nodes it sets is cached with its node file} -body {
+  betsi::spice::reset_step
+  set deck [nmos_deck "nmos_rvt node file" [concat [current_controls 25] {{wrnodev op.ic}}]]
+  set key [betsi::spice::job $deck [list $models $osdi] {temps 25 measures id25 files op.ic ic_nodes {d g}}]
+  betsi::spice::run_jobs ic7b
+  betsi::spice::check_ic [betsi::spice::read_file [betsi::spice::kept $key op.ic]] {d g}
+} -result {}
+
+# Parallel jobs
+
+test spice-jobs-8.1 {-j takes 1 and refuses 0, -3, abc, 1.5 and " 2"} -body {
+  set found {}
+  foreach value {1 0 -3 abc 1.5 { 2}} {
+    lappend found [catch {betsi::spice::configure -cores $value} message]
+  }
+  list $found $message
+} -cleanup {
+  set betsi::spice::cores ""
+} -result {{0 1 1 1 1 1} {the number of parallel jobs from -j must be a whole number of 1 or more, not " 2"}}
+
+test spice-jobs-8.2 {BETSI_JOBS takes 1 and refuses 0, -3, abc, 1.5 and " 2", when configured and when read} -setup {
+  set saved [array get env BETSI_JOBS]
+} -body {
+  set found {}
+  foreach value {1 0 -3 abc 1.5 { 2}} {
+    set env(BETSI_JOBS) $value
+    lappend found [catch {betsi::spice::configure -cores ""}] [catch {betsi::spice::job_cores} message]
+  }
+  list $found $message
+} -cleanup {
+  unset -nocomplain env(BETSI_JOBS)
+  array set env $saved
+  set betsi::spice::cores ""
+} -result {{0 0 1 1 1 1 1 1 1 1 1 1} {the number of parallel jobs from BETSI_JOBS must be a whole number of 1 or more, not " 2"}}
+
+# bin/betsi liberty in a build folder of its own; the exit status, the first line it printed, whether it wrote jobs
+proc liberty_run {prefix options} {
+  set cli [test_build spice_cli]
+  catch {exec {*}$prefix tclsh [file join $::project bin betsi] liberty --cells INVx1 --flavours R --build $cli \
+    {*}$options 2>@1} message status
+  list [lindex [dict get $status -errorcode] 2] [lindex [split $message \n] 0] [file exists [file join $cli jobs]]
+}
+
+test spice-jobs-8.3 {bin/betsi liberty with -j 0 or BETSI_JOBS=0 stops before it writes a deck} -body {
+  list [liberty_run {env -u BETSI_JOBS} {-j 0}] [liberty_run {env BETSI_JOBS=0} {}]
+} -result {{1 {bin/betsi liberty: the number of parallel jobs from -j must be a whole number of 1 or more, not "0"} 0} {1 {bin/betsi liberty: the number of parallel jobs from BETSI_JOBS must be a whole number of 1 or more, not "0"} 0}}
+
 # Stored operating point against the transient's own (finding 7)
 
 test spice-stored-6.1 {NAND3xp33 A to Y from the stored operating point agrees with its own within 0.5%} -body {
@@ -237,10 +459,10 @@ test spice-stored-6.1 {NAND3xp33 A to Y from the stored operating point agrees w
     error "the first arc of NAND3xp33 is not A to Y in one side state: $arc"
   }
   set side [lindex $states 0]
-  set points {{20e-12 1.44e-15}}
-  set stored [betsi::charz::arc_job $ctx NAND3xp33 $arc $side $points 1e-9 $op]
+  set points [list [betsi::charz::point 20e-12 1.44e-15 1e-9 [betsi::charz::largest_step $ctx 20e-12 20e-12]]]
+  set stored [betsi::charz::arc_job $ctx NAND3xp33 $arc $side $points $op]
   # stored 0 leaves the .ic out; the op job still gives the output's settled levels
-  set own [betsi::charz::arc_job $ctx NAND3xp33 $arc $side $points 1e-9 $op 0 0]
+  set own [betsi::charz::arc_job $ctx NAND3xp33 $arc $side $points $op 0 0]
   betsi::spice::run_jobs stored6.arcs
   set sense [dict get $arc sense]
   set a [betsi::charz::point_values $stored 0 $sense]

@@ -2,6 +2,11 @@
 
 namespace eval betsi::spice {
   variable build build
+  variable code_root $betsi::root
+  # Modules that reach a run only through files the key holds by content (the netlists, the
+  # header's thresholds in the meta) or never touch one. The cell table reaches a run through the
+  # deck. Leaving them out lets a fault planted in the netlist step rebuild only the cell it changes.
+  variable outside_key {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl}
   variable decks [file join $betsi::root decks]
   variable digests
   array set digests {}
@@ -10,7 +15,8 @@ namespace eval betsi::spice {
   variable jobs [dict create]
   variable counts [dict create run 0 cached 0 transients 0 cached_transients 0 seconds 0.0]
   variable cores ""
-  # Lines of an ngspice log that void its results
+  # Lines of an ngspice log that void its results. The asap7 cards set version, coremod, capmod
+  # and nseg, which ngspice ignores with a warning on every run, so those four alone pass.
   variable errors {
     {^\s*error\M}
     {\merror:}
@@ -26,6 +32,8 @@ namespace eval betsi::spice {
     {too (few|many) parameters}
     {^\s*\S+\s*=\s*failed\s*$}
     {\mmeas\w*\M.*\mfailed}
+    {No such file or directory}
+    {unrecognized parameter(?! \((version|coremod|capmod|nseg)\) - ignored\s*$)}
   }
 }
 
@@ -33,10 +41,26 @@ proc betsi::spice::configure {args} {
   foreach {key value} $args {
     switch -- $key {
       -build {variable build; set build $value}
-      -cores {variable cores; set cores $value}
+      -cores {
+        variable cores
+        if {$value ne ""} {
+          check_cores $value -j
+        } elseif {[info exists ::env(BETSI_JOBS)] && $::env(BETSI_JOBS) ne ""} {
+          check_cores $::env(BETSI_JOBS) BETSI_JOBS
+        }
+        set cores $value
+      }
       default {error "unknown option $key"}
     }
   }
+}
+
+# GNU parallel runs with any -j it is given (0, -3, abc, 1.5), so we let only 1, 2, 3 ... through.
+proc betsi::spice::check_cores {value source} {
+  if {![regexp {^[0-9]+$} $value] || [string trimleft $value 0] eq ""} {
+    error "the number of parallel jobs from $source must be a whole number of 1 or more, not \"$value\""
+  }
+  return $value
 }
 
 proc betsi::spice::read_file {path} {
@@ -153,13 +177,44 @@ proc betsi::spice::sha256 {text} {
   return [lindex [exec sha256sum << $text] 0]
 }
 
-# The key also holds what the worker measures and how (the job's meta and the measuring code),
-# since the cache keeps measured figures and not waves.
+# Code that builds, runs, measures or judges a job
+proc betsi::spice::code_files {} {
+  variable code_root
+  variable outside_key
+  set files {}
+  foreach {pattern what} {lib/betsi/*.tcl modules decks/* "deck templates" bin/betsi "job worker"} {
+    set found [lsort [glob -nocomplain -types f -directory $code_root -- $pattern]]
+    if {![llength $found]} {
+      error "no $what ($pattern) under $code_root"
+    }
+    foreach path $found {
+      if {[string range $path [string length $code_root]+1 end] ni $outside_key} {
+        lappend files $path
+      }
+    }
+  }
+  return $files
+}
+
+# The cache keeps measured figures and not waves, so the key holds the deck, what the worker
+# measures (the meta), its includes, the code and the ngspice version. The includes count by
+# content, not by folder, so a copy of the project (signoff builds its faults in one) still
+# finds the runs it shares.
 proc betsi::spice::key {deck includes {meta ""}} {
-  set measuring [file join $betsi::root lib betsi measure.tcl]
-  set parts [list $deck $meta]
-  foreach path [concat $includes [list $measuring]] sum [digests [concat $includes [list $measuring]]] {
+  variable code_root
+  set code [code_files]
+  set sums [digests [concat $includes $code]]
+  set places {}
+  foreach path $includes {
+    lappend places $path [file tail $path]
+  }
+  set parts [list [string map $places $deck] $meta]
+  foreach path $includes sum [lrange $sums 0 [llength $includes]-1] {
     lappend parts "[file tail $path] $sum"
+  }
+  set skip [expr {[string length $code_root] + 1}]
+  foreach path $code sum [lrange $sums [llength $includes] end] {
+    lappend parts "[string range $path $skip end] $sum"
   }
   lappend parts [ngspice_version]
   return [sha256 [join $parts \n]]
@@ -213,10 +268,10 @@ proc betsi::spice::dict_get {table key default} {
 proc betsi::spice::job_cores {} {
   variable cores
   if {$cores ne ""} {
-    return $cores
+    return [check_cores $cores -j]
   }
   if {[info exists ::env(BETSI_JOBS)] && $::env(BETSI_JOBS) ne ""} {
-    return $::env(BETSI_JOBS)
+    return [check_cores $::env(BETSI_JOBS) BETSI_JOBS]
   }
   return [string trim [exec nproc]]
 }
@@ -367,6 +422,38 @@ proc betsi::spice::measures {text names} {
   return $values
 }
 
+# A node file from wrnodev: comments and ".ic v(NODE) = VALUE" lines that set at least the given nodes
+proc betsi::spice::check_ic {text nodes} {
+  set found [dict create]
+  set number 0
+  foreach line [split $text \n] {
+    incr number
+    set line [string trimright $line]
+    if {$line eq "" || [string index $line 0] eq "*"} {
+      continue
+    }
+    if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value]} {
+      error "line $number is neither a comment nor an .ic line: \"$line\""
+    }
+    if {![betsi::is_number $value]} {
+      error "line $number sets v($node) to \"$value\", not a number"
+    }
+    dict set found [string tolower $node] 1
+  }
+  if {![dict size $found]} {
+    error "it sets no node"
+  }
+  set missing {}
+  foreach node $nodes {
+    if {![dict exists $found [string tolower $node]]} {
+      lappend missing $node
+    }
+  }
+  if {[llength $missing]} {
+    error "it lacks the nodes [join $missing {, }]"
+  }
+}
+
 proc betsi::spice::check_log {text meta} {
   set wrong [log_errors $text]
   if {[llength $wrong]} {
@@ -408,23 +495,31 @@ proc betsi::spice::run_job {folder} {
   } message]} {
     set failure $message
   }
+  set kept [concat deck.sp ngspice.log [dict_get $meta files {}]]
+  if {$failure eq ""} {
+    foreach name $kept {
+      set path [file join $run $name]
+      if {![file isfile $path]} {
+        set failure "it wrote no $name"
+        break
+      }
+      if {[string match *.ic $name] && [catch {check_ic [read_file $path] [dict_get $meta ic_nodes {}]} message]} {
+        set failure "$name: $message"
+        break
+      }
+    }
+  }
   if {$failure ne ""} {
     set reason "ngspice run failed: $failure; deck [file join $run deck.sp], log $log"
     write_file [file join $run FAILED] $reason\n
     puts stderr $reason
     return 1
   }
+
   set keep [file join $build cache $key.part]
   file delete -force $keep
   file mkdir $keep
-  foreach name [concat deck.sp ngspice.log [dict_get $meta files {}]] {
-    if {![file isfile [file join $run $name]]} {
-      set reason "ngspice run failed: it wrote no $name; deck [file join $run deck.sp], log $log"
-      write_file [file join $run FAILED] $reason\n
-      puts stderr $reason
-      file delete -force $keep
-      return 1
-    }
+  foreach name $kept {
     file copy [file join $run $name] [file join $keep $name]
   }
   write_file [file join $keep results.tcl] $values
