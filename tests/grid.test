@@ -139,6 +139,32 @@ test grid-3.7 {an empty list is an error} -body {
   betsi::grid::worst {}
 } -returnCodes error -result {no side state to choose from}
 
+# transpose
+
+test grid-3.8 {transpose of a 2 by 3 table is 3 by 2} -body {
+  betsi::grid::transpose {{1 2 3} {4 5 6}}
+} -result {{1 4} {2 5} {3 6}}
+
+test grid-3.9 {transpose of a 3 by 2 table is 2 by 3} -body {
+  betsi::grid::transpose {{1 2} {3 4} {5 6}}
+} -result {{1 3 5} {2 4 6}}
+
+test grid-3.10 {a last row shorter than the first is an error naming both} -body {
+  betsi::grid::transpose {{1 2 3} {4 5 6} {7 8}}
+} -returnCodes error -result {table row 3 has 2 entries and row 1 has 3}
+
+test grid-3.11 {a second row longer than the first is an error} -body {
+  betsi::grid::transpose {{1 2} {3 4 5} {6 7}}
+} -returnCodes error -result {table row 2 has 3 entries and row 1 has 2}
+
+test grid-3.12 {the first row that differs is named} -body {
+  betsi::grid::transpose {{1 2 3} {4 5} {6}}
+} -returnCodes error -result {table row 2 has 2 entries and row 1 has 3}
+
+test grid-3.13 {predicted refuses a ragged table} -body {
+  betsi::grid::predicted {0 1 2} [list {{1 1} {2 2} {3 3 3}}]
+} -returnCodes error -result {table row 3 has 3 entries and row 1 has 2}
+
 # Predicted midpoint error. For f = a + c x^2 the parabola is exact, so on an interval of
 # width h the linear midpoint misses by c h^2 / 4, relative to the larger end value.
 
@@ -186,6 +212,14 @@ test grid-4.7 {predicted takes the larger error over the other axis} -body {
 test grid-4.8 {an axis of two points predicts nothing} -body {
   betsi::grid::predicted {0 1} [list {{1 1} {5 5}}]
 } -result {0.0}
+
+test grid-4.9 {predicted of no table is an error} -body {
+  betsi::grid::predicted {0 1 2} {}
+} -returnCodes error -result {no table to predict the midpoint error from}
+
+test grid-4.10 {a table with a row short of the axis is an error} -body {
+  betsi::grid::predicted {0 1 2 3} [list {{1 1} {2 2} {3 3}}]
+} -returnCodes error -result {a table has 3 rows for an axis of 4 points}
 
 # The cap: an axis holds at most start_count + 6 points. On 0..n with f = 1 + x^2 the
 # errors are 0.25 / (1 + (i + 1)^2): 12.5%, 5%, 2.5% flagged, 1.47% not.

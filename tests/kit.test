@@ -183,6 +183,20 @@ test kit-5.11 {read_text of a missing file is an error} -body {
   betsi::kit::read_text [file join [test_build kit] none.lib]
 } -returnCodes error -match glob -result {no Liberty file *none.lib}
 
+# voltage unit
+
+test kit-5.12 {a voltage unit of 1V is read} -body {
+  dict get [betsi::kit::parse_header $header_text test] voltage_unit
+} -result 1V
+
+test kit-5.13 {a voltage unit of 1mV is an error} -body {
+  betsi::kit::parse_header [string map {{voltage_unit : "1V"} {voltage_unit : "1mV"}} $header_text] test
+} -returnCodes error -result {test: voltage_unit "1mV" is not 1V, and every voltage is written in volts}
+
+test kit-5.14 {a voltage unit of 10V is an error} -body {
+  betsi::kit::parse_header [string map {{voltage_unit : "1V"} {voltage_unit : "10V"}} $header_text] test
+} -returnCodes error -result {test: voltage_unit "10V" is not 1V, and every voltage is written in volts}
+
 # unit scales
 
 test kit-6.1 {unit_scale of the header's units} -body {

@@ -97,8 +97,16 @@ proc betsi::grid::worst {tables} {
 }
 
 proc betsi::grid::transpose {table} {
-  set out {}
   set columns [llength [lindex $table 0]]
+  set number 0
+  foreach row $table {
+    incr number
+    if {[llength $row] != $columns} {
+      error "table row $number has [llength $row] entries and row 1 has $columns"
+    }
+  }
+
+  set out {}
   for {set j 0} {$j < $columns} {incr j} {
     set line {}
     foreach row $table {
@@ -117,8 +125,14 @@ proc betsi::grid::predicted {axis tables} {
   if {$count < 3} {
     return [lrepeat [expr {$count - 1}] 0.0]
   }
+  if {![llength $tables]} {
+    error "no table to predict the midpoint error from"
+  }
   set found [lrepeat [expr {$count - 1}] 0.0]
   foreach table $tables {
+    if {[llength $table] != $count} {
+      error "a table has [llength $table] rows for an axis of $count points"
+    }
     foreach column [transpose $table] {
       for {set i 0} {$i < $count - 1} {incr i} {
         set x0 [lindex $axis $i]

@@ -246,6 +246,10 @@ proc betsi::kit::parse_header {text {source "the Liberty header"}} {
       if {![regexp {^([0-9.]+)\s*([a-zA-Z]+)$} $value -> scale unit] || ![string is double -strict $scale]} {
         error "$source: $key \"$value\" is not a unit"
       }
+      # Every voltage we write is in volts, so any other voltage unit would rescale them all
+      if {$key eq "voltage_unit" && $value ne "1V"} {
+        error "$source: voltage_unit \"$value\" is not 1V, and every voltage is written in volts"
+      }
     } elseif {![betsi::is_number $value]} {
       error "$source: $key \"$value\" is not a number"
     }
