@@ -167,4 +167,270 @@ test charz-9.2 {a temperature of NaN is refused before any deck is written} -bod
   betsi::spice::deck_temperatures {25 NaN}
 } -returnCodes error -result {temperature "NaN" is not a number}
 
+# Time steps
+
+proc close_match {expected actual} {
+  if {[llength $expected] != [llength $actual]} {
+    return 0
+  }
+  foreach a $expected b $actual {
+    if {abs($a - $b) > 1e-9 * max(abs($a), abs($b))} {
+      return 0
+    }
+  }
+  return 1
+}
+customMatch close close_match
+
+test charz-10.1 {the largest step is the shorter ramp or the expected edge over 40, with a fifth to spare} -body {
+  list [betsi::charz::largest_step $ctx 20e-12 100e-12] [betsi::charz::largest_step $ctx 20e-12 10e-12]
+} -match close -result {5e-13 2e-13}
+
+test charz-10.2 {a probe's step is 1/200 of its run} -body {
+  betsi::charz::probe_step $ctx 20e-12 1e-9
+} -match close -result [expr {(0.2e-9 + 25e-12 + 1.5e-9 + 20e-12 / 0.6 + 1.5e-9) / 200}]
+
+test charz-10.5 {a point with no settling time or a step that is no time is an error} -body {
+  list [catch {betsi::charz::point 20e-12 1e-15 -1e-12 1e-13} message] $message \
+    [catch {betsi::charz::point 20e-12 1e-15 1e-10 0} message] $message [catch {betsi::charz::point 20e-12 1e-15 1e-10 NaN}]
+} -result {1 {a point at 2e-11 s and 1e-15 F needs a positive settle, not "-1e-12"} 1 {a point at 2e-11 s and 1e-15 F needs a positive step, not "0"} 1}
+
+# A stored operating point of INVx1 for arc_job to start from
+set fake_build [test_build charz_decks]
+betsi::spice::write_file [file join $fake_build cache OP op_0.ic] ".ic v(vdd) = 0.7\n.ic v(vss) = 0\n.ic v(a) = 0\n.ic v(y) = 0.7\n"
+betsi::spice::write_file [file join $fake_build cache OP op_1.ic] ".ic v(vdd) = 0.7\n.ic v(vss) = 0\n.ic v(a) = 0.7\n.ic v(y) = 0\n"
+betsi::spice::write_file [file join $fake_build cache OP results.tcl] "leak_0 1e-11 leak_1 1e-11"
+
+# The tran lines of an INVx1 deck with two points, under thresholds that make one ramp shorter
+proc tran_lines {thresholds} {
+  betsi::spice::configure -build $::fake_build
+  betsi::spice::reset_step
+  set other [dict replace $::ctx thresholds $thresholds models [betsi::kit::model_card]]
+  set arc [lindex [betsi::cells::arcs INVx1] 0]
+  set points [list [betsi::charz::point 20e-12 1e-15 1e-10 2.5e-13] [betsi::charz::point 40e-12 2e-15 2e-10 5e-13]]
+  set key [betsi::charz::arc_job $other INVx1 $arc {} $points OP]
+  set deck [betsi::spice::read_file [file join $::fake_build jobs $key deck.sp]]
+  return [lmap line [regexp -all -inline -line {^tran .*$} $deck] {lrange $line 1 end}]
+}
+
+test charz-10.3 {the print step is the shorter ramp over 20, here the falling one; the largest step is the point's} -body {
+  tran_lines [dict replace $thresholds lower_rise 0.2 upper_rise 0.8 lower_fall 0.1 upper_fall 0.9]
+} -result {{1.25e-12 3.78333333e-10 0 2.5e-13} {2.5e-12 7.56666667e-10 0 5e-13}}
+
+test charz-10.4 {the same with the rising ramp the shorter one} -body {
+  tran_lines [dict replace $thresholds lower_rise 0.1 upper_rise 0.9 lower_fall 0.2 upper_fall 0.8]
+} -result {{1.25e-12 3.78333333e-10 0 2.5e-13} {2.5e-12 7.56666667e-10 0 5e-13}}
+
+# Expected settling and edges at refined points
+
+test charz-11.1 {bracket gives the axis points around a value, or the value on the axis} -body {
+  list [betsi::charz::bracket {1 2 4} 3] [betsi::charz::bracket {1 2 4} 2] [betsi::charz::bracket {1 2 4} 1] \
+    [betsi::charz::bracket {1 2 4} 4] [catch {betsi::charz::bracket {1 2 4} 4.5}] [catch {betsi::charz::bracket {1 2 4} 0.5}]
+} -result {{2 4} 2 1 4 1 1}
+
+proc corners {values} {
+  set measured [dict create]
+  foreach {slew load settle edge step} $values {
+    dict set measured $slew $load [dict create settle $settle edge $edge point [dict create step $step]]
+  }
+  return $measured
+}
+
+test charz-11.2 {a new point expects the longest settling with its step and the shortest edge of its corners} -body {
+  set one [corners {1 10 5.0 7.0 0.5  1 20 6.0 9.0 0.25  2 10 4.0 8.0 1.0  2 20 3.0 6.0 0.5}]
+  set two [corners {1 10 3.0 6.0 0.5  1 20 4.0 8.0 1.0  2 10 6.0 9.0 0.25  2 20 5.0 7.0 0.5}]
+  list [betsi::charz::neighbours $one {1 2} {10 20} 1.5 15] [betsi::charz::neighbours $two {1 2} {10 20} 1.5 15] \
+    [betsi::charz::neighbours $one {1 2} {10 20} 1 15] [betsi::charz::neighbours $one {1 2} {10 20} 2 20]
+} -result {{settle 6.25 edge 6.0} {settle 6.25 edge 6.0} {settle 6.25 edge 7.0} {settle 3.5 edge 6.0}}
+
+# Grid rounds with the simulator replaced: every table is (slew / 1 ps)^2 ps plus a little load,
+# so each interval of the geometric slew axis predicts 6.25%. With room for 12 extra points the first
+# round after the start adds the 6 midpoints, which predict 2.78% and 1.56%, the next adds 6 more at
+# 1% and 0.69%, and the run ends after three rounds. The edges are twice the ramp unless a point
+# is named fast, where they are half of it.
+set stub [dict create count 0 results {} fast {} stubborn {}]
+
+proc named {slew load names} {
+  foreach pair $names {
+    if {[near $slew [lindex $pair 0] 1e-9] && [near $load [lindex $pair 1] 1e-9]} {
+      return 1
+    }
+  }
+  return 0
+}
+
+proc stub_values {point} {
+  set slew [dict get $point slew]
+  set load [dict get $point load]
+  set ramp [betsi::charz::ramp $::ctx $slew rise]
+  set edge [expr {[named $slew $load [dict get $::stub fast]] ? 0.5 * $ramp : 2.0 * $ramp}]
+  set table [expr {pow($slew / 1e-12, 2) * 1e-12 + $load * 1e-6}]
+  set bound [betsi::measure::step_bound [betsi::charz::ramps $::ctx $slew] [list $edge $edge] 40]
+  set resolved [expr {[dict get $point step] <= $bound && ![named $slew $load [dict get $::stub stubborn]]}]
+  return [list $table $edge $bound $resolved]
+}
+
+proc stub_arc_job {ctx base arc side points op_key {probe 0} {stored 1}} {
+  dict incr ::stub count
+  set key stub[dict get $::stub count]
+  set values [dict create]
+  set k 0
+  foreach point $points {
+    lassign [stub_values $point] table edge bound resolved
+    foreach e {e1 e2} {
+      dict set values d_${k}_$e $table
+      dict set values s_${k}_$e $table
+      dict set values q_${k}_$e 1e-16
+      dict set values settle_${k}_$e [expr {3 * $edge}]
+      dict set values edge_${k}_$e $edge
+    }
+    dict set values bound_$k $bound
+    dict set values resolved_$k $resolved
+    incr k
+  }
+  dict set ::stub results $key $values
+  return $key
+}
+
+proc stub_grid_rounds {limit {fast {}} {stubborn {}}} {
+  dict set ::stub fast $fast
+  dict set ::stub stubborn $stubborn
+  lassign [betsi::charz::start_grid $::ctx INVx1] slews loads
+  set arc [lindex [betsi::cells::arcs INVx1] 0]
+  set item [dict create base INVx1 arc $arc side {} slews $slews loads $loads settle 1e-9]
+  set estimates [dict create]
+  foreach slew $slews {
+    foreach load $loads {
+      dict set estimates INVx1/A $slew $load [dict create settle 1e-10 edge [expr {2.0 * [betsi::charz::ramp $::ctx $slew rise]}]]
+    }
+  }
+  rename betsi::charz::arc_job real_arc_job
+  rename stub_arc_job betsi::charz::arc_job
+  rename betsi::spice::run_jobs real_run_jobs
+  proc betsi::spice::run_jobs {step} {}
+  rename betsi::spice::results real_results
+  proc betsi::spice::results {key} {
+    return [dict get $::stub results $key]
+  }
+  set saved [list $betsi::grid::extra_points $betsi::charz::round_limit]
+  set betsi::grid::extra_points 12
+  set betsi::charz::round_limit $limit
+  try {
+    return [betsi::charz::grid_rounds $::ctx [dict create INVx1/A [list $item]] {INVx1 OP} [dict create INVx1/A [dict create 0 [dict get $estimates INVx1/A]]]]
+  } finally {
+    lassign $saved betsi::grid::extra_points betsi::charz::round_limit
+    rename betsi::charz::arc_job stub_arc_job
+    rename real_arc_job betsi::charz::arc_job
+    rename betsi::spice::run_jobs {}
+    rename real_run_jobs betsi::spice::run_jobs
+    rename betsi::spice::results {}
+    rename real_results betsi::spice::results
+  }
+}
+
+test charz-12.1 {the refinement of a quadratic takes three rounds and adds 12 slews and no load} -body {
+  set grid [stub_grid_rounds 26]
+  lassign [dict get $grid axes INVx1/A] slews loads
+  list [dict get $grid rounds] [dict get $grid reruns] [llength $slews] [llength $loads]
+} -result {3 0 19 7}
+
+test charz-12.2 {a limit of exactly the rounds needed passes} -body {
+  dict get [stub_grid_rounds 3] rounds
+} -result 3
+
+test charz-12.3 {a limit one round short is an error} -body {
+  stub_grid_rounds 2
+} -returnCodes error -result {R_tt: the tables still had points to run after 2 rounds}
+
+test charz-12.4 {a point whose edge is shorter than expected runs once more, from its measured edge} -body {
+  set fast [list [list 160e-12 2.88e-15]]
+  set grid [stub_grid_rounds 26 $fast]
+  set values [lindex [dict get $grid done INVx1/A 1.6e-10 2.88e-15] 0]
+  list [dict get $grid rounds] [dict get $grid reruns] [dict get $values resolved] \
+    [expr {[dict get $values point step] <= [lindex [stub_values [dict get $values point]] 2]}]
+} -result {4 1 1 1}
+
+test charz-12.5 {a point that misses again after its rerun is an error} -body {
+  stub_grid_rounds 26 {} [list [list 160e-12 2.88e-15]]
+} -returnCodes error -match glob -result {R_tt: INVx1/A, side state 0, at 1.6e-10 s and 2.88e-15 F: a step of * s is still longer than the measured edges allow}
+
+# Stored cells and partial rebuilds
+
+set stored_netlists [test_build charz_stored_netlists]
+foreach path [glob -directory [file join $project build netlists R] *.sp] {
+  file copy $path $stored_netlists
+}
+set stored_ctx [betsi::charz::context asap7 R tt $stored_netlists]
+set stored_folder [test_build charz_stored]
+set nand3 [file join $stored_netlists NAND3xp33_ASAP7_75t_R.sp]
+set nand3_text [betsi::spice::read_file $nand3]
+
+proc store {base} {
+  betsi::spice::forget_digests
+  betsi::spice::write_file [file join $::stored_folder $base.tcl] \
+    [dict create stamp [betsi::charz::stamp $::stored_ctx $base] keys {K1 K2} cell [dict create name $base]]
+}
+
+# The card swap of the faults: NAND3xp33's devices become the SL ones
+proc swap_nand3 {} {
+  betsi::spice::write_file $::nand3 [string map {nmos_rvt nmos_slvt pmos_rvt pmos_slvt} $::nand3_text]
+  betsi::spice::forget_digests
+}
+
+proc restore_nand3 {} {
+  betsi::spice::write_file $::nand3 $::nand3_text
+  betsi::spice::forget_digests
+}
+
+test charz-13.1 {a cell stored from the netlist as it stands is not stale} -body {
+  store NAND3xp33
+  betsi::charz::stale $stored_ctx $stored_folder NAND3xp33
+} -result {}
+
+test charz-13.2 {a cell stored from a swapped netlist is stale once the netlist is rebuilt} -body {
+  swap_nand3
+  store NAND3xp33
+  restore_nand3
+  betsi::charz::stale $stored_ctx $stored_folder NAND3xp33
+} -result {its netlist, models, corner, thresholds or code changed since its tables were stored}
+
+test charz-13.3 {other thresholds or another corner make a stored cell stale} -body {
+  store INVx1
+  set other [dict replace $stored_ctx thresholds [dict replace [dict get $stored_ctx thresholds] derate 0.5]]
+  set warm [dict replace $stored_ctx temp 125]
+  list [betsi::charz::stale $stored_ctx $stored_folder INVx1] [expr {[betsi::charz::stale $other $stored_folder INVx1] ne ""}] \
+    [expr {[betsi::charz::stale $warm $stored_folder INVx1] ne ""}]
+} -result {{} 1 1}
+
+test charz-13.4 {a missing or garbled stored cell is stale} -body {
+  betsi::spice::write_file [file join $stored_folder NAND2xp33.tcl] "cell {name NAND2xp33} area"
+  list [betsi::charz::stale $stored_ctx $stored_folder BUFx8] [betsi::charz::stale $stored_ctx $stored_folder NAND2xp33]
+} -result {{no stored tables} {its stored tables carry no record of the jobs they came from}}
+
+test charz-13.5 {a partial rebuild characterises the cells asked for and every stale member, and reads the rest} -body {
+  store INVx1
+  store NAND2xp33
+  swap_nand3
+  store NAND3xp33
+  restore_nand3
+  rename betsi::charz::characterise real_characterise
+  proc betsi::charz::characterise {ctx bases} {
+    set cells [dict create]
+    set keys [dict create]
+    foreach base $bases {
+      dict set cells $base [dict create name $base fresh 1]
+      dict set keys $base [list K$base]
+    }
+    return [dict create cells $cells keys $keys]
+  }
+  try {
+    set library [betsi::charz::library $stored_ctx $stored_folder {INVx1 NAND2xp33 NAND3xp33} INVx1]
+  } finally {
+    rename betsi::charz::characterise {}
+    rename real_characterise betsi::charz::characterise
+  }
+  list [dict keys [dict get $library again]] [dict get $library cells] [betsi::charz::stale $stored_ctx $stored_folder NAND3xp33] \
+    [dict get [betsi::spice::read_file [file join $stored_folder NAND3xp33.tcl]] keys]
+} -result {NAND3xp33 {INVx1 {name INVx1 fresh 1} NAND2xp33 {name NAND2xp33} NAND3xp33 {name NAND3xp33 fresh 1}} {} KNAND3xp33}
+
 cleanupTests

@@ -260,4 +260,64 @@ test measure-5.3 {settle counts the band around the given DC level} -body {
   betsi::measure::settle $held $vdd $th [dict replace $rising level 0.05]
 } -match close -result [list settle [expr {(28 - 15) * 1e-12}] settled 1]
 
+# the largest step against the run's fastest edge
+
+test measure-6.1 {the bound is the shortest of the ramps and the edges over the count, in any order} -body {
+  list [betsi::measure::step_bound {25e-12 20e-12} {30e-12 40e-12} 40] [betsi::measure::step_bound {20e-12 25e-12} {40e-12 30e-12} 40] \
+    [betsi::measure::step_bound {25e-12 30e-12} {12e-12 16e-12} 40] [betsi::measure::step_bound {25e-12 30e-12} {16e-12 12e-12} 40]
+} -match close -result {5e-13 5e-13 3e-13 3e-13}
+
+test measure-6.2 {an edge that is no time, a word or missing, or a count under one, can't bound a step} -body {
+  lmap case {{{25e-12} {0} 40} {{25e-12} {-1e-12} 40} {{25e-12} {short} 40} {{} {} 40} {{25e-12} {12e-12} 0}} {
+    catch {betsi::measure::step_bound {*}$case}
+  }
+} -result {1 1 1 1 1}
+
+# A wave file of two edges: the input ramps over 10 ps, and the output's edges last 5 ps and
+# 8 ps rail to rail, so 4 ps and 6.4 ps between 10% and 90%. The bound at 40 is 0.1 ps.
+# A sample 0.1 ps before each edge ends still lies outside the 3.5 mV settling band.
+proc two_edges {first second} {
+  set vout [list 0 0.7 14 0.7 [expr {13.9 + $first}] [expr {0.07 / $first}] [expr {14 + $first}] 0 \
+    64 0 [expr {63.9 + $second}] [expr {0.7 - 0.07 / $second}] [expr {64 + $second}] 0.7 100 0.7]
+  set pulse {0 0 10 0 11 -1e-6 19 -1e-6 20 0 60 0 61 1e-6 69 1e-6 70 0 100 0}
+  set signal [wave vin {0 0 10 0 20 0.7 60 0.7 70 0 100 0} vout $vout iin $pulse]
+  set rows [list "time v(a) v(y) i(vin)"]
+  foreach t [dict get $signal time] a [dict get $signal vin] y [dict get $signal vout] i [dict get $signal iin] {
+    lappend rows "$t $a $y $i"
+  }
+  return [join $rows \n]\n
+}
+
+proc job_waves {first second step} {
+  set folder [test_build measure_job]
+  betsi::spice::write_file [file join $folder wave_0.txt] [two_edges $first $second]
+  set edges [list {name e1 in rise out fall from 5e-12 to 55e-12} {name e2 in fall out rise from 55e-12 to 100e-12}]
+  set spec [dict create id 0 file wave_0.txt edges $edges probe 0 step $step ramps {10e-12 10e-12} count 40]
+  return [betsi::measure::job_waves $folder [dict create thresholds $::th vdd $::vdd waves [list $spec]]]
+}
+
+test measure-6.3 {a step exactly at the bound resolves the run, with the shorter edge first or second} -body {
+  set first [job_waves 5 8 1e-13]
+  set second [job_waves 8 5 1e-13]
+  list [dict get $first resolved_0] [dict get $second resolved_0] [dict get $first bound_0] [dict get $second bound_0] \
+    [dict get $first edge_0_e1] [dict get $first edge_0_e2]
+} -match close -result {1 1 1e-13 1e-13 4e-12 6.4e-12}
+
+test measure-6.4 {a step just above the bound does not} -body {
+  list [dict get [job_waves 5 8 1.001e-13] resolved_0] [dict get [job_waves 8 5 1.001e-13] resolved_0]
+} -result {0 0}
+
+test measure-6.5 {with output edges longer than the ramps the ramp sets the bound} -body {
+  set values [job_waves 20 30 2.5e-13]
+  list [dict get $values bound_0] [dict get $values resolved_0] [dict get [job_waves 20 30 2.51e-13] resolved_0]
+} -match close -result {2.5e-13 1 0}
+
+test measure-6.6 {a probe wave gives settling and edges, and no bound} -body {
+  set folder [test_build measure_probe]
+  betsi::spice::write_file [file join $folder wave_0.txt] [two_edges 5 8]
+  set edges [list {name e1 in rise out fall from 5e-12 to 55e-12} {name e2 in fall out rise from 55e-12 to 100e-12}]
+  set values [betsi::measure::job_waves $folder [dict create thresholds $th vdd $vdd waves [list [dict create id 0 file wave_0.txt edges $edges probe 1]]]]
+  list [dict keys $values] [dict get $values edge_0_e1] [dict get $values settle_0_e1] [dict get $values settle_0_e2]
+} -match close -result {{settle_0_e1 settled_0_e1 edge_0_e1 settle_0_e2 settled_0_e2 edge_0_e2} 4e-12 3.9e-12 6.9e-12}
+
 cleanupTests

@@ -8,6 +8,12 @@ namespace eval betsi::charz {
   variable probe_rounds 6
   variable first_window 1e-9
   variable plain_tolerance 0.005
+  # A measured transient's largest step is its fastest edge over step_count. It is set from the
+  # expected edge with a fifth to spare, because an edge read on a probe's coarse step runs long.
+  variable step_count 40
+  variable step_margin 0.8
+  # Each round that adds points can need one more to rerun them
+  variable round_limit [expr {2 * (2 * $betsi::grid::extra_points + 1)}]
 }
 
 proc betsi::charz::fmt {value} {
@@ -87,7 +93,7 @@ proc betsi::charz::vector_index {base levels} {
 
 # Operating points of every input vector, each written for .ic, with the leakage power that
 # the supply and the input sources deliver
-proc betsi::charz::op_job {ctx base} {
+proc betsi::charz::op_parts {ctx base} {
   set vdd [dict get $ctx vdd]
   set sources {}
   foreach pin [betsi::cells::inputs $base] {
@@ -115,7 +121,12 @@ proc betsi::charz::op_job {ctx base} {
     title "operating points of [betsi::kit::cell_name $base [dict get $ctx flavour]] at [dict get $ctx corner]" \
     models [dict get $ctx models] netlist [netlist $ctx $base] vdd [fmt $vdd] \
     sources [join $sources \n] instance [instance $ctx $base] temp [lindex $temps 0] vectors [join $lines \n]]]
-  return [betsi::spice::job $deck [includes $ctx $base] [dict create temps $temps measures $measures files $files]]
+  set nodes [lmap port [betsi::cells::ports $base] {node $port}]
+  return [list $deck [includes $ctx $base] [dict create temps $temps measures $measures files $files ic_nodes $nodes]]
+}
+
+proc betsi::charz::op_job {ctx base} {
+  return [betsi::spice::job {*}[op_parts $ctx $base]]
 }
 
 # An output's DC level in input vector n, from the stored operating point
@@ -148,6 +159,10 @@ proc betsi::charz::ramp {ctx slew edge} {
   return [expr {$slew * [dict get $th derate] / $share}]
 }
 
+proc betsi::charz::ramps {ctx slew} {
+  return [list [ramp $ctx $slew rise] [ramp $ctx $slew fall]]
+}
+
 proc betsi::charz::timing {ctx slew settle} {
   variable lead
   variable hold
@@ -178,13 +193,44 @@ proc betsi::charz::out_edge {sense in} {
   return [expr {$in eq "rise" ? "fall" : "rise"}]
 }
 
-# A transient job over points {slew load} of one arc in one side state.
-# settle is the probe's settling time. The stored operating point goes in as .ic without uic:
-# ngspice then holds those nodes while it solves the rest, which brings the devices' internal
-# nodes along. With uic they would start at 0 V, since ngspice takes no .ic on an OSDI
+# A point of a transient job: its slew and load, the settling time that spaces its edges, and its
+# largest time step
+proc betsi::charz::point {slew load settle step} {
+  foreach name {settle step} {
+    set value [set $name]
+    if {![betsi::is_number $value] || $value <= 0} {
+      error "a point at [fmt $slew] s and [fmt $load] F needs a positive $name, not \"$value\""
+    }
+  }
+  return [dict create slew $slew load $load settle $settle step $step]
+}
+
+# A probe's largest step is a share of its run. A probe only finds how long the output takes and
+# about how long its edges are, and no probe figure reaches a table.
+proc betsi::charz::probe_step {ctx slew settle} {
+  return [expr {[dict get [timing $ctx $slew $settle] end] / 200.0}]
+}
+
+# A measured transient's largest step: the shorter of its ramps and the output edge expected,
+# over step_count, with step_margin to spare
+proc betsi::charz::largest_step {ctx slew expected} {
+  variable step_count
+  variable step_margin
+  return [fmt [expr {$step_margin * [betsi::measure::step_bound [ramps $ctx $slew] [list $expected] $step_count]}]]
+}
+
+# A measured point from what is expected there: {settle edge}
+proc betsi::charz::planned {ctx slew load expected} {
+  return [point $slew $load [dict get $expected settle] [largest_step $ctx $slew [dict get $expected edge]]]
+}
+
+# A transient job over points of one arc in one side state. The stored operating point goes in as
+# .ic without uic: ngspice then holds those nodes while it solves the rest, which brings the devices'
+# internal nodes along. With uic they would start at 0 V, since ngspice takes no .ic on an OSDI
 # internal node, and a NAND2 stack node fell from 0.67 V to 0.22 V at the first step.
 # stored 0 lets the transient solve its own operating point; the stored one still gives the output's levels.
-proc betsi::charz::arc_job {ctx base arc side points settle op_key {probe 0} {stored 1}} {
+proc betsi::charz::arc_job {ctx base arc side points op_key {probe 0} {stored 1}} {
+  variable step_count
   set vdd [dict get $ctx vdd]
   set pin [dict get $arc related]
   set out [dict get $arc pin]
@@ -201,31 +247,40 @@ proc betsi::charz::arc_job {ctx base arc side points settle op_key {probe 0} {st
   set waves {}
   set k 0
   foreach point $points {
-    lassign $point slew load
-    set timing [timing $ctx $slew $settle]
+    set slew [dict get $point slew]
+    set step [fmt [dict get $point step]]
+    set timing [timing $ctx $slew [dict get $point settle]]
     set end [dict get $timing end]
-    set step [expr {min([dict get $timing rise], [dict get $timing fall]) / 20.0}]
-    set most [expr {$end / 200.0}]
-    lappend lines "alter @vin\[pwl\] = \[ [pwl $ctx $timing] \]" "alter cload = [fmt $load]"
-    lappend lines "tran [fmt $step] [fmt $end] 0 [fmt $most]"
+    set print [expr {min([dict get $timing rise], [dict get $timing fall]) / 20.0}]
+    lappend lines "alter @vin\[pwl\] = \[ [pwl $ctx $timing] \]" "alter cload = [fmt [dict get $point load]]"
+    lappend lines "tran [fmt $print] [fmt $end] 0 $step"
     lappend lines "wrdata wave_$k.txt v([node $pin]) v([node $out]) i(vin)" "destroy all"
     set edges [list \
       [dict create name e1 in rise out [out_edge $sense rise] from [dict get $timing start] to [dict get $timing second] level $high_level] \
       [dict create name e2 in fall out [out_edge $sense fall] from [dict get $timing second] to $end level $low_level]]
-    lappend waves [dict create id $k file wave_$k.txt edges $edges probe $probe]
+    set wave [dict create id $k file wave_$k.txt edges $edges probe $probe]
+    if {!$probe} {
+      dict set wave step $step
+      dict set wave ramps [list [dict get $timing rise] [dict get $timing fall]]
+      dict set wave count $step_count
+    }
+    lappend waves $wave
     incr k
   }
-  lassign [lindex $points 0] slew load
+  set first [lindex $points 0]
   set temps [betsi::spice::deck_temperatures [list [dict get $ctx temp]]]
   set deck [betsi::spice::render arc.sp [list \
     title "[betsi::kit::cell_name $base [dict get $ctx flavour]] $pin to $out ([betsi::cells::when $side]) at [dict get $ctx corner]" \
     models [dict get $ctx models] netlist [netlist $ctx $base] ic $ic vdd [fmt $vdd] sides [join $sides \n] \
-    pin [node $pin] pwl [pwl $ctx [timing $ctx $slew $settle]] instance [instance $ctx $base] out [node $out] \
-    load [fmt $load] temp [lindex $temps 0] points [join $lines \n]]]
+    pin [node $pin] pwl [pwl $ctx [timing $ctx [dict get $first slew] [dict get $first settle]]] \
+    instance [instance $ctx $base] out [node $out] load [fmt [dict get $first load]] temp [lindex $temps 0] \
+    points [join $lines \n]]]
   set meta [dict create temps $temps vdd $vdd thresholds [dict get $ctx thresholds] waves $waves]
   return [betsi::spice::job $deck [includes $ctx $base] $meta]
 }
 
+# A measured point's tables and charges, with its settling time, its shorter output edge and
+# whether its step resolved the run's fastest edge
 proc betsi::charz::point_values {key k sense} {
   set values [betsi::spice::results $key]
   set found [dict create]
@@ -235,6 +290,9 @@ proc betsi::charz::point_values {key k sense} {
     dict set found ${out}_transition [dict get $values s_${k}_$e]
     dict set found charge_$in [dict get $values q_${k}_$e]
   }
+  dict set found settle [expr {max([dict get $values settle_${k}_e1], [dict get $values settle_${k}_e2])}]
+  dict set found edge [expr {min([dict get $values edge_${k}_e1], [dict get $values edge_${k}_e2])}]
+  dict set found resolved [dict get $values resolved_$k]
   return $found
 }
 
@@ -242,22 +300,98 @@ proc betsi::charz::arc_name {arc} {
   return "[dict get $arc related]>[dict get $arc pin]:[dict get $arc sense]"
 }
 
-# A whole library's cells at one corner, stage by stage so that every stage runs its jobs together
+# A whole library's cells at one corner, stage by stage so that every stage runs its jobs together.
+# Returns the cells, the stored-point checks, the job keys of each cell and the grid's round counts.
 proc betsi::charz::characterise {ctx bases} {
   set tag [dict get $ctx flavour]_[dict get $ctx corner]
   set ops [dict create]
+  set keys [dict create]
   foreach base $bases {
     dict set ops $base [op_job $ctx $base]
+    dict lappend keys $base [dict get $ops $base]
   }
   betsi::spice::run_jobs $tag.op
   set arcs [probe $ctx $bases $ops]
-  lassign [grid_rounds $ctx $arcs $ops] axes done
-  set plain [plain_check $ctx $bases $arcs $axes $ops]
+  lassign [estimate $ctx $arcs $ops] estimates jobs
+  set grid [grid_rounds $ctx $arcs $ops $estimates]
+  set axes [dict get $grid axes]
+  set done [dict get $grid done]
+  set plain [plain_check $ctx $bases $arcs $axes $done $ops]
+  dict for {name items} $arcs {
+    set base [lindex [split $name /] 0]
+    foreach item $items {
+      dict lappend keys $base {*}[dict get $item probes]
+    }
+  }
+  foreach job [concat $jobs [dict get $grid jobs] [dict get $plain jobs]] {
+    lassign $job name key
+    dict lappend keys [lindex [split $name /] 0] $key
+  }
   set cells [dict create]
   foreach base $bases {
     dict set cells $base [gather $ctx $base $arcs $axes $done [dict get $ops $base]]
   }
-  return [dict create cells $cells plain $plain]
+  return [dict create cells $cells plain [dict get $plain report] keys $keys \
+    rounds [dict get $grid rounds] reruns [dict get $grid reruns]]
+}
+
+# What a cell's stored tables must have come from: its operating-point job, which holds the
+# netlist, models, corner and code, with the thresholds and the cell table's entry that the
+# transients also depend on
+proc betsi::charz::stamp {ctx base} {
+  set key [betsi::spice::key {*}[op_parts $ctx $base]]
+  return [betsi::spice::sha256 [join [list $key [dict get $ctx thresholds] [dict get $ctx header] [betsi::cells::get $base]] \n]]
+}
+
+# Why a cell stored in folder can't be used as it is, or "" when it can
+proc betsi::charz::stale {ctx folder base} {
+  set path [file join $folder $base.tcl]
+  if {![file isfile $path]} {
+    return "no stored tables"
+  }
+  set stored [betsi::spice::read_file $path]
+  if {[catch {dict size $stored}] || ![dict exists $stored stamp] || ![dict exists $stored cell] || ![dict exists $stored keys]} {
+    return "its stored tables carry no record of the jobs they came from"
+  }
+  if {[dict get $stored stamp] ne [stamp $ctx $base]} {
+    return "its netlist, models, corner, thresholds or code changed since its tables were stored"
+  }
+  return ""
+}
+
+# The cells of a library. Those in bases are characterised now. The other members are read back
+# from folder, and a member whose stored tables are stale is characterised again.
+# Returns {cells found again}: again holds each member characterised again, with the reason.
+proc betsi::charz::library {ctx folder members bases} {
+  set again [dict create]
+  foreach base $members {
+    if {$base ni $bases} {
+      set reason [stale $ctx $folder $base]
+      if {$reason ne ""} {
+        dict set again $base $reason
+      }
+    }
+  }
+  set run {}
+  foreach base $members {
+    if {$base in $bases || [dict exists $again $base]} {
+      lappend run $base
+    }
+  }
+  set found [characterise $ctx $run]
+  dict for {base cell} [dict get $found cells] {
+    betsi::spice::write_file [file join $folder $base.tcl] \
+      [dict create stamp [stamp $ctx $base] keys [dict get $found keys $base] cell $cell]
+  }
+  set cells [dict create]
+  foreach base $members {
+    if {[dict exists $found cells $base]} {
+      dict set cells $base [dict get $found cells $base]
+    } else {
+      dict set cells $base [dict get [betsi::spice::read_file [file join $folder $base.tcl]] cell]
+    }
+  }
+  return [dict create cells $cells found $found again $again]
 }
 
 # The probe: one transient per arc and side state at the slowest start point, its window doubled
@@ -271,7 +405,7 @@ proc betsi::charz::probe {ctx bases ops} {
     lassign [start_grid $ctx $base] slews loads
     foreach arc [betsi::cells::arcs $base] {
       foreach side [dict get $arc states] {
-        lappend work [dict create base $base arc $arc side $side slews $slews loads $loads window $first_window]
+        lappend work [dict create base $base arc $arc side $side slews $slews loads $loads window $first_window probes {}]
       }
     }
   }
@@ -282,9 +416,12 @@ proc betsi::charz::probe {ctx bases ops} {
     set next {}
     foreach item $work {
       if {![dict exists $item settle]} {
-        set point [list [list [lindex [dict get $item slews] end] [lindex [dict get $item loads] end]]]
-        dict set item probe [arc_job $ctx [dict get $item base] [dict get $item arc] [dict get $item side] $point \
-          [dict get $item window] [dict get $ops [dict get $item base]] 1]
+        set slew [lindex [dict get $item slews] end]
+        set window [dict get $item window]
+        set point [point $slew [lindex [dict get $item loads] end] $window [probe_step $ctx $slew $window]]
+        dict set item probe [arc_job $ctx [dict get $item base] [dict get $item arc] [dict get $item side] [list $point] \
+          [dict get $ops [dict get $item base]] 1]
+        dict lappend item probes [dict get $item probe]
       }
       lappend next $item
     }
@@ -318,91 +455,243 @@ proc betsi::charz::unsettled {work} {
   return $count
 }
 
-# The start grid, then rounds of refinement on the merged tables until no interval is flagged
-# or the axes are full. Returns {axes done}: each arc's final axes, and {arc slew load: [per state values]}.
-proc betsi::charz::grid_rounds {ctx arcs ops} {
+# Every start point of each arc and side state probed in the probe's window, for the point's own
+# settling time and the output edge to expect. A settling time read on a probe's step can be early
+# by up to one step, so the step is added. Returns {estimates jobs}: estimates as
+# {arc name: {state: {slew: {load: {settle edge}}}}}, jobs as [{arc name, key}].
+proc betsi::charz::estimate {ctx arcs ops} {
   set tag [dict get $ctx flavour]_[dict get $ctx corner]
-  set done [dict create]
+  set pending {}
+  dict for {name items} $arcs {
+    set i 0
+    foreach item $items {
+      set settle [dict get $item settle]
+      set points {}
+      foreach slew [dict get $item slews] {
+        foreach load [dict get $item loads] {
+          lappend points [point $slew $load $settle [probe_step $ctx $slew $settle]]
+        }
+      }
+      lappend pending [list $name $i $points [arc_job $ctx [dict get $item base] [dict get $item arc] \
+        [dict get $item side] $points [dict get $ops [dict get $item base]] 1]]
+      incr i
+    }
+  }
+  betsi::spice::run_jobs $tag.estimate
+  set estimates [dict create]
+  set jobs {}
+  foreach job $pending {
+    lassign $job name i points key
+    lappend jobs [list $name $key]
+    set values [betsi::spice::results $key]
+    set k 0
+    foreach point $points {
+      set slew [dict get $point slew]
+      set load [dict get $point load]
+      if {!([dict get $values settled_${k}_e1] && [dict get $values settled_${k}_e2])} {
+        error "$tag: $name, side state $i, did not settle at [fmt $slew] s and [fmt $load] F within the probe's window"
+      }
+      dict set estimates $name $i $slew $load [dict create \
+        settle [expr {max([dict get $values settle_${k}_e1], [dict get $values settle_${k}_e2]) + [dict get $point step]}] \
+        edge [expr {min([dict get $values edge_${k}_e1], [dict get $values edge_${k}_e2])}]]
+      incr k
+    }
+  }
+  return [list $estimates $jobs]
+}
+
+# The points of axis on either side of value, or value alone when it lies on the axis
+proc betsi::charz::bracket {axis value} {
+  set lower ""
+  set upper ""
+  foreach x $axis {
+    if {$x <= $value} {
+      set lower $x
+    }
+    if {$x >= $value && $upper eq ""} {
+      set upper $x
+    }
+  }
+  if {$lower eq "" || $upper eq ""} {
+    error "[fmt $value] lies outside the axis [fmt [lindex $axis 0]] to [fmt [lindex $axis end]]"
+  }
+  return [expr {$lower == $upper ? [list $lower] : [list $lower $upper]}]
+}
+
+# What to expect at a new point of an arc's state from the measured points around it: the longest
+# settling time (with the step it was read on) and the shortest output edge. Both grow with slew
+# and load, so the corners bound the point.
+proc betsi::charz::neighbours {measured slews loads slew load} {
+  set settle 0.0
+  set edge ""
+  foreach s [bracket $slews $slew] {
+    foreach l [bracket $loads $load] {
+      set values [dict get $measured $s $l]
+      set settle [expr {max($settle, [dict get $values settle] + [dict get $values point step])}]
+      if {$edge eq "" || [dict get $values edge] < $edge} {
+        set edge [dict get $values edge]
+      }
+    }
+  }
+  return [dict create settle $settle edge $edge]
+}
+
+# Rounds of measured transients: the start grid, then each arc's refined points, until no interval
+# is flagged or the axes are full. Each point's step comes from the edge expected there; a point
+# whose step turns out longer than its measured edges allow runs once more with those edges.
+# Returns {axes done rounds reruns jobs}: done as {arc name: {slew: {load: [values per state]}}}.
+proc betsi::charz::grid_rounds {ctx arcs ops estimates} {
+  variable round_limit
+  set tag [dict get $ctx flavour]_[dict get $ctx corner]
+  set measured [dict create]
+  set expected $estimates
   set axes [dict create]
+  set rerun [dict create]
+  set jobs {}
   dict for {name items} $arcs {
     set first [lindex $items 0]
     dict set axes $name [list [dict get $first slews] [dict get $first loads]]
   }
   for {set round 0} {1} {incr round} {
-    set pending [dict create]
+    set pending {}
     dict for {name items} $arcs {
       lassign [dict get $axes $name] slews loads
-      set points {}
-      foreach slew $slews {
-        foreach load $loads {
-          if {![dict exists $done $name $slew $load]} {
-            lappend points [list $slew $load]
+      set i 0
+      foreach item $items {
+        set points {}
+        foreach slew $slews {
+          foreach load $loads {
+            if {![dict exists $measured $name $i $slew $load]} {
+              lappend points [planned $ctx $slew $load [dict get $expected $name $i $slew $load]]
+            }
           }
         }
-      }
-      if {[llength $points]} {
-        set keys {}
-        foreach item $items {
-          lappend keys [arc_job $ctx [dict get $item base] [dict get $item arc] [dict get $item side] $points \
-            [dict get $item settle] [dict get $ops [dict get $item base]]]
+        if {[llength $points]} {
+          lappend pending [list $name $i $points [arc_job $ctx [dict get $item base] [dict get $item arc] \
+            [dict get $item side] $points [dict get $ops [dict get $item base]]]]
         }
-        dict set pending $name [list $points $keys]
+        incr i
       }
     }
-    if {![dict size $pending]} {
-      return [list $axes $done]
+    if {![llength $pending]} {
+      break
+    }
+    if {$round >= $round_limit} {
+      error "$tag: the tables still had points to run after $round_limit rounds"
     }
     betsi::spice::run_jobs $tag.grid$round
-    dict for {name job} $pending {
-      lassign $job points keys
+    foreach job $pending {
+      lassign $job name i points key
+      lappend jobs [list $name $key]
+      set sense [dict get [lindex [dict get $arcs $name] $i] arc sense]
       set k 0
       foreach point $points {
-        set states {}
-        foreach key $keys item [dict get $arcs $name] {
-          lappend states [point_values $key $k [dict get $item arc sense]]
+        set slew [dict get $point slew]
+        set load [dict get $point load]
+        set values [point_values $key $k $sense]
+        if {[dict get $values resolved]} {
+          dict set measured $name $i $slew $load [dict merge $values [dict create point $point]]
+        } elseif {[dict exists $rerun $name $i $slew $load]} {
+          error "$tag: $name, side state $i, at [fmt $slew] s and [fmt $load] F: a step of [fmt [dict get $point step]] s is still longer than the measured edges allow"
+        } else {
+          dict set rerun $name $i $slew $load 1
+          dict set expected $name $i $slew $load [dict create settle [expr {[dict get $values settle] + [dict get $point step]}] \
+            edge [dict get $values edge]]
         }
-        dict set done $name {*}$point $states
         incr k
       }
     }
     dict for {name items} $arcs {
       lassign [dict get $axes $name] slews loads
-      set tables [dict values [merged_tables [dict get $done $name] $slews $loads]]
+      if {![complete $measured $name [llength $items] $slews $loads]} {
+        continue
+      }
+      set tables [dict values [merged_tables [arc_view $measured $name [llength $items] $slews $loads] $slews $loads]]
       lassign [start_grid $ctx [dict get [lindex $items 0] base]] start_slews start_loads
       set more_slews [betsi::grid::refine_axis $slews $tables [llength $start_slews]]
       set more_loads [betsi::grid::refine_axis $loads [lmap table $tables {betsi::grid::transpose $table}] [llength $start_loads]]
-      dict set axes $name [list [betsi::grid::merge_axis $slews $more_slews] [betsi::grid::merge_axis $loads $more_loads]]
+      set new_slews [betsi::grid::merge_axis $slews $more_slews]
+      set new_loads [betsi::grid::merge_axis $loads $more_loads]
+      dict set axes $name [list $new_slews $new_loads]
+      for {set i 0} {$i < [llength $items]} {incr i} {
+        foreach slew $new_slews {
+          foreach load $new_loads {
+            if {![dict exists $measured $name $i $slew $load]} {
+              dict set expected $name $i $slew $load [neighbours [dict get $measured $name $i] $slews $loads $slew $load]
+            }
+          }
+        }
+      }
     }
   }
+  set done [dict create]
+  dict for {name items} $arcs {
+    lassign [dict get $axes $name] slews loads
+    dict set done $name [arc_view $measured $name [llength $items] $slews $loads]
+  }
+  return [dict create axes $axes done $done rounds $round reruns [dict size $rerun] jobs $jobs]
+}
+
+proc betsi::charz::complete {measured name count slews loads} {
+  for {set i 0} {$i < $count} {incr i} {
+    foreach slew $slews {
+      foreach load $loads {
+        if {![dict exists $measured $name $i $slew $load]} {
+          return 0
+        }
+      }
+    }
+  }
+  return 1
+}
+
+# {slew: {load: [values of each side state]}} of one arc
+proc betsi::charz::arc_view {measured name count slews loads} {
+  set view [dict create]
+  foreach slew $slews {
+    foreach load $loads {
+      set states {}
+      for {set i 0} {$i < $count} {incr i} {
+        lappend states [dict get $measured $name $i $slew $load]
+      }
+      dict set view $slew $load $states
+    }
+  }
+  return $view
 }
 
 # Once per cell, a transient that solves its own operating point against one from the stored point,
-# at the third slew and load of the cell's first arc in name order
-proc betsi::charz::plain_check {ctx bases arcs axes ops} {
+# at the third slew and load of the cell's first arc in name order, each with that point's window and step
+proc betsi::charz::plain_check {ctx bases arcs axes done ops} {
   set tag [dict get $ctx flavour]_[dict get $ctx corner]
   set checks [dict create]
+  set jobs {}
   foreach base $bases {
     set name [lindex [lsort [lsearch -all -inline -glob [dict keys $arcs] $base/*]] 0]
     set item [lindex [dict get $arcs $name] 0]
     lassign [dict get $axes $name] slews loads
-    set point [list [lindex $slews 2] [lindex $loads 2]]
-    set common [list $ctx $base [dict get $item arc] [dict get $item side] [list $point] [dict get $item settle] [dict get $ops $base]]
-    dict set checks $base [list $name $point [arc_job {*}$common 0 0] [arc_job {*}$common] [dict get $item arc sense]]
+    set at [list [lindex $slews 2] [lindex $loads 2]]
+    set point [dict get [lindex [dict get $done $name {*}$at] 0] point]
+    set common [list $ctx $base [dict get $item arc] [dict get $item side] [list $point] [dict get $ops $base]]
+    set plain [arc_job {*}$common 0 0]
+    set stored [arc_job {*}$common]
+    lappend jobs [list $name $plain] [list $name $stored]
+    dict set checks $base [list $name $at $plain $stored [dict get $item arc sense]]
   }
   betsi::spice::run_jobs $tag.plain
   set report {}
   dict for {base check} $checks {
-    lassign $check name point plain stored sense
+    lassign $check name at plain stored sense
     set own [point_values $plain 0 $sense]
     set from_stored [point_values $stored 0 $sense]
     if {[catch {same_start $own $from_stored} message]} {
-      error "$tag: $name at [join $point {, }]: $message"
+      error "$tag: $name at [join $at {, }]: $message"
     }
     foreach key {cell_rise cell_fall rise_transition fall_transition} {
       lappend report [list $base $name $key [dict get $own $key] [dict get $from_stored $key]]
     }
   }
-  return $report
+  return [dict create report $report jobs $jobs]
 }
 
 proc betsi::charz::same_start {own from_stored} {

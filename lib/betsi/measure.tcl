@@ -178,7 +178,25 @@ proc betsi::measure::settle {wave vdd th edge} {
   return [list settle [expr {$last - $t_in}] settled [expr {abs($end - $level) <= 0.005 * $vdd}]]
 }
 
-# What a job's waves give: per wave w and edge e, d_w_e, s_w_e and q_w_e (or settle_w_e and settled_w_e for a probe)
+# The largest step that resolves a run's fastest edge: the shorter of the input ramps and the
+# output edges (each between its slew thresholds), divided by count
+proc betsi::measure::step_bound {ramps edges count} {
+  set times [concat $ramps $edges]
+  if {![llength $times] || !($count >= 1)} {
+    error "a step bound needs edge times and a count of one or more"
+  }
+  foreach time $times {
+    if {![betsi::is_number $time] || $time <= 0} {
+      error "an edge of \"$time\" s can't bound a time step"
+    }
+  }
+  return [expr {[tcl::mathfunc::min {*}$times] / $count}]
+}
+
+# What a job's waves give, per wave w and edge e. A measuring wave gives d_w_e, s_w_e, q_w_e,
+# settle_w_e and edge_w_e (the output's time between its slew thresholds), and for the wave bound_w
+# and resolved_w (1 when its largest step lay within the bound). A probe wave gives settle_w_e and
+# settled_w_e, and edge_w_e once settled.
 proc betsi::measure::job_waves {folder meta} {
   set values [dict create]
   if {![dict exists $meta waves]} {
@@ -190,22 +208,35 @@ proc betsi::measure::job_waves {folder meta} {
     set w [dict get $spec id]
     set path [file join $folder [dict get $spec file]]
     set wave [read_wave $path {time vin vout iin}]
+    set probe [expr {[dict exists $spec probe] && [dict get $spec probe]}]
+    set edges {}
     foreach edge [dict get $spec edges] {
       set e [dict get $edge name]
-      if {[dict exists $spec probe] && [dict get $spec probe]} {
+      if {[catch {
         set found [settle $wave $vdd $th $edge]
         dict set values settle_${w}_$e [dict get $found settle]
-        dict set values settled_${w}_$e [dict get $found settled]
-        continue
-      }
-      if {[catch {
-        set found [edge $wave $vdd $th $edge]
-        dict set values d_${w}_$e [dict get $found delay]
-        dict set values s_${w}_$e [dict get $found slew]
-        dict set values q_${w}_$e [charge $wave $edge]
+        if {$probe} {
+          dict set values settled_${w}_$e [dict get $found settled]
+          if {[dict get $found settled]} {
+            dict set values edge_${w}_$e [expr {[dict get [edge $wave $vdd $th $edge] slew] * [dict get $th derate]}]
+          }
+        } else {
+          set found [edge $wave $vdd $th $edge]
+          dict set values d_${w}_$e [dict get $found delay]
+          dict set values s_${w}_$e [dict get $found slew]
+          dict set values q_${w}_$e [charge $wave $edge]
+          dict set values edge_${w}_$e [expr {[dict get $found slew] * [dict get $th derate]}]
+          lappend edges [dict get $values edge_${w}_$e]
+        }
       } message]} {
         error "wave [dict get $spec file], edge $e: $message"
       }
+    }
+    if {!$probe && [dict exists $spec step]} {
+      set bound [step_bound [dict get $spec ramps] $edges [dict get $spec count]]
+      dict set values bound_$w $bound
+      # the deck carries the step to nine digits
+      dict set values resolved_$w [expr {[dict get $spec step] <= $bound * (1 + 1e-9)}]
     }
     file delete $path
   }
