@@ -3,9 +3,12 @@ Design review
 
 The first table holds the findings of the review of the plan, one row per
 finding, with what we did about each and the test or run that covers it. The
-second holds the cases of a second review of the plan. A finding or case whose
-part is not built yet names the part that will carry it, and that part stands
-in ``signoff/pending`` until it is built.
+second holds the cases of a second review of the plan. Two more reviews
+followed, one of the revised plan and one of the plan's latest changes, and
+their findings carry on the numbering in the last two tables (15 to 21 and 22
+to 25). Where a later finding changed an earlier fix, the earlier row says so.
+A finding or case whose part is not built yet names the part that will carry
+it, and that part stands in ``signoff/pending`` until it is built.
 
 .. list-table:: Findings of the review of the plan
    :header-rows: 1
@@ -35,10 +38,12 @@ in ``signoff/pending`` until it is built.
        by 99.9% at 12.5 mV.
      - high
      - Tables start at VDS = 10 mV and a query below that is an error.
-       Current is interpolated as ln(ID / (1 - exp(-VDS/VT))).
-     - The device tables (not built yet), with a table test in the first VDS
-       interval and a test that a query at VDS = 0 fails. Listed as the
-       ``devices:spec:lut_*`` rows.
+       Current is interpolated as ln(ID / (1 - exp(-VDS/VT))). Finding 22
+       later took current and gds down to VDS = 0.
+     - The device tables (not built yet), with a table test of current in
+       the first VDS interval and at VDS = 0, and a test that a gm/ID or
+       noise query below 10 mV fails. Listed as the ``devices:spec:lut_*``
+       rows.
    * - 3\. Kelvin fault at 125 C
      - Passed in kelvin, 125 C becomes 398.15 C. The cards return NaN above
        about 328 C, ngspice finds no operating point, and the fault's build
@@ -84,7 +89,8 @@ in ``signoff/pending`` until it is built.
      - high
      - Neither predictor is calibrated. Both use k = 1/2 and the same C, so
        each one's delay error is the error of its Ieff and C. Points outside
-       the fit window are marked.
+       the fit window are marked. Finding 25 later replaced k = 1/2 with a k
+       measured on the support cells.
      - The predictors (not built yet), with a test at one point against
        C*V/(2*Ieff) worked out separately. Listed as
        ``betsi:tid/predictors``.
@@ -242,5 +248,212 @@ in ``signoff/pending`` until it is built.
        (``tests/cases/review2/case5_inv_vds_trajectory.sp``).
      - holds
      - The capacitance tables get a VDS = 0 row and accept queries down to it.
-       The 10 mV floor stays for ID, gm/ID, gds and noise.
-     - ``signoff/pending``, ``betsi:review2/5``
+       The 10 mV floor stays for ID, gm/ID, gds and noise. Finding 22 later
+       took ID and gds down to VDS = 0 as well.
+     - ``signoff/pending``, ``betsi:review2/5``, and the device tables
+       (the ``devices:spec:lut_*`` rows)
+
+.. list-table:: Findings of the review of the revised plan
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 15\. No supply inside the model predictor's domain
+     - For nmos_rvt with one fin (m about 1.02, Vth(T0) about 0.335 V, kt1
+       about -0.046 V) the fit window's upper VGS edge at 125 C is about
+       0.249 V. The model's bias point VGS = V then needs V of at most
+       0.249 V, while its point VDS = V/2 needs at least 0.274 V to reach
+       4VT. The L and SL edges (0.186 V and 0.130 V) lie below the scan's
+       start at 0.25 V. If no model delay were written outside the window,
+       the model would give no f(V) and the sample's supply search could not
+       run.
+     - high
+     - The model predictor is evaluated over the whole scan, and a point
+       outside its window is marked as an extrapolation. Its crossing is
+       recorded with its distance above the window edge, and the report
+       gives "no supply inside its domain" for it.
+     - The supply search and the predictors (not built yet), with a test
+       that a crossing outside the window is marked. Listed as
+       ``betsi:tid/supply`` and ``betsi:tid/predictors``.
+   * - 16\. Undecided side inputs in exported paths
+     - ``write_path_spice`` takes the first cube of the Boolean difference
+       for the side inputs. In XNOR2xp5 and the SN output of FAx1 every side
+       input is undecided and is tied to ground, so an arc of positive sense
+       is replayed as Y = !A. Every later stage then switches the other way,
+       and the end point's measure times the wrong edge or none. AOI22xp5
+       pin A1 gets B1 = B2 = 0, which is not its slowest side state.
+     - high
+     - Before each export the side nets of every stage are held at its
+       arc's ``when`` state with ``set_case_analysis``, and the design is
+       timed again. The ``paths`` bench checks the edge direction of each
+       stage in the replay against OpenSTA's path.
+     - The ``paths`` bench (not built yet) on the adder, which maps to
+       8 XNOR2xp5 on R, and on the every-cell design, with a test that a
+       swapped stage edge fails. Listed as ``R:spec:paths``,
+       ``L:spec:paths`` and ``SL:spec:paths``.
+   * - 17\. Literal supply in the TID corners
+     - The plan gave the tid25 and tid125 corners of ``R.toml`` a literal
+       ``vdd``. After the first full study (a median of 0.525 V, say) the
+       libraries would carry the new supply while signoff simulated the old
+       one, ``liberty`` would fail on the voltage, and the report step's own
+       check would stop ``make study``. Every 5 mV move of the supply would
+       do the same.
+     - medium
+     - The liberty step writes the TID corners, with the supply it used,
+       into ``build/signoff/<flavour>_<set>_corners.toml``, and the
+       configuration includes that file.
+     - The supply search and the TID corners (not built yet), with a test
+       that a library whose generated corner disagrees with it stops the
+       report step, and the first full study. Listed as
+       ``betsi:tid/supply``, the ``betsi:corner/<flavour>/tid25`` and
+       ``tid125`` rows, and ``betsi:review2/1``.
+   * - 18\. Kit-median gate parked in the pending list
+     - The plan let a predictor that missed the kit's 25% median stand in
+       the pending list, although a kit-median gate must fail CI and may
+       never stand there. A miss is plausible. A stack of three nmos_rvt
+       devices (nfin 3, 0.7 V, 25 C) carries 0.395 of one device's Ieff
+       rather than 1/3, so dividing by the depth makes NAND3xp33's fall about
+       19% slow before k adds its own error.
+     - medium
+     - The LUT predictor's kit median is a locked ``spec`` row
+       (``predict_kit``, tt only) fed by the ``predict`` bench, and a miss
+       fails CI. Stack currents are solved from the device tables instead of
+       divided by the depth. Finding 25 sets the scale k.
+     - The ``predict_kit`` row of each flavour, with a test of the stack
+       solver against the same stack simulated in ngspice. The ``predict``
+       bench is not built yet. Listed as ``R:spec:predict_kit``,
+       ``L:spec:predict_kit``, ``SL:spec:predict_kit`` and
+       ``betsi:tid/predictors``.
+   * - 19\. Where the kelvin patch is placed
+     - Planted inside the simulation layer, the kelvin patch would make the
+       deck say 298.15 while the request said 25. The log check would void
+       every run, no library would be written, and ``arcs`` would fail on a
+       missing file, which is the simulator-error outcome that the fault
+       must avoid.
+     - medium
+     - None needed. ``tests/faults/kelvin.patch`` changes
+       ``deck_temperatures`` in ``lib/betsi/spice.tcl``, where the
+       characteriser hands the corner's temperature to the simulation layer.
+       The deck and the log check both take their temperature from it, so
+       they agree and the library can be written at 298.15 C.
+     - The kelvin ``[[fault]]`` in ``signoff/R.toml``, which must fail
+       ``arcs``.
+   * - 20\. FAx1 transient that solves its own operating point
+     - FAx1_R with A rising, B = 0 and CI = 1 fails at its initial point
+       with "timestep too small; initial timepoint" at ``xdut.n_m0_g`` under
+       the characteriser's options (``klu method=gear reltol=1e-4
+       chgtol=1e-16 trtol=1``). ``reltol=1e-4`` alone causes it. At the
+       default ``reltol`` it runs, and so does the full set of options when
+       the transient starts from an ``op`` stored at the default ``reltol``.
+       The stored-point check runs one transient that solves its own point,
+       so it would void the whole FAx1 build. Such transients are also slow.
+       At the default ``reltol`` they took 7 to 107 s over the 18 side
+       states, and one ran past 120 s.
+     - high
+     - The comparison transient solves its own point at the default
+       ``reltol``, and FAx1 is budgeted in the CI sample by its count of
+       transients. The three cells built so far run the comparison under
+       the characteriser's own options.
+     - Not built yet. It waits for FAx1, listed as the
+       ``betsi:cell/<flavour>/<corner>/FAx1_ASAP7_75t_<flavour>`` rows, and
+       for the cost of its side states, listed as ``betsi:charz/op-cost``.
+   * - 21\. ABC fails on a library with no buffer
+     - Yosys 0.69's default ``abc -liberty`` script (with ``&nf``) stops
+       with "ABC failed with status B" when the library holds no buffer. The
+       sample library (INVx1, NAND2xp33, NAND3xp33) fails this way on a
+       4-bit adder, and so does a library of the kit's own tables for the
+       same three cells. With BUFx8 added the adder maps (37 cells). The
+       requirement that Yosys maps a small design onto every library written
+       could then never pass on the sample.
+     - medium
+     - Mapping uses ``abc -liberty LIB -script +strash;dch,-f;map;topo``,
+       which maps the adder onto the three cells. BUFx8 is still to join the
+       sample of every flavour as a study cell. Finding 23 shows why adding
+       BUFx8 alone would not be enough.
+     - The mapping step (not built yet) on every sample library in CI.
+       Listed as ``betsi:sta/mapping``.
+
+.. list-table:: Findings of the review of the plan's latest changes
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 22\. Stacks need current below VDS = 10 mV
+     - In XNOR2xp5_R, A to Y falling with B = 1, the fully-on device under
+       the switching one sits at 9.8 mV at 0.7 V, 3.4 mV at 0.6 V, 0.86 mV
+       at 0.5 V and 0.23 mV at 0.4 V (4.0 mV at 125 C and 0.5 V). Every scan
+       point near its crossing at 0.535 V would ask the tables below their
+       10 mV row, and the CI supply search would stop. MAJIxp5_R rising,
+       AOI22xp5 L and SL falling and NAND3xp33 pin A do the same.
+     - high
+     - Current is tabulated as ln(ID / (1 - exp(-VDS/VT))), which tends to
+       ln(gds0*VT) at VDS = 0. The tables gain rows at 0, 0.5, 1, 2.5 and
+       5 mV, and current and gds answer down to VDS = 0. gm/ID and noise
+       keep the 10 mV floor. For current this replaces the floor of
+       finding 2.
+     - The device tables (not built yet), through the ``lut`` bench over the
+       new interval and a test that solves the XNOR2xp5 stack against an
+       ngspice operating point. Listed as the ``devices:spec:lut_*`` rows,
+       with the stack solver under ``betsi:tid/predictors``.
+   * - 23\. A library that lacks BUFx8
+     - A BUFx8 that misses its bound is left out of its library, which then
+       holds no buffer. The default ABC script fails on it ("status B"), the
+       every-cell netlist no longer links and ``paths`` fails. None of that
+       can stand in the pending list, so one listed miss would fail CI.
+     - medium
+     - Mapping uses a script that needs no buffer (finding 21). The
+       every-cell design and the coverage rule of ``paths`` are built from
+       the cells that the library holds.
+     - The mapping step (not built yet), with a test that maps onto a
+       library without BUFx8. Listed as ``betsi:sta/mapping``, with the
+       coverage rule under ``R:spec:paths``, ``L:spec:paths`` and
+       ``SL:spec:paths``.
+   * - 24\. Transients abort at a long largest step
+     - In the predictors' bench (20 ps ramp, INVx1 driver, four INVx1 loads,
+       KLU, 0.7 V, 25 C, ``reltol=1e-4``) NAND3xp33_R aborts with "timestep
+       too small" at 144 ps when the largest step is 20 ps, and runs at
+       10 ps or less. BUFx8_R aborts at 1.145 ns with a 10 ps step and runs
+       at 5 ps. The failing node is the driver's output, so aborts are not
+       limited to FAx1 or to the initial point, and every bench is exposed.
+     - medium
+     - The characteriser sets the largest step of every transient it
+       measures (template ``decks/arc.sp``) from the fastest edge that the
+       transient must resolve, which is the shorter of its input ramps and
+       its output edges, divided by 40. The step is set to 0.8 of that
+       bound on the edge expected at the point and is held to the bound on
+       the edges the run measured. A point that misses runs once more, and
+       a second miss stops the build. A template added later must do the
+       same, and BUFx8 is budgeted beside FAx1.
+     - ``tests/step.test`` (INVx1_R at 320 ps within 0.3% of a run at a
+       0.1 ps step), ``tests/measure.test`` (a step exactly at the bound and
+       just above it), ``tests/charz.test`` (a rerun and a second miss), and
+       every library build, which runs each grid point at its own largest
+       step. The predictors' bench, where the aborts were seen, is not built
+       yet (``betsi:tid/predictors``).
+   * - 25\. k = 1/2 against the kit's tables
+     - For NAND3xp33_R (C to Y, 0.7 V, 25 C, bench load 2.46 fF, input slew
+       about 8 ps) the kit's table gives 23.1 ps rising and 28.6 ps falling.
+       With k = 1/2 the load alone gives about 39 ps and 32 ps, 39% above the
+       kit before the cell's own capacitance is added, so a kit-median gate
+       with k = 1/2 could never pass.
+     - high
+     - k is measured once per flavour and output edge on the support cells
+       INVx1 and NAND2xp33, as the ngspice bench delay over C*V/Ieff at
+       0.7 V and 25 C. It is applied unchanged to the study cells at every
+       supply and temperature, as Na et al. took their scale from inverters.
+       ``predict_kit`` judges the study cells only. The model predictor stays
+       out of the comparison at 0.7 V (case 2 of the second review) and
+       writes no delay there.
+     - The ``predict_kit`` row of each flavour, with a test that the support
+       cells' k is applied unchanged and that a support cell is left out of
+       the judged median. The ``predict`` bench is not built yet. Listed as
+       ``R:spec:predict_kit``, ``L:spec:predict_kit``,
+       ``SL:spec:predict_kit`` and ``betsi:tid/predictors``.

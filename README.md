@@ -9,7 +9,7 @@ The flow is a chain of steps, each reading the previous step's files under `buil
 | netlists | `bin/betsi netlists` | `build/netlists/<flavour>/<cell>.sp`: the cell and its `PM_*` parasitics from the kit `.sp`, devices renamed for OSDI |
 | liberty | `bin/betsi liberty --set sample\|full` | `build/lib/<set>/<flavour>_<corner>.lib` and a short report beside it |
 
-Every ngspice run goes through `lib/betsi/spice.tcl`. A deck is rendered from a template in `decks/`, and its results are cached under a SHA-256 key of the deck, the digests of the model card, netlist and OSDI library, the ngspice version and the measuring code. Jobs run through GNU parallel, one run folder and one ngspice thread each. A run that fails (an error line, a missing measure, a temperature in the log other than the one asked for) is never cached and stops the step with its deck and log named. The characteriser solves one operating point per cell, input vector and corner, starts every transient from it, and runs both edges of an arc in one transient on a 7 by 7 grid of slew and load that is refined where the tables bend. `doc/method.md` gives the method and `doc/design_review.rst` the review findings and what was done about each.
+Every ngspice run goes through `lib/betsi/spice.tcl`. A deck is rendered from a template in `decks/`, and its results are cached under a SHA-256 key of the deck, the digests of the model card, netlist and OSDI library, the ngspice version and the code that builds, runs, measures or judges a run. Jobs run through GNU parallel, one run folder and one ngspice thread each. A run that fails (an error line, a missing measure, a temperature in the log other than the one asked for) is never cached and stops the step with its deck and log named. The characteriser solves one operating point per cell, input vector and corner, starts every transient from it, and runs both edges of an arc in one transient on a 7 by 7 grid of slew and load that is refined where the tables bend. Each transient's largest time step is 1/40 of the fastest edge it must resolve (the shorter of the input ramp and the output edge), and is checked against the edges it measured. `bin/betsi liberty --cells A,B` characterises those cells and reads the rest of the set back from `build/charz/`, characterising again any stored cell whose netlist, models, corner or code has changed since. `doc/method.md` gives the method and `doc/design_review.rst` the review findings and what was done about each.
 
 ## Set-up
 
@@ -18,7 +18,7 @@ On a fresh machine of the project's kind (ngspice, the ASAP7 kit under `$PDK_ROO
     make study     # the characterisation: Liberty for the full cell set
     make check     # the tests, the CI sample and signoff, as CI runs them
 
-`make check` installs GNU parallel with apt when it is missing, runs the tcltest suites, builds the sample libraries, runs `signoff run` on `signoff/R.toml`, `L.toml`, `SL.toml` and `devices.toml` with `-D set=sample`, and prints `signoff/pending`. `.ci/run` calls it and ends with the unit tests' `N passed, N failed` line. Jobs use `nproc` cores; `BETSI_JOBS=N` or `bin/betsi liberty -j N` sets another count.
+`make check` installs GNU parallel with apt when it is missing, runs the tcltest suites, builds the sample libraries, runs `signoff run` on `signoff/R.toml`, `L.toml`, `SL.toml` and `devices.toml` with `-D set=sample`, and prints `signoff/pending`. `.ci/run` calls it and ends with the unit tests' `N passed, N failed` line. Jobs use `nproc` cores; `BETSI_JOBS=N` or `bin/betsi liberty -j N` sets another count, which must be a whole number of 1 or more.
 
 ## Sign-off
 

@@ -19,7 +19,7 @@ The instance in our decks follows the port order of the netlist's `.subckt` line
 
 Every ngspice run goes through `lib/betsi/spice.tcl`. A deck is rendered from a template in `decks/` (`op.sp` for operating points, `arc.sp` for transients) by replacing its `@name@` tokens. A token left without a value, or a value for a token the template lacks, is an error.
 
-A job is a rendered deck together with what its run must show: the temperatures of its analyses, the measures it prints, the waves it writes and the files it keeps. Its cache key is the SHA-256 of the rendered deck, the job's description, the `sha256sum` digests of the model card, the netlist, the OSDI library and `lib/betsi/measure.tcl`, and the ngspice version. The parent process takes each file's digest with `sha256sum` once per step, because a pure-Tcl SHA-256 of the OSDI library alone takes seconds. The cache keeps measured figures and not waves, which is why the key holds the job's description and the measuring code.
+A job is a rendered deck together with what its run must show: the temperatures of its analyses, the measures it prints, the waves it writes and the files it keeps. Its cache key is the SHA-256 of the rendered deck, the job's description, the `sha256sum` digests of the model card, the netlist and the OSDI library, the digests of the code that builds, runs, measures or judges a run, and the ngspice version. The code is every module in `lib/betsi/`, every template in `decks/` and `bin/betsi`, except `kit.tcl`, `liberty.tcl` and `pending.tcl`. Those three reach a run only through files the key already holds by content (the netlists, and the header's thresholds in the job's description) or never touch one, and leaving them out lets the card-swap fault rebuild only the cell whose netlist it changes. A new module is in the key unless it is added to that list. The deck's include paths are hashed by file name and content, so a copy of the project in another folder (signoff builds its faults in one) still finds the runs it shares with the original. The parent process takes each file's digest with `sha256sum` once per step, because a pure-Tcl SHA-256 of the OSDI library alone takes seconds. The cache keeps measured figures and not waves, which is why the key holds the job's description and the code.
 
 | Folder | Contents |
 |---|---|
@@ -28,11 +28,13 @@ A job is a rendered deck together with what its run must show: the temperatures 
 | `build/runs/<key>/` | the run folder: `deck.sp`, `.spiceinit`, `ngspice.log`, the waves; kept with a `FAILED` note when the run fails |
 | `build/cache/<key>/` | `deck.sp`, `ngspice.log`, `results.tcl` (the measured figures) and kept files such as `op_<n>.ic` |
 
-On a miss, `bin/betsi job <folder>` runs `ngspice -b` in a fresh run folder whose `.spiceinit` loads the OSDI library and sets `num_threads=1`. The run is a failed run if ngspice exits non-zero, the log holds an error line, or a measure is missing or not a number. It is also a failed run if the log shows no analysis temperature or another one than the deck asked for, if a wave or a file to keep is missing or garbled, or if a measurement on a wave fails. A failed run gets no default and is never cached. Its run folder is kept, and the step stops with a message naming the deck and the log.
+On a miss, `bin/betsi job <folder>` runs `ngspice -b` in a fresh run folder whose `.spiceinit` loads the OSDI library and sets `num_threads=1`. The run is a failed run if ngspice exits non-zero, the log holds an error line, or a measure is missing or not a number. It is also a failed run if the log shows no analysis temperature or another one than the deck asked for, if a wave or a file to keep is missing or garbled, or if a measurement on a wave fails. A kept node file (`op_<n>.ic`) must hold only comments and `.ic v(node) = value` lines with finite values, and must set at least the cell's supplies and pins. A failed run gets no default and is never cached. Its run folder is kept, and the step stops with a message naming the deck and the log.
+
+Error lines include `No such file or directory`, which is how `wrnodev` reports a file it could not write. The asap7 cards set `version`, `coremod`, `capmod` and `nseg`, which ngspice ignores with an "unrecognized parameter" warning on every run. Those four are accepted by name, and any other unrecognized parameter voids the run.
 
 Every deck sets its temperature with `option temp` in its `.control` block and uses no `reset`, because `reset` restores the netlist's options and silently puts every later analysis back at the first temperature. The log's "Doing analysis at TEMP" lines must then match the temperatures of the deck in order. A temperature outside -40 C to 125 C runs, and a note that it lies outside that range and extrapolates the models goes into the step's output, the library's report (`build/lib/<set>/<flavour>_<corner>.md`) and a comment at the top of the library. Far above that range the cards give NaN (at 398.15 C, for example) and ngspice finds no operating point, which is a failed run like any other.
 
-The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The number of jobs at once is `-j` on the command line, else `BETSI_JOBS`, else `nproc`. Each library step prints the transients it simulated, those it took from the cache, the CPU seconds from the job logs and the elapsed time, and writes the same into its report.
+The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The number of jobs at once is `-j` on the command line, else `BETSI_JOBS`, else `nproc`. Only a whole number of 1 or more is taken, and any other value stops the command before a deck is written. Each library step prints the transients it simulated, those it took from the cache, the CPU seconds from the job logs and the elapsed time, and writes the same into its report.
 
 ## Characterisation
 
@@ -42,9 +44,13 @@ The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The numb
 
 One `op.sp` deck per cell steps the input sources through every input vector. For each vector it solves the operating point, writes it with `wrnodev` as `.ic` lines (`op_<n>.ic`), and prints the leakage power, which is the power that the supply and the input sources deliver. A state whose leakage is not positive stops the step.
 
-### Probe
+### Probes
 
-For every arc and side state, one transient at the slowest start point (largest slew, largest load) finds how long the output takes to settle. The probe starts with a settling allowance of 1 ns and doubles it after every run in which the output has not come within 0.005 × VDD of its final level. The step fails if the output has not settled after six probe runs. `tests/charz.test` finds how many runs INVx1 needs from a 10 ps allowance, and checks that exactly that limit passes and one fewer fails. The settling time found sets the timing of every transient of that arc and side state. The input waits 0.2 times the settling time, rises, holds for 1.5 times the settling time, falls and holds again.
+For every arc and side state, one transient at the slowest start point (largest slew, largest load) finds how long the output takes to settle. The probe starts with a settling allowance of 1 ns and doubles it after every run in which the output has not come within 0.005 × VDD of its final level. The step fails if the output has not settled after six probe runs. `tests/charz.test` finds how many runs INVx1 needs from a 10 ps allowance, and checks that exactly that limit passes and one fewer fails.
+
+A second probe, the estimate, then runs every start point of the arc and side state in that window. It gives each point its own settling time (to 0.005 × VDD) and the length of its output edges between the slew thresholds. A probe's largest step is 1/200 of its run, which is coarse, so its settling time can be early by up to one step and the step is added to it. No probe figure reaches a table.
+
+Each measured transient is timed from its own settling time: the input waits 0.2 times it, rises, holds for 1.5 times it, falls and holds again.
 
 ### Start grid
 
@@ -55,7 +61,15 @@ Every table starts on 7 by 7 points, each axis a factor of 2 apart.
 | input slew | 5 ps × 0.7 V / VDD | 5 to 320 ps |
 | load | 0.72 fF × drive | INVx1 (drive 1) 0.72 to 46.08 fF, NAND2xp33 and NAND3xp33 (drive 0.5) 0.36 to 23.04 fF |
 
-One transient gives both edges of a point (the input rises, the output settles, the input falls). The input is a straight ramp from rail to rail whose time between the header's slew thresholds, divided by `slew_derate_from_library`, equals the index. Each transient starts from the stored operating point of its starting vector, given as `.ic` without `uic`. With `uic`, ngspice leaves the BSIM-CMG devices' internal nodes at 0 V, since they take no `.ic`, and a NAND2 stack node fell from 0.67 V to 0.22 V at the first step. Without `uic` ngspice holds the stored nodes while it solves the rest. The transients use KLU, gear integration, `reltol=1e-4`, `chgtol=1e-16` and `trtol=1`, with a print step of 1/20 of the shorter ramp and a largest step of 1/200 of the run.
+One transient gives both edges of a point (the input rises, the output settles, the input falls). The input is a straight ramp from rail to rail whose time between the header's slew thresholds, divided by `slew_derate_from_library`, equals the index. Each transient starts from the stored operating point of its starting vector, given as `.ic` without `uic`. With `uic`, ngspice leaves the BSIM-CMG devices' internal nodes at 0 V, since they take no `.ic`, and a NAND2 stack node fell from 0.67 V to 0.22 V at the first step. Without `uic` ngspice holds the stored nodes while it solves the rest. The transients use KLU, gear integration, `reltol=1e-4`, `chgtol=1e-16` and `trtol=1`, with a print step of 1/20 of the shorter ramp.
+
+### Time step
+
+The largest step of a measured transient is set from the fastest edge it must resolve, which is the shorter of its two input ramps and its output edges (each output edge between the slew thresholds). The bound is that edge divided by 40. Before the run the output edge is not known, so the step is set to 0.8 of the bound on the edge expected there. The run's length does not enter. After the run the step is held to the bound on the edges it measured. A point whose step was longer runs once more with its measured edge, and a second miss stops the step.
+
+At a start point the expected edge is the estimate's. At a point added by refinement it is the shortest edge, and the settling time is the longest (with the step it was read on), among the measured points around it. Both grow with slew and load, so these bound the new point.
+
+The earlier rule, 1/200 of the run, let INVx1_R at 320 ps run with steps of about 19 ps, and `fall_transition` at 11.52 fF came out 1.35% long (137.51 ps against 135.68 ps at a 0.1 ps step). `tests/step.test` runs the three INVx1_R points at 320 ps (5.76, 11.52 and 23.04 fF) through the probes and the measured transient, and holds all four tables to within 0.3% of a run at a 0.1 ps step (`tests/cases/invx1_fine_step.sp`, whose figures `tests/cases/invx1_fine_step.tcl` writes to `invx1_fine_step.tsv`).
 
 ### Measurement
 
@@ -63,11 +77,15 @@ ngspice writes the input, the output and the input current with `wrdata`, and `l
 
 ### Refinement
 
-For every interval of an axis we predict the midpoint error of linear interpolation from the parabola through the interval and each neighbour, relative to the larger end value. The prediction is the largest over the other axis and over the four tables (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`). Every interval predicted above 2% gets its midpoint, worst first, until the axis holds its 7 start points plus 6, and the new points are simulated in the next round. Rounds go on until no interval is flagged or the axis is full. The cap is a count of points, not a time. Refinement works on the merged tables, in which an arc holds its slowest side state at each point. Each library's report gives the grid sizes chosen and the largest remaining predicted error per axis.
+For every interval of an axis we predict the midpoint error of linear interpolation from the parabola through the interval and each neighbour, relative to the larger end value. The prediction is the largest over the other axis and over the four tables (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`). Every interval predicted above 2% gets its midpoint, worst first, until the axis holds its 7 start points plus 6, and the new points are simulated in the next round. An arc is refined once every point of its grid has been measured. Rounds go on until no interval is flagged or the axis is full. The cap is a count of points, not a time. A round that adds points can need one more to run some of them again, so more than 2 × (2 × 6 + 1) = 26 rounds stop the step. The library's report gives the rounds run and the points run again. Refinement works on the merged tables, in which an arc holds its slowest side state at each point. Each library's report gives the grid sizes chosen and the largest remaining predicted error per axis.
 
 ### Stored operating point check
 
-Once per cell, one transient started from the stored point is compared with one that solves its own operating point. This uses the cell's first arc in name order, its first side state, and the third slew and third load of its final grid. If any of the four tables differs by more than 0.5%, the step fails. The report lists both values for every cell.
+Once per cell, one transient started from the stored point is compared with one that solves its own operating point. This uses the cell's first arc in name order, its first side state, and the third slew and third load of its final grid, with that point's settling time and step. If any of the four tables differs by more than 0.5%, the step fails. The report lists both values for every cell.
+
+### Partial rebuilds
+
+`bin/betsi liberty --cells A,B` characterises the cells named and reads the other cells of the set back from `build/charz/<set>/<flavour>_<corner>/<cell>.tcl`. Each stored cell holds the keys of the jobs it came from and a stamp: the key of its operating-point job (which holds its netlist, the models, the corner and the code), with the thresholds, the header and the cell table's entry. A stored cell whose stamp no longer matches, or that is missing or unreadable, is characterised again in the same run, and the command says which and why.
 
 ### Pin capacitance and leakage
 
@@ -79,7 +97,7 @@ Each flavour and corner gives one library, `build/lib/<set>/<flavour>_<corner>.l
 
 | Part | Source |
 |---|---|
-| `time_unit`, `voltage_unit`, `current_unit`, `pulling_resistance_unit`, `leakage_power_unit`, `capacitive_load_unit` | the shipped INVBUF TT Liberty of the flavour, read at run time |
+| `time_unit`, `voltage_unit`, `current_unit`, `pulling_resistance_unit`, `leakage_power_unit`, `capacitive_load_unit` | the shipped INVBUF TT Liberty of the flavour, read at run time; every voltage is written in volts, so a `voltage_unit` other than `1V` stops the step |
 | input, output and slew thresholds, `slew_derate_from_library` | the same header |
 | `nom_voltage`, `nom_temperature`, `voltage_map`, `operating_conditions` (for example `PVT_0P7V_25C`) | the corner in `cells/asap7.tcl` |
 | `area` | the cell's `SIZE` in the kit LEF of the flavour |
@@ -104,15 +122,16 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `lock` | signoff | that the locked files are unchanged |
 | `faults` | signoff | each `[[fault]]` patch in `tests/faults/` is applied and its build run, and the check it names must fail |
 | `tests/kit.test` | tcltest | the netlist text for ngspice, cell extraction, a wrong kit (`nokit`), flavour or `PDK_ROOT`, LEF area, the Liberty header reader and unit scales |
-| `tests/spice.test` | tcltest | templates, temperatures in one session, forged logs, the cache key, failed runs (including 398.15 C), the temperature note, the stored operating point against the transient's own |
-| `tests/measure.test` | tcltest | delay, slew, charge and settling on waveforms with known crossings, swapped edges, and garbled wave files |
-| `tests/grid.test` | tcltest | interpolation off the grid, the worst side state in both orders, the 2% trigger and the cap of 6 points |
+| `tests/spice.test` | tcltest | templates, temperatures in one session, forged logs and log patterns, the cache key (a line added to any module, template or `bin/betsi` changes it), kept node files, failed runs (including 398.15 C and a non-zero exit code), the jobs option, the temperature note, the stored operating point against the transient's own |
+| `tests/measure.test` | tcltest | delay, slew, charge and settling on waveforms with known crossings, swapped edges, garbled wave files, and the step bound exactly at and just above its limit |
+| `tests/grid.test` | tcltest | interpolation off the grid, the worst side state in both orders, ragged tables, the 2% trigger and the cap of 6 points |
+| `tests/step.test` | tcltest | the INVx1_R points at 320 ps against a run at a 0.1 ps step (0.3%) |
 | `tests/handcheck.test` | tcltest | one NAND3xp33_R point of `liberty/sample/R_tt.lib` (delays, slews, pin A's capacitance and one leakage state) against two decks of our own in `tests/cases/` |
-| `tests/charz.test` | tcltest | ramp and edge timing, the start grid, the instance's port order, the merged tables and the stored output levels |
+| `tests/charz.test` | tcltest | ramp and edge timing, the print and largest steps with either ramp the shorter, the start grid, the instance's port order, the merged tables, the stored output levels, what a refined point expects from its neighbours, the grid rounds with the simulator replaced (round count, its limit, a rerun and a second miss), and stale stored cells in a partial rebuild |
 | `tests/cells.test` | tcltest | Liberty functions, side states, senses and `when` against a truth table worked out in the test, and the sets and corner against `signoff/` |
 | `tests/liberty.test` | tcltest | the writer's header, units, tables, `when` and `sdf_cond`, read back and read by OpenSTA |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
-| pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more |
+| pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more; a `*` in the key's name or item, or a key with no item, is expanded over the configurations and their spec rows first |
 | stored operating point | every library build | the check above, at one point per cell, within 0.5% |
 
 `tests/all.tcl` runs every `tests/*.test` in its own `tclsh` and ends with `N passed, N failed`. A test listed in `tests/known_misses.txt` is reported as a listed miss and does not fail the run, and one that passes again fails the run until it leaves the list.
