@@ -419,9 +419,8 @@ proc betsi::charz::probe {ctx bases ops} {
         set slew [lindex [dict get $item slews] end]
         set window [dict get $item window]
         set point [point $slew [lindex [dict get $item loads] end] $window [probe_step $ctx $slew $window]]
-        dict set item probe [arc_job $ctx [dict get $item base] [dict get $item arc] [dict get $item side] [list $point] \
+        dict lappend item probes [arc_job $ctx [dict get $item base] [dict get $item arc] [dict get $item side] [list $point] \
           [dict get $ops [dict get $item base]] 1]
-        dict lappend item probes [dict get $item probe]
       }
       lappend next $item
     }
@@ -429,7 +428,7 @@ proc betsi::charz::probe {ctx bases ops} {
     set work {}
     foreach item $next {
       if {![dict exists $item settle]} {
-        set values [betsi::spice::results [dict get $item probe]]
+        set values [betsi::spice::results [lindex [dict get $item probes] end]]
         if {[dict get $values settled_0_e1] && [dict get $values settled_0_e2]} {
           dict set item settle [expr {max([dict get $values settle_0_e1], [dict get $values settle_0_e2])}]
           dict set item rounds $round

@@ -43,12 +43,9 @@ proc betsi::spice::configure {args} {
       -build {variable build; set build $value}
       -cores {
         variable cores
-        if {$value ne ""} {
-          check_cores $value -j
-        } elseif {[info exists ::env(BETSI_JOBS)] && $::env(BETSI_JOBS) ne ""} {
-          check_cores $::env(BETSI_JOBS) BETSI_JOBS
-        }
         set cores $value
+        # a bad count from -j or BETSI_JOBS stops here, before any deck is written
+        job_cores
       }
       default {error "unknown option $key"}
     }
