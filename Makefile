@@ -9,9 +9,11 @@ netlists:
 	bin/betsi netlists
 
 study: netlists
+	bin/betsi devices --set full --flavours $(FLAVOURS)
 	bin/betsi liberty --set full --flavours $(FLAVOURS) --corners $(CORNERS)
 
 sample: netlists
+	bin/betsi devices --set sample --flavours $(FLAVOURS)
 	bin/betsi liberty --set sample --flavours $(FLAVOURS) --corners $(CORNERS)
 
 check:

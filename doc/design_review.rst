@@ -40,10 +40,12 @@ it, and that part stands in ``signoff/pending`` until it is built.
      - Tables start at VDS = 10 mV and a query below that is an error.
        Current is interpolated as ln(ID / (1 - exp(-VDS/VT))). Finding 22
        later took current and gds down to VDS = 0.
-     - The device tables (not built yet), with a table test of current in
-       the first VDS interval and at VDS = 0, and a test that a gm/ID or
-       noise query below 10 mV fails. Listed as the ``devices:spec:lut_*``
-       rows.
+     - ``tests/table.test`` plays current back in the first VDS interval
+       and at VDS = 0 (where ID/(1 - exp(-VDS/VT)) must equal gds0*VT) on a
+       synthetic table, and refuses gm/ID and noise at 9.99 mV. The ``lut``
+       bench checks current, gds and the capacitances at 0.25, 0.75, 1.75,
+       3.75 and 7.5 mV against fresh operating points at 10, 50 and 100 C
+       (``lut_*`` rows of ``signoff/devices.toml``).
    * - 3\. Kelvin fault at 125 C
      - Passed in kelvin, 125 C becomes 398.15 C. The cards return NaN above
        about 328 C, ngspice finds no operating point, and the fault's build
@@ -147,8 +149,10 @@ it, and that part stands in ``signoff/pending`` until it is built.
      - medium
      - A new temperature point never falls on a check temperature (10, 50 or
        100 C).
-     - The device tables (not built yet), with a table test that refuses
-       such a point. Listed as the ``devices:spec:lut_*`` rows.
+     - ``add_temperature`` in ``lib/betsi/devices.tcl`` reads the check
+       temperatures from the locked corners of ``devices.limits.toml`` and
+       refuses them. ``tests/table.test`` (5.x) shows 10, 50 and 100 C
+       refused and 90 C taken. No point has been added so far.
    * - 11\. Cost of hashing the OSDI library
      - tcllib's SHA-256 takes 2.83 s for the 746 KB OSDI library, against
        8 ms for ``sha256sum``. Hashing it for every deck would cost more than
@@ -250,8 +254,11 @@ it, and that part stands in ``signoff/pending`` until it is built.
      - The capacitance tables get a VDS = 0 row and accept queries down to it.
        The 10 mV floor stays for ID, gm/ID, gds and noise. Finding 22 later
        took ID and gds down to VDS = 0 as well.
-     - ``signoff/pending``, ``betsi:review2/5``, and the device tables
-       (the ``devices:spec:lut_*`` rows)
+     - The C-V tables have a VDS = 0 row (``lib/betsi/devices.tcl``). The
+       ``lut`` bench checks Cgs, Cgd and Cgg at five VDS values below
+       10 mV, and ``tests/table.test`` (3.x) plays capacitance back at
+       0.3 mV and 7 mV. The pin capacitance that needs these rows is a
+       later part (``R:spec:pincap`` and its like).
 
 .. list-table:: Findings of the review of the revised plan
    :header-rows: 1
@@ -399,10 +406,10 @@ it, and that part stands in ``signoff/pending`` until it is built.
        5 mV, and current and gds answer down to VDS = 0. gm/ID and noise
        keep the 10 mV floor. For current this replaces the floor of
        finding 2.
-     - The device tables (not built yet), through the ``lut`` bench over the
-       new interval and a test that solves the XNOR2xp5 stack against an
-       ngspice operating point. Listed as the ``devices:spec:lut_*`` rows,
-       with the stack solver under ``betsi:tid/predictors``.
+     - The ``lut`` bench over the new interval (current and gds at five
+       VDS values below 10 mV, at 10, 50 and 100 C). The test that solves
+       the XNOR2xp5 stack against an ngspice operating point belongs to the
+       stack solver, which is not built yet (``betsi:tid/predictors``).
    * - 23\. A library that lacks BUFx8
      - A BUFx8 that misses its bound is left out of its library, which then
        holds no buffer. The default ABC script fails on it ("status B"), the

@@ -201,7 +201,7 @@ test spice-cache-4.3 {one more line in any module, deck template or bin/betsi gi
   foreach pattern {lib/betsi/*.tcl decks/* bin/betsi} {
     foreach path [glob -types f -directory $project -- $pattern] {
       set name [string range $path [string length $project]+1 end]
-      if {$name in {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl}} {
+      if {$name in {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl lib/betsi/table.tcl}} {
         continue
       }
       lappend names $name
@@ -236,7 +236,7 @@ test spice-cache-4.3 {one more line in any module, deck template or bin/betsi gi
   betsi::spice::forget_digests
 } -result {1 1 {} 1}
 
-test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty and pending modules are not} -setup {
+test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty, pending and table modules are not} -setup {
   set root $betsi::spice::code_root
 } -body {
   set tree [file join $build tree_outside]
@@ -252,19 +252,19 @@ test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty and p
   set deck [nmos_deck "nmos_rvt against another copied tree" [current_controls 25]]
   set before [betsi::spice::key $deck [list $models $osdi] {temps 25}]
   set same {}
-  foreach name {kit.tcl liberty.tcl pending.tcl} {
+  foreach name {kit.tcl liberty.tcl pending.tcl table.tcl} {
     set path [file join $tree lib betsi $name]
     betsi::spice::write_file $path "[betsi::spice::read_file $path]# one more line\n"
     betsi::spice::forget_digests
     lappend same [expr {[betsi::spice::key $deck [list $models $osdi] {temps 25}] eq $before}]
   }
-  betsi::spice::write_file [file join $tree lib betsi devices.tcl] "# a new module\n"
+  betsi::spice::write_file [file join $tree lib betsi extra.tcl] "# a new module\n"
   betsi::spice::forget_digests
   lappend same [expr {[betsi::spice::key $deck [list $models $osdi] {temps 25}] eq $before}]
 } -cleanup {
   set betsi::spice::code_root $root
   betsi::spice::forget_digests
-} -result {1 1 1 0}
+} -result {1 1 1 1 0}
 
 test spice-cache-4.4 {a code root without the modules fails} -setup {
   set root $betsi::spice::code_root

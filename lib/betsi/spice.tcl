@@ -4,9 +4,10 @@ namespace eval betsi::spice {
   variable build build
   variable code_root $betsi::root
   # Modules that reach a run only through files the key holds by content (the netlists, the
-  # header's thresholds in the meta) or never touch one. The cell table reaches a run through the
-  # deck. Leaving them out lets a fault planted in the netlist step rebuild only the cell it changes.
-  variable outside_key {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl}
+  # header's thresholds in the meta) or never touch one (table.tcl reads the tables after their
+  # runs). The cell table reaches a run through the deck. Leaving them out lets a fault planted in
+  # the netlist step rebuild only the cell it changes.
+  variable outside_key {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl lib/betsi/table.tcl}
   variable decks [file join $betsi::root decks]
   variable digests
   array set digests {}
@@ -489,6 +490,9 @@ proc betsi::spice::run_job {folder} {
   if {$failure eq "" && [catch {
     set values [check_log $text $meta]
     set values [dict merge $values [betsi::measure::job_waves $run $meta]]
+    if {[dict exists $meta device]} {
+      set values [dict merge $values [betsi::devices::job_table $run $meta $key]]
+    }
   } message]} {
     set failure $message
   }

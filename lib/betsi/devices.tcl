@@ -1,0 +1,551 @@
+# Device tables: one ngspice session per flavour, polarity, fin count and temperature
+
+namespace eval betsi::devices {
+  variable length 2e-08
+  variable polarities {n p}
+  variable temperatures {0 25 75 125}
+  variable sets {sample {1 2 3} full {1 2 3 4}}
+  # gm/ID and noise are tabulated from this VDS up
+  variable floor 0.01
+  variable noise_hz 10
+  variable columns {vgs vds id gm_id gds cgs cgd cgg igs igd igidl igisl}
+  variable probes {ids gm gds cgs cgd cgg igs igd igidl igisl}
+  variable boltzmann 1.380649e-23
+  variable charge 1.602176634e-19
+}
+
+proc betsi::devices::fmt {value} {
+  return [format %.9g $value]
+}
+
+proc betsi::devices::steps {first last step} {
+  set values {}
+  set count [expr {round(($last - $first) / $step)}]
+  for {set i 0} {$i <= $count} {incr i} {
+    lappend values [fmt [expr {$first + $i * $step}]]
+  }
+  return $values
+}
+
+# Bias grids, in volts, as magnitudes
+proc betsi::devices::grid {which} {
+  switch -- $which {
+    vgs {return [steps 0 0.9 0.01]}
+    vds {return [concat {0 0.0005 0.001 0.0025 0.005 0.01} [steps 0.025 0.9 0.025]]}
+    noise_vgs {return [steps 0 0.9 0.025]}
+    noise_vds {return {0.05 0.1 0.2 0.35 0.5 0.7 0.9}}
+    default {error "no bias grid $which"}
+  }
+}
+
+proc betsi::devices::thermal_voltage {celsius} {
+  variable boltzmann
+  variable charge
+  return [expr {$boltzmann * ($celsius + 273.15) / $charge}]
+}
+
+proc betsi::devices::check_polarity {polarity} {
+  variable polarities
+  if {$polarity ni $polarities} {
+    error "polarity is n or p, not \"$polarity\""
+  }
+  return [expr {$polarity eq "n" ? 1 : -1}]
+}
+
+proc betsi::devices::nfins {set} {
+  variable sets
+  if {![dict exists $sets $set]} {
+    error "no device set $set; the sets are [join [dict keys $sets] {, }]"
+  }
+  return [dict get $sets $set]
+}
+
+proc betsi::devices::name {flavour polarity nfin {celsius ""}} {
+  if {$celsius eq ""} {
+    return ${flavour}_${polarity}_f$nfin
+  }
+  return ${flavour}_${polarity}_f${nfin}_[format %g $celsius]C
+}
+
+# The temperatures that signoff checks the tables at, read from the locked corners
+proc betsi::devices::check_temperatures {limits} {
+  set found {}
+  foreach {- celsius} [regexp -all -inline -line {^\s*temp\s*=\s*(\S+)\s*$} [betsi::spice::read_file $limits]] {
+    if {![betsi::is_number $celsius]} {
+      error "$limits gives a corner temperature of \"$celsius\""
+    }
+    lappend found $celsius
+  }
+  if {![llength $found]} {
+    error "$limits names no corner temperature"
+  }
+  return $found
+}
+
+# A temperature point added to mend a miss must keep every check temperature off the grid.
+proc betsi::devices::add_temperature {grid celsius checked} {
+  if {![betsi::is_number $celsius] || $celsius < -40 || $celsius > 125} {
+    error "a table temperature must lie within the cards' -40 C to 125 C, not \"$celsius\""
+  }
+  foreach value $checked {
+    if {abs($celsius - $value) < 1e-9} {
+      error "[format %g $celsius] C is a temperature that the tables are checked at, so it can't be a table point"
+    }
+  }
+  foreach value $grid {
+    if {abs($celsius - $value) < 1e-9} {
+      error "[format %g $celsius] C is a table point already"
+    }
+  }
+  return [lsort -real [concat $grid $celsius]]
+}
+
+# Device netlist
+
+# One subcircuit per device (ports d g s b), and betsi_devices, which holds every device of a set
+# with its own drain and gate ports and one shared source and bulk port
+proc betsi::devices::subcircuit {flavour polarity nfin} {
+  variable length
+  check_polarity $polarity
+  set model [betsi::kit::model $flavour [expr {$polarity eq "n" ? "nmos" : "pmos"}]]
+  set cell betsi_[name $flavour $polarity $nfin]
+  return [list $cell ".subckt $cell d g s b\nn1 d g s b $model L=$length nfin=$nfin\n.ends $cell"]
+}
+
+proc betsi::devices::members {flavours nfins} {
+  variable polarities
+  set found {}
+  foreach flavour $flavours {
+    foreach polarity $polarities {
+      foreach nfin $nfins {
+        lappend found [list $flavour $polarity $nfin]
+      }
+    }
+  }
+  return $found
+}
+
+proc betsi::devices::netlist {flavours nfins} {
+  set parts [list "* BETSI device netlist, written by bin/betsi devices"]
+  set ports {}
+  set instances {}
+  foreach member [members $flavours $nfins] {
+    lassign [subcircuit {*}$member] cell text
+    lappend parts $text
+    set tag [string range $cell 6 end]
+    lappend ports d_$tag g_$tag
+    lappend instances "x$tag d_$tag g_$tag s s $cell"
+  }
+  lappend parts ".subckt betsi_devices [join $ports] s\n[join $instances \n]\n.ends betsi_devices"
+  return [join $parts \n\n]\n
+}
+
+proc betsi::devices::subcircuit_file {folder flavour polarity nfin} {
+  lassign [subcircuit $flavour $polarity $nfin] cell text
+  set path [file join $folder $cell.sp]
+  betsi::spice::write_file $path "* BETSI device netlist, written by bin/betsi devices\n$text\n"
+  return [file normalize $path]
+}
+
+# Deck
+
+proc betsi::devices::deck {flavour polarity nfin celsius netlist} {
+  variable probes
+  variable noise_hz
+  set sign [check_polarity $polarity]
+  set vgs [grid vgs]
+  set last [lindex $vgs end]
+  set step [expr {[lindex $vgs 1] - [lindex $vgs 0]}]
+  set saved [list v(g) v(d)]
+  foreach probe $probes {
+    lappend saved @n.xdut.n1\[$probe\]
+  }
+  set sweeps [list "save [join $saved]"]
+  foreach vds [grid vds] {
+    lappend sweeps "alter vd dc=[fmt [expr {$sign * $vds}]]"
+    lappend sweeps "dc vg 0 [fmt [expr {$sign * $last}]] [fmt [expr {$sign * $step}]]"
+    lappend sweeps "wrdata dc.txt [join $saved]"
+  }
+  set noise {}
+  foreach vds [grid noise_vds] {
+    foreach vg [grid noise_vgs] {
+      lappend noise "alter vg dc=[fmt [expr {$sign * $vg}]]" "alter vd dc=[fmt [expr {$sign * $vds}]]"
+      lappend noise "noise v(out) vg lin 1 $noise_hz $noise_hz" "echo noise_point $vg $vds \$&onoise_spectrum"
+    }
+  }
+  set text [betsi::spice::render devices.sp [list \
+    title "[name $flavour $polarity $nfin $celsius] device tables" \
+    models [betsi::kit::model_card] netlist $netlist cell [lindex [subcircuit $flavour $polarity $nfin] 0] \
+    temp [fmt $celsius] sweeps [join $sweeps \n] noise [join $noise \n]]]
+  set meta [dict create temps [betsi::spice::deck_temperatures $celsius] files {table.tsv} \
+    device [dict create flavour $flavour polarity $polarity nfin $nfin temp $celsius noise_hz $noise_hz]]
+  return [list $text [list [betsi::kit::model_card] $netlist [betsi::kit::osdi]] $meta]
+}
+
+proc betsi::devices::job {flavour polarity nfin celsius netlist} {
+  return [betsi::spice::job {*}[deck $flavour $polarity $nfin $celsius $netlist]]
+}
+
+# Run output
+
+# wrdata blocks, each a header line and one row per VGS step, in the order of the VDS grid
+proc betsi::devices::read_sweeps {path sign} {
+  variable probes
+  set names [concat v-sweep v(g) v(d) [lmap probe $probes {string cat @n.xdut.n1\[ $probe \]}]]
+  if {![file isfile $path]} {
+    error "the run wrote no [file tail $path]"
+  }
+  set vgs [grid vgs]
+  set vds [grid vds]
+  set rows {}
+  set block -1
+  set number 0
+  foreach line [split [string trim [betsi::spice::read_file $path]] \n] {
+    incr number
+    if {[lindex $line 0] eq "v-sweep"} {
+      if {[join $line] ne [join $names]} {
+        error "[file tail $path] line $number has the columns \"$line\""
+      }
+      incr block
+      set at 0
+      continue
+    }
+    if {$block < 0 || [llength $line] != [llength $names]} {
+      error "[file tail $path] line $number can't be read: \"$line\""
+    }
+    foreach value $line {
+      if {![betsi::is_number $value]} {
+        error "[file tail $path] line $number holds \"$value\""
+      }
+    }
+    if {$block >= [llength $vds] || $at >= [llength $vgs]} {
+      error "[file tail $path] holds more rows than the bias grid"
+    }
+    set want_g [expr {$sign * [lindex $vgs $at]}]
+    set want_d [expr {$sign * [lindex $vds $block]}]
+    if {abs([lindex $line 1] - $want_g) > 1e-6 || abs([lindex $line 2] - $want_d) > 1e-9} {
+      error "[file tail $path] line $number lies at VG = [lindex $line 1], VD = [lindex $line 2], not at $want_g, $want_d"
+    }
+    lappend rows [list [lindex $vgs $at] [lindex $vds $block] {*}[lrange $line 3 end]]
+    incr at
+  }
+  if {[llength $rows] != [llength $vgs] * [llength $vds]} {
+    error "[file tail $path] holds [llength $rows] rows, and the bias grid has [expr {[llength $vgs] * [llength $vds]}]"
+  }
+  return $rows
+}
+
+# Magnitudes of a sweep row, checked for sign and for what the logs of the tables need
+proc betsi::devices::table_row {row sign} {
+  variable floor
+  lassign $row vgs vds ids gm gds cgs cgd cgg igs igd igidl igisl
+  set id [expr {$sign * $ids}]
+  set where "at VGS = $vgs V, VDS = $vds V"
+  if {$id < 0} {
+    error "ids is $ids $where, against the device's polarity"
+  }
+  if {$vds > 0 && $id <= 0} {
+    error "ids is $ids $where, where the current table needs a current"
+  }
+  if {$gds <= 0} {
+    error "gds is $gds $where; the gds table needs a positive value"
+  }
+  set gm_id -
+  if {$vds >= $floor - 1e-12} {
+    set gm_id [fmt [expr {$gm / $id}]]
+  }
+  set out [list $vgs $vds [fmt $id] $gm_id [fmt $gds] [fmt $cgs] [fmt $cgd] [fmt $cgg]]
+  foreach value [list $igs $igd $igidl $igisl] {
+    lappend out [fmt [expr {abs($value)}]]
+  }
+  return $out
+}
+
+proc betsi::devices::read_noise {text} {
+  set found [dict create]
+  foreach {line vg vds value} [regexp -all -inline -line {^noise_point\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $text] {
+    if {![betsi::is_number $value] || $value <= 0} {
+      error "the noise density at VGS = $vg V, VDS = $vds V is \"$value\""
+    }
+    if {[dict exists $found "$vg $vds"]} {
+      error "the log gives the noise at VGS = $vg V, VDS = $vds V twice"
+    }
+    dict set found "$vg $vds" $value
+  }
+  set rows {}
+  foreach vds [grid noise_vds] {
+    foreach vg [grid noise_vgs] {
+      if {![dict exists $found "$vg $vds"]} {
+        error "the log lacks the noise at VGS = $vg V, VDS = $vds V"
+      }
+      lappend rows [list $vg $vds [dict get $found "$vg $vds"]]
+    }
+  }
+  if {[dict size $found] != [llength $rows]} {
+    error "the log gives noise at [dict size $found] points, and the noise grid has [llength $rows]"
+  }
+  return $rows
+}
+
+proc betsi::devices::header {device key version} {
+  set lines {}
+  foreach field {flavour polarity nfin temp} {
+    lappend lines "# $field [dict get $device $field]"
+  }
+  lappend lines "# noise_hz [dict get $device noise_hz]" "# deck $key" "# ngspice $version"
+  return $lines
+}
+
+# The worker's part: the table file, written only from a run whose every row checks
+proc betsi::devices::job_table {folder meta key} {
+  variable columns
+  variable noise_hz
+  set device [dict get $meta device]
+  set sign [check_polarity [dict get $device polarity]]
+  set lines [header $device $key [betsi::spice::ngspice_version]]
+  lappend lines "table dc" [join $columns \t]
+  set rows [read_sweeps [file join $folder dc.txt] $sign]
+  foreach row $rows {
+    lappend lines [join [table_row $row $sign] \t]
+  }
+  set noise [read_noise [betsi::spice::read_file [file join $folder ngspice.log]]]
+  lappend lines "table noise" [join [list vgs vds noise] \t]
+  foreach row $noise {
+    lappend lines [join $row \t]
+  }
+  betsi::spice::write_file [file join $folder table.tsv] [join $lines \n]\n
+  file delete [file join $folder dc.txt]
+  return [dict create rows [llength $rows] noise_points [llength $noise]]
+}
+
+# Step
+
+# Every table of a set, in one batch of jobs; the table files go to folder
+proc betsi::devices::build {flavours nfins folder} {
+  variable temperatures
+  set keys [dict create]
+  betsi::spice::write_file [file join $folder devices.sp] [netlist $flavours $nfins]
+  foreach member [members $flavours $nfins] {
+    set netlist [subcircuit_file [file join $folder netlist] {*}$member]
+    foreach celsius $temperatures {
+      dict set keys [name {*}$member $celsius] [job {*}$member $celsius $netlist]
+    }
+  }
+  betsi::spice::run_jobs devices
+  dict for {table key} $keys {
+    file copy -force [betsi::spice::kept $key table.tsv] [file join $folder $table.tsv]
+  }
+  return [dict keys $keys]
+}
+
+# Playback against fresh ngspice runs at points off every grid
+
+proc betsi::devices::check_points {kind} {
+  switch -- $kind {
+    lut {
+      set vgs [concat [steps 0.005 0.855 0.05] 0.895]
+      set vds {0.00025 0.00075 0.00175 0.00375 0.0075 0.0175 0.0375 0.0625 0.1125 0.2125 0.3125 0.4625 0.6125 0.7625 0.8875}
+    }
+    noise {
+      set vgs [concat [steps 0.0125 0.8625 0.05] 0.8875]
+      set vds {0.075 0.15 0.275 0.425 0.6 0.8}
+    }
+    default {error "no check of kind $kind; the checks are lut and noise"}
+  }
+  set points {}
+  foreach y $vds {
+    foreach x $vgs {
+      lappend points [list $x $y]
+    }
+  }
+  return $points
+}
+
+proc betsi::devices::checked {kind vds} {
+  variable floor
+  if {$kind eq "noise"} {
+    return {noise}
+  }
+  if {$vds < $floor} {
+    return {id gds cgs cgd cgg}
+  }
+  return {id gm_id gds cgs cgd cgg}
+}
+
+# The reference takes its models and temperature from the header alone.
+# The devices that betsi_devices holds, in port order, from a netlist or the files it includes
+proc betsi::devices::wrapper {netlist {depth 0}} {
+  if {![file isfile $netlist]} {
+    error "no device netlist $netlist"
+  }
+  set text [betsi::spice::read_file $netlist]
+  if {[regexp -line -nocase {^\.subckt\s+betsi_devices\s+(.*)$} $text -> ports]} {
+    set tags {}
+    foreach {drain gate} [lrange $ports 0 end-1] {
+      if {![regexp {^d_(\S+)$} $drain -> tag] || $gate ne "g_$tag"} {
+        error "$netlist: betsi_devices has the ports $drain $gate, not d_NAME g_NAME"
+      }
+      lappend tags $tag
+    }
+    return $tags
+  }
+  if {$depth < 4} {
+    foreach {- path} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $text] {
+      if {[catch {wrapper [file join [file dirname $netlist] $path] [expr {$depth + 1}]} tags] == 0} {
+        return $tags
+      }
+    }
+  }
+  error "$netlist holds no betsi_devices"
+}
+
+proc betsi::devices::check_deck {kind flavour polarity nfin header netlist} {
+  variable noise_hz
+  set sign [check_polarity $polarity]
+  set celsius [header_temperature $header]
+  set tag [name $flavour $polarity $nfin]
+  set members [wrapper $netlist]
+  if {$tag ni $members} {
+    error "$netlist: betsi_devices does not hold $tag"
+  }
+  set ports {}
+  foreach member $members {
+    lappend ports {*}[expr {$member eq $tag ? {drain g} : {0 0}}]
+  }
+  set device @n.xdut.x$tag.n1
+  set lines {}
+  set names {}
+  set n 0
+  foreach point [check_points $kind] {
+    lassign $point vgs vds
+    incr n
+    lappend lines "alter vg dc=[fmt [expr {$sign * $vgs}]]" "alter vd dc=[fmt [expr {$sign * $vds}]]"
+    if {$kind eq "noise"} {
+      lappend lines "noise v(out) vg lin 1 $noise_hz $noise_hz" "let noise_$n = onoise_spectrum" "print noise_$n"
+      lappend names noise_$n
+      continue
+    }
+    lappend lines op
+    set printed {}
+    foreach probe {ids gm gds cgs cgd cgg} {
+      lappend lines "let ${probe}_$n = $device\[$probe\]"
+      lappend printed ${probe}_$n
+    }
+    lappend lines "print [join $printed]"
+    lappend names {*}$printed
+  }
+  set text [betsi::spice::render device_check.sp [list \
+    title "$tag $kind check" header $header netlist $netlist ports [join $ports] points [join $lines \n]]]
+  set meta [dict create temps [betsi::spice::deck_temperatures $celsius] measures $names]
+  return [list $text [list $header $netlist [betsi::kit::osdi]] $meta]
+}
+
+# The header's temperature is the one the log must show.
+proc betsi::devices::header_temperature {header} {
+  set found [regexp -all -inline -line -nocase {^\.temp\s+(\S+)\s*$} [betsi::spice::read_file $header]]
+  if {[llength $found] != 2 || ![betsi::is_number [lindex $found 1]]} {
+    error "$header sets no single .temp"
+  }
+  return [lindex $found 1]
+}
+
+proc betsi::devices::error_pct {value reference} {
+  if {![betsi::is_number $reference] || $reference == 0} {
+    error "a reference of \"$reference\" can't give a relative error"
+  }
+  return [expr {100.0 * abs($value - $reference) / abs($reference)}]
+}
+
+# Errors of one set against its reference run, a record per point and quantity
+proc betsi::devices::compare {kind set flavour polarity nfin celsius values} {
+  set sign [check_polarity $polarity]
+  set records {}
+  set n 0
+  foreach point [check_points $kind] {
+    lassign $point vgs vds
+    incr n
+    if {$kind eq "noise"} {
+      set reference [dict create noise [dict get $values noise_$n]]
+    } else {
+      set id [expr {$sign * [dict get $values ids_$n]}]
+      if {$id <= 0} {
+        error "ngspice gives ids = [dict get $values ids_$n] at VGS = $vgs V, VDS = $vds V, against the device's polarity"
+      }
+      set reference [dict create id $id gds [dict get $values gds_$n] cgs [dict get $values cgs_$n] \
+        cgd [dict get $values cgd_$n] cgg [dict get $values cgg_$n] gm_id [expr {[dict get $values gm_$n] / $id}]]
+    }
+    foreach quantity [checked $kind $vds] {
+      if {$quantity in [dict get $set withheld]} {
+        continue
+      }
+      set table [betsi::table::query $set $quantity $vgs $vds $celsius]
+      set ref [dict get $reference $quantity]
+      lappend records [dict create table [name $flavour $polarity $nfin $celsius] quantity $quantity \
+        vgs $vgs vds $vds value $table reference $ref error [error_pct $table $ref]]
+    }
+  }
+  return $records
+}
+
+# The record with the largest error; the first of equals
+proc betsi::devices::worst {records} {
+  set found ""
+  foreach record $records {
+    if {![dict exists $record error] || ![betsi::is_number [dict get $record error]]} {
+      error "a playback record has no error: $record"
+    }
+    if {$found eq "" || [dict get $record error] > [dict get $found error]} {
+      set found $record
+    }
+  }
+  if {$found eq ""} {
+    error "no playback record to judge"
+  }
+  return $found
+}
+
+# A device or one of its quantities that missed its playback bound is held back from every
+# use. It stands in signoff/pending as betsi:devices/NAME or betsi:devices/NAME/QUANTITY, with
+# its measured error as the reason.
+proc betsi::devices::withheld {pending} {
+  set found [dict create]
+  foreach row [betsi::pending::rows $pending] {
+    set key [dict get $row key]
+    if {![string match betsi:devices/* $key]} {
+      continue
+    }
+    set parts [split [string range $key 14 end] /]
+    lassign $parts device quantity
+    if {[llength $parts] > 2 || ![regexp {^(R|L|SL)_(n|p)_f[1-9]$} $device]
+        || ($quantity ne "" && $quantity ni {id gm_id gds cgs cgd cgg noise})} {
+      error "signoff/pending line [dict get $row line]: $key names no device table or quantity"
+    }
+    dict lappend found $device [expr {$quantity eq "" ? "all" : $quantity}]
+  }
+  return $found
+}
+
+proc betsi::devices::playback {kind flavours nfins folder header netlist celsius {withheld {}}} {
+  set sets [dict create]
+  set keys [dict create]
+  set members [members $flavours $nfins]
+  if {abs([header_temperature $header] - $celsius) > 1e-9} {
+    error "the header sets .temp [header_temperature $header], and the corner is at $celsius C"
+  }
+  foreach member $members {
+    set held [expr {[dict exists $withheld [name {*}$member]] ? [dict get $withheld [name {*}$member]] : {}}]
+    if {"all" in $held} {
+      continue
+    }
+    set id [join $member /]
+    dict set sets $id [betsi::table::load $folder {*}$member "" $held]
+    dict set keys $id [betsi::spice::job {*}[check_deck $kind {*}$member $header $netlist]]
+  }
+  betsi::spice::run_jobs $kind
+  set records {}
+  dict for {id key} $keys {
+    lassign [split $id /] flavour polarity nfin
+    lappend records {*}[compare $kind [dict get $sets $id] $flavour $polarity $nfin $celsius [betsi::spice::results $key]]
+  }
+  return $records
+}

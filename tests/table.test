@@ -1,0 +1,647 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set folder [test_build table]
+
+# Synthetic tables
+#
+# After the loader's transform every quantity we tabulate is a polynomial of degree 3 at most
+# in VGS, in VDS and in u = 1000 / T, so the four-point cubics must give it back to rounding.
+# The axes are uneven on purpose.
+
+set temperatures {0 25 75 125}
+set vgs_axis {0 0.2 0.45 0.7 0.9}
+set vds_axis {0 0.0005 0.005 0.01 0.3 0.6 0.9}
+set noise_vgs_axis {0 0.3 0.6 0.9}
+set noise_vds_axis {0.05 0.3 0.6 0.9}
+set quantities {id gds gm_id cgs cgd cgg noise}
+set low_quantities {id gds cgs cgd cgg}
+
+proc thermal {celsius} {
+  return [expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
+}
+
+proc inverse {celsius} {
+  return [expr {1000.0 / ($celsius + 273.15)}]
+}
+
+# ln VT is no polynomial in 1/T. The gds form uses the cubic through ln VT at the four table
+# temperatures instead, so its VDS = 0 row still satisfies ln(gds VT) = ln ID_reduced there.
+proc log_vt_cubic {u} {
+  set nodes [lmap celsius $::temperatures {inverse $celsius}]
+  set sum 0.0
+  foreach node $nodes celsius $::temperatures {
+    set term [expr {log([thermal $celsius])}]
+    foreach other $nodes {
+      if {$other != $node} {
+        set term [expr {$term * ($u - $other) / ($node - $other)}]
+      }
+    }
+    set sum [expr {$sum + $term}]
+  }
+  return $sum
+}
+
+# Transformed quantities
+proc form {quantity g d celsius} {
+  set u [inverse $celsius]
+  switch -- $quantity {
+    id_reduced {
+      return [expr {-17 + 14 * $g + 1.5 * $d - 2 * $g * $d - 3 * $g ** 3 + 0.8 * $d ** 2
+        - 1.2 * $u + 0.4 * $u * $g + 0.05 * $u ** 3}]
+    }
+    gds {
+      return [expr {[form id_reduced $g 0 $celsius] - [log_vt_cubic $u]
+        + $d * (-3 + 2 * $g - 1.5 * $d + 0.5 * $u)}]
+    }
+    gm_id {
+      return [expr {25 - 12 * $g + 4 * $d + 3 * $g * $d + 2 * $g ** 3 - $d ** 2 + 1.5 * $u - 0.5 * $u * $g}]
+    }
+    cgs {
+      return [expr {1e-17 * (1.1 + 0.6 * $g - 0.3 * $d - 0.4 * $g * $d + 0.2 * $g ** 3 + 0.1 * $d ** 2
+        + 0.05 * $u + 0.02 * $u * $g)}]
+    }
+    cgd {
+      return [expr {1e-17 * (0.9 - 0.2 * $g + 0.5 * $d + 0.3 * $g * $d - 0.1 * $g ** 3 + 0.2 * $d ** 3
+        + 0.04 * $u - 0.03 * $u * $g)}]
+    }
+    cgg {
+      return [expr {1e-17 * (2 + 0.4 * $g + 0.2 * $d - 0.1 * $g * $d + 0.3 * $g ** 3 - 0.2 * $d ** 2
+        + 0.1 * $u + 0.01 * $u * $g ** 2)}]
+    }
+    noise {
+      return [expr {-34 + 6 * $g - 2 * $d + 1.5 * $g * $d - 2 * $g ** 3 + 0.5 * $d ** 2
+        + 0.7 * $u - 0.1 * $u ** 2 - 0.2 * $u * $g}]
+    }
+  }
+  error "no form for $quantity"
+}
+
+# Quantities as the tables and the query give them
+proc value {quantity g d celsius} {
+  switch -- $quantity {
+    id {
+      return [expr {exp([form id_reduced $g $d $celsius]) * (1 - exp(-$d / [thermal $celsius]))}]
+    }
+    id_reduced - gds - noise {
+      return [expr {exp([form $quantity $g $d $celsius])}]
+    }
+    default {
+      return [form $quantity $g $d $celsius]
+    }
+  }
+}
+
+proc number {value} {
+  return [format %.17g $value]
+}
+
+proc table_lines {celsius {nfin 2}} {
+  set lines [list "# flavour R" "# polarity n" "# nfin $nfin" "# temp $celsius" "# noise_hz 10" \
+    "# deck synthetic" "# ngspice none"]
+  lappend lines "table dc" [join $betsi::devices::columns \t]
+  foreach d $::vds_axis {
+    foreach g $::vgs_axis {
+      set row [list $g $d]
+      foreach quantity {id gm_id gds cgs cgd cgg} {
+        if {$quantity eq "gm_id" && $d < 0.01} {
+          lappend row -
+        } else {
+          lappend row [number [value $quantity $g $d $celsius]]
+        }
+      }
+      lappend lines [join [concat $row {0 0 0 0}] \t]
+    }
+  }
+  lappend lines "table noise" [join {vgs vds noise} \t]
+  foreach d $::noise_vds_axis {
+    foreach g $::noise_vgs_axis {
+      lappend lines [join [list $g $d [number [value noise $g $d $celsius]]] \t]
+    }
+  }
+  return $lines
+}
+
+proc write_lines {path lines} {
+  file mkdir [file dirname $path]
+  set handle [open $path w]
+  puts -nonewline $handle [join $lines \n]\n
+  close $handle
+  return $path
+}
+
+proc table_path {place celsius {nfin 2}} {
+  return [file join $::folder $place [betsi::devices::name R n $nfin $celsius].tsv]
+}
+
+proc write_set {place {nfin 2}} {
+  foreach celsius $::temperatures {
+    write_lines [table_path $place $celsius $nfin] [table_lines $celsius]
+  }
+}
+
+write_set set
+
+# Editing one row of a table
+proc row_at {lines section g d} {
+  set start [lsearch -exact $lines "table $section"]
+  set at [lsearch -glob [lrange $lines $start end] "$g\t$d\t*"]
+  if {$start < 0 || $at < 0} {
+    error "no $section row at $g, $d"
+  }
+  return [expr {$start + $at}]
+}
+
+proc set_field {lines section g d column value} {
+  set columns [split [lindex $lines [expr {[lsearch -exact $lines "table $section"] + 1}]] \t]
+  set at [row_at $lines $section $g $d]
+  set fields [lreplace [split [lindex $lines $at] \t] [lsearch $columns $column] [lsearch $columns $column] $value]
+  return [lreplace $lines $at $at [join $fields \t]]
+}
+
+proc file_value {path g d column} {
+  set handle [open $path]
+  set lines [split [read $handle] \n]
+  close $handle
+  set columns [split [lindex $lines [expr {[lsearch -exact $lines "table dc"] + 1}]] \t]
+  return [lindex [split [lindex $lines [row_at $lines dc $g $d]] \t] [lsearch $columns $column]]
+}
+
+# Playback against the forms
+
+proc points {quantities biases temperatures} {
+  set found {}
+  foreach celsius $temperatures {
+    foreach bias $biases {
+      foreach quantity $quantities {
+        lappend found [list $quantity {*}$bias $celsius]
+      }
+    }
+  }
+  return $found
+}
+
+# Points where the query and the form differ by more than a relative 1e-9
+proc misses {points} {
+  set found {}
+  foreach point $points {
+    lassign $point quantity g d celsius
+    set got [betsi::table::query $::tables $quantity $g $d $celsius]
+    set want [value $quantity $g $d $celsius]
+    if {![near $got $want 1e-9]} {
+      lappend found [list $quantity $g $d $celsius $got $want]
+    }
+  }
+  return $found
+}
+
+test table-1.1 {the synthetic set loads at its four temperatures} -body {
+  set tables [betsi::table::load [file join $folder set] R n 2 $temperatures]
+  dict get $tables temps
+} -result {0 25 75 125}
+
+test table-1.2 {every tabulated quantity differs at the corners of its grid at 0 C and 125 C} -body {
+  set counts {}
+  foreach quantity {id_reduced gds gm_id cgs cgd cgg noise} {
+    set xs [expr {$quantity eq "noise" ? $noise_vgs_axis : $vgs_axis}]
+    set ys [expr {$quantity eq "noise" ? $noise_vds_axis : $vds_axis}]
+    if {$quantity eq "gm_id"} {
+      set ys [lrange $ys 3 end]
+    }
+    set corners {}
+    foreach celsius {0 125} {
+      foreach g [list [lindex $xs 0] [lindex $xs end]] {
+        foreach d [list [lindex $ys 0] [lindex $ys end]] {
+          lappend corners [value $quantity $g $d $celsius]
+        }
+      }
+    }
+    lappend counts [llength [lsort -unique -real $corners]]
+  }
+  set counts
+} -result {8 8 8 8 8 8 8}
+
+# Off the grid
+
+test table-2.1 {inner interval of both axes, between tables at 10, 50 and 100 C} -body {
+  misses [points $quantities {{0.33 0.45}} {10 50 100}]
+} -result {}
+
+test table-2.2 {first interval of both axes, each quantity's own first VDS interval} -body {
+  concat [misses [points $low_quantities {{0.1 0.0003}} {10 50 100}]] \
+    [misses [points gm_id {{0.1 0.02}} {10 50 100}]] \
+    [misses [points noise {{0.1 0.1}} {10 50 100}]]
+} -result {}
+
+test table-2.3 {last interval of both axes} -body {
+  misses [points $quantities {{0.8 0.75}} {10 50 100}]
+} -result {}
+
+test table-2.4 {first interval of VGS with the last of VDS, and the reverse} -body {
+  concat [misses [points $quantities {{0.1 0.75}} {10 50 100}]] \
+    [misses [points $low_quantities {{0.8 0.0003}} {10 50 100}]] \
+    [misses [points gm_id {{0.8 0.02}} {10 50 100}]] \
+    [misses [points noise {{0.8 0.1}} {10 50 100}]]
+} -result {}
+
+test table-2.5 {off the grid at a table temperature, on the bias grid between tables} -body {
+  concat [misses [points $quantities {{0.33 0.45} {0.8 0.75}} {25 75}]] \
+    [misses [points $quantities {{0.45 0.3} {0.9 0.6}} {10 100}]]
+} -result {}
+
+# Below 10 mV
+
+test table-3.1 {current, gds and capacitances at 0.3 mV and 7 mV} -body {
+  misses [points $low_quantities {{0.33 0.0003} {0.33 0.007} {0.8 0.0003} {0.8 0.007}} {10 50 100}]
+} -result {}
+
+test table-3.2 {the current at VDS = 0 is zero} -body {
+  lmap celsius {10 25 100} {
+    expr {[betsi::table::query $tables id 0.33 0 $celsius] == 0}
+  }
+} -result {1 1 1}
+
+test table-3.3 {the reduced current at VDS = 0 is gds0 VT from the table} -body {
+  set found {}
+  foreach celsius {25 75} {
+    set gds [file_value [table_path set $celsius] 0.45 0 gds]
+    lappend found [near [betsi::table::query $tables id_reduced 0.45 0 $celsius] \
+      [expr {$gds * [thermal $celsius]}] 1e-9]
+  }
+  set found
+} -result {1 1}
+
+# Limits
+
+test table-4.1 {gm/ID at 9.99 mV fails} -body {
+  betsi::table::query $tables gm_id 0.33 0.00999 50
+} -returnCodes error -result {gm_id is not tabulated below VDS = 10 mV, and VDS = 0.00999 V was asked for}
+
+test table-4.2 {gm/ID at 10 mV answers} -body {
+  misses [points gm_id {{0.33 0.01} {0.8 0.01}} {10 50 100}]
+} -result {}
+
+test table-4.3 {noise at 9.99 mV fails} -body {
+  betsi::table::query $tables noise 0.33 0.00999 50
+} -returnCodes error -result {noise is not tabulated below VDS = 10 mV, and VDS = 0.00999 V was asked for}
+
+test table-4.4 {noise at 10 mV fails because its table starts at 50 mV} -body {
+  betsi::table::query $tables noise 0.33 0.01 50
+} -returnCodes error -result {noise at VDS = 0.01 lies outside the table's 0.05 to 0.9}
+
+test table-4.5 {noise at 49.9 mV fails and at 50 mV answers} -body {
+  list [catch {betsi::table::query $tables noise 0.33 0.0499 50}] [misses [points noise {{0.33 0.05}} {50}]]
+} -result {1 {}}
+
+test table-4.6 {VGS and VDS of 0.9 answer} -body {
+  misses [points $quantities {{0.9 0.9} {0.9 0.45} {0.33 0.9}} {50}]
+} -result {}
+
+test table-4.7 {a VGS of 0.9001 fails} -body {
+  betsi::table::query $tables id 0.9001 0.45 50
+} -returnCodes error -result {id at VGS = 0.9001 lies outside the table's 0 to 0.9}
+
+test table-4.8 {a VDS of 0.9001 fails} -body {
+  betsi::table::query $tables cgg 0.33 0.9001 50
+} -returnCodes error -result {cgg at VDS = 0.9001 lies outside the table's 0 to 0.9}
+
+test table-4.9 {VGS and VDS of 0 answer} -body {
+  misses [points $low_quantities {{0 0} {0 0.45} {0.33 0}} {50}]
+} -result {}
+
+test table-4.10 {a negative VGS fails} -body {
+  betsi::table::query $tables gds -0.0001 0.45 50
+} -returnCodes error -result {gds at VGS = -0.0001 lies outside the table's 0 to 0.9}
+
+test table-4.11 {a negative VDS fails} -body {
+  betsi::table::query $tables id 0.33 -0.0001 50
+} -returnCodes error -result {id at VDS = -0.0001 lies outside the table's 0 to 0.9}
+
+test table-4.12 {125 C and 0 C answer} -body {
+  misses [points $quantities {{0.33 0.45}} {0 125}]
+} -result {}
+
+test table-4.13 {125.01 C fails} -body {
+  betsi::table::query $tables id 0.33 0.45 125.01
+} -returnCodes error -result {temperature = 125.01 lies outside the table's 0 to 125}
+
+test table-4.14 {-0.01 C fails} -body {
+  betsi::table::query $tables id 0.33 0.45 -0.01
+} -returnCodes error -result {temperature = -0.01 lies outside the table's 0 to 125}
+
+test table-4.15 {an unknown quantity fails} -body {
+  betsi::table::query $tables gm 0.33 0.45 50
+} -returnCodes error -result {the device tables hold id, id_reduced, gm_id, gds, cgs, cgd, cgg, noise, not gm}
+
+test table-4.16 {a non-numeric VGS, VDS or temperature fails} -body {
+  lmap arguments {{abc 0.45 50} {0.33 0.4x 50} {0.33 0.45 hot}} {
+    catch {betsi::table::query $tables id {*}$arguments} message
+    set message
+  }
+} -result {{VGS "abc" is not a number} {VDS "0.4x" is not a number} {temperature "hot" is not a number}}
+
+# Temperature points
+
+set checks [betsi::devices::check_temperatures [file join $project signoff devices.limits.toml]]
+
+test table-5.1 {the signoff corners give the check temperatures} -body {
+  set checks
+} -result {10 50 100}
+
+test table-5.2 {a check temperature is refused as a table point} -body {
+  lmap celsius $checks {
+    catch {betsi::devices::add_temperature $temperatures $celsius $checks} message
+    set message
+  }
+} -result {{10 C is a temperature that the tables are checked at, so it can't be a table point} {50 C is a temperature that the tables are checked at, so it can't be a table point} {100 C is a temperature that the tables are checked at, so it can't be a table point}}
+
+test table-5.3 {a point beside a check temperature is accepted} -body {
+  betsi::devices::add_temperature $temperatures 10.01 $checks
+} -result {0 10.01 25 75 125}
+
+test table-5.4 {a point on the grid is refused} -body {
+  betsi::devices::add_temperature $temperatures 25 $checks
+} -returnCodes error -result {25 C is a table point already}
+
+test table-5.5 {-40.01 C and 125.01 C are refused} -body {
+  lmap celsius {-40.01 125.01} {
+    catch {betsi::devices::add_temperature $temperatures $celsius $checks} message
+    set message
+  }
+} -result {{a table temperature must lie within the cards' -40 C to 125 C, not "-40.01"} {a table temperature must lie within the cards' -40 C to 125 C, not "125.01"}}
+
+test table-5.6 {-40 C is accepted} -body {
+  betsi::devices::add_temperature $temperatures -40 $checks
+} -result {-40 0 25 75 125}
+
+test table-5.7 {90 C is accepted into the sorted grid} -body {
+  betsi::devices::add_temperature $temperatures 90 $checks
+} -result {0 25 75 90 125}
+
+test table-5.8 {a non-numeric temperature is refused} -body {
+  betsi::devices::add_temperature $temperatures warm $checks
+} -returnCodes error -result {a table temperature must lie within the cards' -40 C to 125 C, not "warm"}
+
+# Worst playback record
+
+test table-6.1 {worst takes the larger error in either order} -body {
+  set low {quantity id error 1.5}
+  set high {quantity gds error 2.5}
+  list [betsi::devices::worst [list $low $high]] [betsi::devices::worst [list $high $low]]
+} -result {{quantity gds error 2.5} {quantity gds error 2.5}}
+
+test table-6.2 {a record without an error fails} -body {
+  betsi::devices::worst {{quantity id error 1.5} {quantity gds}}
+} -returnCodes error -result {a playback record has no error: quantity gds}
+
+test table-6.3 {a record with a garbled error fails} -body {
+  betsi::devices::worst {{quantity id error 1.5} {quantity gds error abc}}
+} -returnCodes error -result {a playback record has no error: quantity gds error abc}
+
+test table-6.4 {an empty list fails} -body {
+  betsi::devices::worst {}
+} -returnCodes error -result {no playback record to judge}
+
+# Broken table files
+
+proc broken {place lines} {
+  return [betsi::table::load_file [write_lines [table_path $place 25] $lines]]
+}
+
+test table-7.1 {a missing temperature file fails the load} -body {
+  foreach celsius {0 25 75} {
+    write_lines [table_path missing $celsius] [table_lines $celsius]
+  }
+  betsi::table::load [file join $folder missing] R n 2 $temperatures
+} -returnCodes error -match glob -result {no device table */missing/R_n_f2_125C.tsv}
+
+test table-7.2 {the unchanged file loads alone} -body {
+  dict get [broken unchanged [table_lines 25]] temp
+} -result 25
+
+test table-7.3 {a garbled value in a dc row fails} -body {
+  broken garbled [set_field [table_lines 25] dc 0.45 0.3 id abc]
+} -returnCodes error -match glob -result {* holds "abc" for id}
+
+test table-7.4 {a dc row with a missing field fails} -body {
+  set lines [table_lines 25]
+  set at [row_at $lines dc 0.45 0.3]
+  broken short [lreplace $lines $at $at [join [lrange [split [lindex $lines $at] \t] 0 end-1] \t]]
+} -returnCodes error -match glob -result {* has 11 fields, not 12}
+
+test table-7.5 {a file without its temp line fails} -body {
+  broken untempered [lsearch -all -inline -not -exact [table_lines 25] "# temp 25"]
+} -returnCodes error -match glob -result {* does not give its temp}
+
+test table-7.6 {a dc grid with one point missing fails} -body {
+  set lines [table_lines 25]
+  set at [row_at $lines dc 0.45 0.3]
+  broken gap [lreplace $lines $at $at]
+} -returnCodes error -match glob -result {* is not a full grid: 34 points over 5 VGS and 7 VDS values}
+
+test table-7.7 {a noise grid with one point missing fails} -body {
+  set lines [table_lines 25]
+  set at [row_at $lines noise 0.3 0.6]
+  broken noise_gap [lreplace $lines $at $at]
+} -returnCodes error -match glob -result {* is not a full grid: 15 points over 4 VGS and 4 VDS values}
+
+test table-7.8 {a duplicated point fails} -body {
+  set lines [table_lines 25]
+  set at [row_at $lines dc 0.45 0.3]
+  broken twice [linsert $lines $at [lindex $lines $at]]
+} -returnCodes error -match glob -result {* holds VGS = 0.45 V, VDS = 0.3 V twice}
+
+test table-7.9 {a file whose nfin differs from its name fails the load} -body {
+  foreach celsius $temperatures {
+    write_lines [table_path renamed $celsius 3] [table_lines $celsius 2]
+  }
+  betsi::table::load [file join $folder renamed] R n 3 $temperatures
+} -returnCodes error -match glob -result {*R_n_f3_0C.tsv gives nfin 2, and its name says 3}
+
+test table-7.10 {a file whose temp differs from its name fails the load} -body {
+  write_set shifted
+  write_lines [table_path shifted 75] [table_lines 76]
+  betsi::table::load [file join $folder shifted] R n 2 $temperatures
+} -returnCodes error -match glob -result {*R_n_f2_75C.tsv gives temp 76, and its name says 75}
+
+test table-7.11 {a zero or negative gds fails, at VDS = 0 as elsewhere} -body {
+  lmap {g d value} {0.45 0.3 0 0.45 0 -1e-9} {
+    catch {broken gds [set_field [table_lines 25] dc $g $d gds $value]} message
+    string range $message [string first " gives" $message] end
+  }
+} -result {{ gives gds = 0 at VGS = 0.45 V, VDS = 0.3 V} { gives gds = -1e-9 at VGS = 0.45 V, VDS = 0 V}}
+
+test table-7.12 {a zero noise density fails} -body {
+  broken noise [set_field [table_lines 25] noise 0.3 0.6 noise 0]
+} -returnCodes error -match glob -result {* holds 0 where its log is tabulated}
+
+test table-7.13 {a zero or negative ID above VDS = 0 fails} -body {
+  lmap {g d value} {0.45 0.0005 0 0.9 0.9 -1e-6} {
+    catch {broken current [set_field [table_lines 25] dc $g $d id $value]} message
+    string range $message [string first " gives" $message] end
+  }
+} -result {{ gives ID = 0 at VGS = 0.45 V, VDS = 0.0005 V} { gives ID = -1e-6 at VGS = 0.9 V, VDS = 0.9 V}}
+
+test table-7.14 {a current other than zero at VDS = 0 fails} -body {
+  broken origin [set_field [table_lines 25] dc 0.45 0 id 1e-12]
+} -returnCodes error -match glob -result {* gives ID = 1e-12 at VGS = 0.45 V, VDS = 0}
+
+test table-7.15 {gm/ID below 10 mV or a gap above it fails} -body {
+  lmap {d value} {0.005 20 0.3 -} {
+    catch {broken gm [set_field [table_lines 25] dc 0.45 $d gm_id $value]} message
+    string range $message [string first " gives" $message] end
+  }
+} -result {{ gives gm/ID = 20 at VDS = 0.005 V; it is tabulated exactly from 10 mV} { gives gm/ID = - at VDS = 0.3 V; it is tabulated exactly from 10 mV}}
+
+test table-7.16 {one bias written another way is the same grid point} -body {
+  set lines [table_lines 25]
+  set at [row_at $lines dc 0.45 0.3]
+  set fields [split [lindex $lines $at] \t]
+  set other [join [lreplace $fields 0 1 0.450 0.30] \t]
+  broken spelled [lreplace $lines $at $at $other]
+  betsi::table::load_file [table_path spelled 25]
+  string is list ok
+} -result 1
+
+# Worker output
+
+proc noise_log {} {
+  set lines {}
+  foreach d [betsi::devices::grid noise_vds] {
+    foreach g [betsi::devices::grid noise_vgs] {
+      lappend lines "noise_point $g $d 1.5e-15"
+    }
+  }
+  return $lines
+}
+
+test table-8.1 {a full noise log reads to every grid point} -body {
+  llength [betsi::devices::read_noise [join [noise_log] \n]]
+} -result [expr {[llength [betsi::devices::grid noise_vgs]] * [llength [betsi::devices::grid noise_vds]]}]
+
+test table-8.2 {a noise log that lacks one point fails} -body {
+  set lines [noise_log]
+  betsi::devices::read_noise [join [lreplace $lines 40 40] \n]
+} -returnCodes error -result {the log lacks the noise at VGS = 0.075 V, VDS = 0.1 V}
+
+test table-8.3 {a noise log that repeats one point fails} -body {
+  set lines [noise_log]
+  betsi::devices::read_noise [join [linsert $lines 100 [lindex $lines 40]] \n]
+} -returnCodes error -result {the log gives the noise at VGS = 0.075 V, VDS = 0.1 V twice}
+
+test table-8.4 {a noise log with a point off the grid fails} -body {
+  betsi::devices::read_noise [join [linsert [noise_log] 0 "noise_point 0.0125 0.1 1.5e-15"] \n]
+} -returnCodes error -result {the log gives noise at 260 points, and the noise grid has 259}
+
+test table-8.5 {a PMOS row with positive ids fails} -body {
+  betsi::devices::table_row {0.5 0.3 1e-05 2e-04 3e-06 1e-17 2e-17 3e-17 0 0 0 0} -1
+} -returnCodes error -result {ids is 1e-05 at VGS = 0.5 V, VDS = 0.3 V, against the device's polarity}
+
+test table-8.6 {a PMOS row with negative ids gives magnitudes} -body {
+  lrange [betsi::devices::table_row {0.5 0.3 -1e-05 2e-04 3e-06 1e-17 2e-17 3e-17 0 0 0 0} -1] 0 4
+} -result {0.5 0.3 1e-05 20 3e-06}
+
+test table-8.7 {gm/ID is "-" below 10 mV and a number at 10 mV} -body {
+  lmap d {0.005 0.00999 0.01} {
+    lindex [betsi::devices::table_row [list 0.5 $d 1e-05 2e-04 3e-06 1e-17 2e-17 3e-17 0 0 0 0] 1] 3
+  }
+} -result {- - 20}
+
+test table-8.8 {read_sweeps on a missing file fails} -body {
+  betsi::devices::read_sweeps [file join $folder nowhere dc.txt] 1
+} -returnCodes error -result {the run wrote no dc.txt}
+
+# A dc.txt as the deck writes it: a header line per VDS, then one row per VGS step
+proc sweep_file {name {edit {}}} {
+  set probes $betsi::devices::probes
+  set header [concat v-sweep v(g) v(d) [lmap probe $probes {string cat @n.xdut.n1\[ $probe \]}]]
+  set lines {}
+  foreach d [betsi::devices::grid vds] {
+    lappend lines [join $header]
+    foreach g [betsi::devices::grid vgs] {
+      lappend lines [join [list $g $g $d 1e-06 2e-05 3e-06 1e-17 2e-17 3e-17 0 0 0 0]]
+    }
+  }
+  foreach {at line} $edit {
+    set lines [lreplace $lines $at $at {*}$line]
+  }
+  set path [file join $::folder sweeps $name dc.txt]
+  file mkdir [file dirname $path]
+  write_lines $path $lines
+  return $path
+}
+
+test table-8.9 {a whole sweep file reads to the bias grid} -body {
+  llength [betsi::devices::read_sweeps [sweep_file whole] 1]
+} -result [expr {[llength [betsi::devices::grid vgs]] * [llength [betsi::devices::grid vds]]}]
+
+test table-8.10 {a sweep file with other columns fails} -body {
+  betsi::devices::read_sweeps [sweep_file columns {0 {{v-sweep v(g) v(d) @n.xdut.n1[ids]}}}] 1
+} -returnCodes error -result {dc.txt line 1 has the columns "v-sweep v(g) v(d) @n.xdut.n1[ids]"}
+
+test table-8.11 {a row off the bias grid fails} -body {
+  betsi::devices::read_sweeps [sweep_file off {5 {{0.04 0.045 0 1e-06 2e-05 3e-06 1e-17 2e-17 3e-17 0 0 0 0}}}] 1
+} -returnCodes error -result {dc.txt line 6 lies at VG = 0.045, VD = 0, not at 0.04, 0}
+
+test table-8.12 {a sweep file one row short fails} -body {
+  betsi::devices::read_sweeps [sweep_file short {5 {}}] 1
+} -returnCodes error -match glob -result {dc.txt line * lies at VG = *}
+
+test table-8.13 {a sweep file that stops one VDS early fails} -body {
+  set count [expr {[llength [betsi::devices::grid vgs]] + 1}]
+  set path [sweep_file early]
+  set lines [split [string trim [betsi::spice::read_file $path]] \n]
+  write_lines $path [lrange $lines 0 end-$count]
+  betsi::devices::read_sweeps $path 1
+} -returnCodes error -result "dc.txt holds [expr {([llength [betsi::devices::grid vds]] - 1) * [llength [betsi::devices::grid vgs]]}] rows, and the bias grid has [expr {[llength [betsi::devices::grid vds]] * [llength [betsi::devices::grid vgs]]}]"
+
+test table-8.14 {a garbled number in a sweep fails} -body {
+  betsi::devices::read_sweeps [sweep_file garbled {7 {{0.05 0.05 0 nan 2e-05 3e-06 1e-17 2e-17 3e-17 0 0 0 0}}}] 1
+} -returnCodes error -result {dc.txt line 8 holds "nan"}
+
+# Check points
+
+# Index of the grid interval that holds value strictly inside, or -1
+proc interval {axis value} {
+  for {set i 0} {$i < [llength $axis] - 1} {incr i} {
+    if {$value > [lindex $axis $i] + 1e-9 && $value < [lindex $axis $i+1] - 1e-9} {
+      return $i
+    }
+  }
+  return -1
+}
+
+proc check_spread {kind vgs_grid vds_grid} {
+  set outside {}
+  set vgs_found {}
+  set vds_found {}
+  set low_vds 0
+  foreach point [betsi::devices::check_points $kind] {
+    lassign $point g d
+    set x [interval $vgs_grid $g]
+    set y [interval $vds_grid $d]
+    if {$x < 0 || $y < 0} {
+      lappend outside $point
+    }
+    lappend vgs_found $x
+    lappend vds_found $y
+    if {$d < 0.01} {
+      set low_vds 1
+    }
+  }
+  return [list $outside [expr {0 in $vgs_found}] [expr {[llength $vgs_grid] - 2 in $vgs_found}] \
+    [expr {0 in $vds_found}] [expr {[llength $vds_grid] - 2 in $vds_found}] $low_vds]
+}
+
+test table-9.1 {lut check points lie off the grid, in the end intervals and below 10 mV} -body {
+  check_spread lut [betsi::devices::grid vgs] [betsi::devices::grid vds]
+} -result {{} 1 1 1 1 1}
+
+test table-9.2 {noise check points lie off the noise grid and in its end intervals} -body {
+  lrange [check_spread noise [betsi::devices::grid noise_vgs] [betsi::devices::grid noise_vds]] 0 4
+} -result {{} 1 1 1 1}
+
+test table-9.3 {an unknown kind of check fails} -body {
+  betsi::devices::check_points gain
+} -returnCodes error -result {no check of kind gain; the checks are lut and noise}
+
+cleanupTests
