@@ -277,6 +277,7 @@ proc betsi::table::cubic {xs ys x} {
   return [math::interpolate::interp-lagrange $pairs $x]
 }
 
+# tcllib's interp-table is bilinear only, so the cubic runs along VGS and then along VDS.
 proc betsi::table::surface {surface vgs vds what} {
   set xs [dict get $surface vgs]
   set ys [dict get $surface vds]

@@ -1,9 +1,10 @@
 # Method
 
-BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33 and NAND3xp33 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C). Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
+BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33 and NAND3xp33 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C), and device tables of every flavour's NMOS and PMOS. Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
 
 ```
 bin/betsi netlists
+bin/betsi devices --set sample --flavours R,L,SL
 bin/betsi liberty --set sample --flavours R,L,SL --corners tt
 ```
 
@@ -35,6 +36,43 @@ Error lines include `No such file or directory`, which is how `wrnodev` reports 
 Every deck sets its temperature with `option temp` in its `.control` block and uses no `reset`, because `reset` restores the netlist's options and silently puts every later analysis back at the first temperature. The log's "Doing analysis at TEMP" lines must then match the temperatures of the deck in order. A temperature outside -40 C to 125 C runs, and a note that it lies outside that range and extrapolates the models goes into the step's output, the library's report (`build/lib/<set>/<flavour>_<corner>.md`) and a comment at the top of the library. Far above that range the cards give NaN (at 398.15 C, for example) and ngspice finds no operating point, which is a failed run like any other.
 
 The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The number of jobs at once is `-j` on the command line, else `BETSI_JOBS`, else `nproc`. Only a whole number of 1 or more is taken, and any other value stops the command before a deck is written. Each library step prints the transients it simulated, those it took from the cache, the CPU seconds from the job logs and the elapsed time, and writes the same into its report.
+
+## Device tables
+
+`bin/betsi devices` tabulates the NMOS and PMOS of each flavour (`nmos_rvt` and `pmos_rvt` for R, and so on) at L = 20 nm, for nfin 1 to 3 with `--set sample` and 1 to 4 with `--set full`, at 0, 25, 75 and 125 C. It first writes the device netlist `build/devices/devices.sp`. This holds one subcircuit per device, such as `betsi_R_n_f1` (ports d, g, s and b), and `betsi_devices`, which holds every device of the set with its own drain and gate ports and a shared source and bulk. Each table is one ngspice session (`decks/devices.sp`) that loads the card once and includes the device's subcircuit from `build/devices/netlist/`. It runs one DC sweep of VGS for each VDS of the grid and then one `.noise` run per point of the coarser noise grid, with source and bulk at 0 V. The PMOS is biased at negative VGS and VDS, and its table holds magnitudes. Sessions are jobs like any other, so they are cached by their key and run through GNU parallel.
+
+| Axis | Values |
+|---|---|
+| VGS | 0 to 0.9 V in 10 mV steps |
+| VDS | 0, 0.5, 1, 2.5, 5 and 10 mV, then 25 mV to 0.9 V in 25 mV steps |
+| noise VGS | 0 to 0.9 V in 25 mV steps |
+| noise VDS | 0.05, 0.1, 0.2, 0.35, 0.5, 0.7 and 0.9 V |
+
+| Column | Unit | Source | Played back as |
+|---|---|---|---|
+| `id` | A | `ids` of the operating point | ln(ID / (1 - exp(-VDS/VT))), and ln(gds * VT) at VDS = 0 |
+| `gm_id` | 1/V | `gm / ids`, from VDS = 10 mV | linear |
+| `gds` | S | `gds` | ln |
+| `cgs`, `cgd`, `cgg` | F | `cgs`, `cgd`, `cgg` | linear |
+| `noise` | A/sqrt(Hz) | `.noise` at 10 Hz, read through a 1 ohm CCVS on the drain current | ln |
+| `igs`, `igd`, `igidl`, `igisl` | A | the gate and GIDL currents, kept for the fit's window | not played back |
+
+A table file, `build/devices/<flavour>_<pol>_f<nfin>_<temp>C.tsv`, starts with comment lines that give the flavour, polarity, nfin, temperature, noise frequency, deck hash (the job's cache key) and ngspice version. Then come `table dc` and `table noise`, each a tab-separated header and its rows. The worker writes the file only from a run in which every sweep row lies on the grid and holds finite numbers, the current has the sign of the device's polarity, the current is above zero wherever VDS is, gds is positive, and the log gives the noise at every grid point exactly once. The card sets no noise parameters, so the noise is its default flicker and thermal noise. After the sweeps the deck runs `delete all`, because the sweeps' `save` list would otherwise leave the noise runs without output.
+
+Playback (`lib/betsi/table.tcl`) is a four-point cubic in VGS and then in VDS over the points around the query, shifted inward at the ends of an axis so that the first and last intervals are cubics too. Between temperatures it is the same cubic over 1/T through the table temperatures. We use tcllib's `math::interpolate::interp-lagrange` for each four-point cubic, since it takes an uneven axis. Current is played back in its reduced form and multiplied by 1 - exp(-VDS/VT) at the query's temperature, so it is exactly 0 at VDS = 0, and `id_reduced` gives the reduced value itself, gds0 * VT at VDS = 0. Current, gds and the capacitances answer from VDS = 0, gm/ID from 10 mV and noise from 50 mV, where its grid starts. A query below 10 mV of gm/ID or noise, or outside the tables in VGS, VDS or temperature, is an error. Should the playback miss in some interval, that grid gains points. A temperature point added that way can never be 10, 50 or 100 C, the temperatures of the corners in `signoff/devices.limits.toml`, so a miss at 100 C would add 90 C, for example. No point has been added so far.
+
+A device or one quantity of it that misses its bound is withheld. It stands in `signoff/pending` as `betsi:devices/R_n_f3` or `betsi:devices/R_n_f3/noise` with its measured error, every query of it is refused, and the benches leave it out and judge the rest. No device is withheld now.
+
+### Playback benches
+
+`bin/betsi check lut` and `bin/betsi check noise` are the benches of `signoff/devices.toml`. signoff runs them once per corner (10, 50 and 100 C, none of them a table temperature) with `SIGNOFF_HEADER` (the card and the corner's `.temp`) and `SIGNOFF_NETLIST` (which includes `build/devices/devices.sp`). For every device of the set, one ngspice session (`decks/device_check.sp`) includes both, instantiates `betsi_devices` with only that device biased, and takes a fresh `op` (or `.noise`) at each check point. The log must show the header's temperature, and it must be the corner's. The check points lie halfway between grid points in VGS and VDS, in the first and last interval of each axis and below 10 mV:
+
+| Bench | VGS (V) | VDS (mV) | Points per device |
+|---|---|---|---|
+| `lut` | 0.005, 0.055, ... 0.855 (every fifth interval) and 0.895 | 0.25, 0.75, 1.75, 3.75, 7.5, 17.5, 37.5, 62.5, 112.5, 212.5, 312.5, 462.5, 612.5, 762.5, 887.5 | 285 (gm/ID at the 190 from 17.5 mV) |
+| `noise` | 0.0125, 0.0625, ... 0.8625 and 0.8875 | 75, 150, 275, 425, 600, 800 | 114 |
+
+Each figure is the worst of |table - ngspice| / |ngspice| over every device and point, and the bench prints the point where it lies and writes every point to `lut.tsv` or `noise.tsv` in its run folder. A missing or garbled table, a failed run, a header at another temperature than the corner, or a device that `betsi_devices` lacks stops the bench with a non-zero exit.
 
 ## Characterisation
 
@@ -130,6 +168,9 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `tests/charz.test` | tcltest | ramp and edge timing, the print and largest steps with either ramp the shorter, the start grid, the instance's port order, the merged tables, the stored output levels, what a refined point expects from its neighbours, the grid rounds with the simulator replaced (round count, its limit, a rerun and a second miss), and stale stored cells in a partial rebuild |
 | `tests/cells.test` | tcltest | Liberty functions, side states, senses and `when` against a truth table worked out in the test, and the sets and corner against `signoff/` |
 | `tests/liberty.test` | tcltest | the writer's header, units, tables, `when` and `sdf_cond`, read back and read by OpenSTA |
+| `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%) |
+| `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT), every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that every check point lies off the grids |
+| `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good and broken inputs, and withheld devices |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
 | pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more; a `*` in the key's name or item, or a key with no item, is expanded over the configurations and their spec rows first |
 | stored operating point | every library build | the check above, at one point per cell, within 0.5% |
