@@ -289,17 +289,16 @@ proc betsi::devices::read_noise {text} {
 
 proc betsi::devices::header {device key version} {
   set lines {}
-  foreach field {flavour polarity nfin temp} {
+  foreach field {flavour polarity nfin temp noise_hz} {
     lappend lines "# $field [dict get $device $field]"
   }
-  lappend lines "# noise_hz [dict get $device noise_hz]" "# deck $key" "# ngspice $version"
+  lappend lines "# deck $key" "# ngspice $version"
   return $lines
 }
 
 # The worker's part: the table file, written only from a run whose every row checks
 proc betsi::devices::job_table {folder meta key} {
   variable columns
-  variable noise_hz
   set device [dict get $meta device]
   set sign [check_polarity [dict get $device polarity]]
   set lines [header $device $key [betsi::spice::ngspice_version]]
@@ -323,11 +322,16 @@ proc betsi::devices::job_table {folder meta key} {
 # Every table of a set, in one batch of jobs; the table files go to folder
 proc betsi::devices::build {flavours nfins folder} {
   variable temperatures
+  set checked [check_temperatures [file join $betsi::root signoff devices.limits.toml]]
+  set grid {}
+  foreach celsius $temperatures {
+    set grid [add_temperature $grid $celsius $checked]
+  }
   set keys [dict create]
   betsi::spice::write_file [file join $folder devices.sp] [netlist $flavours $nfins]
   foreach member [members $flavours $nfins] {
     set netlist [subcircuit_file [file join $folder netlist] {*}$member]
-    foreach celsius $temperatures {
+    foreach celsius $grid {
       dict set keys [name {*}$member $celsius] [job {*}$member $celsius $netlist]
     }
   }
@@ -372,7 +376,6 @@ proc betsi::devices::checked {kind vds} {
   return {id gm_id gds cgs cgd cgg}
 }
 
-# The reference takes its models and temperature from the header alone.
 # The devices that betsi_devices holds, in port order, from a netlist or the files it includes
 proc betsi::devices::wrapper {netlist {depth 0}} {
   if {![file isfile $netlist]} {
@@ -399,6 +402,7 @@ proc betsi::devices::wrapper {netlist {depth 0}} {
   error "$netlist holds no betsi_devices"
 }
 
+# The reference takes its models and temperature from the header alone.
 proc betsi::devices::check_deck {kind flavour polarity nfin header netlist} {
   variable noise_hz
   set sign [check_polarity $polarity]

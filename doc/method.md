@@ -72,7 +72,21 @@ A device or one quantity of it that misses its bound is withheld. It stands in `
 | `lut` | 0.005, 0.055, ... 0.855 (every fifth interval) and 0.895 | 0.25, 0.75, 1.75, 3.75, 7.5, 17.5, 37.5, 62.5, 112.5, 212.5, 312.5, 462.5, 612.5, 762.5, 887.5 | 285 (gm/ID at the 190 from 17.5 mV) |
 | `noise` | 0.0125, 0.0625, ... 0.8625 and 0.8875 | 75, 150, 275, 425, 600, 800 | 114 |
 
-Each figure is the worst of |table - ngspice| / |ngspice| over every device and point, and the bench prints the point where it lies and writes every point to `lut.tsv` or `noise.tsv` in its run folder. A missing or garbled table, a failed run, a header at another temperature than the corner, or a device that `betsi_devices` lacks stops the bench with a non-zero exit.
+Each figure is the worst of |table - ngspice| / |ngspice| over every device and point, and the bench prints the point where it lies and writes every point to `lut.tsv` or `noise.tsv` in its run folder.
+
+The worst errors over the three corners in the sample's CI run (`.ci/run` on a clean clone of db6ce57, 2026-12-19, nfin 1 to 3) were these, against a bound of 5%:
+
+| Figure | Worst | Where |
+|---|---|---|
+| `lut.id_error_pct` | 0.24% | SL PMOS nfin 1, 100 C, VGS 0.055 V, VDS 17.5 mV |
+| `lut.gm_id_error_pct` | 0.34% | L PMOS nfin 2, 100 C, VGS 0.155 V, VDS 17.5 mV |
+| `lut.gds_error_pct` | 1.22% | SL NMOS nfin 3, 10 C, VGS 0.005 V, VDS 37.5 mV |
+| `lut.cgs_error_pct` | 0.31% | SL PMOS nfin 3, 100 C, VGS 0.105 V, VDS 37.5 mV |
+| `lut.cgd_error_pct` | 0.28% | SL NMOS nfin 3, 10 C, VGS 0.205 V, VDS 37.5 mV |
+| `lut.cgg_error_pct` | 0.22% | L PMOS nfin 1, 100 C, VGS 0.155 V, VDS 0.25 mV |
+| `noise.density_error_pct` | 4.02% | R NMOS nfin 1, 10 C, VGS 0.4125 V, VDS 150 mV |
+
+Noise has the least margin, and its worst points all lie in the noise grid's 0.1 to 0.2 V interval of VDS. A missing or garbled table, a failed run, a header at another temperature than the corner, or a device that `betsi_devices` lacks stops the bench with a non-zero exit.
 
 ## Characterisation
 
