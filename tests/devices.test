@@ -210,6 +210,15 @@ test devices-4.9 {the bench refuses to run outside signoff} -body {
   list $status [string match "*SIGNOFF_HEADER is not set*" $output]
 } -result {1 1}
 
+test devices-1.4 {a table temperature on a check corner stops the build before any run} -setup {
+  set saved $betsi::devices::temperatures
+  set betsi::devices::temperatures {0 25 50 125}
+} -body {
+  betsi::devices::build R 1 [file join $build refused]
+} -cleanup {
+  set betsi::devices::temperatures $saved
+} -returnCodes error -result {50 C is a temperature that the tables are checked at, so it can't be a table point}
+
 # Devices withheld after a playback miss
 
 test devices-5.1 {pending rows withhold a device or one quantity} -body {
