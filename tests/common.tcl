@@ -23,3 +23,24 @@ proc case_file {name} {
 proc near {a b share} {
   return [expr {abs($a - $b) <= $share * max(abs($a), abs($b))}]
 }
+
+# A deck of our own, run outside the simulation layer: name.sp and its log name.log in folder,
+# with a .spiceinit that loads the OSDI library. Returns the log.
+proc own_deck {folder name text} {
+  file mkdir $folder
+  foreach {file content} [list $name.sp $text .spiceinit "set num_threads=1\nosdi [betsi::kit::osdi]\n"] {
+    set handle [open [file join $folder $file] w]
+    puts -nonewline $handle $content
+    close $handle
+  }
+  # ngspice reads .spiceinit from its working folder
+  if {[catch {
+    exec env SPICE_USERINIT_DIR=$folder sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name
+  } message]} {
+    error "ngspice failed on $name.sp ($message); log [file join $folder $name.log]"
+  }
+  set handle [open [file join $folder $name.log]]
+  set log [read $handle]
+  close $handle
+  return $log
+}

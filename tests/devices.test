@@ -12,26 +12,6 @@ foreach polarity {n p} {
   dict set sets $polarity [betsi::table::load $tables R $polarity 1]
 }
 
-proc run_deck {name text} {
-  set folder [file join $::build $name]
-  file mkdir $folder
-  betsi::spice::write_file [file join $folder .spiceinit] "set num_threads=1\nosdi [betsi::kit::osdi]\n"
-  betsi::spice::write_file [file join $folder deck.sp] $text
-  exec env SPICE_USERINIT_DIR=$folder sh -c "cd '$folder' && exec ngspice -b deck.sp > ngspice.log 2>&1"
-  set log [betsi::spice::read_file [file join $folder ngspice.log]]
-  set wrong [betsi::spice::log_errors $log]
-  if {[llength $wrong]} {
-    error "$name: [join $wrong { | }]"
-  }
-  return $log
-}
-
-proc printed {log name} {
-  if {![regexp -line "^[string tolower $name] = (\\S+)" $log -> value]} {
-    error "the log lacks $name"
-  }
-  return $value
-}
 
 # Capacitances against small-signal currents
 #
@@ -55,8 +35,12 @@ proc ac_caps {polarity vgs vds} {
   lappend lines .control "option temp=25" "ac lin 1 1e6 1e6" \
     "let cgg = -imag(i(vg1)) / (2 * pi * 1e6)" "let cgs = imag(i(vg2)) / (2 * pi * 1e6)" \
     "let cgd = imag(i(vg3)) / (2 * pi * 1e6)" "print cgg cgs cgd" quit .endc .end
-  set log [run_deck ac_$polarity [join $lines \n]\n]
-  return [lmap name {cgg cgs cgd} {printed $log $name}]
+  set log [own_deck [file join $::build ac_$polarity] ac [join $lines \n]\n]
+  set wrong [betsi::spice::log_errors $log]
+  if {[llength $wrong]} {
+    error "the AC deck failed: [join $wrong { | }]"
+  }
+  return [dict values [betsi::spice::measures $log {cgg cgs cgd}]]
 }
 
 foreach polarity {n p} {

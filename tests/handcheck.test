@@ -16,12 +16,6 @@ proc read_text {path} {
   return $text
 }
 
-proc write_text {path text} {
-  set handle [open $path w]
-  puts -nonewline $handle $text
-  close $handle
-}
-
 # Hand deck
 
 proc run_hand_deck {folder} {
@@ -35,18 +29,7 @@ proc run_hand_deck {folder} {
       error "nand3_hand.sp must hold $token exactly once"
     }
   }
-  set deck [string map [list MODELS [betsi::kit::model_card] NETLIST $netlist] $deck]
-  file mkdir $folder
-  write_text [file join $folder nand3_hand.sp] $deck
-  write_text [file join $folder .spiceinit] "set num_threads=1\nosdi [betsi::kit::osdi]\n"
-
-  # ngspice reads .spiceinit from its working folder
-  if {[catch {
-    exec env SPICE_USERINIT_DIR=$folder sh -c {cd "$1" && exec ngspice -b nand3_hand.sp > ngspice.log 2>&1} sh $folder
-  } message]} {
-    error "ngspice failed on the hand deck ($message); log [file join $folder ngspice.log]"
-  }
-  set log [read_text [file join $folder ngspice.log]]
+  set log [own_deck $folder nand3_hand [string map [list MODELS [betsi::kit::model_card] NETLIST $netlist] $deck]]
   if {![regexp {Doing analysis at TEMP = 25\.0+ } $log]} {
     error "the hand deck's log shows no analysis at 25 C"
   }
@@ -226,15 +209,7 @@ test handcheck-3.2 {cell_rise against twice the deck's tplh misses by more than 
 proc run_static_deck {folder} {
   set deck [string map [list MODELS [betsi::kit::model_card] NETLIST [file join $::project build netlists R $::cell.sp]] \
     [read_text [case_file nand3_hand_static.sp]]]
-  file mkdir $folder
-  write_text [file join $folder static.sp] $deck
-  write_text [file join $folder .spiceinit] "set num_threads=1\nosdi [betsi::kit::osdi]\n"
-  if {[catch {
-    exec env SPICE_USERINIT_DIR=$folder sh -c {cd "$1" && exec ngspice -b static.sp > static.log 2>&1} sh $folder
-  } message]} {
-    error "ngspice failed on the static deck ($message); log [file join $folder static.log]"
-  }
-  set log [read_text [file join $folder static.log]]
+  set log [own_deck $folder static $deck]
   set values [dict create]
   foreach name {qrise qfall leak_high} {
     if {![regexp -line -nocase "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
