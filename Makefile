@@ -11,10 +11,12 @@ netlists:
 study: netlists
 	bin/betsi devices --set full --flavours $(FLAVOURS)
 	bin/betsi liberty --set full --flavours $(FLAVOURS) --corners $(CORNERS)
+	bin/betsi pincap --set full --flavours $(FLAVOURS) --corners $(CORNERS)
 
 sample: netlists
 	bin/betsi devices --set sample --flavours $(FLAVOURS)
 	bin/betsi liberty --set sample --flavours $(FLAVOURS) --corners $(CORNERS)
+	bin/betsi pincap --set sample --flavours $(FLAVOURS) --corners $(CORNERS)
 
 check:
 	bin/check

@@ -81,9 +81,13 @@ it, and that part stands in ``signoff/pending`` until it is built.
        trajectory, and the pin net's ``PM_*`` capacitance is added with each
        coupling weighted by the other node's swing. The reference uses the
        same side state.
-     - The ``pincap`` bench (not built yet) on every sample cell, and a
-       separate calculation of one pin's layout part. Listed as
-       ``R:spec:pincap``, ``L:spec:pincap`` and ``SL:spec:pincap``.
+     - The ``pincap`` bench (``bin/betsi check pincap``, the ``pincap`` row
+       of ``R.toml``, ``L.toml`` and ``SL.toml``) on every pin, side state
+       and edge of every sample cell at tt, against ngspice charge over swing.
+       ``tests/pincap.test`` (1.x) sums the layout part of INVx1_R pin A and
+       NAND3xp33_R pin A from the kit's netlist in the test and compares the
+       method's; (7.1) compares the device part of an inverter with a
+       transient of the same devices.
    * - 6\. Calibrated model predictor
      - The exponential model gives 6.1e4 times ngspice's Ieff at 0.7 V and
        25 C. Calibrated there, its delay at 0.25 V comes out 6.1e4 times too
@@ -257,8 +261,11 @@ it, and that part stands in ``signoff/pending`` until it is built.
      - The C-V tables have a VDS = 0 row (``lib/betsi/devices.tcl``). The
        ``lut`` bench checks Cgs, Cgd and Cgg at five VDS values below
        10 mV, and ``tests/table.test`` (3.x) plays capacitance back at
-       0.3 mV and 7 mV. The pin capacitance that needs these rows is a
-       later part (``R:spec:pincap`` and its like).
+       0.3 mV and 7 mV. The ``pincap`` bench integrates the gate charge
+       through these rows on every pin of the sample cells; at INVx1_R pin A
+       it holds the method to ngspice charge over swing for a rising and a
+       falling input. ``tests/pincap.test`` (3.1) integrates a synthetic
+       table along a trajectory that ends at VDS = 0.
 
 .. list-table:: Findings of the review of the revised plan
    :header-rows: 1

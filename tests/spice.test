@@ -201,7 +201,8 @@ test spice-cache-4.3 {one more line in any module, deck template or bin/betsi gi
   foreach pattern {lib/betsi/*.tcl decks/* bin/betsi} {
     foreach path [glob -types f -directory $project -- $pattern] {
       set name [string range $path [string length $project]+1 end]
-      if {$name in {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl lib/betsi/table.tcl}} {
+      # the modules left out of the key, which test 4.5 names one by one
+      if {$name in $betsi::spice::outside_key} {
         continue
       }
       lappend names $name
@@ -236,7 +237,7 @@ test spice-cache-4.3 {one more line in any module, deck template or bin/betsi gi
   betsi::spice::forget_digests
 } -result {1 1 {} 1}
 
-test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty, pending and table modules are not} -setup {
+test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty, pending, table and pincap modules are not} -setup {
   set root $betsi::spice::code_root
 } -body {
   set tree [file join $build tree_outside]
@@ -252,7 +253,7 @@ test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty, pend
   set deck [nmos_deck "nmos_rvt against another copied tree" [current_controls 25]]
   set before [betsi::spice::key $deck [list $models $osdi] {temps 25}]
   set same {}
-  foreach name {kit.tcl liberty.tcl pending.tcl table.tcl} {
+  foreach name {kit.tcl liberty.tcl pending.tcl table.tcl pincap.tcl} {
     set path [file join $tree lib betsi $name]
     betsi::spice::write_file $path "[betsi::spice::read_file $path]# one more line\n"
     betsi::spice::forget_digests
@@ -264,7 +265,7 @@ test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty, pend
 } -cleanup {
   set betsi::spice::code_root $root
   betsi::spice::forget_digests
-} -result {1 1 1 1 0}
+} -result {1 1 1 1 1 0}
 
 test spice-cache-4.4 {a code root without the modules fails} -setup {
   set root $betsi::spice::code_root

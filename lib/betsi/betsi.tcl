@@ -9,7 +9,7 @@ proc betsi::is_number {value} {
   return [expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]}]
 }
 
-foreach module {kit spice measure cells grid charz liberty pending devices table} {
+foreach module {kit spice measure cells grid charz liberty pending devices table pincap} {
   source [file join [file dirname [info script]] $module.tcl]
 }
 

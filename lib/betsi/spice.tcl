@@ -4,10 +4,11 @@ namespace eval betsi::spice {
   variable build build
   variable code_root $betsi::root
   # Modules that reach a run only through files the key holds by content (the netlists, the
-  # header's thresholds in the meta) or never touch one (table.tcl reads the tables after their
-  # runs). The cell table reaches a run through the deck. Leaving them out lets a fault planted in
-  # the netlist step rebuild only the cell it changes.
-  variable outside_key {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl lib/betsi/table.tcl}
+  # header's thresholds in the meta) or through the deck text alone (pincap.tcl writes its decks
+  # and reads their sweeps after the run, and the worker never calls it), or never touch one
+  # (table.tcl reads the tables after their runs). The cell table reaches a run through the deck.
+  # Leaving them out lets a fault planted in the netlist step rebuild only the cell it changes.
+  variable outside_key {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl lib/betsi/table.tcl lib/betsi/pincap.tcl}
   variable decks [file join $betsi::root decks]
   variable digests
   array set digests {}

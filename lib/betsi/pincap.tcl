@@ -1,0 +1,775 @@
+# Input pin capacitance from the C-V tables: the gate charge of every device a pin drives,
+# integrated along the cell's quasi-static trajectory, plus the layout capacitance of the pin's net
+
+namespace eval betsi::pincap {
+  # The method's DC sweep of the pin, and the largest move of any node within one integration step
+  variable sweep_step 0.005
+  variable sub_step 0.005
+  # A table coordinate at most this far beyond the tables' bias range (a stack node microvolts
+  # past its rail) is read at the end of the range; one further out lies outside the table and fails.
+  variable edge_slack 0.001
+  # The reference: the pin ramps up, holds, ramps down and holds; one ammeter per instance
+  variable ramp 1e-9
+  variable hold 1e-9
+  variable max_step 1e-11
+  variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+  variable edges {rise fall}
+}
+
+proc betsi::pincap::fmt {value} {
+  return [format %.9g $value]
+}
+
+# A SPICE number with an optional scale (0.0170139f, 2e-08, 10meg)
+proc betsi::pincap::number {text} {
+  variable scales
+  if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mantissa suffix]} {
+    error "\"$text\" is not a SPICE number"
+  }
+  if {$suffix eq ""} {
+    return [expr {double($mantissa)}]
+  }
+  return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
+# Netlist
+
+# Lines with continuations joined, and comments and $ annotations dropped
+proc betsi::pincap::lines {text} {
+  set out {}
+  foreach line [betsi::kit::joined_lines $text] {
+    regsub {\s+\$.*$} $line "" line
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "*"} {
+      continue
+    }
+    lappend out $line
+  }
+  return $out
+}
+
+proc betsi::pincap::polarity {model} {
+  switch -glob -- [string tolower $model] {
+    nmos_* {return n}
+    pmos_* {return p}
+  }
+  error "the model $model is neither nmos_* nor pmos_*"
+}
+
+# One cell of an extracted netlist: its ports, its devices, the net of every node, each net's
+# capacitance to ground (the capacitors of its PM_ subcircuit) and the coupling capacitors
+# between nets. ngspice ignores case, so nodes are kept in lower case.
+proc betsi::pincap::parse {text cell} {
+  set bodies [dict create]
+  set heads [dict create]
+  set name ""
+  foreach line [lines $text] {
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> word rest]} {
+      if {$name ne ""} {
+        error ".subckt $word starts inside $name"
+      }
+      set name [string tolower $word]
+      dict set heads $name [regexp -all -inline {\S+} $rest]
+      dict set bodies $name {}
+      continue
+    }
+    if {[regexp -nocase {^\.ends\M} $line]} {
+      set name ""
+      continue
+    }
+    if {$name ne ""} {
+      dict lappend bodies $name $line
+    }
+  }
+  set key [string tolower $cell]
+  if {![dict exists $bodies $key]} {
+    error "the netlist has no cell $cell"
+  }
+  set ports [dict get $heads $key]
+  set nets [dict create]
+  foreach port $ports {
+    dict set nets [string tolower $port] $port
+  }
+  foreach rail {VDD VSS} {
+    if {[string tolower $rail] ni [dict keys $nets]} {
+      error "$cell has no port $rail"
+    }
+  }
+  set devices {}
+  set couplings {}
+  set ground [dict create]
+  set prefix pm_$key%
+  foreach line [dict get $bodies $key] {
+    set words [regexp -all -inline {\S+} $line]
+    switch -regexp -- [string index $line 0] {
+      {[MmNn]} {
+        set nfin ""
+        foreach word [lrange $words 6 end] {
+          regexp -nocase {^nfin=(\S+)$} $word -> nfin
+        }
+        if {[llength $words] < 6 || ![string is integer -strict $nfin] || $nfin < 1} {
+          error "$cell: the device line \"$line\" gives no fin count"
+        }
+        lassign [lmap word [lrange $words 0 5] {string tolower $word}] device d g s b model
+        lappend devices [dict create name $device d $d g $g s $s b $b model $model nfin $nfin \
+          polarity [polarity $model]]
+      }
+      {[Xx]} {
+        set model [string tolower [lindex $words end]]
+        set nodes [lmap word [lrange $words 1 end-1] {string tolower $word}]
+        if {[string first $prefix $model] != 0 || [llength $nodes] < 2} {
+          error "$cell: the instance \"$line\" is no PM_$cell% subcircuit"
+        }
+        set net [string range [lindex $words end] [string length $prefix] end]
+        if {[lindex $nodes 0] ne "vss"} {
+          error "$cell: the PM_ subcircuit of net $net has its ground on [lindex $nodes 0], not VSS"
+        }
+        foreach node [lrange $nodes 1 end] {
+          if {[dict exists $nets $node] && [dict get $nets $node] ne $net} {
+            error "$cell: node $node lies on net [dict get $nets $node] and on net $net"
+          }
+          dict set nets $node $net
+        }
+        if {![dict exists $bodies $model]} {
+          error "$cell: the netlist has no subcircuit $model"
+        }
+        dict set ground $net [net_ground $model [dict get $heads $model] [dict get $bodies $model]]
+      }
+      {[Cc]} {
+        if {[llength $words] != 4} {
+          error "$cell: can't read the capacitor \"$line\""
+        }
+        lappend couplings [list [string tolower [lindex $words 1]] [string tolower [lindex $words 2]] \
+          [number [lindex $words 3]]]
+      }
+      default {
+        error "$cell: can't read the line \"$line\""
+      }
+    }
+  }
+  foreach device $devices {
+    foreach terminal {d g s b} {
+      if {![dict exists $nets [dict get $device $terminal]]} {
+        error "$cell: [dict get $device name] has its $terminal on [dict get $device $terminal], which lies on no net"
+      }
+    }
+  }
+  foreach coupling $couplings {
+    foreach node [lrange $coupling 0 1] {
+      if {![dict exists $nets $node]} {
+        error "$cell: a coupling capacitor ends on $node, which lies on no net"
+      }
+    }
+  }
+  return [dict create cell $cell ports $ports devices $devices nets $nets ground $ground couplings $couplings]
+}
+
+# The capacitance to ground in one PM_ subcircuit; its first port is the ground. A capacitor
+# between two of its other nodes lies within the net and carries no charge from the pin.
+proc betsi::pincap::net_ground {name ports body} {
+  set sum 0.0
+  set earth [string tolower [lindex $ports 0]]
+  foreach line $body {
+    set words [lmap word [regexp -all -inline {\S+} $line] {string tolower $word}]
+    switch -regexp -- [string index $line 0] {
+      {[Rr]} {
+        if {[llength $words] != 4} {
+          error "$name: can't read the resistor \"$line\""
+        }
+      }
+      {[Cc]} {
+        if {[llength $words] != 4} {
+          error "$name: can't read the capacitor \"$line\""
+        }
+        if {$earth in [lrange $words 1 2]} {
+          set sum [expr {$sum + [number [lindex $words 3]]}]
+        }
+      }
+      default {
+        error "$name: can't read the line \"$line\""
+      }
+    }
+  }
+  return $sum
+}
+
+proc betsi::pincap::net_of {parsed node} {
+  return [dict get $parsed nets [string tolower $node]]
+}
+
+# The devices whose gate lies on the pin's net. A pin that reaches a drain or source would
+# carry channel charge, which the C-V tables don't hold, so the method refuses it.
+proc betsi::pincap::driven {parsed pin} {
+  set found {}
+  foreach device [dict get $parsed devices] {
+    foreach terminal {d s} {
+      if {[net_of $parsed [dict get $device $terminal]] eq $pin} {
+        error "[dict get $parsed cell] pin $pin reaches the $terminal of [dict get $device name]; the method holds gate charge only"
+      }
+    }
+    if {[net_of $parsed [dict get $device g]] eq $pin} {
+      lappend found $device
+    }
+  }
+  if {![llength $found]} {
+    error "[dict get $parsed cell] pin $pin drives no device"
+  }
+  return $found
+}
+
+# Coupling capacitors with one end on the pin's net: {value node-across}
+proc betsi::pincap::across {parsed pin} {
+  set found {}
+  foreach coupling [dict get $parsed couplings] {
+    lassign $coupling a b value
+    set on_a [expr {[net_of $parsed $a] eq $pin}]
+    set on_b [expr {[net_of $parsed $b] eq $pin}]
+    if {$on_a && !$on_b} {
+      lappend found [list $value $b]
+    } elseif {$on_b && !$on_a} {
+      lappend found [list $value $a]
+    }
+  }
+  return $found
+}
+
+# The nodes whose voltages the method reads for one pin
+proc betsi::pincap::needed {parsed pin} {
+  set nodes [list [string tolower $pin]]
+  foreach device [driven $parsed $pin] {
+    foreach terminal {g d s} {
+      lappend nodes [dict get $device $terminal]
+    }
+  }
+  foreach pair [across $parsed $pin] {
+    lappend nodes [lindex $pair 1]
+  }
+  return [lsort -unique $nodes]
+}
+
+# Layout part over one edge, from the voltages at its two ends: the net's capacitance to ground,
+# and each coupling capacitor weighted by how far the pin moves against the node across it, so
+# one to an output that switches the other way counts twice.
+proc betsi::pincap::layout {parsed pin first last} {
+  set node [string tolower $pin]
+  set swing [expr {[dict get $last $node] - [dict get $first $node]}]
+  if {abs($swing) < 1e-6} {
+    error "[dict get $parsed cell] pin $pin does not move along its trajectory"
+  }
+  if {![dict exists $parsed ground $pin]} {
+    error "[dict get $parsed cell] pin $pin has no PM_ subcircuit"
+  }
+  set coupling 0.0
+  foreach pair [across $parsed $pin] {
+    lassign $pair value other
+    set moved [expr {[dict get $last $other] - [dict get $first $other]}]
+    set coupling [expr {$coupling + $value * (1 - $moved / $swing)}]
+  }
+  return [dict create ground [dict get $parsed ground $pin] coupling $coupling]
+}
+
+# Gate charge
+
+# The bias range of a table set's capacitances: VGS low and high, VDS low and high
+proc betsi::pincap::bias_range {set} {
+  set surface [dict get [lindex [dict get $set tables] 0] surfaces cgg]
+  set vgs [dict get $surface vgs]
+  set vds [dict get $surface vds]
+  return [list [lindex $vgs 0] [lindex $vgs end] [lindex $vds 0] [lindex $vds end]]
+}
+
+proc betsi::pincap::clamp {value low high} {
+  variable edge_slack
+  if {$value < $low && $value >= $low - $edge_slack} {
+    return $low
+  }
+  if {$value > $high && $value <= $high + $edge_slack} {
+    return $high
+  }
+  return $value
+}
+
+# Table coordinates of a device from its gate, drain and source voltages: VGS, VDS and whether
+# the netlist's drain serves as the source (the one nearer its rail)
+proc betsi::pincap::bias {polarity vg vd vs} {
+  if {$polarity eq "n"} {
+    if {$vd >= $vs} {
+      return [list [expr {$vg - $vs}] [expr {$vd - $vs}] 0]
+    }
+    return [list [expr {$vg - $vd}] [expr {$vs - $vd}] 1]
+  }
+  if {$vs >= $vd} {
+    return [list [expr {$vs - $vg}] [expr {$vs - $vd}] 0]
+  }
+  return [list [expr {$vd - $vg}] [expr {$vd - $vs}] 1]
+}
+
+# The gate charge that one device gathers along a trajectory (a dict of node voltages per point):
+# dQg = cgg dVg - cgd dVd - cgs dVs, with drain and source taken from the voltages at each step.
+# Its bulk sits on a rail. Each step between points is cut so that no terminal moves by more
+# than sub_step, and read at its middle.
+proc betsi::pincap::gate_charge {device set rows celsius} {
+  variable sub_step
+  lassign [bias_range $set] g_low g_high d_low d_high
+  set nodes [lmap terminal {g d s} {dict get $device $terminal}]
+  set charge 0.0
+  for {set i 1} {$i < [llength $rows]} {incr i} {
+    set from [lmap node $nodes {dict get [lindex $rows $i-1] $node}]
+    set to [lmap node $nodes {dict get [lindex $rows $i] $node}]
+    set moves [lmap a $from b $to {expr {$b - $a}}]
+    set largest [tcl::mathfunc::max {*}[lmap move $moves {expr {abs($move)}}]]
+    set count [expr {max(1, int(ceil($largest / $sub_step - 1e-9)))}]
+    lassign [lmap move $moves {expr {$move / $count}}] dg dd ds
+    for {set j 0} {$j < $count} {incr j} {
+      set share [expr {($j + 0.5) / $count}]
+      lassign [lmap a $from move $moves {expr {$a + $share * $move}}] vg vd vs
+      lassign [bias [dict get $device polarity] $vg $vd $vs] vgs vds swapped
+      set vgs [clamp $vgs $g_low $g_high]
+      set vds [clamp $vds $d_low $d_high]
+      if {[catch {
+        set cgg [betsi::table::query $set cgg $vgs $vds $celsius]
+        set cgd [betsi::table::query $set cgd $vgs $vds $celsius]
+        set cgs [betsi::table::query $set cgs $vgs $vds $celsius]
+      } message]} {
+        error "[dict get $device name] at VG [fmt $vg] V, VD [fmt $vd] V, VS [fmt $vs] V: $message"
+      }
+      if {$swapped} {
+        lassign [list $cgd $cgs] cgs cgd
+      }
+      set charge [expr {$charge + $cgg * $dg - $cgd * $dd - $cgs * $ds}]
+    }
+  }
+  return $charge
+}
+
+# Table sets of the devices a cell uses, keyed flavour/polarity/nfin
+proc betsi::pincap::device_key {flavour device} {
+  set polarity [dict get $device polarity]
+  set model [betsi::kit::model $flavour [expr {$polarity eq "n" ? "nmos" : "pmos"}]]
+  if {[dict get $device model] ne [string tolower $model]} {
+    error "[dict get $device name] uses [dict get $device model], and the $flavour flavour's $polarity device is $model"
+  }
+  return $flavour/$polarity/[dict get $device nfin]
+}
+
+proc betsi::pincap::load_sets {flavour parsed tables {sets {}}} {
+  foreach device [dict get $parsed devices] {
+    set key [device_key $flavour $device]
+    if {![dict exists $sets $key]} {
+      dict set sets $key [betsi::table::load $tables {*}[split $key /]]
+    }
+  }
+  return $sets
+}
+
+# One pin's capacitance over one edge, split into devices, layout to ground and coupling (F)
+proc betsi::pincap::method {flavour parsed sets pin rows celsius} {
+  set node [string tolower $pin]
+  set swing [expr {[dict get [lindex $rows end] $node] - [dict get [lindex $rows 0] $node]}]
+  set parts [layout $parsed $pin [lindex $rows 0] [lindex $rows end]]
+  set charge 0.0
+  foreach device [driven $parsed $pin] {
+    set set [dict get $sets [device_key $flavour $device]]
+    set charge [expr {$charge + [gate_charge $device $set $rows $celsius]}]
+  }
+  dict set parts devices [expr {$charge / $swing}]
+  dict set parts total [expr {[dict get $parts devices] + [dict get $parts ground] + [dict get $parts coupling]}]
+  return $parts
+}
+
+# Cases and decks
+
+# Each input pin with each side state that an arc of it names, without repeats
+proc betsi::pincap::cases {base} {
+  set found {}
+  foreach arc [betsi::cells::arcs $base] {
+    foreach state [dict get $arc states] {
+      set case [list [dict get $arc related] $state]
+      if {$case ni $found} {
+        lappend found $case
+      }
+    }
+  }
+  return $found
+}
+
+# Instance n of a case: the pin on node PIN_NODE, the side pins on their rails, each output on
+# its own node
+proc betsi::pincap::instance {parsed base n case pin_node} {
+  lassign $case pin state
+  set nodes {}
+  foreach port [dict get $parsed ports] {
+    set lower [string tolower $port]
+    if {$lower in {vdd vss}} {
+      lappend nodes $lower
+    } elseif {$port eq $pin} {
+      lappend nodes $pin_node
+    } elseif {[dict exists $state $port]} {
+      lappend nodes [expr {[dict get $state $port] ? "vdd" : "vss"}]
+    } elseif {$port in [betsi::cells::outputs $base]} {
+      lappend nodes ${lower}_$n
+    } else {
+      error "[dict get $parsed cell] port $port is neither a supply nor a pin of the cell table"
+    }
+  }
+  return "x$n [join $nodes] [dict get $parsed cell]"
+}
+
+# What instance n's node reads as in the deck: a rail or side level (a number) or a vector
+proc betsi::pincap::source {parsed base n case node vdd} {
+  lassign $case pin state
+  foreach port [dict get $parsed ports] {
+    if {[string tolower $port] ne $node} {
+      continue
+    }
+    if {$node eq "vdd"} {
+      return [list level $vdd]
+    }
+    if {$node eq "vss"} {
+      return [list level 0.0]
+    }
+    if {$port eq $pin} {
+      return [list vector in]
+    }
+    if {[dict exists $state $port]} {
+      return [list level [expr {[dict get $state $port] * $vdd}]]
+    }
+    return [list vector ${node}_$n]
+  }
+  return [list vector x$n.$node]
+}
+
+proc betsi::pincap::vectors {parsed base cases vdd} {
+  set found {}
+  set n 0
+  foreach case $cases {
+    incr n
+    foreach node [needed $parsed [lindex $case 0]] {
+      lassign [source $parsed $base $n $case $node $vdd] kind name
+      if {$kind eq "vector" && $name ni $found} {
+        lappend found $name
+      }
+    }
+  }
+  return $found
+}
+
+# ctx: flavour, vdd, temp, models (the card), netlists (folder), tables (folder)
+proc betsi::pincap::netlist_path {ctx base} {
+  set path [file join [dict get $ctx netlists] [betsi::kit::cell_name $base [dict get $ctx flavour]].sp]
+  if {![file isfile $path]} {
+    error "no netlist $path; run bin/betsi netlists first"
+  }
+  return [file normalize $path]
+}
+
+proc betsi::pincap::read_cell {ctx base} {
+  set path [netlist_path $ctx $base]
+  if {[catch {parse [betsi::spice::read_file $path] [betsi::kit::cell_name $base [dict get $ctx flavour]]} parsed]} {
+    error "$path: $parsed"
+  }
+  return $parsed
+}
+
+# One DC job per cell: the pin swept up and then down in every case at once
+proc betsi::pincap::dc_parts {ctx base parsed cases} {
+  variable sweep_step
+  set vdd [dict get $ctx vdd]
+  set instances {}
+  set n 0
+  foreach case $cases {
+    lappend instances [instance $parsed $base [incr n] $case in]
+  }
+  set saved [lmap name [vectors $parsed $base $cases $vdd] {string cat v( $name )}]
+  set temps [betsi::spice::deck_temperatures [list [dict get $ctx temp]]]
+  set path [netlist_path $ctx $base]
+  set deck [betsi::spice::render pincap_dc.sp [list \
+    title "pin trajectories of [dict get $parsed cell] at [fmt $vdd] V" models [dict get $ctx models] \
+    netlist $path vdd [fmt $vdd] instances [join $instances \n] temp [lindex $temps 0] \
+    saved [join $saved] step [fmt $sweep_step]]]
+  return [list $deck [list [dict get $ctx models] $path [betsi::kit::osdi]] \
+    [dict create temps $temps files {rise.txt fall.txt}]]
+}
+
+# A wrdata file of the sweep: the header v-sweep and the saved vectors, then one row per step
+# from one rail to the other
+proc betsi::pincap::read_sweep {path names vdd edge} {
+  variable sweep_step
+  if {![file isfile $path]} {
+    error "no sweep file $path"
+  }
+  set lines [split [string trim [betsi::spice::read_file $path]] \n]
+  set header [concat v-sweep $names]
+  if {[string tolower [join [lindex $lines 0]]] ne [string tolower [join $header]]} {
+    error "[file tail $path] has the columns \"[lindex $lines 0]\", not \"[join $header]\""
+  }
+  set count [expr {int(round($vdd / $sweep_step)) + 1}]
+  if {[llength $lines] - 1 != $count} {
+    error "[file tail $path] holds [expr {[llength $lines] - 1}] rows, and the sweep has $count"
+  }
+  set rows {}
+  set number 1
+  foreach line [lrange $lines 1 end] {
+    incr number
+    if {[llength $line] != [llength $header]} {
+      error "[file tail $path] line $number has [llength $line] fields, not [llength $header]"
+    }
+    foreach value $line {
+      if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "[file tail $path] line $number holds \"$value\""
+      }
+    }
+    set at [expr {$number - 2}]
+    set want [expr {$edge eq "rise" ? min($at * $sweep_step, $vdd) : max($vdd - $at * $sweep_step, 0.0)}]
+    if {abs([lindex $line 0] - $want) > 1e-6} {
+      error "[file tail $path] line $number lies at [lindex $line 0] V, not at [fmt $want] V"
+    }
+    set row [dict create]
+    foreach name [lrange $header 1 end] value [lrange $line 1 end] {
+      dict set row $name $value
+    }
+    lappend rows $row
+  }
+  return $rows
+}
+
+# The trajectory of case n: for every node the method reads, its voltage at each sweep point
+proc betsi::pincap::trajectory {parsed base n case vdd sweep} {
+  set nodes [needed $parsed [lindex $case 0]]
+  set rows {}
+  foreach point $sweep {
+    set row [dict create]
+    foreach node $nodes {
+      lassign [source $parsed $base $n $case $node $vdd] kind value
+      dict set row $node [expr {$kind eq "level" ? $value : [dict get $point v($value)]}]
+    }
+    lappend rows $row
+  }
+  return $rows
+}
+
+# Every case of a cell, for a rising and a falling input, from its finished DC job
+proc betsi::pincap::cell_method {ctx base parsed sets cases key} {
+  set vdd [dict get $ctx vdd]
+  set names [lmap name [vectors $parsed $base $cases $vdd] {string cat v( $name )}]
+  set found {}
+  foreach edge {rise fall} {
+    set sweep [read_sweep [betsi::spice::kept $key $edge.txt] $names $vdd $edge]
+    set n 0
+    foreach case $cases {
+      set rows [trajectory $parsed $base [incr n] $case $vdd $sweep]
+      set parts [method [dict get $ctx flavour] $parsed $sets [lindex $case 0] $rows [dict get $ctx temp]]
+      lappend found [dict merge [dict create cell [dict get $parsed cell] pin [lindex $case 0] edge $edge \
+        state [state_text [lindex $case 1]]] $parts]
+    }
+  }
+  return $found
+}
+
+# The pin capacitance of cells by the method, a record per pin, side state and edge
+proc betsi::pincap::capacitances {ctx bases} {
+  set work {}
+  set sets {}
+  foreach base $bases {
+    set parsed [read_cell $ctx $base]
+    set sets [load_sets [dict get $ctx flavour] $parsed [dict get $ctx tables] $sets]
+    set cases [cases $base]
+    lappend work [list $base $parsed $cases [betsi::spice::job {*}[dc_parts $ctx $base $parsed $cases]]]
+  }
+  betsi::spice::run_jobs pincap
+  set found {}
+  foreach entry $work {
+    lassign $entry base parsed cases key
+    lappend found {*}[cell_method $ctx $base $parsed $sets $cases $key]
+  }
+  return $found
+}
+
+# Reference: ngspice charge over swing
+
+proc betsi::pincap::times {} {
+  variable ramp
+  variable hold
+  set t1 $hold
+  set t2 [expr {$t1 + $ramp}]
+  set t3 [expr {$t2 + $hold}]
+  set t4 [expr {$t3 + $ramp}]
+  set t5 [expr {$t4 + $hold}]
+  return [list $t1 $t2 $t3 $t4 $t5]
+}
+
+# One transient per cell from the header and netlist that signoff gives: every case on its own
+# instance behind its own ammeter, all driven by one ramp up and down
+proc betsi::pincap::reference_parts {header netlist cell base vdd celsius} {
+  variable max_step
+  set text [betsi::spice::read_file $netlist]
+  if {[catch {parse $text $cell} parsed]} {
+    error "$netlist: $parsed"
+  }
+  set cases [cases $base]
+  set instances {}
+  set measures {}
+  set names {}
+  lassign [times] t1 t2 t3 t4 t5
+  set n 0
+  foreach case $cases {
+    incr n
+    lappend instances "vp$n in p$n 0" [instance $parsed $base $n $case p$n]
+    lappend measures "meas tran q_rise_$n integ i(vp$n) from=0 to=[fmt $t3]" \
+      "meas tran q_fall_$n integ i(vp$n) from=[fmt $t3] to=[fmt $t5]"
+    lappend names q_rise_$n q_fall_$n
+  }
+  set pwl [join [list 0 0 [fmt $t1] 0 [fmt $t2] [fmt $vdd] [fmt $t3] [fmt $vdd] [fmt $t4] 0 [fmt $t5] 0]]
+  set deck [betsi::spice::render pincap_ref.sp [list title "charge over swing of $cell at [fmt $vdd] V" \
+    header $header netlist $netlist vdd [fmt $vdd] pwl $pwl instances [join $instances \n] \
+    step [fmt $max_step] stop [fmt $t5] max_step [fmt $max_step] measures [join $measures \n]]]
+  set meta [dict create temps [betsi::spice::deck_temperatures $celsius] measures $names]
+  return [list $deck [list $header $netlist [betsi::kit::osdi]] $meta $cases]
+}
+
+# Reference capacitances of the cases: charge into the pin over its swing, rising and falling
+proc betsi::pincap::reference_values {cell cases values vdd} {
+  set found {}
+  set n 0
+  foreach case $cases {
+    incr n
+    set rise [expr {[dict get $values q_rise_$n] / $vdd}]
+    set fall [expr {-[dict get $values q_fall_$n] / $vdd}]
+    foreach edge {rise fall} value [list $rise $fall] {
+      if {$value <= 0} {
+        error "$cell pin [lindex $case 0] takes [format %.4g [expr {$value * $vdd}]] C on a $edge of its input, against the input's sense"
+      }
+      dict set found [list [lindex $case 0] [state_text [lindex $case 1]] $edge] $value
+    }
+  }
+  return $found
+}
+
+# Liberty
+
+# rise_capacitance and fall_capacitance of every input pin of a cell in a library we wrote, in F
+proc betsi::pincap::liberty_caps {path cell} {
+  if {![file isfile $path]} {
+    error "no library $path"
+  }
+  set text [betsi::spice::read_file $path]
+  if {![regexp {capacitive_load_unit\s*\(\s*1\s*,\s*ff\s*\)} $text]} {
+    error "$path gives no capacitive_load_unit (1,ff)"
+  }
+  set found [dict create]
+  set in_cell 0
+  set pin ""
+  foreach line [split $text \n] {
+    if {[regexp {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} $line -> name]} {
+      set in_cell [expr {$name eq $cell}]
+      set pin ""
+      continue
+    }
+    if {!$in_cell} {
+      continue
+    }
+    if {[regexp {^\s*pin\s*\(\s*"?([^")\s]+)"?\s*\)} $line -> pin]} {
+      continue
+    }
+    if {$pin ne "" && [regexp {^\s*(rise|fall)_capacitance\s*:\s*(\S+?)\s*;} $line -> edge value]} {
+      if {![betsi::is_number $value]} {
+        error "$path: $cell pin $pin has the ${edge}_capacitance \"$value\""
+      }
+      dict set found $pin $edge [expr {$value * 1e-15}]
+    }
+  }
+  return $found
+}
+
+# Judging
+
+proc betsi::pincap::error_pct {value reference} {
+  if {![betsi::is_number $reference] || $reference <= 0} {
+    error "a reference of \"$reference\" can't give a relative error"
+  }
+  return [expr {100.0 * abs($value - $reference) / $reference}]
+}
+
+# The record with the largest error; the first of equals
+proc betsi::pincap::worst {records} {
+  set found ""
+  foreach record $records {
+    if {![dict exists $record error] || ![betsi::is_number [dict get $record error]]} {
+      error "a pin record has no error: $record"
+    }
+    if {$found eq "" || [dict get $record error] > [dict get $found error]} {
+      set found $record
+    }
+  }
+  if {$found eq ""} {
+    error "no pin record to judge"
+  }
+  return $found
+}
+
+# The records of pins not held back
+proc betsi::pincap::judged {records} {
+  return [lmap record $records {expr {[dict get $record withheld] ? [continue] : $record}}]
+}
+
+# A pin that missed its bound is held back from the predictors and the check. It stands in
+# signoff/pending as betsi:pincap/FLAVOUR/CELL/PIN with its measured error as the reason.
+proc betsi::pincap::withheld {pending} {
+  set found {}
+  foreach row [betsi::pending::rows $pending] {
+    set key [dict get $row key]
+    if {![string match betsi:pincap/* $key]} {
+      continue
+    }
+    set parts [split [string range $key 13 end] /]
+    lassign $parts flavour cell pin
+    if {[llength $parts] != 3 || $flavour ni {R L SL} || ![regexp {^[A-Za-z0-9]+_ASAP7_75t_(R|L|SL)$} $cell -> tail]
+        || $tail ne $flavour || ![regexp {^[A-Z][A-Z0-9]*$} $pin]} {
+      error "signoff/pending line [dict get $row line]: $key names no pin as betsi:pincap/FLAVOUR/CELL/PIN"
+    }
+    lappend found [list $cell $pin]
+  }
+  return $found
+}
+
+# The pincap bench: the method against the reference for every case and edge of the cells
+proc betsi::pincap::check {ctx bases header netlist liberty withheld} {
+  set celsius [betsi::devices::header_temperature $header]
+  if {abs($celsius - [dict get $ctx temp]) > 1e-9} {
+    error "the header sets .temp $celsius, and the corner is at [dict get $ctx temp] C"
+  }
+  set vdd [dict get $ctx vdd]
+  set references {}
+  foreach base $bases {
+    set cell [betsi::kit::cell_name $base [dict get $ctx flavour]]
+    lassign [reference_parts $header $netlist $cell $base $vdd $celsius] deck includes meta cases
+    lappend references [list $base $cell $cases [betsi::spice::job $deck $includes $meta]]
+  }
+  set records [capacitances $ctx $bases]
+  set measured [dict create]
+  set written [dict create]
+  foreach entry $references {
+    lassign $entry base cell cases key
+    dict set measured $cell [reference_values $cell $cases [betsi::spice::results $key] $vdd]
+    dict set written $cell [liberty_caps $liberty $cell]
+  }
+  set out {}
+  foreach record $records {
+    set cell [dict get $record cell]
+    set pin [dict get $record pin]
+    set edge [dict get $record edge]
+    set reference [dict get $measured $cell [list $pin [dict get $record state] $edge]]
+    set lib [dict get $written $cell]
+    dict set record reference $reference
+    dict set record error [error_pct [dict get $record total] $reference]
+    dict set record liberty [expr {[dict exists $lib $pin $edge] ? [dict get $lib $pin $edge] : "-"}]
+    dict set record withheld [expr {[list $cell $pin] in $withheld}]
+    lappend out $record
+  }
+  return $out
+}
+
+# A side state as Liberty writes it, or - for a pin with no side pins
+proc betsi::pincap::state_text {state} {
+  return [expr {[dict size $state] ? [betsi::cells::when $state] : "-"}]
+}

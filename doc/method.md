@@ -1,11 +1,12 @@
 # Method
 
-BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33 and NAND3xp33 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C), and device tables of every flavour's NMOS and PMOS. Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
+BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33 and NAND3xp33 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C), device tables of every flavour's NMOS and PMOS, and the input pin capacitance of the sample cells from those tables. Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
 
 ```
 bin/betsi netlists
 bin/betsi devices --set sample --flavours R,L,SL
 bin/betsi liberty --set sample --flavours R,L,SL --corners tt
+bin/betsi pincap --set sample --flavours R,L,SL --corners tt
 ```
 
 The cells, their pins and functions, the cell sets and the corners are our own table in `cells/asap7.tcl`. The arcs are derived from the functions. For every output and input we take the side states (assignments of the other inputs) in which the input controls the output and group them by sense. An input that has both senses gets one arc per sense, each with a `when` naming its side states.
@@ -87,6 +88,34 @@ The worst errors over the three corners in the sample's CI run (`.ci/run` on a c
 | `noise.density_error_pct` | 4.02% | R NMOS nfin 1, 10 C, VGS 0.4125 V, VDS 150 mV |
 
 Noise has the least margin, and its worst points all lie in the noise grid's 0.1 to 0.2 V interval of VDS. A missing or garbled table, a failed run, a header at another temperature than the corner, or a device that `betsi_devices` lacks stops the bench with a non-zero exit.
+
+## Pin capacitance from the C-V tables
+
+`lib/betsi/pincap.tcl` gives each input pin's capacitance from the device tables and the cell's layout capacitance, for a rising and a falling input, in every side state that an arc of the pin names. It is the C of the delay predictors, and `bin/betsi pincap` writes it to `build/pincap/<set>/<flavour>_<corner>.tsv`.
+
+**Netlist.** The reader takes the cell from the same netlist as the characteriser (`build/netlists/<flavour>/<cell>.sp`; the bench reads signoff's copy of the kit netlist the same way). Every node of a `PM_<cell>%<net>` instance lies on that net, a port on its own net, and a node on two nets, a device terminal or capacitor end on no net, an instance that is no `PM_` subcircuit, or any line it does not know stops it. A net's capacitance to ground is the sum of the capacitors in its `PM_` subcircuit that end on its ground port. A capacitor in the cell body (`cc_*`) couples the nets of its two ends.
+
+**Trajectory.** One ngspice session per cell (`decks/pincap_dc.sp`) holds one instance per pin and side state, all driven from one source with the side pins on their rails, and sweeps the source from 0 to VDD and back in 5 mV steps. The node voltages of each sweep, in order, are the quasi-static trajectory of that edge. The reader checks that the sweep has one row per step on the expected voltage and holds only finite numbers.
+
+**Devices.** For every device whose gate lies on the pin's net, the gate charge is integrated along the trajectory with the C-V tables: dQg = Cgg dVG - Cgd dVD - Cgs dVS, the bulk on its rail. At each step the source is the terminal nearer the device's rail (the lower for NMOS, the higher for PMOS), since the kit's netlists do not keep drain and source in that order, and the tables are read at that VGS and VDS, down to VDS = 0. Each step between sweep points is cut so that no terminal moves by more than 5 mV, and read at its middle. A bias up to 1 mV outside the tables' range (a stack node microvolts past its rail) is read at the end of the range; anything further fails. A pin that reaches a drain or source would carry channel charge, which the tables do not hold, and the method refuses it.
+
+**Layout.** The pin net's capacitance to ground counts in full. Each coupling capacitor with one end on the pin's net counts with the share by which the pin moves against the node across it, 1 - dV(other)/dV(pin), from the two ends of the trajectory: once to a static side input, twice to an output that switches the other way. The result is reported as devices, layout to ground and coupling.
+
+**Reference.** The `pincap` bench (`bin/betsi check pincap`) runs in signoff at each corner of `R.toml`, `L.toml` and `SL.toml`. One transient per cell (`decks/pincap_ref.sp`) includes `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`, puts every pin and side state on its own instance behind its own ammeter, and ramps them together from 0 to VDD in 1 ns, holds 1 ns, ramps back in 1 ns and holds 1 ns. The charge into the pin over each ramp and its hold, divided by VDD, is the reference; a charge against the input's sense stops the bench. The bench prints each pin's method, its split, the reference, the error and the written Liberty's `rise_capacitance` or `fall_capacitance` beside it (not judged), writes them all to `pincap.tsv`, and prints `error_pct`, the worst error of the pins not held back.
+
+A pin that misses the specification's 5% would be held back from the predictors: it stands in `signoff/pending` as `betsi:pincap/<flavour>/<cell>/<pin>` with its measured error, and the bench leaves it out and judges the rest. No pin is held back now.
+
+**Rise and fall.** Gate charge is a function of the node voltages, so the method gives the same capacitance for both edges up to the integration. The reference's edges differ by up to 1.8% (NAND3xp33_R pin C: 0.4761 fF rising, 0.4682 fF falling). After a falling input, the stack node between the bottom device and the one above it is left weakly driven and creeps toward its DC level: in NAND3xp33_R with pin C falling it stood at 0.499 V 0.1 ns after the ramp and at 0.543 V after 1 ns, against 0.652 V at the end of the DC sweep. A probe of the NAND3xp33_R reference deck with holds of 0.3, 1 and 5 ns gave 0.4671, 0.4682 and 0.4715 fF for pin C falling, against 0.4761 fF rising with the 1 ns hold, while the DC sweep holds that node at its DC level. The method therefore reads the falling edge of a stack's lower inputs high by up to 1.8% against a 1 ns hold.
+
+The figures of the sample at tt, from `signoff sim` of each configuration's `pincap` bench on the working tree (2026-12-20), against a bound of 5%:
+
+| Flavour | Worst pin, side state, edge | Method (fF) | ngspice (fF) | Error | Written Liberty (fF) |
+|---|---|---|---|---|---|
+| R | NAND3xp33 C, A * B, falling | 0.4768 | 0.4682 | 1.84% | 0.4605 |
+| L | NAND3xp33 C, A * B, falling | 0.4968 | 0.4924 | 0.89% | 0.4843 |
+| SL | INVx1 A, rising | 0.6612 | 0.6597 | 0.21% | 0.6612 |
+
+NAND3xp33_R pin A (B = C = 1) splits into devices 0.2705 fF, layout to ground 0.0560 fF and coupling 0.1819 fF, 0.5084 fF in all, against 0.5071 fF rising and 0.5095 fF falling in ngspice; the layout part is 0.238 fF of it. Layout to ground is the same in every flavour, since the cells share their layout; coupling differs between flavours only through the swing of inner nets, and the device part grows from R to SL.
 
 ## Characterisation
 
@@ -185,6 +214,8 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%) |
 | `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT), every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that every check point lies off the grids |
 | `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good and broken inputs, and withheld devices |
+| `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
+| `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed by hand from the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, the netlist reader's and sweep reader's refusals, the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
 | pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more; a `*` in the key's name or item, or a key with no item, is expanded over the configurations and their spec rows first |
 | stored operating point | every library build | the check above, at one point per cell, within 0.5% |
