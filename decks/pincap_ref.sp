@@ -7,7 +7,7 @@ vvss vss 0 0
 vin in 0 pwl(@pwl@)
 @instances@
 
-.option noinit reltol=1e-4
+.option noinit
 .control
 tran @step@ @stop@ 0 @max_step@
 @measures@

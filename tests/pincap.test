@@ -129,6 +129,18 @@ test pincap-2.5 {a pin that reaches a drain is refused: the tables hold gate cha
   betsi::pincap::driven [betsi::pincap::parse $text INVx1_ASAP7_75t_R] A
 } -returnCodes error -result {INVx1_ASAP7_75t_R pin A reaches the d of m0; the method holds gate charge only}
 
+# XNOR2xp5_R's pin A holds the gates of M0, M3, M5 and M8 (its PM_XNOR2xp5_ASAP7_75t_R%A line).
+test pincap-2.7 {a diffusion node left out of the extraction is a net of its own} -body {
+  set xnor [betsi::pincap::parse [fixture XNOR2xp5_ASAP7_75t_R.sp] XNOR2xp5_ASAP7_75t_R]
+  list [betsi::pincap::net_of $xnor noxref_6] [betsi::pincap::net_of $xnor NOXREF_9] \
+    [lsort [lmap device [betsi::pincap::driven $xnor A] {dict get $device name}]]
+} -result {noxref_6 noxref_9 {m0 m3 m5 m8}}
+
+test pincap-2.8 {an unextracted node that only one terminal touches fails} -body {
+  set text [string map {"M3 noxref_6 N_M3_g" "M3 noxref_7 N_M3_g"} [fixture XNOR2xp5_ASAP7_75t_R.sp]]
+  betsi::pincap::parse $text XNOR2xp5_ASAP7_75t_R
+} -returnCodes error -result {XNOR2xp5_ASAP7_75t_R: noxref_7 lies on no net, and only one device terminal touches it}
+
 test pincap-2.6 {SPICE numbers with and without a scale} -body {
   lmap text {0.0170139f 2e-08 10meg 1.5P 3} {format %.6g [betsi::pincap::number $text]}
 } -result {1.70139e-17 2e-08 1e+07 1.5e-12 3}

@@ -147,11 +147,20 @@ proc betsi::pincap::parse {text cell} {
       }
     }
   }
+  # A diffusion node shared by devices and left out of the extraction (noxref_9) is a net of its
+  # own. One that only a single terminal touches would leave that terminal floating.
+  set touched [dict create]
   foreach device $devices {
     foreach terminal {d g s b} {
-      if {![dict exists $nets [dict get $device $terminal]]} {
-        error "$cell: [dict get $device name] has its $terminal on [dict get $device $terminal], which lies on no net"
+      dict incr touched [dict get $device $terminal]
+    }
+  }
+  dict for {node count} $touched {
+    if {![dict exists $nets $node]} {
+      if {$count < 2} {
+        error "$cell: $node lies on no net, and only one device terminal touches it"
       }
+      dict set nets $node $node
     }
   }
   foreach coupling $couplings {

@@ -93,7 +93,7 @@ Noise has the least margin, and its worst points all lie in the noise grid's 0.1
 
 `lib/betsi/pincap.tcl` gives each input pin's capacitance from the device tables and the cell's layout capacitance, for a rising and a falling input, in every side state that an arc of the pin names. It is the C of the delay predictors, and `bin/betsi pincap` writes it to `build/pincap/<set>/<flavour>_<corner>.tsv`.
 
-**Netlist.** The reader takes the cell from the same netlist as the characteriser (`build/netlists/<flavour>/<cell>.sp`; the bench reads signoff's copy of the kit netlist the same way). Every node of a `PM_<cell>%<net>` instance lies on that net, a port on its own net, and a node on two nets, a device terminal or capacitor end on no net, an instance that is no `PM_` subcircuit, or any line it does not know stops it. A net's capacitance to ground is the sum of the capacitors in its `PM_` subcircuit that end on its ground port. A capacitor in the cell body (`cc_*`) couples the nets of its two ends.
+**Netlist.** The reader takes the cell from the same netlist as the characteriser (`build/netlists/<flavour>/<cell>.sp`; the bench reads signoff's copy of the kit netlist the same way). Every node of a `PM_<cell>%<net>` instance lies on that net, and a port on its own net. A diffusion node that devices share and the extraction left out (`noxref_6` in XNOR2xp5, between stacked devices) is a net of its own. A node on two nets, one that a single device terminal alone touches, a capacitor end on no net, an instance that is no `PM_` subcircuit, or any line it does not know stops it. A net's capacitance to ground is the sum of the capacitors in its `PM_` subcircuit that end on its ground port. A capacitor in the cell body (`cc_*`) couples the nets of its two ends.
 
 **Trajectory.** One ngspice session per cell (`decks/pincap_dc.sp`) holds one instance per pin and side state, all driven from one source with the side pins on their rails, and sweeps the source from 0 to VDD and back in 5 mV steps. The node voltages of each sweep, in order, are the quasi-static trajectory of that edge. The reader checks that the sweep has one row per step on the expected voltage and holds only finite numbers.
 
@@ -101,11 +101,13 @@ Noise has the least margin, and its worst points all lie in the noise grid's 0.1
 
 **Layout.** The pin net's capacitance to ground counts in full. Each coupling capacitor with one end on the pin's net counts with the share by which the pin moves against the node across it, 1 - dV(other)/dV(pin), from the two ends of the trajectory: once to a static side input, twice to an output that switches the other way. The result is reported as devices, layout to ground and coupling.
 
-**Reference.** The `pincap` bench (`bin/betsi check pincap`) runs in signoff at each corner of `R.toml`, `L.toml` and `SL.toml`. One transient per cell (`decks/pincap_ref.sp`) includes `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`, puts every pin and side state on its own instance behind its own ammeter, and ramps them together from 0 to VDD in 1 ns, holds 1 ns, ramps back in 1 ns and holds 1 ns. The charge into the pin over each ramp and its hold, divided by VDD, is the reference; a charge against the input's sense stops the bench. The bench prints each pin's method, its split, the reference, the error and the written Liberty's `rise_capacitance` or `fall_capacitance` beside it (not judged), writes them all to `pincap.tsv`, and prints `error_pct`, the worst error of the pins not held back.
+**Reference.** The `pincap` bench (`bin/betsi check pincap`) runs in signoff at each corner of `R.toml`, `L.toml` and `SL.toml`. One transient per cell (`decks/pincap_ref.sp`) includes `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`, puts every pin and side state on its own instance behind its own ammeter, and ramps them together from 0 to VDD in 1 ns, holds 1 ns, ramps back in 1 ns and holds 1 ns. It runs at ngspice's default `reltol`: under `reltol=1e-4` AOI22xp5_R's transient failed to solve its operating point in a probe, and NAND3xp33_R's charges agreed between the two to 1e-5. The charge into the pin over each ramp and its hold, divided by VDD, is the reference; a charge against the input's sense stops the bench. The bench prints each pin's method, its split, the reference, the error and the written Liberty's `rise_capacitance` or `fall_capacitance` beside it (not judged), writes them all to `pincap.tsv`, and prints `error_pct`, the worst error of the pins not held back.
 
 A pin that misses the specification's 5% would be held back from the predictors: it stands in `signoff/pending` as `betsi:pincap/<flavour>/<cell>/<pin>` with its measured error, and the bench leaves it out and judges the rest. No pin is held back now.
 
 **Rise and fall.** Gate charge is a function of the node voltages, so the method gives the same capacitance for both edges up to the integration. The reference's edges differ by up to 1.8% (NAND3xp33_R pin C: 0.4761 fF rising, 0.4682 fF falling). After a falling input, the stack node between the bottom device and the one above it is left weakly driven and creeps toward its DC level: in NAND3xp33_R with pin C falling it stood at 0.499 V 0.1 ns after the ramp and at 0.543 V after 1 ns, against 0.652 V at the end of the DC sweep. A probe of the NAND3xp33_R reference deck with holds of 0.3, 1 and 5 ns gave 0.4671, 0.4682 and 0.4715 fF for pin C falling, against 0.4761 fF rising with the 1 ns hold, while the DC sweep holds that node at its DC level. The method therefore reads the falling edge of a stack's lower inputs high by up to 1.8% against a 1 ns hold.
+
+**Found outside the sample.** A probe outside the product (2026-12-20) ran the method and the reference on the other study cells of R at tt. BUFx8 pin A came within 0.14%. XNOR2xp5 and MAJIxp5 drive devices as far as 26 mV and 28 mV below VGS = 0 (an off device whose far node follows its gate), where the tables end, so the method stops on them until the tables hold negative VGS (`betsi:tables/negative-vgs` in `signoff/pending`); read at VGS = 0 instead, each of their pins came within 2.82% of the reference. AOI22xp5's reference solved its operating point only at the default `reltol`. FAx1's DC sweep stopped with "timestep too small" at 0.41 V, and its reference transient of twelve instances ran for over 20 CPU minutes without finishing; both wait for the part that characterises FAx1.
 
 The figures of the sample at tt, from `signoff sim` of each configuration's `pincap` bench on the working tree (2026-12-20), against a bound of 5%:
 
