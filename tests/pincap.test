@@ -1,4 +1,4 @@
-# Pin capacitance from the C-V tables: the layout part by hand, the gate-charge integral on a table
+# Pin capacitance from the C-V tables: the layout part summed in the test, the gate-charge integral on a table
 # with a closed form and against a second simulation, and the bench's refusals
 
 source [file join [file dirname [info script]] common.tcl]
@@ -14,7 +14,7 @@ proc fixture {name} {
 set inv [betsi::pincap::parse [fixture INVx1_ASAP7_75t_R.sp] INVx1_ASAP7_75t_R]
 set nand3 [betsi::pincap::parse [fixture NAND3xp33_ASAP7_75t_R.sp] NAND3xp33_ASAP7_75t_R]
 
-# The layout part, summed by hand from the kit's netlist
+# The layout part, summed in the test from the capacitor lines of the kit's netlist
 #
 # INVx1_R pin A: the eight capacitors of PM_INVx1_ASAP7_75t_R%A, 0.00931856 + 0.0887847 + 0.00717846
 # + 0.00115785 + 0.00717846 + 0.00713519 + 0.00713519 + 0.00205968 = 0.12994809 fF to ground, and

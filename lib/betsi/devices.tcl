@@ -493,19 +493,7 @@ proc betsi::devices::compare {kind set flavour polarity nfin celsius values} {
 
 # The record with the largest error; the first of equals
 proc betsi::devices::worst {records} {
-  set found ""
-  foreach record $records {
-    if {![dict exists $record error] || ![betsi::is_number [dict get $record error]]} {
-      error "a playback record has no error: $record"
-    }
-    if {$found eq "" || [dict get $record error] > [dict get $found error]} {
-      set found $record
-    }
-  }
-  if {$found eq ""} {
-    error "no playback record to judge"
-  }
-  return $found
+  return [betsi::worst $records playback]
 }
 
 # A device or one of its quantities that missed its playback bound is held back from every

@@ -464,16 +464,8 @@ proc betsi::pincap::vectors {parsed base cases vdd} {
 }
 
 # ctx: flavour, vdd, temp, models (the card), netlists (folder), tables (folder)
-proc betsi::pincap::netlist_path {ctx base} {
-  set path [file join [dict get $ctx netlists] [betsi::kit::cell_name $base [dict get $ctx flavour]].sp]
-  if {![file isfile $path]} {
-    error "no netlist $path; run bin/betsi netlists first"
-  }
-  return [file normalize $path]
-}
-
 proc betsi::pincap::read_cell {ctx base} {
-  set path [netlist_path $ctx $base]
+  set path [betsi::charz::netlist $ctx $base]
   if {[catch {parse [betsi::spice::read_file $path] [betsi::kit::cell_name $base [dict get $ctx flavour]]} parsed]} {
     error "$path: $parsed"
   }
@@ -491,7 +483,7 @@ proc betsi::pincap::dc_parts {ctx base parsed cases} {
   }
   set saved [lmap name [vectors $parsed $base $cases $vdd] {string cat v( $name )}]
   set temps [betsi::spice::deck_temperatures [list [dict get $ctx temp]]]
-  set path [netlist_path $ctx $base]
+  set path [betsi::charz::netlist $ctx $base]
   set deck [betsi::spice::render pincap_dc.sp [list \
     title "pin trajectories of [dict get $parsed cell] at [fmt $vdd] V" models [dict get $ctx models] \
     netlist $path vdd [fmt $vdd] instances [join $instances \n] temp [lindex $temps 0] \
@@ -624,7 +616,7 @@ proc betsi::pincap::reference_parts {header netlist cell base vdd celsius} {
   foreach case $cases {
     incr n
     lappend instances "vp$n in p$n 0" [instance $parsed $base $n $case p$n]
-    lappend measures "meas tran q_rise_$n integ i(vp$n) from=0 to=[fmt $t3]" \
+    lappend measures "meas tran q_rise_$n integ i(vp$n) from=[fmt $t1] to=[fmt $t3]" \
       "meas tran q_fall_$n integ i(vp$n) from=[fmt $t3] to=[fmt $t5]"
     lappend names q_rise_$n q_fall_$n
   }
@@ -701,19 +693,7 @@ proc betsi::pincap::error_pct {value reference} {
 
 # The record with the largest error; the first of equals
 proc betsi::pincap::worst {records} {
-  set found ""
-  foreach record $records {
-    if {![dict exists $record error] || ![betsi::is_number [dict get $record error]]} {
-      error "a pin record has no error: $record"
-    }
-    if {$found eq "" || [dict get $record error] > [dict get $found error]} {
-      set found $record
-    }
-  }
-  if {$found eq ""} {
-    error "no pin record to judge"
-  }
-  return $found
+  return [betsi::worst $records pin]
 }
 
 # The records of pins not held back

@@ -217,7 +217,7 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT), every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that every check point lies off the grids |
 | `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good and broken inputs, and withheld devices |
 | `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
-| `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed by hand from the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, the netlist reader's and sweep reader's refusals, the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
+| `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, the netlist reader's and sweep reader's refusals, the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
 | pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more; a `*` in the key's name or item, or a key with no item, is expanded over the configurations and their spec rows first |
 | stored operating point | every library build | the check above, at one point per cell, within 0.5% |
