@@ -105,11 +105,11 @@ Noise has the least margin, and its worst points all lie in the noise grid's 0.1
 
 A pin that misses the specification's 5% would be held back from the predictors: it stands in `signoff/pending` as `betsi:pincap/<flavour>/<cell>/<pin>` with its measured error, and the bench leaves it out and judges the rest. No pin is held back now.
 
-**Rise and fall.** Gate charge is a function of the node voltages, so the method gives the same capacitance for both edges up to the integration. The reference's edges differ by up to 1.8% (NAND3xp33_R pin C: 0.4761 fF rising, 0.4682 fF falling). After a falling input, the stack node between the bottom device and the one above it is left weakly driven and creeps toward its DC level: in NAND3xp33_R with pin C falling it stood at 0.499 V 0.1 ns after the ramp and at 0.543 V after 1 ns, against 0.652 V at the end of the DC sweep. A probe of the NAND3xp33_R reference deck with holds of 0.3, 1 and 5 ns gave 0.4671, 0.4682 and 0.4715 fF for pin C falling, against 0.4761 fF rising with the 1 ns hold, while the DC sweep holds that node at its DC level. The method therefore reads the falling edge of a stack's lower inputs high by up to 1.8% against a 1 ns hold.
+**Rise and fall.** Gate charge is a function of the node voltages, so the method gives the same capacitance for both edges up to the integration. The reference's edges differ by up to 1.8% (NAND3xp33_R pin C: 0.4761 fF rising, 0.4682 fF falling). After a falling input, the stack node between the bottom device and the one above it is left weakly driven and creeps toward its DC level: in NAND3xp33_R with pin C falling it stood at 0.499 V 0.1 ns after the ramp and at 0.543 V after 1 ns, against 0.652 V at the end of the DC sweep. A probe of the NAND3xp33_R reference deck (as f3fc3b1 wrote it, at reltol=1e-4) with holds of 0.3, 1 and 5 ns gave 0.4671, 0.4682 and 0.4715 fF for pin C falling, against 0.4761 fF rising with the 1 ns hold, while the DC sweep holds that node at its DC level. The method therefore reads the falling edge of a stack's lower inputs high by up to 1.8% against a 1 ns hold.
 
 **Found outside the sample.** A probe outside the product (2026-12-20) ran the method and the reference on the other study cells of R at tt. BUFx8 pin A came within 0.14%. XNOR2xp5 and MAJIxp5 drive devices as far as 26 mV and 28 mV below VGS = 0 (an off device whose far node follows its gate), where the tables end, so the method stops on them until the tables hold negative VGS (`betsi:tables/negative-vgs` in `signoff/pending`); read at VGS = 0 instead, each of their pins came within 2.82% of the reference. AOI22xp5's reference solved its operating point only at the default `reltol`. FAx1's DC sweep stopped with "timestep too small" at 0.41 V, and its reference transient of twelve instances ran for over 20 CPU minutes without finishing; both wait for the part that characterises FAx1.
 
-The figures of the sample at tt, from `signoff sim` of each configuration's `pincap` bench on the working tree (2026-12-20), against a bound of 5%:
+The figures of the sample at tt, from the `pincap` benches of `.ci/run` on a clean clone of 14a67da (2026-12-20, CI run 3 of this part), against a bound of 5%:
 
 | Flavour | Worst pin, side state, edge | Method (fF) | ngspice (fF) | Error | Written Liberty (fF) |
 |---|---|---|---|---|---|
