@@ -57,7 +57,7 @@ test pincap-1.3 {NAND3xp33_R pin A: static side inputs once, the output twice, a
 
 test pincap-1.4 {the devices each pin drives, by gate} -body {
   lmap pin {A B C} {lmap device [betsi::pincap::driven $nand3 $pin] {dict get $device name}}
-} -result {{m0 m3} {m1 m4} {m2 m5}}
+} -result {{nm0 nm3} {nm1 nm4} {nm2 nm5}}
 
 # The device part against a second simulation
 #
@@ -127,14 +127,14 @@ test pincap-2.4 {a coupling capacitor to a node on no net fails} -body {
 test pincap-2.5 {a pin that reaches a drain is refused: the tables hold gate charge only} -body {
   set text [string map {"M0 N_M0_d N_M0_g VSS" "M0 N_M0_g N_M0_g VSS"} [fixture INVx1_ASAP7_75t_R.sp]]
   betsi::pincap::driven [betsi::pincap::parse $text INVx1_ASAP7_75t_R] A
-} -returnCodes error -result {INVx1_ASAP7_75t_R pin A reaches the d of m0; the method holds gate charge only}
+} -returnCodes error -result {INVx1_ASAP7_75t_R pin A reaches the d of nm0; the method holds gate charge only}
 
 # XNOR2xp5_R's pin A holds the gates of M0, M3, M5 and M8 (its PM_XNOR2xp5_ASAP7_75t_R%A line).
 test pincap-2.7 {a diffusion node left out of the extraction is a net of its own} -body {
   set xnor [betsi::pincap::parse [fixture XNOR2xp5_ASAP7_75t_R.sp] XNOR2xp5_ASAP7_75t_R]
   list [betsi::pincap::net_of $xnor noxref_6] [betsi::pincap::net_of $xnor NOXREF_9] \
     [lsort [lmap device [betsi::pincap::driven $xnor A] {dict get $device name}]]
-} -result {noxref_6 noxref_9 {m0 m3 m5 m8}}
+} -result {noxref_6 noxref_9 {nm0 nm3 nm5 nm8}}
 
 test pincap-2.8 {an unextracted node that only one terminal touches fails} -body {
   set text [string map {"M3 noxref_6 N_M3_g" "M3 noxref_7 N_M3_g"} [fixture XNOR2xp5_ASAP7_75t_R.sp]]

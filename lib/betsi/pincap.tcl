@@ -13,7 +13,6 @@ namespace eval betsi::pincap {
   variable hold 1e-9
   variable max_step 1e-11
   variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-  variable edges {rise fall}
 }
 
 proc betsi::pincap::fmt {value} {
@@ -34,20 +33,6 @@ proc betsi::pincap::number {text} {
 
 # Netlist
 
-# Lines with continuations joined, and comments and $ annotations dropped
-proc betsi::pincap::lines {text} {
-  set out {}
-  foreach line [betsi::kit::joined_lines $text] {
-    regsub {\s+\$.*$} $line "" line
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "*"} {
-      continue
-    }
-    lappend out $line
-  }
-  return $out
-}
-
 proc betsi::pincap::polarity {model} {
   switch -glob -- [string tolower $model] {
     nmos_* {return n}
@@ -63,7 +48,8 @@ proc betsi::pincap::parse {text cell} {
   set bodies [dict create]
   set heads [dict create]
   set name ""
-  foreach line [lines $text] {
+  # the netlist step's text: continuations joined, comments and $ annotations dropped
+  foreach line [split [betsi::kit::for_ngspice $text] \n] {
     if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> word rest]} {
       if {$name ne ""} {
         error ".subckt $word starts inside $name"
@@ -684,13 +670,6 @@ proc betsi::pincap::liberty_caps {path cell} {
 
 # Judging
 
-proc betsi::pincap::error_pct {value reference} {
-  if {![betsi::is_number $reference] || $reference <= 0} {
-    error "a reference of \"$reference\" can't give a relative error"
-  }
-  return [expr {100.0 * abs($value - $reference) / $reference}]
-}
-
 # The record with the largest error; the first of equals
 proc betsi::pincap::worst {records} {
   return [betsi::worst $records pin]
@@ -750,7 +729,7 @@ proc betsi::pincap::check {ctx bases header netlist liberty withheld} {
     set reference [dict get $measured $cell [list $pin [dict get $record state] $edge]]
     set lib [dict get $written $cell]
     dict set record reference $reference
-    dict set record error [error_pct [dict get $record total] $reference]
+    dict set record error [betsi::devices::error_pct [dict get $record total] $reference]
     dict set record liberty [expr {[dict exists $lib $pin $edge] ? [dict get $lib $pin $edge] : "-"}]
     dict set record withheld [expr {[list $cell $pin] in $withheld}]
     lappend out $record
