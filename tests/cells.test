@@ -214,6 +214,68 @@ foreach flavour {R L SL} {
   } -result {1 1}
 }
 
+# the cell table against the kit's own Liberty, pin by pin and as truth tables
+
+# {pin: {direction function}} of a cell in the kit's RVT TT Liberty files
+proc kit_pins {cell} {
+  set folder [file join [betsi::kit::flow_home] platforms asap7 lib NLDM]
+  foreach path [lsort [glob -directory $folder *_RVT_TT_nldm_*.lib.gz]] {
+    set text [betsi::kit::read_text $path]
+    set start [string first "cell ($cell)" $text]
+    if {$start < 0} {
+      continue
+    }
+    set end [string first "\n  cell (" $text [expr {$start + 1}]]
+    set body [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    set pins [dict create]
+    set starts [lmap pair [regexp -all -inline -indices -line {^\s*pin\s*\(} $body] {lindex $pair 0}]
+    foreach start $starts end [concat [lrange $starts 1 end] end] {
+      set part [string range $body $start $end]
+      if {![regexp {pin\s*\(\s*([A-Za-z0-9_]+)\s*\)} $part -> pin] || ![regexp {direction\s*:\s*(\w+)\s*;} $part -> direction]} {
+        error "can't read a pin of $cell in $path"
+      }
+      set function ""
+      regexp {\mfunction\s*:\s*"([^"]*)"} $part -> function
+      dict set pins $pin [list $direction $function]
+    }
+    return $pins
+  }
+  error "no kit Liberty holds $cell"
+}
+
+foreach base [betsi::cells::names] {
+  test cells-6.[incr m] "$base: pins, directions and truth tables agree with the kit's Liberty" -body {
+    set kit [kit_pins [betsi::kit::cell_name $base R]]
+    set inputs [betsi::cells::inputs $base]
+    set wrong {}
+    if {[lsort [dict keys $kit]] ne [lsort [concat $inputs [betsi::cells::outputs $base]]]} {
+      lappend wrong "pins [lsort [dict keys $kit]]"
+    }
+    foreach pin $inputs {
+      if {[lindex [dict get $kit $pin] 0] ne "input"} {
+        lappend wrong "$pin is [lindex [dict get $kit $pin] 0]"
+      }
+    }
+    foreach pin [betsi::cells::outputs $base] {
+      lassign [dict get $kit $pin] direction function
+      if {$direction ne "output" || [truth $function $inputs] ne [truth [betsi::cells::function $base $pin] $inputs]} {
+        lappend wrong "$pin: $direction \"$function\""
+      }
+    }
+    set wrong
+  } -result {}
+}
+
+test cells-6.[incr m] {the cell table holds the eight cells of the study} -body {
+  lsort [betsi::cells::names]
+} -result {AOI22xp5 BUFx8 FAx1 INVx1 MAJIxp5 NAND2xp33 NAND3xp33 XNOR2xp5}
+
+test cells-6.[incr m] {a function that differs in one vector from the kit's is told apart} -body {
+  set inputs {A B CI}
+  set kit [lindex [dict get [kit_pins FAx1_ASAP7_75t_R] SN] 1]
+  expr {[truth $kit $inputs] eq [truth "((A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (A * B * CI))" $inputs]}
+} -result 0
+
 test cells-9.1 {a missing cell table is an error} -body {
   betsi::cells::load [file join [test_build cells_missing] asap7.tcl]
 } -returnCodes error -match glob -result {no cell table */cells_missing/asap7.tcl}
