@@ -20,9 +20,53 @@ test charz-1.3 {edge timing: lead, rise, hold, fall, hold} -body {
   lmap key {start rise second fall end} {format %.5g [dict get $timing $key]}
 } -result {2e-10 2.5e-11 1.725e-09 3.3333e-11 3.2583e-09}
 
-test charz-1.4 {the input source rises, holds and falls, at the supply} -body {
-  betsi::charz::pwl $ctx [betsi::charz::timing $ctx 20e-12 1e-9]
-} -result {0 0 2e-10 0 2.25e-10 0.7 1.725e-09 0.7 1.75833333e-09 0 3.25833333e-08 0}
+# Vertices of the input source between two times, as time and level pairs
+proc vertices {pwl from to} {
+  set found {}
+  foreach {time level} $pwl {
+    if {$time >= $from - 1e-18 && $time <= $to + 1e-18} {
+      lappend found [list $time $level]
+    }
+  }
+  return $found
+}
+
+test charz-1.4 {the input source rests, rises, holds and falls, and rests at the supply's rails} -body {
+  set pwl [betsi::charz::pwl $ctx [betsi::charz::timing $ctx 20e-12 1e-9]]
+  list [llength $pwl] [lrange $pwl 0 3] [lrange $pwl 42 45] [lrange $pwl 84 end]
+} -result {88 {0 0 2e-10 0} {2.25e-10 0.7 1.725e-09 0.7} {1.75833333e-09 0 3.25833333e-08 0}}
+
+test charz-1.5 {each edge is 21 vertices, 20 equal segments from rail to rail, in the deck as rendered} -body {
+  set timing [betsi::charz::timing $ctx 20e-12 1e-9]
+  set deck [betsi::spice::render arc.sp [list title t models m netlist n ic "" vdd 0.7 sides "" pin a \
+    pwl [betsi::charz::pwl $ctx $timing] instance x out y load 1e-15 temp 25 points ""]]
+  regexp {pwl\(([^)]*)\)} $deck -> pwl
+  set found {}
+  foreach {from length high} [list [dict get $timing start] [dict get $timing rise] 0.7 [dict get $timing second] [dict get $timing fall] 0] {
+    set edge [vertices $pwl $from [expr {$from + $length}]]
+    set times [lmap pair $edge {lindex $pair 0}]
+    set steps [lmap a [lrange $times 0 end-1] b [lrange $times 1 end] {expr {$b - $a}}]
+    set even [expr {[tcl::mathfunc::max {*}$steps] - [tcl::mathfunc::min {*}$steps] < 1e-6 * $length}]
+    lappend found [llength $edge] [lindex $edge 0 1] [lindex $edge end 1] $even \
+      [near [lindex $times end] [expr {$from + $length}] 1e-8]
+  }
+  set found
+} -result {21 0 0.7 1 1 21 0.7 0 1 1}
+
+test charz-1.6 {a ramp of 19 or 21 segments is told apart from one of 20} -body {
+  set found {}
+  foreach count {19 21} {
+    set betsi::charz::ramp_segments $count
+    try {
+      set timing [betsi::charz::timing $ctx 20e-12 1e-9]
+      lappend found [llength [vertices [betsi::charz::pwl $ctx $timing] [dict get $timing start] \
+        [expr {[dict get $timing start] + [dict get $timing rise]}]]]
+    } finally {
+      set betsi::charz::ramp_segments 20
+    }
+  }
+  set found
+} -result {20 22}
 
 test charz-2.1 {start grid of INVx1 at 0.7 V: 5 to 320 ps, 0.72 to 46.08 fF} -body {
   lassign [betsi::charz::start_grid $ctx INVx1] slews loads
@@ -182,9 +226,9 @@ proc close_match {expected actual} {
 }
 customMatch close close_match
 
-test charz-10.1 {the largest step is the shorter ramp or the expected edge over 40, with a fifth to spare} -body {
-  list [betsi::charz::largest_step $ctx 20e-12 100e-12] [betsi::charz::largest_step $ctx 20e-12 10e-12]
-} -match close -result {5e-13 2e-13}
+test charz-10.1 {the largest step is the expected output edge over 40, with a fifth to spare, whatever the ramp} -body {
+  list [betsi::charz::largest_step 100e-12] [betsi::charz::largest_step 10e-12]
+} -match close -result {2e-12 2e-13}
 
 test charz-10.2 {a probe's step is 1/200 of its run} -body {
   betsi::charz::probe_step $ctx 20e-12 1e-9
@@ -265,7 +309,7 @@ proc stub_values {point} {
   set ramp [betsi::charz::ramp $::ctx $slew rise]
   set edge [expr {[named $slew $load [dict get $::stub fast]] ? 0.5 * $ramp : 2.0 * $ramp}]
   set table [expr {pow($slew / 1e-12, 2) * 1e-12 + $load * 1e-6}]
-  set bound [betsi::measure::step_bound [betsi::charz::ramps $::ctx $slew] [list $edge $edge] 40]
+  set bound [betsi::measure::step_bound [list $edge $edge] 40]
   set resolved [expr {[dict get $point step] <= $bound && ![named $slew $load [dict get $::stub stubborn]]}]
   return [list $table $edge $bound $resolved]
 }

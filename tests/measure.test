@@ -262,16 +262,16 @@ test measure-5.3 {settle counts the band around the given DC level} -body {
 
 # the largest step against the run's fastest edge
 
-test measure-6.1 {the bound is the shortest of the ramps and the edges over the count, in any order} -body {
-  list [betsi::measure::step_bound {25e-12 20e-12} {30e-12 40e-12} 40] [betsi::measure::step_bound {20e-12 25e-12} {40e-12 30e-12} 40] \
-    [betsi::measure::step_bound {25e-12 30e-12} {12e-12 16e-12} 40] [betsi::measure::step_bound {25e-12 30e-12} {16e-12 12e-12} 40]
-} -match close -result {5e-13 5e-13 3e-13 3e-13}
+test measure-6.1 {the bound is the shortest output edge over the count, in any order} -body {
+  list [betsi::measure::step_bound {30e-12 40e-12} 40] [betsi::measure::step_bound {40e-12 30e-12} 40] \
+    [betsi::measure::step_bound {12e-12 16e-12 20e-12} 40] [betsi::measure::step_bound {20e-12 16e-12 12e-12} 40]
+} -match close -result {7.5e-13 7.5e-13 3e-13 3e-13}
 
 test measure-6.2 {an edge that is no time, a word or missing, or a count under one, can't bound a step} -body {
-  lmap case {{{25e-12} {0} 40} {{25e-12} {-1e-12} 40} {{25e-12} {short} 40} {{} {} 40} {{25e-12} {12e-12} 0}} {
+  lmap case {{{0} 40} {{-1e-12} 40} {{short} 40} {{} 40} {{12e-12} 0} {{12e-12 NaN} 40}} {
     catch {betsi::measure::step_bound {*}$case}
   }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 # A wave file of two edges: the input ramps over 10 ps, and the output's edges last 5 ps and
 # 8 ps rail to rail, so 4 ps and 6.4 ps between 10% and 90%. The bound at 40 is 0.1 ps.
@@ -292,7 +292,7 @@ proc job_waves {first second step} {
   set folder [test_build measure_job]
   betsi::spice::write_file [file join $folder wave_0.txt] [two_edges $first $second]
   set edges [list {name e1 in rise out fall from 5e-12 to 55e-12} {name e2 in fall out rise from 55e-12 to 100e-12}]
-  set spec [dict create id 0 file wave_0.txt edges $edges probe 0 step $step ramps {10e-12 10e-12} count 40]
+  set spec [dict create id 0 file wave_0.txt edges $edges probe 0 step $step count 40]
   return [betsi::measure::job_waves $folder [dict create thresholds $::th vdd $::vdd waves [list $spec]]]
 }
 
@@ -307,10 +307,10 @@ test measure-6.4 {a step just above the bound does not} -body {
   list [dict get [job_waves 5 8 1.001e-13] resolved_0] [dict get [job_waves 8 5 1.001e-13] resolved_0]
 } -result {0 0}
 
-test measure-6.5 {with output edges longer than the ramps the ramp sets the bound} -body {
-  set values [job_waves 20 30 2.5e-13]
-  list [dict get $values bound_0] [dict get $values resolved_0] [dict get [job_waves 20 30 2.51e-13] resolved_0]
-} -match close -result {2.5e-13 1 0}
+test measure-6.5 {the input ramp no longer bounds the step: output edges of 16 and 24 ps against a 10 ps ramp} -body {
+  set values [job_waves 20 30 4e-13]
+  list [dict get $values bound_0] [dict get $values resolved_0] [dict get [job_waves 20 30 4.01e-13] resolved_0]
+} -match close -result {4e-13 1 0}
 
 test measure-6.6 {a probe wave gives settling and edges, and no bound} -body {
   set folder [test_build measure_probe]
@@ -318,6 +318,6 @@ test measure-6.6 {a probe wave gives settling and edges, and no bound} -body {
   set edges [list {name e1 in rise out fall from 5e-12 to 55e-12} {name e2 in fall out rise from 55e-12 to 100e-12}]
   set values [betsi::measure::job_waves $folder [dict create thresholds $th vdd $vdd waves [list [dict create id 0 file wave_0.txt edges $edges probe 1]]]]
   list [dict keys $values] [dict get $values edge_0_e1] [dict get $values settle_0_e1] [dict get $values settle_0_e2]
-} -match close -result {{settle_0_e1 settled_0_e1 edge_0_e1 settle_0_e2 settled_0_e2 edge_0_e2} 4e-12 3.9e-12 6.9e-12}
+} -match close -result {{settle_0_e1 settled_0_e1 edge_0_e1 settle_0_e2 settled_0_e2 edge_0_e2 points_0} 4e-12 3.9e-12 6.9e-12}
 
 cleanupTests

@@ -460,7 +460,7 @@ test spice-stored-6.1 {NAND3xp33 A to Y from the stored operating point agrees w
     error "the first arc of NAND3xp33 is not A to Y in one side state: $arc"
   }
   set side [lindex $states 0]
-  set points [list [betsi::charz::point 20e-12 1.44e-15 1e-9 [betsi::charz::largest_step $ctx 20e-12 20e-12]]]
+  set points [list [betsi::charz::point 20e-12 1.44e-15 1e-9 [betsi::charz::largest_step 20e-12]]]
   set stored [betsi::charz::arc_job $ctx NAND3xp33 $arc $side $points $op]
   # stored 0 leaves the .ic out; the op job still gives the output's settled levels
   set own [betsi::charz::arc_job $ctx NAND3xp33 $arc $side $points $op 0 0]

@@ -8,10 +8,13 @@ namespace eval betsi::charz {
   variable probe_rounds 6
   variable first_window 1e-9
   variable plain_tolerance 0.005
-  # A measured transient's largest step is its fastest edge over step_count. It is set from the
-  # expected edge with a fifth to spare, because an edge read on a probe's coarse step runs long.
+  # A measured transient's largest step is its fastest output edge over step_count. It is set from
+  # the expected edge with a fifth to spare, because an edge read on a probe's coarse step runs long.
   variable step_count 40
   variable step_margin 0.8
+  # ngspice puts a time point on every vertex of a PWL source, so a ramp of equal segments holds
+  # the step within it to a share of the ramp while the rest of the run keeps the output's step.
+  variable ramp_segments 20
   # Each round that adds points can need one more to rerun them
   variable round_limit [expr {2 * (2 * $betsi::grid::extra_points + 1)}]
 }
@@ -159,10 +162,6 @@ proc betsi::charz::ramp {ctx slew edge} {
   return [expr {$slew * [dict get $th derate] / $share}]
 }
 
-proc betsi::charz::ramps {ctx slew} {
-  return [list [ramp $ctx $slew rise] [ramp $ctx $slew fall]]
-}
-
 proc betsi::charz::timing {ctx slew settle} {
   variable lead
   variable hold
@@ -174,10 +173,21 @@ proc betsi::charz::timing {ctx slew settle} {
   return [dict create start $start rise $rise second $second fall $fall end $end]
 }
 
+# Time and level pairs of one straight ramp in ramp_segments equal segments, both end points included
+proc betsi::charz::ramp_points {from length low high} {
+  variable ramp_segments
+  set points {}
+  for {set k 0} {$k <= $ramp_segments} {incr k} {
+    set share [expr {double($k) / $ramp_segments}]
+    lappend points [expr {$from + $share * $length}] [expr {$low + $share * ($high - $low)}]
+  }
+  return $points
+}
+
 proc betsi::charz::pwl {ctx timing} {
   set vdd [dict get $ctx vdd]
   dict with timing {
-    set points [list 0 0 $start 0 [expr {$start + $rise}] $vdd $second $vdd [expr {$second + $fall}] 0 [expr {$end * 10}] 0]
+    set points [concat {0 0} [ramp_points $start $rise 0 $vdd] [ramp_points $second $fall $vdd 0] [list [expr {$end * 10}] 0]]
   }
   set words {}
   foreach value $points {
@@ -211,17 +221,17 @@ proc betsi::charz::probe_step {ctx slew settle} {
   return [expr {[dict get [timing $ctx $slew $settle] end] / 200.0}]
 }
 
-# A measured transient's largest step: the shorter of its ramps and the output edge expected,
-# over step_count, with step_margin to spare
-proc betsi::charz::largest_step {ctx slew expected} {
+# A measured transient's largest step: the output edge expected over step_count, with step_margin
+# to spare. The ramp's own vertices resolve the input.
+proc betsi::charz::largest_step {expected} {
   variable step_count
   variable step_margin
-  return [fmt [expr {$step_margin * [betsi::measure::step_bound [ramps $ctx $slew] [list $expected] $step_count]}]]
+  return [fmt [expr {$step_margin * [betsi::measure::step_bound [list $expected] $step_count]}]]
 }
 
 # A measured point from what is expected there: {settle edge}
-proc betsi::charz::planned {ctx slew load expected} {
-  return [point $slew $load [dict get $expected settle] [largest_step $ctx $slew [dict get $expected edge]]]
+proc betsi::charz::planned {slew load expected} {
+  return [point $slew $load [dict get $expected settle] [largest_step [dict get $expected edge]]]
 }
 
 # A transient job over points of one arc in one side state. The stored operating point goes in as
@@ -261,7 +271,6 @@ proc betsi::charz::arc_job {ctx base arc side points op_key {probe 0} {stored 1}
     set wave [dict create id $k file wave_$k.txt edges $edges probe $probe]
     if {!$probe} {
       dict set wave step $step
-      dict set wave ramps [list [dict get $timing rise] [dict get $timing fall]]
       dict set wave count $step_count
     }
     lappend waves $wave
@@ -561,7 +570,7 @@ proc betsi::charz::grid_rounds {ctx arcs ops estimates} {
         foreach slew $slews {
           foreach load $loads {
             if {![dict exists $measured $name $i $slew $load]} {
-              lappend points [planned $ctx $slew $load [dict get $expected $name $i $slew $load]]
+              lappend points [planned $slew $load [dict get $expected $name $i $slew $load]]
             }
           }
         }

@@ -178,25 +178,24 @@ proc betsi::measure::settle {wave vdd th edge} {
   return [list settle [expr {$last - $t_in}] settled [expr {abs($end - $level) <= 0.005 * $vdd}]]
 }
 
-# The largest step that resolves a run's fastest edge: the shorter of the input ramps and the
-# output edges (each between its slew thresholds), divided by count
-proc betsi::measure::step_bound {ramps edges count} {
-  set times [concat $ramps $edges]
-  if {![llength $times] || !($count >= 1)} {
+# The largest step that resolves a run's fastest output edge (each between its slew thresholds),
+# divided by count. The input ramps are written in segments whose vertices ngspice steps on.
+proc betsi::measure::step_bound {edges count} {
+  if {![llength $edges] || !($count >= 1)} {
     error "a step bound needs edge times and a count of one or more"
   }
-  foreach time $times {
+  foreach time $edges {
     if {![betsi::is_number $time] || $time <= 0} {
       error "an edge of \"$time\" s can't bound a time step"
     }
   }
-  return [expr {[tcl::mathfunc::min {*}$times] / $count}]
+  return [expr {[tcl::mathfunc::min {*}$edges] / $count}]
 }
 
 # What a job's waves give, per wave w and edge e. A measuring wave gives d_w_e, s_w_e, q_w_e,
 # settle_w_e and edge_w_e (the output's time between its slew thresholds), and for the wave bound_w
 # and resolved_w (1 when its largest step lay within the bound). A probe wave gives settle_w_e and
-# settled_w_e, and edge_w_e once settled.
+# settled_w_e, and edge_w_e once settled. Every wave gives points_w, its count of time points.
 proc betsi::measure::job_waves {folder meta} {
   set values [dict create]
   if {![dict exists $meta waves]} {
@@ -233,11 +232,12 @@ proc betsi::measure::job_waves {folder meta} {
       }
     }
     if {!$probe && [dict exists $spec step]} {
-      set bound [step_bound [dict get $spec ramps] $edges [dict get $spec count]]
+      set bound [step_bound $edges [dict get $spec count]]
       dict set values bound_$w $bound
       # the deck carries the step to nine digits
       dict set values resolved_$w [expr {[dict get $spec step] <= $bound * (1 + 1e-9)}]
     }
+    dict set values points_$w [llength [dict get $wave time]]
     file delete $path
   }
   return $values

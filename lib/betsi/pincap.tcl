@@ -8,7 +8,8 @@ namespace eval betsi::pincap {
   # A table coordinate at most this far beyond the tables' bias range (a stack node microvolts
   # past its rail) is read at the end of the range; one further out lies outside the table and fails.
   variable edge_slack 0.001
-  # The reference: the pin ramps up, holds, ramps down and holds; one ammeter per instance
+  # The reference: the pin ramps up, holds, ramps down and holds; one ammeter per instance.
+  # It reads charge, not edge times, so its step is a fixed share of the ramp.
   variable ramp 1e-9
   variable hold 1e-9
   variable max_step 1e-11
@@ -606,7 +607,9 @@ proc betsi::pincap::reference_parts {header netlist cell base vdd celsius} {
       "meas tran q_fall_$n integ i(vp$n) from=[fmt $t3] to=[fmt $t5]"
     lappend names q_rise_$n q_fall_$n
   }
-  set pwl [join [list 0 0 [fmt $t1] 0 [fmt $t2] [fmt $vdd] [fmt $t3] [fmt $vdd] [fmt $t4] 0 [fmt $t5] 0]]
+  set points [concat {0 0} [betsi::charz::ramp_points $t1 [expr {$t2 - $t1}] 0 $vdd] \
+    [betsi::charz::ramp_points $t3 [expr {$t4 - $t3}] $vdd 0] [list $t5 0]]
+  set pwl [join [lmap value $points {fmt $value}]]
   set deck [betsi::spice::render pincap_ref.sp [list title "charge over swing of $cell at [fmt $vdd] V" \
     header $header netlist $netlist vdd [fmt $vdd] pwl $pwl instances [join $instances \n] \
     step [fmt $max_step] stop [fmt $t5] max_step [fmt $max_step] measures [join $measures \n]]]

@@ -15,7 +15,7 @@ namespace eval betsi::spice {
   variable version ""
   variable notes {}
   variable jobs [dict create]
-  variable counts [dict create run 0 cached 0 transients 0 cached_transients 0 seconds 0.0]
+  variable counts [dict create run 0 cached 0 transients 0 cached_transients 0 seconds 0.0 points 0]
   variable cores ""
   # Lines of an ngspice log that void its results. The asap7 cards set version, coremod, capmod
   # and nseg, which ngspice ignores with a warning on every run, so those four alone pass.
@@ -315,6 +315,11 @@ proc betsi::spice::run_jobs {step} {
     if {[cached $key]} {
       dict incr counts run
       dict incr counts transients [dict get $jobs $key]
+      dict for {name value} [results $key] {
+        if {[string match points_* $name]} {
+          dict incr counts points $value
+        }
+      }
     } else {
       dict set done $key 1
     }
@@ -538,6 +543,6 @@ proc betsi::spice::reset_step {} {
   variable jobs
   set notes {}
   set jobs [dict create]
-  set counts [dict create run 0 cached 0 transients 0 cached_transients 0 seconds 0.0]
+  set counts [dict create run 0 cached 0 transients 0 cached_transients 0 seconds 0.0 points 0]
   forget_digests
 }
