@@ -161,12 +161,20 @@ test devices-4.4 {a garbled row stops the bench} -body {
   list $status [string match {*holds "garbled" for id*} $output]
 } -result {1 1}
 
-test devices-4.5 {a failed simulation stops the bench} -body {
+test devices-4.5 {a failed simulation stops the bench: the header's model file holds no models} -body {
   set broken [file join $build broken_header.spice]
+  betsi::spice::write_file [file join $build nokit.pm] "* no models\n"
   betsi::spice::write_file $broken "* t50\n.include [file join $build nokit.pm]\n.temp 50\n"
   lassign [bench lut $tables SIGNOFF_HEADER $broken] status output
   list $status [string match "*ngspice run failed*" $output]
 } -result {1 1}
+
+test devices-4.5.1 {a header that includes a missing file stops the bench before any run} -body {
+  set broken [file join $build missing_header.spice]
+  betsi::spice::write_file $broken "* t50\n.include [file join $build none.pm]\n.temp 50\n"
+  lassign [bench lut $tables SIGNOFF_HEADER $broken] status output
+  list $status [string match "*an included file is missing: */none.pm*" $output] [string match "*ngspice run failed*" $output]
+} -result {1 1 0}
 
 test devices-4.6 {a header at another temperature than the corner stops the bench} -body {
   lassign [bench lut $tables SIGNOFF_TEMP 100] status output

@@ -406,4 +406,17 @@ test pincap-8.4 {a cell outside the set fails} -body {
   bench --cells BUFx8
 } -match glob -result {1 {bin/betsi check: BUFx8 is not in the sample set (*)}}
 
+test pincap-8.5 {the reference reads a cell behind the include lines that signoff hands the bench, and keys on the included file} -body {
+  set fixture [file join $::project tests fixtures INVx1_ASAP7_75t_R.sp]
+  set cells [file join $build cells.spice]
+  betsi::spice::write_file $cells "* The cells of bench pincap\n.include \"$fixture\"\n"
+  lassign [betsi::pincap::reference_parts $header $cells INVx1_ASAP7_75t_R INVx1 0.7 25] deck includes meta cases
+  list [expr {$fixture in $includes}] [expr {[betsi::kit::model_card] in $includes}] [llength $cases] \
+    [regexp -line {^\.include "?[^"]*cells\.spice"?$} $deck]
+} -result {1 1 1 1}
+
+test pincap-8.6 {a cell of the set behind none of the include lines fails} -body {
+  bench --cells NAND2xp33 SIGNOFF_NETLIST [file join $build cells.spice]
+} -match glob -result {1 {bin/betsi check: */cells.spice: the netlist has no cell NAND2xp33_ASAP7_75t_R}}
+
 cleanupTests

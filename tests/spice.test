@@ -477,4 +477,41 @@ test spice-stored-6.1 {NAND3xp33 A to Y from the stored operating point agrees w
   list [expr {$stored ne $own}] $wrong
 } -result {1 {}}
 
+# Files behind a deck's includes
+
+set include_build [test_build spice_included]
+betsi::spice::write_file [file join $include_build models.pm] "* models\n"
+betsi::spice::write_file [file join $include_build cell.sp] "* cell\n.include \"models.pm\"\n"
+betsi::spice::write_file [file join $include_build cells.spice] \
+  "* cells\n.include \"[file join $include_build cell.sp]\"\n.INCLUDE models.pm\n"
+
+test spice-include-9.1 {a file of include lines gives itself and every file behind it, quoted or bare, relative or not} -body {
+  lmap path [betsi::spice::included [file join $include_build cells.spice]] {file tail $path}
+} -result {cells.spice cell.sp models.pm models.pm}
+
+test spice-include-9.2 {an included file that is missing is an error that names it} -body {
+  betsi::spice::write_file [file join $include_build broken.spice] "* broken\n.include \"gone.sp\"\n"
+  betsi::spice::included [file join $include_build broken.spice]
+} -returnCodes error -match glob -result {an included file is missing: */spice_included/gone.sp}
+
+test spice-include-9.3 {includes four levels deep are read, and a fifth level is refused} -body {
+  foreach level {1 2 3 4 5} {
+    betsi::spice::write_file [file join $include_build level$level.sp] "* level $level\n.include level[expr {$level + 1}].sp\n"
+  }
+  betsi::spice::write_file [file join $include_build level6.sp] "* level 6\n"
+  betsi::spice::write_file [file join $include_build level5.sp] "* level 5\n"
+  set four [llength [betsi::spice::included [file join $include_build level1.sp]]]
+  betsi::spice::write_file [file join $include_build level5.sp] "* level 5\n.include level6.sp\n"
+  list $four [catch {betsi::spice::included [file join $include_build level1.sp]} message] [string match {*level6.sp is included more than four levels deep} $message]
+} -result {5 1 1}
+
+test spice-include-9.4 {a change in a file behind an include changes the key of a deck that includes its parent} -body {
+  set deck "* deck\n.include \"[file join $include_build cells.spice]\"\n"
+  set before [betsi::spice::key $deck [betsi::spice::included [file join $include_build cells.spice]]]
+  betsi::spice::write_file [file join $include_build models.pm] "* models, changed\n"
+  betsi::spice::forget_digests
+  set after [betsi::spice::key $deck [betsi::spice::included [file join $include_build cells.spice]]]
+  expr {$before ne $after}
+} -result 1
+
 cleanupTests

@@ -441,7 +441,8 @@ proc betsi::devices::check_deck {kind flavour polarity nfin header netlist} {
   set text [betsi::spice::render device_check.sp [list \
     title "$tag $kind check" header $header netlist $netlist ports [join $ports] points [join $lines \n]]]
   set meta [dict create temps [betsi::spice::deck_temperatures $celsius] measures $names]
-  return [list $text [list $header $netlist [betsi::kit::osdi]] $meta]
+  set includes [lsort -unique [concat [betsi::spice::included $header] [betsi::spice::included $netlist] [betsi::kit::osdi]]]
+  return [list $text $includes $meta]
 }
 
 # The header's temperature is the one the log must show.

@@ -590,7 +590,8 @@ proc betsi::pincap::times {} {
 # instance behind its own ammeter, all driven by one ramp up and down
 proc betsi::pincap::reference_parts {header netlist cell base vdd celsius} {
   variable max_step
-  set text [betsi::spice::read_file $netlist]
+  set files [betsi::spice::included $netlist]
+  set text [join [lmap path $files {betsi::spice::read_file $path}] \n]
   if {[catch {parse $text $cell} parsed]} {
     error "$netlist: $parsed"
   }
@@ -614,7 +615,8 @@ proc betsi::pincap::reference_parts {header netlist cell base vdd celsius} {
     header $header netlist $netlist vdd [fmt $vdd] pwl $pwl instances [join $instances \n] \
     step [fmt $max_step] stop [fmt $t5] max_step [fmt $max_step] measures [join $measures \n]]]
   set meta [dict create temps [betsi::spice::deck_temperatures $celsius] measures $names]
-  return [list $deck [list $header $netlist [betsi::kit::osdi]] $meta $cases]
+  set includes [lsort -unique [concat [betsi::spice::included $header] $files [betsi::kit::osdi]]]
+  return [list $deck $includes $meta $cases]
 }
 
 # Reference capacitances of the cases: charge into the pin over its swing, rising and falling

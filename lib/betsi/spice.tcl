@@ -172,6 +172,23 @@ proc betsi::spice::ngspice_version {} {
   return $version
 }
 
+# A deck file and every file it includes, depth first, for the key and for readers that need the
+# text behind an include (signoff hands benches a file of .include lines)
+proc betsi::spice::included {path {depth 0}} {
+  if {![file isfile $path]} {
+    error "an included file is missing: $path"
+  }
+  if {$depth > 4} {
+    error "$path is included more than four levels deep"
+  }
+  set found [list $path]
+  foreach {- quoted bare} [regexp -all -inline -line -nocase {^\s*\.include\s+(?:"([^"]+)"|(\S+))\s*$} [read_file $path]] {
+    set name [expr {$quoted ne "" ? $quoted : $bare}]
+    lappend found {*}[included [file join [file dirname $path] $name] [expr {$depth + 1}]]
+  }
+  return $found
+}
+
 proc betsi::spice::sha256 {text} {
   return [lindex [exec sha256sum << $text] 0]
 }
