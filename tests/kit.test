@@ -219,4 +219,93 @@ test kit-6.5 {a unit with the prefix M is an error} -body {
   betsi::kit::unit_scale 1MW
 } -returnCodes error -result {"1MW" has no known prefix}
 
+# SPICE numbers
+
+test kit-7.1 {SPICE numbers with and without a scale} -body {
+  lmap text {0.0170139f 2e-08 10meg 1.5P 3 10u 1m 1e-05} {format %.6g [betsi::kit::number $text]}
+} -result {1.70139e-17 2e-08 1e+07 1.5e-12 3 1e-05 0.001 1e-05}
+
+test kit-7.2 {a garbled number is an error} -body {
+  betsi::kit::number 1e-0x5
+} -returnCodes error -result {"1e-0x5" is not a SPICE number}
+
+# Resistors below 1 mOhm
+
+proc raised {lines} {
+  lassign [betsi::kit::raise_resistors [join $lines \n] TESTCELL] text count
+  list [split $text \n] $count
+}
+
+test kit-8.1 {0.99 mOhm is raised to 1 mOhm, 1 mOhm and 1.01 mOhm are kept} -body {
+  raised {{r1 a b 0.99m} {r2 a b 1m} {r3 a b 1.01m} {R4 a b 0.001}}
+} -result {{{r1 a b 0.001} {r2 a b 1m} {r3 a b 1.01m} {R4 a b 0.001}} 1}
+
+test kit-8.2 {10 uOhm written as 10u or 1e-05 is raised, whatever the case of the name} -body {
+  raised {{r16 1 7 1e-05} {R17 2 8 10u} {r18 3 9 2meg}}
+} -result {{{r16 1 7 0.001} {R17 2 8 0.001} {r18 3 9 2meg}} 2}
+
+test kit-8.3 {lines other than resistors pass unchanged, and the text keeps its last newline} -body {
+  betsi::kit::raise_resistors ".subckt X a b\nc1 a b 1e-18\nNM0 a b b b nmos_rvt L=2e-08 nfin=3\nr1 a b 2\n.ends\n" TESTCELL
+} -result [list ".subckt X a b\nc1 a b 1e-18\nNM0 a b b b nmos_rvt L=2e-08 nfin=3\nr1 a b 2\n.ends\n" 0]
+
+test kit-8.4 {a garbled resistance is an error naming the cell and the line} -body {
+  raised {{r1 a b 1e-05} {r2 a b 1x-05}}
+} -returnCodes error -result {TESTCELL: can't read the resistor "r2 a b 1x-05"}
+
+test kit-8.5 {a resistor line with no value is an error} -body {
+  raised {{r1 a b}}
+} -returnCodes error -result {TESTCELL: can't read the resistor "r1 a b"}
+
+test kit-8.6 {a resistor line with a field too many is an error} -body {
+  raised {{r1 a b 1e-05 tc1=0}}
+} -returnCodes error -result {TESTCELL: can't read the resistor "r1 a b 1e-05 tc1=0"}
+
+test kit-8.7 {a resistance of zero or below is an error, not raised} -body {
+  list [catch {raised {{r1 a b 0}}} message] $message [catch {raised {{r1 a b -1e-05}}} message] $message
+} -result {1 {TESTCELL: can't read the resistor "r1 a b 0"} 1 {TESTCELL: can't read the resistor "r1 a b -1e-05"}}
+
+# FAx1_R from the kit: its resistors as the kit file has them, counted here
+proc low_resistors {text} {
+  set count 0
+  foreach {- value} [regexp -all -inline -line -nocase {^r\S*\s+\S+\s+\S+\s+(\S+)\s*$} $text] {
+    incr count [expr {[betsi::kit::number $value] < 1e-3}]
+  }
+  return $count
+}
+
+set kit_text [betsi::spice::read_file [betsi::kit::netlist_file asap7 R]]
+set fax1_raw [betsi::kit::for_ngspice [betsi::kit::extract $kit_text FAx1_ASAP7_75t_R]]
+set fax1_path [lindex [betsi::kit::write_netlists asap7 R FAx1 [test_build kit_fax1]] 0]
+set fax1_written [betsi::spice::read_file $fax1_path]
+
+test kit-9.1 {the kit's FAx1_R holds resistors below 1 mOhm, and the written netlist none} -body {
+  set kit_count [low_resistors $fax1_raw]
+  list [expr {$kit_count > 0}] [low_resistors $fax1_written]
+} -result {1 0}
+
+test kit-9.2 {the written FAx1_R netlist's first line states the count raised} -body {
+  set kit_count [low_resistors $fax1_raw]
+  string match "*; $kit_count resistors below 1 mOhm raised to 1 mOhm" [lindex [split $fax1_written \n] 0]
+} -result 1
+
+test kit-9.3 {the written FAx1_R netlist keeps every resistor line of the kit's} -body {
+  set pattern {^r\S*\s+\S+\s+\S+}
+  expr {[regexp -all -inline -line -nocase $pattern $fax1_raw] eq [regexp -all -inline -line -nocase $pattern $fax1_written]}
+} -result 1
+
+# the first 10 uOhm resistor of FAx1_R garbled, in a kit of one cell
+set garbled [regsub -line {^(r\S*\s+\S+\s+\S+\s+)1e-05$} $fax1_raw {\11x-05}]
+regexp -line {^r\S*\s+\S+\s+\S+\s+1x-05$} $garbled garbled_line
+
+test kit-9.4 {a garbled resistor in the kit file stops the netlist step, naming the line, cell, flavour and file} -setup {
+  set saved $::env(PDK_ROOT)
+  set fake [test_build kit_garbled]
+  set ::env(PDK_ROOT) $fake
+  betsi::spice::write_file [file join $fake asap7 netlist asap7sc7p5t_28_R.sp] $garbled
+} -body {
+  betsi::kit::netlist asap7 R FAx1
+} -cleanup {
+  set ::env(PDK_ROOT) $saved
+} -returnCodes error -result "FAx1_ASAP7_75t_R: can't read the resistor \"$garbled_line\" (flavour R, asap7sc7p5t_28_R.sp)"
+
 cleanupTests

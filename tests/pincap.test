@@ -141,10 +141,6 @@ test pincap-2.8 {an unextracted node that only one terminal touches fails} -body
   betsi::pincap::parse $text XNOR2xp5_ASAP7_75t_R
 } -returnCodes error -result {XNOR2xp5_ASAP7_75t_R: noxref_7 lies on no net, and only one device terminal touches it}
 
-test pincap-2.6 {SPICE numbers with and without a scale} -body {
-  lmap text {0.0170139f 2e-08 10meg 1.5P 3} {format %.6g [betsi::pincap::number $text]}
-} -result {1.70139e-17 2e-08 1e+07 1.5e-12 3}
-
 # The gate-charge integral on a synthetic C-V table with a closed form
 #
 # cgg = a + b VGS + c VDS, cgd = e + f VDS and cgs = h are linear, so the cubic playback returns them

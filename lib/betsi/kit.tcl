@@ -15,6 +15,10 @@ namespace eval betsi::kit {
     slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise
     slew_upper_threshold_pct_fall slew_derate_from_library
   }
+  # The kit's extraction joins nodes with 10 uOhm resistors, whose 1e5 S beside the devices'
+  # microsiemens leaves the matrix badly conditioned. The netlist step raises them to this.
+  variable least_resistance 1e-3
+  variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
 }
 
 proc betsi::kit::check {kit {flavour ""}} {
@@ -153,16 +157,53 @@ proc betsi::kit::for_ngspice {text} {
   return [string trim [join $out \n]]\n
 }
 
+# A SPICE number with an optional scale (0.0170139f, 2e-08, 10meg)
+proc betsi::kit::number {text} {
+  variable scales
+  if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mantissa suffix]} {
+    error "\"$text\" is not a SPICE number"
+  }
+  if {$suffix eq ""} {
+    return [expr {double($mantissa)}]
+  }
+  return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
+# Every resistor below least_resistance raised to it, in the netlist step's text: {text count}
+proc betsi::kit::raise_resistors {text cell} {
+  variable least_resistance
+  set lines {}
+  set count 0
+  foreach line [split $text \n] {
+    if {[regexp -nocase {^r} $line]} {
+      set words [regexp -all -inline {\S+} $line]
+      if {[llength $words] != 4 || [catch {number [lindex $words 3]} value] || $value <= 0} {
+        error "$cell: can't read the resistor \"$line\""
+      }
+      if {$value < $least_resistance} {
+        set line [join [lreplace $words 3 3 [format %g $least_resistance]]]
+        incr count
+      }
+    }
+    lappend lines $line
+  }
+  return [list [join $lines \n] $count]
+}
+
 proc betsi::kit::netlist {kit flavour base} {
+  variable least_resistance
   set path [netlist_file $kit $flavour]
   set cell [cell_name $base $flavour]
   set handle [open $path]
   set text [read $handle]
   close $handle
-  if {[catch {extract $text $cell} message]} {
-    error "$message (flavour $flavour, [file tail $path])"
+  if {[catch {raise_resistors [for_ngspice [extract $text $cell]] $cell} raised]} {
+    error "$raised (flavour $flavour, [file tail $path])"
   }
-  return "* $cell from [file tail $path], M devices renamed for OSDI, W and \$ annotations dropped\n[for_ngspice [extract $text $cell]]"
+  lassign $raised body count
+  set least "[format %g [expr {$least_resistance * 1e3}]] mOhm"
+  set note "$count resistor[expr {$count == 1 ? "" : "s"}] below $least raised to $least"
+  return "* $cell from [file tail $path], M devices renamed for OSDI, W and \$ annotations dropped; $note\n$body"
 }
 
 proc betsi::kit::write_netlists {kit flavour bases folder} {

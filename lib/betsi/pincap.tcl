@@ -12,23 +12,10 @@ namespace eval betsi::pincap {
   variable ramp 1e-9
   variable hold 1e-9
   variable max_step 1e-11
-  variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
 }
 
 proc betsi::pincap::fmt {value} {
   return [format %.9g $value]
-}
-
-# A SPICE number with an optional scale (0.0170139f, 2e-08, 10meg)
-proc betsi::pincap::number {text} {
-  variable scales
-  if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mantissa suffix]} {
-    error "\"$text\" is not a SPICE number"
-  }
-  if {$suffix eq ""} {
-    return [expr {double($mantissa)}]
-  }
-  return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
 }
 
 # Netlist
@@ -126,7 +113,7 @@ proc betsi::pincap::parse {text cell} {
           error "$cell: can't read the capacitor \"$line\""
         }
         lappend couplings [list [string tolower [lindex $words 1]] [string tolower [lindex $words 2]] \
-          [number [lindex $words 3]]]
+          [betsi::kit::number [lindex $words 3]]]
       }
       default {
         error "$cell: can't read the line \"$line\""
@@ -177,7 +164,7 @@ proc betsi::pincap::net_ground {name ports body} {
           error "$name: can't read the capacitor \"$line\""
         }
         if {$earth in [lrange $words 1 2]} {
-          set sum [expr {$sum + [number [lindex $words 3]]}]
+          set sum [expr {$sum + [betsi::kit::number [lindex $words 3]]}]
         }
       }
       default {

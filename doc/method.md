@@ -13,7 +13,7 @@ The cells, their pins and functions, the cell sets and the corners are our own t
 
 ## Netlists
 
-`bin/betsi netlists` reads `asap7sc7p5t_28_<flavour>.sp` under `$PDK_ROOT/asap7/netlist` and writes one file per cell to `build/netlists/<flavour>/<cell>_ASAP7_75t_<flavour>.sp`. Each file holds the cell's `.subckt` and its `PM_<cell>%*` subcircuits, which carry the layout RC. Continuation lines are joined and comments dropped. ngspice wants OSDI instances to start with N and BSIM-CMG has no W, so every `M` device becomes `NM`, and `W=` and the `$`-annotations are dropped. The first line of each file names its source and these changes. A missing kit file, a cell the kit does not have, an unknown flavour or a kit other than asap7 is an error.
+`bin/betsi netlists` reads `asap7sc7p5t_28_<flavour>.sp` under `$PDK_ROOT/asap7/netlist` and writes one file per cell to `build/netlists/<flavour>/<cell>_ASAP7_75t_<flavour>.sp`. Each file holds the cell's `.subckt` and its `PM_<cell>%*` subcircuits, which carry the layout RC. Continuation lines are joined and comments dropped. ngspice wants OSDI instances to start with N and BSIM-CMG has no W, so every `M` device becomes `NM`, and `W=` and the `$`-annotations are dropped. Every resistor below 1 mOhm is raised to 1 mOhm. The kit's extraction joins nodes with 10 uOhm resistors (251 in each flavour's netlist, two of them in FAx1 and one in NAND3xp33), and a conductance of 1e5 S beside the devices' microsiemens leaves the matrix badly conditioned. A resistor line that does not read as a name, two nodes and a positive value stops the step. The first line of each file names its source and these changes, with the count of resistors raised. A missing kit file, a cell the kit does not have, an unknown flavour or a kit other than asap7 is an error.
 
 The instance in our decks follows the port order of the netlist's `.subckt` line, and its ports must be VSS, VDD and exactly the pins of the cell table, else the step stops.
 
