@@ -67,7 +67,7 @@ foreach polarity {n p} index {1 2} {
   test devices-2.$index "gm of the $polarity table against the slope of its current" -body {
     set set [dict get $sets $polarity]
     set found {}
-    foreach {vgs vds} {0.205 0.3125 0.455 0.4625 0.655 0.0375} {
+    foreach {vgs vds} {-0.095 0.3125 0.205 0.3125 0.455 0.4625 0.655 0.0375} {
       set gm [expr {[betsi::table::query $set gm_id $vgs $vds 50] * [betsi::table::query $set id $vgs $vds 50]}]
       set slope [expr {([betsi::table::query $set id [expr {$vgs + 0.001}] $vds 50] \
         - [betsi::table::query $set id [expr {$vgs - 0.001}] $vds 50]) / 0.002}]
@@ -78,6 +78,24 @@ foreach polarity {n p} index {1 2} {
     set found
   } -result {}
 }
+
+# The built tables below VGS = 0
+
+test devices-2.3 {a built table runs from VGS = -0.9 V over 117 VGS and 42 VDS values} -body {
+  set table [betsi::table::load_file [file join $tables R_p_f1_25C.tsv]]
+  set surface [dict get $table surfaces cgg]
+  list [llength [dict get $surface vgs]] [lindex [dict get $surface vgs] 0] [llength [dict get $surface vds]]
+} -result {117 -0.9 42}
+
+test devices-2.4 {the built tables give capacitances at -0.875 V and refuse current at -0.105 V} -body {
+  set found {}
+  foreach polarity {n p} {
+    set set [dict get $sets $polarity]
+    lappend found [expr {[betsi::table::query $set cgg -0.875 0.3125 50] > 0}] \
+      [catch {betsi::table::query $set id -0.105 0.3125 50}]
+  }
+  set found
+} -result {1 1 1 1}
 
 # Noise at 1 MHz against full shot noise
 #

@@ -6,15 +6,17 @@ set folder [test_build table]
 #
 # After the loader's transform every quantity we tabulate is a polynomial of degree 3 at most
 # in VGS, in VDS and in u = 1000 / T, so the four-point cubics must give it back to rounding.
-# The axes are uneven on purpose.
+# The axes are uneven on purpose. The VGS axis holds -0.15, -0.1 and -0.09 V like the real one,
+# because the loader checks the current's slopes there.
 
 set temperatures {0 25 75 125}
-set vgs_axis {0 0.2 0.45 0.7 0.9}
+set vgs_axis {-0.9 -0.6 -0.35 -0.15 -0.1 -0.09 0 0.2 0.45 0.7 0.9}
 set vds_axis {0 0.0005 0.005 0.01 0.3 0.6 0.9}
 set noise_vgs_axis {0 0.3 0.6 0.9}
 set noise_vds_axis {0.05 0.3 0.6 0.9}
 set quantities {id gds gm_id cgs cgd cgg noise}
 set low_quantities {id gds cgs cgd cgg}
+set capacitances {cgs cgd cgg}
 
 proc thermal {celsius} {
   return [expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
@@ -226,7 +228,7 @@ test table-2.1 {inner interval of both axes, between tables at 10, 50 and 100 C}
   misses [points $quantities {{0.33 0.45}} {10 50 100}]
 } -result {}
 
-test table-2.2 {first interval of both axes, each quantity's own first VDS interval} -body {
+test table-2.2 {first interval of VDS, each quantity's own} -body {
   concat [misses [points $low_quantities {{0.1 0.0003}} {10 50 100}]] \
     [misses [points gm_id {{0.1 0.02}} {10 50 100}]] \
     [misses [points noise {{0.1 0.1}} {10 50 100}]]
@@ -237,7 +239,9 @@ test table-2.3 {last interval of both axes} -body {
 } -result {}
 
 test table-2.4 {first interval of VGS with the last of VDS, and the reverse} -body {
-  concat [misses [points $quantities {{0.1 0.75}} {10 50 100}]] \
+  concat [misses [points $capacitances {{-0.875 0.75}} {10 50 100}]] \
+    [misses [points {id gm_id gds} {{-0.095 0.75}} {10 50 100}]] \
+    [misses [points noise {{0.1 0.75}} {10 50 100}]] \
     [misses [points $low_quantities {{0.8 0.0003}} {10 50 100}]] \
     [misses [points gm_id {{0.8 0.02}} {10 50 100}]] \
     [misses [points noise {{0.8 0.1}} {10 50 100}]]
@@ -246,6 +250,16 @@ test table-2.4 {first interval of VGS with the last of VDS, and the reverse} -bo
 test table-2.5 {off the grid at a table temperature, on the bias grid between tables} -body {
   concat [misses [points $quantities {{0.33 0.45} {0.8 0.75}} {25 75}]] \
     [misses [points $quantities {{0.45 0.3} {0.9 0.6}} {10 100}]]
+} -result {}
+
+test table-2.6 {capacitances below -0.1 V, in the first and the last interval there} -body {
+  misses [points $capacitances {{-0.875 0.0003} {-0.875 0.45} {-0.105 0.0003} {-0.105 0.45} {-0.125 0.75}
+    {-0.475 0.02}} {10 50 100}]
+} -result {}
+
+test table-2.7 {current, gm/ID and gds in the first interval above -0.1 V} -body {
+  concat [misses [points {id gds} {{-0.095 0.0003} {-0.095 0.45}} {10 50 100}]] \
+    [misses [points gm_id {{-0.095 0.02} {-0.095 0.45}} {10 50 100}]]
 } -result {}
 
 # Below 10 mV
@@ -298,7 +312,7 @@ test table-4.6 {VGS and VDS of 0.9 answer} -body {
 
 test table-4.7 {a VGS of 0.9001 fails} -body {
   betsi::table::query $tables id 0.9001 0.45 50
-} -returnCodes error -result {id at VGS = 0.9001 lies outside the table's 0 to 0.9}
+} -returnCodes error -result {id at VGS = 0.9001 lies outside the table's -0.9 to 0.9}
 
 test table-4.8 {a VDS of 0.9001 fails} -body {
   betsi::table::query $tables cgg 0.33 0.9001 50
@@ -308,9 +322,10 @@ test table-4.9 {VGS and VDS of 0 answer} -body {
   misses [points $low_quantities {{0 0} {0 0.45} {0.33 0}} {50}]
 } -result {}
 
-test table-4.10 {a negative VGS fails} -body {
-  betsi::table::query $tables gds -0.0001 0.45 50
-} -returnCodes error -result {gds at VGS = -0.0001 lies outside the table's 0 to 0.9}
+test table-4.10 {a VGS of -0.9001 fails and -0.9 answers} -body {
+  list [catch {betsi::table::query $tables cgg -0.9001 0.45 50} message] $message \
+    [misses [points $capacitances {{-0.9 0.45} {-0.9 0}} {50}]]
+} -result {1 {cgg at VGS = -0.9001 lies outside the table's -0.9 to 0.9} {}}
 
 test table-4.11 {a negative VDS fails} -body {
   betsi::table::query $tables id 0.33 -0.0001 50
@@ -338,6 +353,50 @@ test table-4.16 {a non-numeric VGS, VDS or temperature fails} -body {
     set message
   }
 } -result {{VGS "abc" is not a number} {VDS "0.4x" is not a number} {temperature "hot" is not a number}}
+
+# The current's limit at -0.1 V
+
+test table-4.17 {current, gm/ID and gds at -0.105 V fail, with the reason} -body {
+  lmap quantity {id id_reduced gm_id gds} {
+    catch {betsi::table::query $tables $quantity -0.105 0.45 50} message
+    set message
+  }
+} -result {{id is not played back below VGS = -0.1 V, and VGS = -0.105 V was asked for: the card's channel current has a floor below there, and a cubic can't follow its corner} {id_reduced is not played back below VGS = -0.1 V, and VGS = -0.105 V was asked for: the card's channel current has a floor below there, and a cubic can't follow its corner} {gm_id is not played back below VGS = -0.1 V, and VGS = -0.105 V was asked for: the card's channel current has a floor below there, and a cubic can't follow its corner} {gds is not played back below VGS = -0.1 V, and VGS = -0.105 V was asked for: the card's channel current has a floor below there, and a cubic can't follow its corner}}
+
+test table-4.18 {current at -0.1001 V fails, at VDS = 0 too} -body {
+  lmap d {0.45 0} {
+    catch {betsi::table::query $tables id -0.1001 $d 50}
+  }
+} -result {1 1}
+
+test table-4.19 {current, gm/ID and gds at -0.1 V and -0.095 V answer} -body {
+  concat [misses [points {id id_reduced gds} {{-0.1 0} {-0.1 0.0003} {-0.1 0.45} {-0.095 0} {-0.095 0.45}} {10 50 100}]] \
+    [misses [points gm_id {{-0.1 0.02} {-0.1 0.45} {-0.095 0.02}} {10 50 100}]]
+} -result {}
+
+test table-4.20 {noise below VGS = 0 fails, because its grid starts there} -body {
+  betsi::table::query $tables noise -0.01 0.45 50
+} -returnCodes error -result {noise at VGS = -0.01 lies outside the table's 0 to 0.9}
+
+# Values below -0.15 V never reach a query of current from -0.1 V up. They are set here to
+# 1e-30 A at -0.9 and -0.35 V, far off the form, and the answers stay the form's.
+test table-4.21 {current below -0.15 V is left out of every query from -0.1 V up} -setup {
+  foreach celsius $temperatures {
+    set lines [table_lines $celsius]
+    foreach g {-0.9 -0.35} {
+      foreach d [lrange $vds_axis 1 end] {
+        set lines [set_field $lines dc $g $d id 1e-30]
+      }
+    }
+    write_lines [table_path floored $celsius] $lines
+  }
+  set saved $tables
+} -body {
+  set tables [betsi::table::load [file join $folder floored] R n 2 $temperatures {}]
+  misses [points {id gm_id gds} {{-0.1 0.45} {-0.095 0.45} {-0.095 0.02}} {10 50 100}]
+} -cleanup {
+  set tables $saved
+} -result {}
 
 # Temperature points
 
@@ -436,7 +495,7 @@ test table-7.6 {a dc grid with one point missing fails} -body {
   set lines [table_lines 25]
   set at [row_at $lines dc 0.45 0.3]
   broken gap [lreplace $lines $at $at]
-} -returnCodes error -match glob -result {* is not a full grid: 34 points over 5 VGS and 7 VDS values}
+} -returnCodes error -match glob -result {* is not a full grid: 76 points over 11 VGS and 7 VDS values}
 
 test table-7.7 {a noise grid with one point missing fails} -body {
   set lines [table_lines 25]
@@ -502,6 +561,64 @@ test table-7.16 {one bias written another way is the same grid point} -body {
   string is list ok
 } -result 1
 
+# The current's floor at load
+#
+# The loader compares the slope of ln ID (and of ln gds) from -0.15 to -0.1 V with the slope from
+# -0.1 to -0.09 V in every VDS row. These tables put the -0.15 V point where the first slope is a
+# given share of the second.
+proc slope_lines {celsius column d share} {
+  set at [value $column -0.1 $d $celsius]
+  set slope [expr {(log([value $column -0.09 $d $celsius]) - log($at)) / 0.01}]
+  set below [expr {exp(log($at) - $share * 0.05 * $slope)}]
+  return [set_field [table_lines $celsius] dc -0.15 $d $column [number $below]]
+}
+
+test table-7.17 {a current whose slope below -0.1 V is 0.951 of the slope above loads, and 0.949 fails} -body {
+  list [dict get [broken slope_951 [slope_lines 25 id 0.3 0.951]] temp] \
+    [catch {broken slope_949 [slope_lines 25 id 0.3 0.949]} message] $message
+} -match glob -result {25 1 {*R_n_f2_25C.tsv: at VDS = 0.3 V, ln ID rises by * per volt from VGS = -0.15 to -0.1 V against * from -0.1 to -0.09 V, so the point at -0.15 V lies on the current's floor or near its corner}}
+
+test table-7.18 {the same for gds} -body {
+  list [dict get [broken gds_951 [slope_lines 25 gds 0.6 0.951]] temp] \
+    [catch {broken gds_949 [slope_lines 25 gds 0.6 0.949]} message] $message
+} -match glob -result {25 1 {*: at VDS = 0.6 V, ln gds rises by *}}
+
+test table-7.19 {at VDS = 0 the current's check reads gds0} -body {
+  broken gds0 [slope_lines 25 gds 0 0.949]
+} -returnCodes error -match glob -result {*: at VDS = 0 V, ln ID rises by *}
+
+test table-7.20 {a current on a floor from -0.9 V to -0.15 V fails} -body {
+  set lines [table_lines 125]
+  set level [expr {1.3 * [value id -0.15 0.0005 125]}]
+  foreach g {-0.9 -0.6 -0.35 -0.15} {
+    set lines [set_field $lines dc $g 0.0005 id [number $level]]
+  }
+  broken floor $lines
+} -returnCodes error -match glob -result {*: at VDS = 0.0005 V, ln ID rises by *}
+
+test table-7.21 {a falling current above -0.1 V fails} -body {
+  broken falling [set_field [table_lines 25] dc -0.09 0.3 id [number [expr {0.9 * [value id -0.1 0.3 25]}]]]
+} -returnCodes error -match glob -result {*: at VDS = 0.3 V, ln ID rises by * against -* from -0.1 to -0.09 V, *}
+
+# Every row of one VGS taken out of a table
+proc without_vgs {lines values} {
+  foreach g $values {
+    set lines [lsearch -all -inline -not -glob $lines "$g\t*"]
+  }
+  return $lines
+}
+
+test table-7.22 {a table below -0.1 V without -0.1 V, or without the point above it, fails} -body {
+  lmap values {-0.1 {-0.09 0 0.2 0.45 0.7 0.9}} {
+    catch {broken gap [without_vgs [table_lines 25] $values]} message
+    string range $message [string first " holds" $message] end
+  }
+} -result {{ holds VGS below -0.1 V, so it must hold -0.1 V and the point above it} { holds VGS below -0.1 V, so it must hold -0.1 V and the point above it}}
+
+test table-7.23 {a table from -0.1 V up needs no check and loads} -body {
+  dict get [broken upper [without_vgs [table_lines 25] {-0.9 -0.6 -0.35 -0.15}]] temp
+} -result 25
+
 # Worker output
 
 proc noise_log {} {
@@ -550,15 +667,18 @@ test table-8.8 {read_sweeps on a missing file fails} -body {
   betsi::devices::read_sweeps [file join $folder nowhere dc.txt] 1
 } -returnCodes error -result {the run wrote no dc.txt}
 
-# A dc.txt as the deck writes it: a header line per VDS, then one row per VGS step
+# A dc.txt as the deck writes it: for every VDS, a header line and one row per VGS step of the
+# sweep below -0.1 V, then the same for the sweep from -0.1 V
 proc sweep_file {name {edit {}}} {
   set probes $betsi::devices::probes
   set header [concat v-sweep v(g) v(d) [lmap probe $probes {string cat @n.xdut.n1\[ $probe \]}]]
   set lines {}
   foreach d [betsi::devices::grid vds] {
-    lappend lines [join $header]
-    foreach g [betsi::devices::grid vgs] {
-      lappend lines [join [list $g $g $d 1e-06 2e-05 3e-06 1e-17 2e-17 3e-17 0 0 0 0]]
+    foreach sweep {{-0.9 -0.15 0.05} {-0.1 0.9 0.01}} {
+      lappend lines [join $header]
+      foreach g [betsi::devices::steps {*}$sweep] {
+        lappend lines [join [list $g $g $d 1e-06 2e-05 3e-06 1e-17 2e-17 3e-17 0 0 0 0]]
+      }
     }
   }
   foreach {at line} $edit {
@@ -579,15 +699,15 @@ test table-8.10 {a sweep file with other columns fails} -body {
 } -returnCodes error -result {dc.txt line 1 has the columns "v-sweep v(g) v(d) @n.xdut.n1[ids]"}
 
 test table-8.11 {a row off the bias grid fails} -body {
-  betsi::devices::read_sweeps [sweep_file off {5 {{0.04 0.045 0 1e-06 2e-05 3e-06 1e-17 2e-17 3e-17 0 0 0 0}}}] 1
-} -returnCodes error -result {dc.txt line 6 lies at VG = 0.045, VD = 0, not at 0.04, 0}
+  betsi::devices::read_sweeps [sweep_file off {5 {{-0.7 -0.705 0 1e-06 2e-05 3e-06 1e-17 2e-17 3e-17 0 0 0 0}}}] 1
+} -returnCodes error -result {dc.txt line 6 lies at VG = -0.705, VD = 0, not at -0.7, 0}
 
 test table-8.12 {a sweep file one row short fails} -body {
   betsi::devices::read_sweeps [sweep_file short {5 {}}] 1
 } -returnCodes error -match glob -result {dc.txt line * lies at VG = *}
 
 test table-8.13 {a sweep file that stops one VDS early fails} -body {
-  set count [expr {[llength [betsi::devices::grid vgs]] + 1}]
+  set count [expr {[llength [betsi::devices::grid vgs]] + 2}]
   set path [sweep_file early]
   set lines [split [string trim [betsi::spice::read_file $path]] \n]
   write_lines $path [lrange $lines 0 end-$count]
@@ -595,8 +715,55 @@ test table-8.13 {a sweep file that stops one VDS early fails} -body {
 } -returnCodes error -result "dc.txt holds [expr {([llength [betsi::devices::grid vds]] - 1) * [llength [betsi::devices::grid vgs]]}] rows, and the bias grid has [expr {[llength [betsi::devices::grid vds]] * [llength [betsi::devices::grid vgs]]}]"
 
 test table-8.14 {a garbled number in a sweep fails} -body {
-  betsi::devices::read_sweeps [sweep_file garbled {7 {{0.05 0.05 0 nan 2e-05 3e-06 1e-17 2e-17 3e-17 0 0 0 0}}}] 1
+  betsi::devices::read_sweeps [sweep_file garbled {7 {{-0.6 -0.6 0 nan 2e-05 3e-06 1e-17 2e-17 3e-17 0 0 0 0}}}] 1
 } -returnCodes error -result {dc.txt line 8 holds "nan"}
+
+test table-8.15 {a PMOS sweep file reads to magnitudes, from -0.9 V} -body {
+  set path [sweep_file pmos]
+  set lines {}
+  foreach line [split [string trim [betsi::spice::read_file $path]] \n] {
+    lappend lines [expr {[lindex $line 0] eq "v-sweep" ? $line : [lreplace $line 1 2 \
+      [expr {-[lindex $line 1]}] [expr {-[lindex $line 2]}]]}]
+  }
+  write_lines $path $lines
+  set rows [betsi::devices::read_sweeps $path -1]
+  list [lrange [lindex $rows 0] 0 1] [lrange [lindex $rows 16] 0 1] [lrange [lindex $rows end] 0 1]
+} -result {{-0.9 0} {-0.1 0} {0.9 0.9}}
+
+# The second header of the first VDS taken out: its -0.1 V row would follow -0.15 V
+test table-8.16 {a sweep that runs past its end fails} -body {
+  betsi::devices::read_sweeps [sweep_file merged {17 {}}] 1
+} -returnCodes error -result {dc.txt line 18 lies past the end of its sweep}
+
+test table-8.17 {a sweep file with one sweep more fails} -body {
+  set path [sweep_file extra]
+  set lines [split [string trim [betsi::spice::read_file $path]] \n]
+  write_lines $path [concat $lines [lrange $lines 0 1]]
+  betsi::devices::read_sweeps $path 1
+} -returnCodes error -result {dc.txt holds more sweeps than the bias grid}
+
+test table-8.18 {the VGS grid runs from -0.9 V in 50 mV steps and from -0.1 V in 10 mV steps} -body {
+  set vgs [betsi::devices::grid vgs]
+  list [llength $vgs] [lrange $vgs 0 2] [lrange $vgs 14 18] [lsearch -exact $vgs 0] [lindex $vgs end] \
+    [llength [lsort -unique -real $vgs]]
+} -result {117 {-0.9 -0.85 -0.8} {-0.2 -0.15 -0.1 -0.09 -0.08} 26 0.9 117}
+
+test table-8.19 {the noise grid keeps its own VGS from 0} -body {
+  set vgs [betsi::devices::grid noise_vgs]
+  list [llength $vgs] [lindex $vgs 0] [lindex $vgs 1] [lindex $vgs end]
+} -result {37 0 0.025 0.9}
+
+test table-8.20 {the deck sweeps every VDS twice, with the PMOS's signs} -body {
+  set found {}
+  foreach polarity {n p} {
+    lassign [betsi::devices::deck R $polarity 1 25 [file join $folder none.sp]] text
+    set lines [split $text \n]
+    set sweeps [lsearch -all -inline -glob $lines "dc vg *"]
+    set at [lsearch -exact $lines "alter vd dc=[expr {$polarity eq "n" ? "" : "-"}]0.9"]
+    lappend found [llength $sweeps] [lsort -unique $sweeps] [lrange $lines $at [expr {$at + 4}]]
+  }
+  set found
+} -result {84 {{dc vg -0.1 0.9 0.01} {dc vg -0.9 -0.15 0.05}} {{alter vd dc=0.9} {dc vg -0.9 -0.15 0.05} {wrdata dc.txt v(g) v(d) @n.xdut.n1[ids] @n.xdut.n1[gm] @n.xdut.n1[gds] @n.xdut.n1[cgs] @n.xdut.n1[cgd] @n.xdut.n1[cgg] @n.xdut.n1[igs] @n.xdut.n1[igd] @n.xdut.n1[igidl] @n.xdut.n1[igisl]} {dc vg -0.1 0.9 0.01} {wrdata dc.txt v(g) v(d) @n.xdut.n1[ids] @n.xdut.n1[gm] @n.xdut.n1[gds] @n.xdut.n1[cgs] @n.xdut.n1[cgd] @n.xdut.n1[cgg] @n.xdut.n1[igs] @n.xdut.n1[igd] @n.xdut.n1[igidl] @n.xdut.n1[igisl]}} 84 {{dc vg 0.1 -0.9 -0.01} {dc vg 0.9 0.15 -0.05}} {{alter vd dc=-0.9} {dc vg 0.9 0.15 -0.05} {wrdata dc.txt v(g) v(d) @n.xdut.n1[ids] @n.xdut.n1[gm] @n.xdut.n1[gds] @n.xdut.n1[cgs] @n.xdut.n1[cgd] @n.xdut.n1[cgg] @n.xdut.n1[igs] @n.xdut.n1[igd] @n.xdut.n1[igidl] @n.xdut.n1[igisl]} {dc vg 0.1 -0.9 -0.01} {wrdata dc.txt v(g) v(d) @n.xdut.n1[ids] @n.xdut.n1[gm] @n.xdut.n1[gds] @n.xdut.n1[cgs] @n.xdut.n1[cgd] @n.xdut.n1[cgg] @n.xdut.n1[igs] @n.xdut.n1[igd] @n.xdut.n1[igidl] @n.xdut.n1[igisl]}}}
 
 # Check points
 
@@ -639,6 +806,28 @@ test table-9.1 {lut check points lie off the grid, in the end intervals and belo
 test table-9.2 {noise check points lie off the noise grid and in its end intervals} -body {
   lrange [check_spread noise [betsi::devices::grid noise_vgs] [betsi::devices::grid noise_vds]] 0 4
 } -result {{} 1 1 1 1}
+
+test table-9.4 {lut check points fill every 50 mV interval below -0.1 V and lie at -0.095 and -0.045 V} -body {
+  set grid [betsi::devices::grid vgs]
+  set below {}
+  set found {}
+  foreach point [betsi::devices::check_points lut] {
+    set g [lindex $point 0]
+    if {$g < 0} {
+      lappend found $g
+    }
+    if {$g < -0.1} {
+      lappend below [interval $grid $g]
+    }
+  }
+  list [lsort -unique -integer $below] [lrange [lsort -unique -real $found] end-2 end]
+} -result {{0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {-0.125 -0.095 -0.045}}
+
+test table-9.5 {below -0.1 V the lut bench checks the capacitances only} -body {
+  lmap bias {{-0.105 0.3} {-0.875 0.00025} {-0.1 0.3} {-0.095 0.3} {-0.095 0.005}} {
+    betsi::devices::checked lut {*}$bias
+  }
+} -result {{cgs cgd cgg} {cgs cgd cgg} {id gm_id gds cgs cgd cgg} {id gm_id gds cgs cgd cgg} {id gds cgs cgd cgg}}
 
 test table-9.3 {an unknown kind of check fails} -body {
   betsi::devices::check_points gain

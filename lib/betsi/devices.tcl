@@ -7,6 +7,10 @@ namespace eval betsi::devices {
   variable sets {sample {1 2 3} full {1 2 3 4}}
   # gm/ID and noise are tabulated from this VDS up
   variable floor 0.01
+  # Current, gm/ID and gds are played back from this VGS up. The channel current of each device
+  # has a floor below it (the corner lies at -0.18 V or lower in the sample's tables), and a
+  # cubic through the table points can't follow that corner.
+  variable current_vgs -0.1
   variable noise_hz 10
   variable columns {vgs vds id gm_id gds cgs cgd cgg igs igd igidl igisl}
   variable probes {ids gm gds cgs cgd cgg igs igd igidl igisl}
@@ -18,19 +22,34 @@ proc betsi::devices::fmt {value} {
   return [format %.9g $value]
 }
 
+# Rounded to the nanovolt, so that a sum of steps crossing zero gives 0 and not -1e-17
 proc betsi::devices::steps {first last step} {
   set values {}
   set count [expr {round(($last - $first) / $step)}]
   for {set i 0} {$i <= $count} {incr i} {
-    lappend values [fmt [expr {$first + $i * $step}]]
+    lappend values [fmt [expr {round(1e9 * ($first + $i * $step)) / 1e9}]]
   }
   return $values
 }
 
-# Bias grids, in volts, as magnitudes
+# The DC sweeps of VGS, each first, last and step: 50 mV steps below the current's playback
+# limit and 10 mV steps from it
+proc betsi::devices::vgs_sweeps {} {
+  variable current_vgs
+  return [list [list -0.9 [fmt [expr {$current_vgs - 0.05}]] 0.05] [list $current_vgs 0.9 0.01]]
+}
+
+# Bias grids, in volts, as magnitudes. Every quantity of the DC table shares the VGS and VDS
+# grids; the noise table keeps its own coarser grid, from VGS = 0.
 proc betsi::devices::grid {which} {
   switch -- $which {
-    vgs {return [steps 0 0.9 0.01]}
+    vgs {
+      set values {}
+      foreach sweep [vgs_sweeps] {
+        lappend values {*}[steps {*}$sweep]
+      }
+      return $values
+    }
     vds {return [concat {0 0.0005 0.001 0.0025 0.005 0.01} [steps 0.025 0.9 0.025]]}
     noise_vgs {return [steps 0 0.9 0.025]}
     noise_vds {return {0.05 0.1 0.2 0.35 0.5 0.7 0.9}}
@@ -153,9 +172,6 @@ proc betsi::devices::deck {flavour polarity nfin celsius netlist} {
   variable probes
   variable noise_hz
   set sign [check_polarity $polarity]
-  set vgs [grid vgs]
-  set last [lindex $vgs end]
-  set step [expr {[lindex $vgs 1] - [lindex $vgs 0]}]
   set saved [list v(g) v(d)]
   foreach probe $probes {
     lappend saved @n.xdut.n1\[$probe\]
@@ -163,8 +179,10 @@ proc betsi::devices::deck {flavour polarity nfin celsius netlist} {
   set sweeps [list "save [join $saved]"]
   foreach vds [grid vds] {
     lappend sweeps "alter vd dc=[fmt [expr {$sign * $vds}]]"
-    lappend sweeps "dc vg 0 [fmt [expr {$sign * $last}]] [fmt [expr {$sign * $step}]]"
-    lappend sweeps "wrdata dc.txt [join $saved]"
+    foreach sweep [vgs_sweeps] {
+      lappend sweeps "dc vg [join [lmap value $sweep {fmt [expr {$sign * $value}]}]]"
+      lappend sweeps "wrdata dc.txt [join $saved]"
+    }
   }
   set noise {}
   foreach vds [grid noise_vds] {
@@ -188,7 +206,8 @@ proc betsi::devices::job {flavour polarity nfin celsius netlist} {
 
 # Run output
 
-# wrdata blocks, each a header line and one row per VGS step, in the order of the VDS grid
+# wrdata blocks, each a header line and one row per VGS step of one sweep, in the order of the
+# VDS grid and, within each VDS, of the sweeps
 proc betsi::devices::read_sweeps {path sign} {
   variable probes
   set names [concat v-sweep v(g) v(d) [lmap probe $probes {string cat @n.xdut.n1\[ $probe \]}]]
@@ -197,6 +216,18 @@ proc betsi::devices::read_sweeps {path sign} {
   }
   set vgs [grid vgs]
   set vds [grid vds]
+
+  # first VGS index and row count of every block
+  set blocks {}
+  foreach y $vds {
+    set start 0
+    foreach sweep [vgs_sweeps] {
+      set count [llength [steps {*}$sweep]]
+      lappend blocks [list $y $start $count]
+      incr start $count
+    }
+  }
+
   set rows {}
   set block -1
   set number 0
@@ -207,7 +238,11 @@ proc betsi::devices::read_sweeps {path sign} {
         error "[file tail $path] line $number has the columns \"$line\""
       }
       incr block
-      set at 0
+      if {$block >= [llength $blocks]} {
+        error "[file tail $path] holds more sweeps than the bias grid"
+      }
+      lassign [lindex $blocks $block] y at count
+      set end [expr {$at + $count}]
       continue
     }
     if {$block < 0 || [llength $line] != [llength $names]} {
@@ -218,15 +253,15 @@ proc betsi::devices::read_sweeps {path sign} {
         error "[file tail $path] line $number holds \"$value\""
       }
     }
-    if {$block >= [llength $vds] || $at >= [llength $vgs]} {
-      error "[file tail $path] holds more rows than the bias grid"
+    if {$at >= $end} {
+      error "[file tail $path] line $number lies past the end of its sweep"
     }
     set want_g [expr {$sign * [lindex $vgs $at]}]
-    set want_d [expr {$sign * [lindex $vds $block]}]
+    set want_d [expr {$sign * $y}]
     if {abs([lindex $line 1] - $want_g) > 1e-6 || abs([lindex $line 2] - $want_d) > 1e-9} {
       error "[file tail $path] line $number lies at VG = [lindex $line 1], VD = [lindex $line 2], not at $want_g, $want_d"
     }
-    lappend rows [list [lindex $vgs $at] [lindex $vds $block] {*}[lrange $line 3 end]]
+    lappend rows [list [lindex $vgs $at] $y {*}[lrange $line 3 end]]
     incr at
   }
   if {[llength $rows] != [llength $vgs] * [llength $vds]} {
@@ -347,7 +382,7 @@ proc betsi::devices::build {flavours nfins folder} {
 proc betsi::devices::check_points {kind} {
   switch -- $kind {
     lut {
-      set vgs [concat [steps 0.005 0.855 0.05] 0.895]
+      set vgs [concat [steps -0.875 -0.125 0.05] -0.095 -0.045 [steps 0.005 0.855 0.05] 0.895]
       set vds {0.00025 0.00075 0.00175 0.00375 0.0075 0.0175 0.0375 0.0625 0.1125 0.2125 0.3125 0.4625 0.6125 0.7625 0.8875}
     }
     noise {
@@ -365,10 +400,14 @@ proc betsi::devices::check_points {kind} {
   return $points
 }
 
-proc betsi::devices::checked {kind vds} {
+proc betsi::devices::checked {kind vgs vds} {
   variable floor
+  variable current_vgs
   if {$kind eq "noise"} {
     return {noise}
+  }
+  if {$vgs < $current_vgs} {
+    return {cgs cgd cgg}
   }
   if {$vds < $floor} {
     return {id gds cgs cgd cgg}
@@ -478,7 +517,7 @@ proc betsi::devices::compare {kind set flavour polarity nfin celsius values} {
       set reference [dict create id $id gds [dict get $values gds_$n] cgs [dict get $values cgs_$n] \
         cgd [dict get $values cgd_$n] cgg [dict get $values cgg_$n] gm_id [expr {[dict get $values gm_$n] / $id}]]
     }
-    foreach quantity [checked $kind $vds] {
+    foreach quantity [checked $kind $vgs $vds] {
       if {$quantity in [dict get $set withheld]} {
         continue
       }

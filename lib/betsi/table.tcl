@@ -5,8 +5,14 @@ package require math::interpolate
 namespace eval betsi::table {
   variable quantities {id id_reduced gm_id gds cgs cgd cgg noise}
   variable logs {id id_reduced gds noise}
+  # refused below betsi::devices::current_vgs
+  variable currents {id id_reduced gm_id gds}
   # a query may overshoot an axis end by rounding only
   variable slack 1e-9
+  # The sample's tables give 0.99999 to 1.013 for this ratio of slopes in every device,
+  # temperature and VDS row. A corner at VC between -0.15 and -0.1 V gives (-0.1 - VC) / 0.05,
+  # so 0.95 catches any corner above -0.1475 V.
+  variable slope_share 0.95
 }
 
 # Reading
@@ -157,6 +163,9 @@ proc betsi::table::transform {path table} {
   }
   dict set table surfaces id_reduced [dict create vgs [dict get $dc vgs] vds $vds values $reduced]
   dict set table surfaces gds [dict create vgs [dict get $dc vgs] vds $vds values [logs $path [dict get $dc gds]]]
+  foreach {name what} {id_reduced "ln ID" gds "ln gds"} {
+    check_floor $path [dict get $table surfaces $name] $what
+  }
   foreach name {cgs cgd cgg} {
     dict set table surfaces $name [dict create vgs [dict get $dc vgs] vds $vds values [dict get $dc $name]]
   }
@@ -184,6 +193,32 @@ proc betsi::table::transform {path table} {
   dict unset table dc
   dict unset table noise
   return $table
+}
+
+# The cubic just above current_vgs reaches down to the grid point below it, so that point must
+# lie on the weak-inversion line and not on the current's floor. A floor there, or a corner
+# between the two points, flattens the lower slope of ln ID (or ln gds) against the upper one.
+proc betsi::table::check_floor {path surface what} {
+  variable slope_share
+  set limit $betsi::devices::current_vgs
+  set xs [dict get $surface vgs]
+  if {[lindex $xs 0] >= $limit - 1e-9} {
+    return
+  }
+  set at [lsearch -exact $xs [format %.9g $limit]]
+  if {$at < 1 || $at + 1 >= [llength $xs]} {
+    error "$path holds VGS below [format %g $limit] V, so it must hold [format %g $limit] V and the point above it"
+  }
+  lassign [lrange $xs [expr {$at - 1}] [expr {$at + 1}]] below x above
+  foreach line [dict get $surface values] y [dict get $surface vds] {
+    lassign [lrange $line [expr {$at - 1}] [expr {$at + 1}]] a b c
+    set low [expr {($b - $a) / ($x - $below)}]
+    set high [expr {($c - $b) / ($above - $x)}]
+    if {$high <= 0 || $low < $slope_share * $high} {
+      error [format "%s: at VDS = %s V, %s rises by %.4g per volt from VGS = %s to %s V against %.4g from %s to %s V,\
+        so the point at %s V lies on the current's floor or near its corner" $path $y $what $low $below $x $high $x $above $below]
+    }
+  }
 }
 
 proc betsi::table::logs {path surface} {
@@ -295,6 +330,8 @@ proc betsi::table::surface {surface vgs vds what} {
 proc betsi::table::query {set quantity vgs vds celsius} {
   variable quantities
   variable logs
+  variable currents
+  variable slack
   if {$quantity ni $quantities} {
     error "the device tables hold [join $quantities {, }], not $quantity"
   }
@@ -308,6 +345,10 @@ proc betsi::table::query {set quantity vgs vds celsius} {
     error "$quantity of [betsi::devices::name [dict get $table flavour] [dict get $table polarity] [dict get $table nfin]] is withheld after a playback miss"
   }
   set source [expr {$quantity eq "id" ? "id_reduced" : $quantity}]
+  if {$quantity in $currents && $vgs < $betsi::devices::current_vgs - $slack} {
+    error "$quantity is not played back below VGS = [format %g $betsi::devices::current_vgs] V, and VGS = [format %g $vgs] V was asked for:\
+      the card's channel current has a floor below there, and a cubic can't follow its corner"
+  }
   if {$quantity in {gm_id noise} && $vds < $betsi::devices::floor} {
     error "$quantity is not tabulated below VDS = [format %g [expr {1000 * $betsi::devices::floor}]] mV, and VDS = [format %g $vds] V was asked for"
   }
