@@ -143,10 +143,11 @@ proc bench {kind folder args} {
   return [list $status $output]
 }
 
-test devices-4.1 {the lut bench prints every figure on good tables} -body {
+test devices-4.1 {the lut bench prints every figure on good tables, and how many points had capacitances only} -body {
   lassign [bench lut $tables] status output
-  list $status [regexp -all -line {^(id|gm_id|gds|cgs|cgd|cgg)_error_pct = [0-9.]+$} $output]
-} -result {0 6}
+  list $status [regexp -all -line {^(id|gm_id|gds|cgs|cgd|cgg)_error_pct = [0-9.]+$} $output] \
+    [regexp -line {^240 of 555 bias points per device lie below VGS -0.1 V and were checked for Cgs, Cgd and Cgg only: } $output]
+} -result {0 6 1}
 
 test devices-4.2 {the noise bench prints its figure} -body {
   lassign [bench noise $tables] status output
