@@ -40,11 +40,11 @@ The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The numb
 
 ## Device tables
 
-`bin/betsi devices` tabulates the NMOS and PMOS of each flavour (`nmos_rvt` and `pmos_rvt` for R, and so on) at L = 20 nm, for nfin 1 to 3 with `--set sample` and 1 to 4 with `--set full`, at 0, 25, 75 and 125 C. It first writes the device netlist `build/devices/devices.sp`. This holds one subcircuit per device, such as `betsi_R_n_f1` (ports d, g, s and b), and `betsi_devices`, which holds every device of the set with its own drain and gate ports and a shared source and bulk. Each table is one ngspice session (`decks/devices.sp`) that loads the card once and includes the device's subcircuit from `build/devices/netlist/`. It runs one DC sweep of VGS for each VDS of the grid and then one `.noise` run per point of the coarser noise grid, with source and bulk at 0 V. The PMOS is biased at negative VGS and VDS, and its table holds magnitudes. Sessions are jobs like any other, so they are cached by their key and run through GNU parallel.
+`bin/betsi devices` tabulates the NMOS and PMOS of each flavour (`nmos_rvt` and `pmos_rvt` for R, and so on) at L = 20 nm, for nfin 1 to 3 with `--set sample` and 1 to 4 with `--set full`, at 0, 25, 75 and 125 C. It first writes the device netlist `build/devices/devices.sp`. This holds one subcircuit per device, such as `betsi_R_n_f1` (ports d, g, s and b), and `betsi_devices`, which holds every device of the set with its own drain and gate ports and a shared source and bulk. Each table is one ngspice session (`decks/devices.sp`) that loads the card once and includes the device's subcircuit from `build/devices/netlist/`. For each VDS of the grid it runs two DC sweeps of VGS, one from -0.9 V to -0.15 V in 50 mV steps and one from -0.1 V to 0.9 V in 10 mV steps, and then one `.noise` run per point of the coarser noise grid, with source and bulk at 0 V. The PMOS is biased at negative VGS and VDS, and its table holds magnitudes. Sessions are jobs like any other, so they are cached by their key and run through GNU parallel.
 
 | Axis | Values |
 |---|---|
-| VGS | 0 to 0.9 V in 10 mV steps |
+| VGS | -0.9 to -0.1 V in 50 mV steps, then to 0.9 V in 10 mV steps |
 | VDS | 0, 0.5, 1, 2.5, 5 and 10 mV, then 25 mV to 0.9 V in 25 mV steps |
 | noise VGS | 0 to 0.9 V in 25 mV steps |
 | noise VDS | 0.05, 0.1, 0.2, 0.35, 0.5, 0.7 and 0.9 V |
@@ -60,7 +60,9 @@ The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The numb
 
 A table file, `build/devices/<flavour>_<pol>_f<nfin>_<temp>C.tsv`, starts with comment lines that give the flavour, polarity, nfin, temperature, noise frequency, deck hash (the job's cache key) and ngspice version. Then come `table dc` and `table noise`, each a tab-separated header and its rows. The worker writes the file only from a run in which every sweep row lies on the grid and holds finite numbers, the current has the sign of the device's polarity, the current is above zero wherever VDS is, gds is positive, and the log gives the noise at every grid point exactly once. The card sets no noise parameters, so the noise is its default flicker and thermal noise. After the sweeps the deck runs `delete all`, because the sweeps' `save` list would otherwise leave the noise runs without output.
 
-Playback (`lib/betsi/table.tcl`) is a four-point cubic in VGS and then in VDS over the points around the query, shifted inward at the ends of an axis so that the first and last intervals are cubics too. Between temperatures it is the same cubic over 1/T through the table temperatures. We use tcllib's `math::interpolate::interp-lagrange` for each four-point cubic, since it takes an uneven axis. Current is played back in its reduced form and multiplied by 1 - exp(-VDS/VT) at the query's temperature, so it is exactly 0 at VDS = 0, and `id_reduced` gives the reduced value itself, gds0 * VT at VDS = 0. Current, gds and the capacitances answer from VDS = 0, gm/ID from 10 mV and noise from 50 mV, where its grid starts. A query below 10 mV of gm/ID or noise, or outside the tables in VGS, VDS or temperature, is an error. Should the playback miss in some interval, that grid gains points. A temperature point added that way can never be 10, 50 or 100 C, the temperatures of the corners in `signoff/devices.limits.toml`, so a miss at 100 C would add 90 C, for example. No point has been added so far.
+Playback (`lib/betsi/table.tcl`) is a four-point cubic in VGS and then in VDS over the points around the query, shifted inward at the ends of an axis so that the first and last intervals are cubics too. Between temperatures it is the same cubic over 1/T through the table temperatures. We use tcllib's `math::interpolate::interp-lagrange` for each four-point cubic, since it takes an uneven axis. Current is played back in its reduced form and multiplied by 1 - exp(-VDS/VT) at the query's temperature, so it is exactly 0 at VDS = 0, and `id_reduced` gives the reduced value itself, gds0 * VT at VDS = 0. Current, gds and the capacitances answer from VDS = 0, gm/ID from 10 mV and noise from 50 mV, where its grid starts. A query below 10 mV of gm/ID or noise, or outside the tables in VGS, VDS or temperature, is an error.
+
+Off devices in the cells sit well below VGS = 0 (B2's PMOS in AOI22xp5_R reaches -0.657 V), so the DC table starts at -0.9 V, and the capacitances answer over the whole axis. Current, gm/ID and gds answer only from -0.1 V up (`current_vgs` in `lib/betsi/devices.tcl`). The channel current of every device has a floor below that, where `ids` stops depending on VGS, and in the sample's tables the corner into it (where the weak-inversion line through -0.1 and -0.09 V meets the current at -0.9 V) lies between -0.18 V (R NMOS, 0 C, VDS 0.5 mV) and -0.66 V (SL PMOS, 125 C, VDS 0.9 V). A cubic through four table points can't follow such a corner, so a query of current, gm/ID or gds below -0.1 V is an error that says so. A query at exactly -0.1 V reads the grid values, and one just above it uses the points from -0.15 V up. The loader makes sure that -0.15 V still lies on the weak-inversion line. In every VDS row the slope of ln ID (and of ln gds) from -0.15 to -0.1 V must be at least 0.95 of the slope from -0.1 to -0.09 V. The sample's tables give 0.99999 to 1.013, while a corner at VC between the two points gives (-0.1 - VC) / 0.05, so a card whose corner moves above -0.1475 V fails at load. Should the playback miss in some interval, that grid gains points. A temperature point added that way can never be 10, 50 or 100 C, the temperatures of the corners in `signoff/devices.limits.toml`, so a miss at 100 C would add 90 C, for example. No point has been added so far.
 
 A device or one quantity of it that misses its bound is withheld. It stands in `signoff/pending` as `betsi:devices/R_n_f3` or `betsi:devices/R_n_f3/noise` with its measured error, every query of it is refused, and the benches leave it out and judge the rest. No device is withheld now.
 
@@ -70,10 +72,10 @@ A device or one quantity of it that misses its bound is withheld. It stands in `
 
 | Bench | VGS (V) | VDS (mV) | Points per device |
 |---|---|---|---|
-| `lut` | 0.005, 0.055, ... 0.855 (every fifth interval) and 0.895 | 0.25, 0.75, 1.75, 3.75, 7.5, 17.5, 37.5, 62.5, 112.5, 212.5, 312.5, 462.5, 612.5, 762.5, 887.5 | 285 (gm/ID at the 190 from 17.5 mV) |
+| `lut` | -0.875, -0.825, ... -0.125 (every 50 mV interval), -0.095, -0.045, 0.005, 0.055, ... 0.855 (every fifth interval) and 0.895 | 0.25, 0.75, 1.75, 3.75, 7.5, 17.5, 37.5, 62.5, 112.5, 212.5, 312.5, 462.5, 612.5, 762.5, 887.5 | 555 (current and gds at the 315 from -0.095 V, gm/ID at the 210 of those from 17.5 mV) |
 | `noise` | 0.0125, 0.0625, ... 0.8625 and 0.8875 | 75, 150, 275, 425, 600, 800 | 114 |
 
-Each figure is the worst of |table - ngspice| / |ngspice| over every device and point, and the bench prints the point where it lies and writes every point to `lut.tsv` or `noise.tsv` in its run folder.
+Below -0.1 V the `lut` bench checks Cgs, Cgd and Cgg only, and it prints how many points were checked that way and why. Each figure is the worst of |table - ngspice| / |ngspice| over every device and point, and the bench prints the point where it lies and writes every point to `lut.tsv` or `noise.tsv` in its run folder.
 
 The worst errors over the three corners in the sample's CI run (`.ci/run` on a clean clone of db6ce57, 2026-12-19, nfin 1 to 3) were these, against a bound of 5%:
 
@@ -86,6 +88,8 @@ The worst errors over the three corners in the sample's CI run (`.ci/run` on a c
 | `lut.cgd_error_pct` | 0.28% | SL NMOS nfin 3, 10 C, VGS 0.205 V, VDS 37.5 mV |
 | `lut.cgg_error_pct` | 0.22% | L PMOS nfin 1, 100 C, VGS 0.155 V, VDS 0.25 mV |
 | `noise.density_error_pct` | 4.02% | R NMOS nfin 1, 10 C, VGS 0.4125 V, VDS 150 mV |
+
+With the tables from -0.9 V, `signoff run signoff/devices.toml -D set=sample` on a local build gave the same worst figures except two. Cgg reached 2.13% at SL NMOS nfin 1, 50 C, VGS -0.875 V, VDS 0.25 mV, where accumulation begins, and gds 1.23% at SL NMOS nfin 2, 10 C, VGS -0.095 V, VDS 37.5 mV.
 
 Noise has the least margin, and its worst points all lie in the noise grid's 0.1 to 0.2 V interval of VDS. A missing or garbled table, a failed run, a header at another temperature than the corner, or a device that `betsi_devices` lacks stops the bench with a non-zero exit.
 
