@@ -741,3 +741,182 @@ proc betsi::pincap::check {ctx bases header netlist liberty withheld} {
 proc betsi::pincap::state_text {state} {
   return [expr {[dict size $state] ? [betsi::cells::when $state] : "-"}]
 }
+
+# Bias sweep
+
+# What charz::op_parts reads, at any supply and temperature; the corner only names the deck
+proc betsi::pincap::op_ctx {flavour vdd celsius netlists} {
+  betsi::kit::check asap7 $flavour
+  if {![betsi::is_number $vdd] || $vdd <= 0} {
+    error "a supply must be a positive number of volts, not \"$vdd\""
+  }
+  if {![betsi::is_number $celsius]} {
+    error "a temperature must be a number, not \"$celsius\""
+  }
+  return [dict create flavour $flavour corner "[fmt $vdd] V, [fmt $celsius] C" vdd $vdd temp $celsius \
+    models [betsi::kit::model_card] netlists [file join $netlists $flavour]]
+}
+
+# A node file from wrnodev as {node: volts}, nodes in lower case
+proc betsi::pincap::read_ic {path} {
+  if {![file isfile $path]} {
+    error "no node file $path"
+  }
+  set found [dict create]
+  set number 0
+  foreach line [split [betsi::spice::read_file $path] \n] {
+    incr number
+    set line [string trimright $line]
+    if {$line eq "" || [string index $line 0] eq "*"} {
+      continue
+    }
+    if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value]} {
+      error "[file tail $path] line $number is no .ic line: \"$line\""
+    }
+    if {![betsi::is_number $value]} {
+      error "[file tail $path] line $number sets v($node) to \"$value\", not a number"
+    }
+    dict set found [string tolower $node] $value
+  }
+  if {![dict size $found]} {
+    error "[file tail $path] sets no node"
+  }
+  return $found
+}
+
+# The name wrnodev gives a node of the cell. charz::instance ties each port to a deck node of the
+# port's own name, and every other node lies inside xdut.
+proc betsi::pincap::ic_node {parsed node} {
+  if {$node in [lmap port [dict get $parsed ports] {string tolower $port}]} {
+    return $node
+  }
+  return xdut.$node
+}
+
+# VGS and VDS of every device in one operating point, in the tables' magnitude form
+proc betsi::pincap::device_biases {parsed voltages} {
+  set found {}
+  foreach device [dict get $parsed devices] {
+    set levels [dict create]
+    foreach terminal {g d s b} role {gate drain source bulk} {
+      set node [ic_node $parsed [dict get $device $terminal]]
+      if {![dict exists $voltages $node]} {
+        error "no voltage for $node, the $role of [dict get $device name]"
+      }
+      dict set levels $terminal [dict get $voltages $node]
+    }
+    lassign [bias [dict get $device polarity] [dict get $levels g] [dict get $levels d] [dict get $levels s]] vgs vds
+    lappend found [dict create device [dict get $device name] polarity [dict get $device polarity] \
+      nfin [dict get $device nfin] gate [net_of $parsed [dict get $device g]] vgs $vgs vds $vds]
+  }
+  return $found
+}
+
+proc betsi::pincap::vector_biases {parsed path} {
+  if {[catch {device_biases $parsed [read_ic $path]} found]} {
+    error "[dict get $parsed cell] in $path: $found"
+  }
+  return $found
+}
+
+# Every device in every input vector of the cells, at each flavour, supply and temperature. One
+# operating-point job per cell and condition, all run as one step. netlists holds a folder per flavour.
+proc betsi::pincap::sweep {flavours bases supplies temps netlists} {
+  foreach name {flavours bases supplies temps} {
+    if {![llength [set $name]]} {
+      error "the bias sweep has no $name"
+    }
+  }
+  foreach base $bases {
+    betsi::cells::get $base
+  }
+  set work {}
+  foreach flavour $flavours {
+    set parsed [dict create]
+    foreach vdd $supplies {
+      foreach celsius $temps {
+        set ctx [op_ctx $flavour $vdd $celsius $netlists]
+        foreach base $bases {
+          if {![dict exists $parsed $base]} {
+            dict set parsed $base [read_cell $ctx $base]
+          }
+          lappend work [list $ctx $base [dict get $parsed $base] [betsi::charz::op_job $ctx $base]]
+        }
+      }
+    }
+  }
+  betsi::spice::run_jobs biases
+  set found {}
+  foreach entry $work {
+    lassign $entry ctx base parsed key
+    set n 0
+    foreach levels [betsi::charz::vectors $base] {
+      foreach record [vector_biases $parsed [betsi::spice::kept $key op_$n.ic]] {
+        lappend found [dict merge [dict create base $base cell [dict get $parsed cell] flavour [dict get $ctx flavour] \
+          vdd [dict get $ctx vdd] temp [dict get $ctx temp] vector [betsi::cells::when $levels]] $record]
+      }
+      incr n
+    }
+  }
+  return $found
+}
+
+# One flavour, supply and temperature
+proc betsi::pincap::biases {flavour bases vdd celsius netlists} {
+  return [sweep [list $flavour] $bases [list $vdd] [list $celsius] $netlists]
+}
+
+# The record with the lowest value of key, or with sense high the highest; the first of equals
+proc betsi::pincap::extreme {records key {sense low}} {
+  set found ""
+  foreach record $records {
+    if {![dict exists $record $key] || ![betsi::is_number [dict get $record $key]]} {
+      error "a bias record has no number for $key: $record"
+    }
+    set value [dict get $record $key]
+    if {$found eq "" || ($sense eq "low" ? $value < [dict get $found $key] : $value > [dict get $found $key])} {
+      set found $record
+    }
+  }
+  if {$found eq ""} {
+    error "no bias record to pick from"
+  }
+  return $found
+}
+
+proc betsi::pincap::lowest_vgs {records} {
+  return [extreme $records vgs low]
+}
+
+proc betsi::pincap::highest_vds {records} {
+  return [extreme $records vds high]
+}
+
+# Records whose VGS or VDS lies beyond the device tables' axes
+proc betsi::pincap::off_axis {records} {
+  set vgs [betsi::devices::grid vgs]
+  set vds [betsi::devices::grid vds]
+  set found {}
+  foreach record $records {
+    if {[dict get $record vgs] < [lindex $vgs 0] || [dict get $record vgs] > [lindex $vgs end]
+        || [dict get $record vds] < [lindex $vds 0] || [dict get $record vds] > [lindex $vds end]} {
+      lappend found $record
+    }
+  }
+  return $found
+}
+
+# Per cell and flavour, in the order first seen: {cell lowest highest off_axis}
+proc betsi::pincap::extremes {records} {
+  set groups [dict create]
+  foreach record $records {
+    dict lappend groups [dict get $record cell] $record
+  }
+  set found {}
+  dict for {cell group} $groups {
+    lappend found [dict create cell $cell base [dict get [lindex $group 0] base] \
+      flavour [dict get [lindex $group 0] flavour] lowest [lowest_vgs $group] highest [highest_vds $group] \
+      points [llength $group] off_axis [llength [off_axis $group]]]
+  }
+  return $found
+}
