@@ -76,7 +76,7 @@ set item [dict create base FAx1 arc $arc side $side slews [list $slew] loads [li
   settle [expr {max([dict get $values settle_0_e1], [dict get $values settle_0_e2])}]]
 set name FAx1/[betsi::charz::arc_name $arc]
 lassign [betsi::charz::estimate $raised_ctx [dict create $name [list $item]] [dict create FAx1 [dict get $ops raised]]] estimates
-set point [betsi::charz::planned $raised_ctx $slew $load [dict get $estimates $name 0 $slew $load]]
+set point [betsi::charz::planned $slew $load [dict get $estimates $name 0 $slew $load]]
 set measured [dict create]
 foreach netlist {raised raw} {
   set ctx [set ${netlist}_ctx]

@@ -109,7 +109,7 @@ foreach {flavour netlist} {R raised L raised SL raised R raw} {
     dict for {name items} $single {
       set i 0
       foreach item $items {
-        dict set points $flavour $name $i [betsi::charz::planned $ctx $slew $load [dict get $estimates $name $i $slew $load]]
+        dict set points $flavour $name $i [betsi::charz::planned $slew $load [dict get $estimates $name $i $slew $load]]
         incr i
       }
     }
