@@ -167,4 +167,7 @@ test netlists-2.3 {a missing netlist and an unreadable element are errors} -body
   list [string match "no netlist *" [lindex $missing 0]] [catch {broken_copy [regsub -line {^\.ends} $nand3_text "r99 1 2\n.ends"]}]
 } -result {1 1}
 
+# signoff's card-swap fault runs this file alone and needs a failing exit
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
