@@ -3,10 +3,11 @@ Design review
 
 The first table holds the findings of the review of the plan, one row per
 finding, with what we did about each and the test or run that covers it. The
-second holds the cases of a second review of the plan. Two more reviews
-followed, one of the revised plan and one of the plan's latest changes, and
-their findings carry on the numbering in the last two tables (15 to 21 and 22
-to 25). Where a later finding changed an earlier fix, the earlier row says so.
+second holds the cases of a second review of the plan. Three more reviews
+followed, of the revised plan, of the plan's latest changes and of the repair
+before the fit, and their findings carry on the numbering in the last three
+tables (15 to 21, 22 to 25 and 26 to 29). Where a later finding changed an
+earlier fix, the earlier row says so.
 A finding or case whose part is not built yet names the part that will carry
 it, and that part stands in ``signoff/pending`` until it is built.
 
@@ -368,13 +369,20 @@ it, and that part stands in ``signoff/pending`` until it is built.
        At the default ``reltol`` they took 7 to 107 s over the 18 side
        states, and one ran past 120 s.
      - high
-     - The comparison transient solves its own point at the default
-       ``reltol``, and FAx1 is budgeted in the CI sample by its count of
-       transients. The three cells built so far run the comparison under
-       the characteriser's own options.
-     - Not built yet. It waits for FAx1, listed as the
+     - The plan first let the comparison transient solve its own point at
+       the default ``reltol``. Finding 26 found the cause in the netlists'
+       10 uOhm resistors. On the raised netlists every one of FAx1's 18 side
+       states, in R, L and SL, solves its own point under the characteriser's
+       own options, and its delays and slews agree with the run from the
+       stored point within 0.004%. On the raw R netlist 8 of the 18 failed.
+       So the exception is dropped, and every cell runs the comparison under
+       the characteriser's options. FAx1 is still budgeted in the CI sample
+       by its count of transients.
+     - ``tests/cases/fax1_own_point.tcl``, which writes
+       ``fax1_own_point.tsv`` (one transient of each kind per side state, at
+       20 ps and 2.88 fF). The FAx1 build waits for its part, listed as the
        ``betsi:cell/<flavour>/<corner>/FAx1_ASAP7_75t_<flavour>`` rows, and
-       for the cost of its side states, listed as ``betsi:charz/op-cost``.
+       the cost of its side states as ``betsi:charz/op-cost``.
    * - 21\. ABC fails on a library with no buffer
      - Yosys 0.69's default ``abc -liberty`` script (with ``&nf``) stops
        with "ABC failed with status B" when the library holds no buffer. The
@@ -439,19 +447,24 @@ it, and that part stands in ``signoff/pending`` until it is built.
        limited to FAx1 or to the initial point, and every bench is exposed.
      - medium
      - The characteriser sets the largest step of every transient it
-       measures (template ``decks/arc.sp``) from the fastest edge that the
-       transient must resolve, which is the shorter of its input ramps and
-       its output edges, divided by 40. The step is set to 0.8 of that
-       bound on the edge expected at the point and is held to the bound on
-       the edges the run measured. A point that misses runs once more, and
-       a second miss stops the build. A template added later must do the
-       same, and BUFx8 is budgeted beside FAx1.
+       measures (template ``decks/arc.sp``) from the fastest output edge
+       that the transient must resolve, divided by 40. The input ramp is
+       written as 20 equal segments of a piecewise-linear source, so
+       ngspice steps on its vertices and the ramp no longer caps the whole
+       run (this replaced a bound that also took the ramp, after the repair
+       before the fit). The step is set to 0.8 of the bound on the edge
+       expected at the point and is held to the bound on the edges the run
+       measured. A point that misses runs once more, and a second miss
+       stops the build. A template added later must do the same, and BUFx8
+       is budgeted beside FAx1.
      - ``tests/step.test`` (INVx1_R at 320 ps within 0.3% of a run at a
-       0.1 ps step), ``tests/measure.test`` (a step exactly at the bound and
-       just above it), ``tests/charz.test`` (a rerun and a second miss), and
-       every library build, which runs each grid point at its own largest
-       step. The predictors' bench, where the aborts were seen, is not built
-       yet (``betsi:tid/predictors``).
+       0.1 ps step, and INVx1_R and NAND3xp33_R pin C at 5 ps with 5.76 and
+       46.08 fF within 0.3% of a run at a 0.05 ps step),
+       ``tests/measure.test`` (a step exactly at the bound and just above
+       it), ``tests/charz.test`` (21 vertices per edge, a rerun and a second
+       miss), and every library build, which runs each grid point at its own
+       largest step. The predictors' bench, where the aborts were seen, is
+       not built yet (``betsi:tid/predictors``).
    * - 25\. k = 1/2 against the kit's tables
      - For NAND3xp33_R (C to Y, 0.7 V, 25 C, bench load 2.46 fF, input slew
        about 8 ps) the kit's table gives 23.1 ps rising and 28.6 ps falling.
@@ -471,3 +484,87 @@ it, and that part stands in ``signoff/pending`` until it is built.
        the judged median. The ``predict`` bench is not built yet. Listed as
        ``R:spec:predict_kit``, ``L:spec:predict_kit``,
        ``SL:spec:predict_kit`` and ``betsi:tid/predictors``.
+
+.. list-table:: Findings of the review of the repair before the fit
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 26\. 10 uOhm resistors stall FAx1
+     - Every flavour's kit netlist holds 251 resistors of 10 uOhm (``r16 1 7
+       1e-05`` in ``PM_FAx1_ASAP7_75t_R%7``, and one in NAND3xp33's Y net).
+       A conductance of 1e5 S beside the devices' microsiemens leaves the
+       matrix badly conditioned. A DC sweep of FAx1_R pin A with B = 0 ran
+       past 40 s, and the own-point transient failed at ``reltol=1e-4``. The
+       plan had blamed a capacitor-only node and allowed a shunt.
+     - high
+     - The netlist step raises every resistor below 1 mOhm to 1 mOhm and
+       counts them in the netlist's first line (2 in FAx1, 1 in NAND3xp33,
+       none in the other six cells). The set files point signoff at those
+       netlists with the ``netlist`` key, so signoff simulates what we
+       characterise. There is no shunt rule. FAx1's own point was measured
+       again (finding 20). Because signoff now reads the netlist step's own
+       files, a model card swapped in that step reaches signoff's runs too
+       and ``arcs`` can no longer see it. The card-swap fault is therefore
+       caught by ``tests/netlists.test``, which holds every written element
+       to the kit's text.
+     - ``tests/kit.test`` (0.99 mOhm raised, 1 and 1.01 mOhm kept, ``10u``
+       and ``1m`` read, a garbled or short line refused, the count in the
+       header). ``tests/fax1.test``: FAx1_R's sweep of pin A with B = CI = 0
+       finishes on the raised netlist with 141 points each way, and one
+       FAx1_R delay point against the raw netlist within 0.01 ps, which
+       misses (``cell_rise`` 0.0138 ps apart, the other three tables within
+       0.0002 ps) and is a listed miss in ``tests/known_misses.txt``.
+       ``tests/netlists.test`` and the card-swap ``[[fault]]`` of
+       ``signoff/R.toml``.
+   * - 27\. Off devices far below VGS = 0
+     - The floor of -0.1 V came from pin-driven devices only. In AOI22xp5_R
+       with A1 falling and A2 = B2 = 1, B1 = 0, the node between the PMOS
+       pairs sits at 42.5 mV while Y is low, so B2's PMOS has VGS = -0.657 V
+       in the tables' magnitude form. The LUT predictor reads Cgd of the
+       stage's output devices there at every supply of the scan, and the
+       query would fail.
+     - high
+     - The tables run from -0.9 V, in 50 mV steps up to -0.1 V and 10 mV
+       above, with ``lut`` check points in every new interval. Building
+       them showed that the card's channel current has a floor: below a
+       corner between -0.18 V (nmos_rvt, 0 C) and -0.66 V (pmos_slvt,
+       125 C) it no longer depends on VGS, and a cubic can't follow that
+       corner. Current, gm/ID and gds are therefore played back from
+       -0.1 V only, a table whose current is on its floor at -0.15 V fails
+       to load, and the capacitances are played back over the whole axis.
+       The noise grid keeps its own range from VGS = 0.
+     - The ``lut`` bench (capacitances below -0.1 V, every quantity from
+       -0.1 V). ``tests/table.test`` (playback at -0.875 V and -0.105 V off
+       the grid in both axes, the refusal just past -0.1 V, the floor check
+       both ways). ``tests/biases.test``: every device of the eight cells in
+       every input vector at 0.25, 0.7 and 0.85 V, 25 and 125 C, in every
+       flavour, lies on the axis (lowest -0.804 V, in AOI22xp5_R), with the
+       AOI22xp5 case among its cases (-0.6575 V).
+   * - 28\. The output edge's step in the predictors' bench
+     - In the NAND3xp33_R predictors' bench the fastest output edge is the
+       INVx1 driver's 9.07 ps fall, so the step is 0.227 ps, and a 2 ns
+       window costs 8,832 time points and 4.9 CPU s against 0.25 s at 5 ps.
+       At 5 ps the rise delay reads 2.6% long. The CI supply search would
+       cost 700 to 1,500 CPU s that the budget did not count.
+     - medium
+     - Each edge of the bench runs as its own transient from the stored
+       operating point and ends a fixed multiple of the probe's settling
+       time after its input edge. The bench's cost per supply point is
+       measured and budgeted before the TID corners land.
+     - The ``predict`` bench (not built yet), whose cost CI prints on every
+       landing. Listed as ``betsi:tid/predictors``.
+   * - 29\. Benches inside the run cache key
+     - Moving each bench into its step's module would put it inside the run
+       cache key, which hashes every module of ``lib/betsi/``, so an edit to
+       a bench's report would rerun every device table and transient.
+     - low
+     - The benches live in ``lib/betsi/bench/``, outside the key.
+     - Not built yet. It belongs to the next repair, which moves the benches
+       out of ``bin/betsi``, with a test that a bench edit leaves a job's key
+       unchanged and a measuring edit changes it. Listed as
+       ``betsi:bench/folder``.
