@@ -374,7 +374,9 @@ it, and that part stands in ``signoff/pending`` until it is built.
        10 uOhm resistors. On the raised netlists every one of FAx1's 18 side
        states, in R, L and SL, solves its own point under the characteriser's
        own options, and its delays and slews agree with the run from the
-       stored point within 0.004%. On the raw R netlist 8 of the 18 failed.
+       stored point within 0.01%. On the raw R netlist 5 of the 18 failed
+       to solve their own point, and one more aborted in mid-transient from
+       the stored point.
        So the exception is dropped, and every cell runs the comparison under
        the characteriser's options. FAx1 is still budgeted in the CI sample
        by its count of transients.

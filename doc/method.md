@@ -148,15 +148,27 @@ Every table starts on 7 by 7 points, each axis a factor of 2 apart.
 | input slew | 5 ps × 0.7 V / VDD | 5 to 320 ps |
 | load | 0.72 fF × drive | INVx1 (drive 1) 0.72 to 46.08 fF, NAND2xp33 and NAND3xp33 (drive 0.5) 0.36 to 23.04 fF |
 
-One transient gives both edges of a point (the input rises, the output settles, the input falls). The input is a straight ramp from rail to rail whose time between the header's slew thresholds, divided by `slew_derate_from_library`, equals the index. Each transient starts from the stored operating point of its starting vector, given as `.ic` without `uic`. With `uic`, ngspice leaves the BSIM-CMG devices' internal nodes at 0 V, since they take no `.ic`, and a NAND2 stack node fell from 0.67 V to 0.22 V at the first step. Without `uic` ngspice holds the stored nodes while it solves the rest. The transients use KLU, gear integration, `reltol=1e-4`, `chgtol=1e-16` and `trtol=1`, with a print step of 1/20 of the shorter ramp.
+One transient gives both edges of a point (the input rises, the output settles, the input falls). The input is a straight ramp from rail to rail whose time between the header's slew thresholds, divided by `slew_derate_from_library`, equals the index. Each ramp is written as 20 equal segments of a PWL source, 21 vertices from rail to rail (see the time step below). Each transient starts from the stored operating point of its starting vector, given as `.ic` without `uic`. With `uic`, ngspice leaves the BSIM-CMG devices' internal nodes at 0 V, since they take no `.ic`, and a NAND2 stack node fell from 0.67 V to 0.22 V at the first step. Without `uic` ngspice holds the stored nodes while it solves the rest. The transients use KLU, gear integration, `reltol=1e-4`, `chgtol=1e-16` and `trtol=1`, with a print step of 1/20 of the shorter ramp.
 
 ### Time step
 
-The largest step of a measured transient is set from the fastest edge it must resolve, which is the shorter of its two input ramps and its output edges (each output edge between the slew thresholds). The bound is that edge divided by 40. Before the run the output edge is not known, so the step is set to 0.8 of the bound on the edge expected there. The run's length does not enter. After the run the step is held to the bound on the edges it measured. A point whose step was longer runs once more with its measured edge, and a second miss stops the step.
+The largest step of a measured transient is its fastest output edge (between the slew thresholds) divided by 40. The input ramp does not enter it. ngspice puts a time point on every vertex of a PWL source, and every ramp is written as 20 equal segments, so within the ramp the step is at most a twentieth of it while the rest of the run keeps the output edge's step. Before the run the output edge is not known, so the step is set to 0.8 of the bound on the edge expected there. The run's length does not enter either. After the run the step is held to the bound on the output edges it measured. A point whose step was longer runs once more with its measured edge, and a second miss stops the step.
 
 At a start point the expected edge is the estimate's. At a point added by refinement it is the shortest edge, and the settling time is the longest (with the step it was read on), among the measured points around it. Both grow with slew and load, so these bound the new point.
 
-The earlier rule, 1/200 of the run, let INVx1_R at 320 ps run with steps of about 19 ps, and `fall_transition` at 11.52 fF came out 1.35% long (137.51 ps against 135.68 ps at a 0.1 ps step). `tests/step.test` runs the three INVx1_R points at 320 ps (5.76, 11.52 and 23.04 fF) through the probes and the measured transient, and holds all four tables to within 0.3% of a run at a 0.1 ps step (`tests/cases/invx1_fine_step.sp`, whose figures `tests/cases/invx1_fine_step.tcl` writes to `invx1_fine_step.tsv`).
+Two earlier rules were dearer or less exact. A step of 1/200 of the run let INVx1_R at 320 ps run with steps of about 19 ps, and `fall_transition` at 11.52 fF came out 1.35% long (137.51 ps against 135.68 ps at a 0.1 ps step). The rule that followed also capped the whole run at 1/40 of the input ramp, which at a 5 ps slew and a heavy load meant steps of 0.16 ps through nanoseconds of run. The present rule holds the same points within 0.09%:
+
+| Point | Fine-step run | Largest difference of the four tables |
+|---|---|---|
+| INVx1_R, 320 ps, 5.76, 11.52 and 23.04 fF | 0.1 ps step (`tests/cases/invx1_fine_step.sp`) | 0.087% (`fall_transition` at 5.76 fF, 99.080 ps against 98.994 ps) |
+| INVx1_R, 5 ps, 5.76 and 46.08 fF | 0.05 ps step (`tests/cases/fast_ramp.sp`) | 0.022% (`fall_transition` at 46.08 fF, 320.317 ps against 320.248 ps) |
+| NAND3xp33_R pin C (A = B = 1), 5 ps, 5.76 and 46.08 fF | the same run | 0.012% (`rise_transition` at 46.08 fF, 620.702 ps against 620.629 ps) |
+
+These are `tests/step.test`, which runs each point through the probe, the estimate and the measured transient and holds all four tables to 0.3%, in a run on 2026-12-20. The fine-step figures come from the decks in `tests/cases/`, whose generators `invx1_fine_step.tcl` and `fast_ramp.tcl` write the `.tsv` files beside them.
+
+The cost of the sample libraries, each time measured back to back on one 8-core machine on 2026-12-20 with `bin/betsi liberty --set sample`:
+
+COST_TABLE
 
 ### Measurement
 
