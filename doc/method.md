@@ -1,12 +1,13 @@
 # Method
 
-BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33 and NAND3xp33 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C), device tables of every flavour's NMOS and PMOS, and the input pin capacitance of the sample cells from those tables. Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
+BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33 and NAND3xp33 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C), device tables of every flavour's NMOS and PMOS from VGS = -0.9 V, and the input pin capacitance of the sample cells from those tables. The cell table holds all eight cells of the study, and the other five (AOI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8) have their netlists, device biases and pin capacitance run, but are not in the libraries yet. Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
 
 ```
 bin/betsi netlists
 bin/betsi devices --set sample --flavours R,L,SL
 bin/betsi liberty --set sample --flavours R,L,SL --corners tt
 bin/betsi pincap --set sample --flavours R,L,SL --corners tt
+bin/betsi biases
 ```
 
 The cells, their pins and functions, the cell sets and the corners are our own table in `cells/asap7.tcl`. The arcs are derived from the functions. For every output and input we take the side states (assignments of the other inputs) in which the input controls the output and group them by sense. An input that has both senses gets one arc per sense, each with a `when` naming its side states.
@@ -16,6 +17,8 @@ The cells, their pins and functions, the cell sets and the corners are our own t
 `bin/betsi netlists` reads `asap7sc7p5t_28_<flavour>.sp` under `$PDK_ROOT/asap7/netlist` and writes one file per cell to `build/netlists/<flavour>/<cell>_ASAP7_75t_<flavour>.sp`. Each file holds the cell's `.subckt` and its `PM_<cell>%*` subcircuits, which carry the layout RC. Continuation lines are joined and comments dropped. ngspice wants OSDI instances to start with N and BSIM-CMG has no W, so every `M` device becomes `NM`, and `W=` and the `$`-annotations are dropped. Every resistor below 1 mOhm is raised to 1 mOhm. The kit's extraction joins nodes with 10 uOhm resistors (251 in each flavour's netlist, two of them in FAx1 and one in NAND3xp33), and a conductance of 1e5 S beside the devices' microsiemens leaves the matrix badly conditioned. A resistor line that does not read as a name, two nodes and a positive value stops the step. The first line of each file names its source and these changes, with the count of resistors raised. A missing kit file, a cell the kit does not have, an unknown flavour or a kit other than asap7 is an error.
 
 The instance in our decks follows the port order of the netlist's `.subckt` line, and its ports must be VSS, VDD and exactly the pins of the cell table, else the step stops.
+
+signoff simulates these same files (the `netlist` key in `signoff/sets/*.toml`), so that it runs the netlist we characterise. The price is that signoff no longer checks the netlist step against the kit: a model card swapped in that step would reach signoff's runs too. `tests/netlists.test` therefore holds every written element of every cell and flavour (subcircuit heads, devices with their nodes, model, L and nfin, resistors, capacitors and instances) to the kit's own text, allowing only the changes above, and the card-swap fault must fail it.
 
 ## Simulation layer
 
@@ -36,7 +39,9 @@ Error lines include `No such file or directory`, which is how `wrnodev` reports 
 
 Every deck sets its temperature with `option temp` in its `.control` block and uses no `reset`, because `reset` restores the netlist's options and silently puts every later analysis back at the first temperature. The log's "Doing analysis at TEMP" lines must then match the temperatures of the deck in order. A temperature outside -40 C to 125 C runs, and a note that it lies outside that range and extrapolates the models goes into the step's output, the library's report (`build/lib/<set>/<flavour>_<corner>.md`) and a comment at the top of the library. Far above that range the cards give NaN (at 398.15 C, for example) and ngspice finds no operating point, which is a failed run like any other.
 
-The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The number of jobs at once is `-j` on the command line, else `BETSI_JOBS`, else `nproc`. Only a whole number of 1 or more is taken, and any other value stops the command before a deck is written. Each library step prints the transients it simulated, those it took from the cache, the CPU seconds from the job logs and the elapsed time, and writes the same into its report.
+The jobs of a stage run through GNU parallel with `--halt soon,fail=1`. The number of jobs at once is `-j` on the command line, else `BETSI_JOBS`, else `nproc`. Only a whole number of 1 or more is taken, and any other value stops the command before a deck is written. Each library step prints the transients it simulated, those it took from the cache, the CPU seconds from the job logs (each job's run time as GNU parallel logs it, so they grow when the machine is loaded), the elapsed time and the count of time points that its new transients wrote, and writes the same into its report.
+
+signoff hands a bench its netlist as a file of `.include` lines. A bench that reads a cell's text follows those includes (`betsi::spice::included`), and its jobs' keys hold the digest of every file behind them, so an edit to an included netlist misses the cache.
 
 ## Device tables
 
@@ -97,7 +102,7 @@ Noise has the least margin, and its worst points all lie in the noise grid's 0.1
 
 `lib/betsi/pincap.tcl` gives each input pin's capacitance from the device tables and the cell's layout capacitance, for a rising and a falling input, in every side state that an arc of the pin names. It is the C of the delay predictors, and `bin/betsi pincap` writes it to `build/pincap/<set>/<flavour>_<corner>.tsv`.
 
-**Netlist.** The reader takes the cell from the same netlist as the characteriser (`build/netlists/<flavour>/<cell>.sp`; the bench reads signoff's copy of the kit netlist the same way). Every node of a `PM_<cell>%<net>` instance lies on that net, and a port on its own net. A diffusion node that devices share and the extraction left out (`noxref_6` in XNOR2xp5, between stacked devices) is a net of its own. A node on two nets, one that a single device terminal alone touches, a capacitor end on no net, an instance that is no `PM_` subcircuit, or any line it does not know stops it. A net's capacitance to ground is the sum of the capacitors in its `PM_` subcircuit that end on its ground port. A capacitor in the cell body (`cc_*`) couples the nets of its two ends.
+**Netlist.** The reader takes the cell from the same netlist as the characteriser (`build/netlists/<flavour>/<cell>.sp`; the bench reads the same files behind the include lines that signoff hands it). Every node of a `PM_<cell>%<net>` instance lies on that net, and a port on its own net. A diffusion node that devices share and the extraction left out (`noxref_6` in XNOR2xp5, between stacked devices) is a net of its own. A node on two nets, one that a single device terminal alone touches, a capacitor end on no net, an instance that is no `PM_` subcircuit, or any line it does not know stops it. A net's capacitance to ground is the sum of the capacitors in its `PM_` subcircuit that end on its ground port. A capacitor in the cell body (`cc_*`) couples the nets of its two ends.
 
 **Trajectory.** One ngspice session per cell (`decks/pincap_dc.sp`) holds one instance per pin and side state, all driven from one source with the side pins on their rails, and sweeps the source from 0 to VDD and back in 5 mV steps. The node voltages of each sweep, in order, are the quasi-static trajectory of that edge. The reader checks that the sweep has one row per step on the expected voltage and holds only finite numbers.
 
@@ -105,13 +110,23 @@ Noise has the least margin, and its worst points all lie in the noise grid's 0.1
 
 **Layout.** The pin net's capacitance to ground counts in full. Each coupling capacitor with one end on the pin's net counts with the share by which the pin moves against the node across it, 1 - dV(other)/dV(pin), from the two ends of the trajectory: once to a static side input, twice to an output that switches the other way. The result is reported as devices, layout to ground and coupling.
 
-**Reference.** The `pincap` bench (`bin/betsi check pincap`) runs in signoff at each corner of `R.toml`, `L.toml` and `SL.toml`. One transient per cell (`decks/pincap_ref.sp`) includes `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`, puts every pin and side state on its own instance behind its own ammeter, and ramps them together from 0 to VDD in 1 ns, holds 1 ns, ramps back in 1 ns and holds 1 ns. It runs at ngspice's default `reltol`: under `reltol=1e-4` AOI22xp5_R's transient failed to solve its operating point in a probe, and NAND3xp33_R's charges agreed between the two to 1e-5. The charge into the pin over each ramp and its hold, divided by VDD, is the reference; a charge against the input's sense stops the bench. The bench prints each pin's method, its split, the reference, the error and the written Liberty's `rise_capacitance` or `fall_capacitance` beside it (not judged), writes them all to `pincap.tsv`, and prints `error_pct`, the worst error of the pins not held back.
+**Reference.** The `pincap` bench (`bin/betsi check pincap`) runs in signoff at each corner of `R.toml`, `L.toml` and `SL.toml`. One transient per cell (`decks/pincap_ref.sp`) includes `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`, puts every pin and side state on its own instance behind its own ammeter, and ramps them together from 0 to VDD in 1 ns, holds 1 ns, ramps back in 1 ns and holds 1 ns. Each ramp is 20 equal PWL segments, as in the characteriser. The reference reads charge and not edge times, so its largest step stays at a fixed 10 ps, a hundredth of the ramp. It runs at ngspice's default `reltol`: under `reltol=1e-4` AOI22xp5_R's transient failed to solve its operating point in a probe, and NAND3xp33_R's charges agreed between the two to 1e-5. The charge into the pin over each ramp and its hold, divided by VDD, is the reference; a charge against the input's sense stops the bench. The bench prints each pin's method, its split, the reference, the error and the written Liberty's `rise_capacitance` or `fall_capacitance` beside it (not judged), writes them all to `pincap.tsv`, and prints `error_pct`, the worst error of the pins not held back.
 
-A pin that misses the specification's 5% would be held back from the predictors: it stands in `signoff/pending` as `betsi:pincap/<flavour>/<cell>/<pin>` with its measured error, and the bench leaves it out and judges the rest. No pin is held back now.
+A pin that misses the specification's 5% is held back from the predictors: it stands in `signoff/pending` as `betsi:pincap/<flavour>/<cell>/<pin>` with its measured error, and the bench leaves it out and judges the rest. FAx1's pin A is held back in every flavour (below); no pin of the sample is.
 
 **Rise and fall.** Gate charge is a function of the node voltages, so the method gives the same capacitance for both edges up to the integration. The reference's edges differ by up to 1.8% (NAND3xp33_R pin C: 0.4761 fF rising, 0.4682 fF falling). After a falling input, the stack node between the bottom device and the one above it is left weakly driven and creeps toward its DC level: in NAND3xp33_R with pin C falling it stood at 0.499 V 0.1 ns after the ramp and at 0.543 V after 1 ns, against 0.652 V at the end of the DC sweep. A probe of the NAND3xp33_R reference deck (as f3fc3b1 wrote it, at reltol=1e-4) with holds of 0.3, 1 and 5 ns gave 0.4671, 0.4682 and 0.4715 fF for pin C falling, against 0.4761 fF rising with the 1 ns hold, while the DC sweep holds that node at its DC level. The method therefore reads the falling edge of a stack's lower inputs high by up to 1.8% against a 1 ns hold.
 
-**Found outside the sample.** A probe outside the product (2026-12-20) ran the method and the reference on the other study cells of R at tt. BUFx8 pin A came within 0.14%. XNOR2xp5 and MAJIxp5 drive devices as far as 26 mV and 28 mV below VGS = 0 (an off device whose far node follows its gate), where the tables end, so the method stops on them until the tables hold negative VGS (`betsi:tables/negative-vgs` in `signoff/pending`); read at VGS = 0 instead, each of their pins came within 2.82% of the reference. AOI22xp5's reference solved its operating point only at the default `reltol`. FAx1's DC sweep stopped with "timestep too small" at 0.41 V, and its reference transient of twelve instances ran for over 20 CPU minutes without finishing; both wait for the part that characterises FAx1.
+**The other study cells.** `tests/cases/pincap_extra.tcl` runs the method and the reference on XNOR2xp5, MAJIxp5, AOI22xp5, BUFx8 and FAx1 in every flavour at tt, with a header and a file of include lines made as signoff makes them, and writes every pin, side state and edge to `tests/cases/pincap_extra.tsv`. These cells are not in the sets yet, so this is a run and not a bench. In its run on 2026-12-20 the worst error per cell was:
+
+| Cell | R | L | SL | Worst pin in R |
+|---|---|---|---|---|
+| XNOR2xp5 | 2.22% | 2.42% | 1.97% | B (A = 0), falling |
+| MAJIxp5 | 2.69% | 1.29% | 0.44% | C (A = 1, B = 0), falling |
+| AOI22xp5 | 1.55% | 0.62% | 0.27% | A1 (A2 = B1 = 1, B2 = 0), falling |
+| BUFx8 | 0.04% | 0.16% | 0.14% | A, falling |
+| FAx1 | 7.75% | 7.05% | 6.16% | A (B = CI = 0), falling |
+
+FAx1's pin A misses 5% in every flavour, and only in the two side states where B = CI, so that CON holds and only SN switches. There the method gives 1.840 fF in R (devices 1.100 fF, layout to ground 0.319 fF, coupling 0.421 fF) against 1.707 fF falling and 1.731 fF rising in ngspice, while in the other two states of the pin it lies within 1.6%. A longer hold in the reference does not close it: with holds of 0.3, 1 and 3 ns the falling reference for B = CI = 0 read 1.703, 1.707 and 1.713 fF (a probe of the same deck). The method is high on both edges, unlike the stack creep above, and we have not found the cause. The three pins stand in `signoff/pending` with their errors. Pins B and CI of FAx1 come within 3.43%. Devices in XNOR2xp5 and MAJIxp5 swing down to -28 mV along the sweep, which the tables now hold.
 
 The figures of the sample at tt, from the `pincap` benches of `.ci/run` on a clean clone of 14a67da (2026-12-20, CI run 3 of this part), against a bound of 5%:
 
@@ -122,6 +137,24 @@ The figures of the sample at tt, from the `pincap` benches of `.ci/run` on a cle
 | SL | INVx1 A, rising | 0.6612 | 0.6597 | 0.21% | 0.6612 |
 
 NAND3xp33_R pin A (B = C = 1) splits into devices 0.2705 fF, layout to ground 0.0560 fF and coupling 0.1819 fF, 0.5084 fF in all, against 0.5071 fF rising and 0.5095 fF falling in ngspice; the layout part is 0.238 fF of it. Layout to ground is the same in every flavour, since the cells share their layout; coupling differs between flavours only through the swing of inner nets, and the device part grows from R to SL.
+
+## Device biases in the cells
+
+`bin/betsi biases` solves the operating point of every cell of the cell table in every input vector, at 0.25, 0.7 and 0.85 V and at 25 and 125 C, in every flavour (one `op.sp` job per cell and condition), and reads every device's VGS and VDS in the tables' magnitude form from the node files (`pincap::sweep` in `lib/betsi/pincap.tcl`, which takes source and drain by voltage as the pin method does). A device terminal without a voltage in the node file stops it. It writes the lowest VGS and the highest VDS per cell and flavour to `build/biases/lowest_vgs.tsv`. `tests/biases.test` runs the whole sweep and fails if any device lies off the tables' axes, and holds the AOI22xp5_R case: with A1 = A2 = B2 = 1 and B1 = 0 at 0.7 V and 25 C the node between the PMOS pairs sits at 42.5 mV, so B2's PMOS has VGS = -0.6575 V.
+
+The lowest VGS per cell from `bin/betsi biases` on 2026-12-20 (144 jobs, 38 CPU s), in V:
+
+| Cell | R | L | SL | Where |
+|---|---|---|---|---|
+| INVx1, BUFx8 | 0 | 0 | 0 | at 0.25 V |
+| NAND2xp33 | -0.0350 | -0.0346 | -0.0342 | all inputs low, 0.85 V, 125 C |
+| NAND3xp33 | -0.0521 | -0.0517 | -0.0512 | all inputs low, 0.85 V, 125 C |
+| AOI22xp5 | -0.8036 | -0.8031 | -0.8027 | an off PMOS between the pairs, Y low, 0.85 V, 25 C |
+| XNOR2xp5 | -0.0350 | -0.0346 | -0.0342 | both inputs low, 0.85 V, 125 C |
+| MAJIxp5 | -0.0378 | -0.0383 | -0.0387 | all inputs high, 0.85 V, 125 C |
+| FAx1 | -0.0549 | -0.0556 | -0.0563 | all inputs high, 0.85 V, 125 C |
+
+The highest VDS is the supply, 0.85 V, inside the tables' 0.9 V.
 
 ## Characterisation
 
@@ -180,7 +213,7 @@ For every interval of an axis we predict the midpoint error of linear interpolat
 
 ### Stored operating point check
 
-Once per cell, one transient started from the stored point is compared with one that solves its own operating point. This uses the cell's first arc in name order, its first side state, and the third slew and third load of its final grid, with that point's settling time and step. If any of the four tables differs by more than 0.5%, the step fails. The report lists both values for every cell.
+Once per cell, one transient started from the stored point is compared with one that solves its own operating point, both under the characteriser's options. The plan once made FAx1 an exception, solving its own point at the default `reltol`, because on the kit's netlist FAx1_R failed to. On the raised netlists every one of FAx1's 18 side states in R, L and SL solves its own point under the characteriser's options, and agrees with the run from the stored point within 0.0094%, while on the raw R netlist 5 of the 18 fail to solve it and one more aborts in mid-transient (`tests/cases/fax1_own_point.tsv`, one point of 20 ps and 2.88 fF per side state, run on 2026-12-20). So no cell is an exception. This uses the cell's first arc in name order, its first side state, and the third slew and third load of its final grid, with that point's settling time and step. If any of the four tables differs by more than 0.5%, the step fails. The report lists both values for every cell.
 
 ### Partial rebuilds
 
@@ -219,18 +252,21 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `reference` | signoff | our tables against the kit's tables at tt (median 25%) |
 | `rebuilt` | signoff | the sample libraries rebuilt in CI against `liberty/sample/` |
 | `lock` | signoff | that the locked files are unchanged |
-| `faults` | signoff | each `[[fault]]` patch in `tests/faults/` is applied and its build run, and the check it names must fail |
-| `tests/kit.test` | tcltest | the netlist text for ngspice, cell extraction, a wrong kit (`nokit`), flavour or `PDK_ROOT`, LEF area, the Liberty header reader and unit scales |
-| `tests/spice.test` | tcltest | templates, temperatures in one session, forged logs and log patterns, the cache key (a line added to any module, template or `bin/betsi` changes it), kept node files, failed runs (including 398.15 C and a non-zero exit code), the jobs option, the temperature note, the stored operating point against the transient's own |
+| `faults` | signoff | each `[[fault]]` patch in `tests/faults/` is applied and its build run, and the check it names must fail: `arcs` for the kelvin fault, and `tests/netlists.test` for the card swap |
+| `tests/kit.test` | tcltest | the netlist text for ngspice, cell extraction, a wrong kit (`nokit`), flavour or `PDK_ROOT`, LEF area, the Liberty header reader and unit scales, SPICE numbers with a scale, and the resistor rule (0.99 mOhm raised, 1 and 1.01 mOhm kept, a garbled or short line refused, the count in the header) |
+| `tests/netlists.test` | tcltest | every written netlist, element by element, against the kit's text, and that a swapped card or a wrong resistor in a copy is named |
+| `tests/fax1.test` | tcltest | FAx1_R's DC sweep of pin A with B = CI = 0 finishes on the raised netlist (141 points each way), and one FAx1_R delay point against the raw netlist within 0.01 ps, a listed miss (`cell_rise` 0.0138 ps apart) |
+| `tests/biases.test` | tcltest | every device of the eight cells on the tables' axes at 0.25, 0.7 and 0.85 V and 25 and 125 C in every flavour, the AOI22xp5_R case, and the sweep's refusals and picks in both orders |
+| `tests/spice.test` | tcltest | templates, the files behind include lines (quoted or bare, four levels deep and not five, a missing one, a changed one in the key), temperatures in one session, forged logs and log patterns, the cache key (a line added to any module, template or `bin/betsi` changes it), kept node files, failed runs (including 398.15 C and a non-zero exit code), the jobs option, the temperature note, the stored operating point against the transient's own |
 | `tests/measure.test` | tcltest | delay, slew, charge and settling on waveforms with known crossings, swapped edges, garbled wave files, and the step bound exactly at and just above its limit |
 | `tests/grid.test` | tcltest | interpolation off the grid, the worst side state in both orders, ragged tables, the 2% trigger and the cap of 6 points |
-| `tests/step.test` | tcltest | the INVx1_R points at 320 ps against a run at a 0.1 ps step (0.3%) |
+| `tests/step.test` | tcltest | the INVx1_R points at 320 ps against a run at a 0.1 ps step, and INVx1_R and NAND3xp33_R pin C at 5 ps against a run at a 0.05 ps step (0.3%) |
 | `tests/handcheck.test` | tcltest | one NAND3xp33_R point of `liberty/sample/R_tt.lib` (delays, slews, pin A's capacitance and one leakage state) against two decks of our own in `tests/cases/` |
-| `tests/charz.test` | tcltest | ramp and edge timing, the print and largest steps with either ramp the shorter, the start grid, the instance's port order, the merged tables, the stored output levels, what a refined point expects from its neighbours, the grid rounds with the simulator replaced (round count, its limit, a rerun and a second miss), and stale stored cells in a partial rebuild |
-| `tests/cells.test` | tcltest | Liberty functions, side states, senses and `when` against a truth table worked out in the test, and the sets and corner against `signoff/` |
+| `tests/charz.test` | tcltest | ramp and edge timing, 21 vertices per edge of the input (19 and 21 segments told apart), the print step with either ramp the shorter, the largest step from the output edge, the start grid, the instance's port order, the merged tables, the stored output levels, what a refined point expects from its neighbours, the grid rounds with the simulator replaced (round count, its limit, a rerun and a second miss), and stale stored cells in a partial rebuild |
+| `tests/cells.test` | tcltest | Liberty functions, side states, senses and `when` against a truth table worked out in the test, every cell's pins, directions and truth tables against the kit's own Liberty, and the sets and corner against `signoff/` |
 | `tests/liberty.test` | tcltest | the writer's header, units, tables, `when` and `sdf_cond`, read back and read by OpenSTA |
-| `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%) |
-| `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT), every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that every check point lies off the grids |
+| `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%); below VGS = -0.1 V the capacitances only |
+| `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that every check point lies off the grids |
 | `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good and broken inputs, and withheld devices |
 | `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
 | `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, the netlist reader's and sweep reader's refusals, the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
