@@ -147,11 +147,11 @@ test biases-5.2 {a node file that lacks a device's node fails with the node name
 
 test biases-5.3 {a garbled value in the node file fails} -body {
   betsi::pincap::vector_biases $inv [ic_case garbled [string map {"n_m0_d) = 6.9e-06" "n_m0_d) = 6.9e-0x6"} $inv_ic]]
-} -returnCodes error -match glob -result {INVx1_ASAP7_75t_R in */garbled.ic: garbled.ic line 5 sets v(xdut.n_m0_d) to "6.9e-0x6", not a number}
+} -returnCodes error -match glob -result {INVx1_ASAP7_75t_R in */garbled.ic: garbled.ic: line 5 sets v(xdut.n_m0_d) to "6.9e-0x6", not a number}
 
 test biases-5.4 {a line that is no .ic line fails} -body {
   betsi::pincap::read_ic [ic_case unparsed [string map {".ic v(a) = 0.7" ".ic v(a) 0.7"} $inv_ic]]
-} -returnCodes error -result {unparsed.ic line 4 is no .ic line: ".ic v(a) 0.7"}
+} -returnCodes error -result {unparsed.ic: line 4 is neither a comment nor an .ic line: ".ic v(a) 0.7"}
 
 test biases-5.5 {a missing node file fails} -body {
   betsi::pincap::read_ic [file join $build none.ic]

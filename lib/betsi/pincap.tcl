@@ -754,24 +754,8 @@ proc betsi::pincap::read_ic {path} {
   if {![file isfile $path]} {
     error "no node file $path"
   }
-  set found [dict create]
-  set number 0
-  foreach line [split [betsi::spice::read_file $path] \n] {
-    incr number
-    set line [string trimright $line]
-    if {$line eq "" || [string index $line 0] eq "*"} {
-      continue
-    }
-    if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value]} {
-      error "[file tail $path] line $number is no .ic line: \"$line\""
-    }
-    if {![betsi::is_number $value]} {
-      error "[file tail $path] line $number sets v($node) to \"$value\", not a number"
-    }
-    dict set found [string tolower $node] $value
-  }
-  if {![dict size $found]} {
-    error "[file tail $path] sets no node"
+  if {[catch {betsi::spice::node_voltages [betsi::spice::read_file $path]} found]} {
+    error "[file tail $path]: $found"
   }
   return $found
 }

@@ -443,8 +443,9 @@ proc betsi::spice::measures {text names} {
   return $values
 }
 
-# A node file from wrnodev: comments and ".ic v(NODE) = VALUE" lines that set at least the given nodes
-proc betsi::spice::check_ic {text nodes} {
+# A node file from wrnodev as {node: volts}, nodes in lower case: comments and
+# ".ic v(NODE) = VALUE" lines with finite values, at least one
+proc betsi::spice::node_voltages {text} {
   set found [dict create]
   set number 0
   foreach line [split $text \n] {
@@ -459,11 +460,17 @@ proc betsi::spice::check_ic {text nodes} {
     if {![betsi::is_number $value]} {
       error "line $number sets v($node) to \"$value\", not a number"
     }
-    dict set found [string tolower $node] 1
+    dict set found [string tolower $node] $value
   }
   if {![dict size $found]} {
     error "it sets no node"
   }
+  return $found
+}
+
+# A node file that sets at least the given nodes
+proc betsi::spice::check_ic {text nodes} {
+  set found [node_voltages $text]
   set missing {}
   foreach node $nodes {
     if {![dict exists $found [string tolower $node]]} {

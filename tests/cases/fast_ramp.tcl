@@ -4,8 +4,7 @@
 
 set here [file normalize [file dirname [info script]]]
 set project [file normalize [file join $here .. ..]]
-lappend auto_path [file join $project lib]
-package require betsi
+source [file join $project tests common.tcl]
 
 set netlists {}
 foreach cell {INVx1_ASAP7_75t_R NAND3xp33_ASAP7_75t_R} {
@@ -18,13 +17,8 @@ foreach cell {INVx1_ASAP7_75t_R NAND3xp33_ASAP7_75t_R} {
 lassign $netlists inverter nand3
 set run [file join $project build cases fast_ramp]
 file delete -force $run
-file mkdir $run
 set deck [betsi::spice::read_file [file join $here fast_ramp.sp]]
-betsi::spice::write_file [file join $run deck.sp] \
-  [string map [list MODELS [betsi::kit::model_card] NETLIST_INV $inverter NETLIST_NAND3 $nand3] $deck]
-betsi::spice::write_file [file join $run .spiceinit] "set num_threads=1\nosdi [betsi::kit::osdi]\n"
-exec env SPICE_USERINIT_DIR=$run sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $run
-set log [betsi::spice::read_file [file join $run ngspice.log]]
+set log [own_deck $run deck [string map [list MODELS [betsi::kit::model_card] NETLIST_INV $inverter NETLIST_NAND3 $nand3] $deck]]
 
 set errors [betsi::spice::log_errors $log]
 if {[llength $errors]} {

@@ -4,8 +4,7 @@
 
 set here [file normalize [file dirname [info script]]]
 set project [file normalize [file join $here .. ..]]
-lappend auto_path [file join $project lib]
-package require betsi
+source [file join $project tests common.tcl]
 
 set netlist [file join $project build netlists R INVx1_ASAP7_75t_R.sp]
 if {![file isfile $netlist]} {
@@ -13,12 +12,8 @@ if {![file isfile $netlist]} {
 }
 set run [file join $project build cases invx1_fine_step]
 file delete -force $run
-file mkdir $run
 set deck [betsi::spice::read_file [file join $here invx1_fine_step.sp]]
-betsi::spice::write_file [file join $run deck.sp] [string map [list MODELS [betsi::kit::model_card] NETLIST $netlist] $deck]
-betsi::spice::write_file [file join $run .spiceinit] "set num_threads=1\nosdi [betsi::kit::osdi]\n"
-exec env SPICE_USERINIT_DIR=$run sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $run
-set log [betsi::spice::read_file [file join $run ngspice.log]]
+set log [own_deck $run deck [string map [list MODELS [betsi::kit::model_card] NETLIST $netlist] $deck]]
 
 set errors [betsi::spice::log_errors $log]
 if {[llength $errors]} {
