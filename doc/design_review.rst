@@ -541,7 +541,8 @@ it, and that part stands in ``signoff/pending`` until it is built.
        to load, and the capacitances are played back over the whole axis.
        The noise grid keeps its own range from VGS = 0.
      - The ``lut`` bench (capacitances below -0.1 V, every quantity from
-       -0.1 V). ``tests/table.test`` (playback at -0.875 V and -0.105 V off
+       -0.1 V; in the CI run of 1a03a9b its worst Cgg was 2.13%, at
+       -0.875 V and 50 C). ``tests/table.test`` (playback at -0.875 V and -0.105 V off
        the grid in both axes, the refusal just past -0.1 V, the floor check
        both ways). ``tests/biases.test``: every device of the eight cells in
        every input vector at 0.25, 0.7 and 0.85 V, 25 and 125 C, in every

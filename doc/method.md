@@ -82,19 +82,19 @@ A device or one quantity of it that misses its bound is withheld. It stands in `
 
 Below -0.1 V the `lut` bench checks Cgs, Cgd and Cgg only, and it prints how many points were checked that way and why. Each figure is the worst of |table - ngspice| / |ngspice| over every device and point, and the bench prints the point where it lies and writes every point to `lut.tsv` or `noise.tsv` in its run folder.
 
-The worst errors over the three corners in the sample's CI run (`.ci/run` on a clean clone of db6ce57, 2026-12-19, nfin 1 to 3) were these, against a bound of 5%:
+The worst errors over the three corners in the sample's CI run (`.ci/run` on a clean clone of 1a03a9b, 2026-12-20, nfin 1 to 3) were these, against a bound of 5%:
 
-| Figure | Worst | Where |
-|---|---|---|
-| `lut.id_error_pct` | 0.24% | SL PMOS nfin 1, 100 C, VGS 0.055 V, VDS 17.5 mV |
-| `lut.gm_id_error_pct` | 0.34% | L PMOS nfin 2, 100 C, VGS 0.155 V, VDS 17.5 mV |
-| `lut.gds_error_pct` | 1.22% | SL NMOS nfin 3, 10 C, VGS 0.005 V, VDS 37.5 mV |
-| `lut.cgs_error_pct` | 0.31% | SL PMOS nfin 3, 100 C, VGS 0.105 V, VDS 37.5 mV |
-| `lut.cgd_error_pct` | 0.28% | SL NMOS nfin 3, 10 C, VGS 0.205 V, VDS 37.5 mV |
-| `lut.cgg_error_pct` | 0.22% | L PMOS nfin 1, 100 C, VGS 0.155 V, VDS 0.25 mV |
-| `noise.density_error_pct` | 4.02% | R NMOS nfin 1, 10 C, VGS 0.4125 V, VDS 150 mV |
+| Figure | Worst | Where | Before the tables reached -0.9 V (db6ce57) |
+|---|---|---|---|
+| `lut.id_error_pct` | 0.24% | SL PMOS nfin 1, 100 C, VGS 0.055 V, VDS 17.5 mV | the same |
+| `lut.gm_id_error_pct` | 0.34% | L PMOS nfin 2, 100 C, VGS 0.155 V, VDS 17.5 mV | the same |
+| `lut.gds_error_pct` | 1.23% | SL NMOS nfin 2, 10 C, VGS -0.095 V, VDS 37.5 mV | 1.22% at VGS 0.005 V |
+| `lut.cgs_error_pct` | 0.31% | SL PMOS nfin 3, 100 C, VGS 0.105 V, VDS 37.5 mV | the same |
+| `lut.cgd_error_pct` | 0.28% | SL NMOS nfin 3, 10 C, VGS 0.205 V, VDS 37.5 mV | the same |
+| `lut.cgg_error_pct` | 2.13% | SL NMOS nfin 1, 50 C, VGS -0.875 V, VDS 0.25 mV | 0.22% |
+| `noise.density_error_pct` | 4.02% | R NMOS nfin 1, 10 C, VGS 0.4125 V, VDS 150 mV | the same |
 
-With the tables from -0.9 V, `signoff run signoff/devices.toml -D set=sample` on a local build gave the same worst figures except two. Cgg reached 2.13% at SL NMOS nfin 1, 50 C, VGS -0.875 V, VDS 0.25 mV, where accumulation begins, and gds 1.23% at SL NMOS nfin 2, 10 C, VGS -0.095 V, VDS 37.5 mV.
+The new worst Cgg points lie in the first 50 mV intervals, where accumulation begins (1.47% at 10 C, 2.13% at 50 C and 1.33% at 100 C, at -0.725, -0.875 and -0.825 V). The `lut` bench now compares 45,090 table values per corner against 29,070 before, and the `spec` check of `devices.toml` took 231 s in that run against 106 s for the earlier tables in a run of 254c7b3 the same day.
 
 Noise has the least margin, and its worst points all lie in the noise grid's 0.1 to 0.2 V interval of VDS. A missing or garbled table, a failed run, a header at another temperature than the corner, or a device that `betsi_devices` lacks stops the bench with a non-zero exit.
 
@@ -128,13 +128,15 @@ A pin that misses the specification's 5% is held back from the predictors: it st
 
 FAx1's pin A misses 5% in every flavour, and only in the two side states where B = CI, so that CON holds and only SN switches. There the method gives 1.840 fF in R (devices 1.100 fF, layout to ground 0.319 fF, coupling 0.421 fF) against 1.707 fF falling and 1.731 fF rising in ngspice, while in the other two states of the pin it lies within 1.6%. A longer hold in the reference does not close it: with holds of 0.3, 1 and 3 ns the falling reference for B = CI = 0 read 1.703, 1.707 and 1.713 fF (a probe of the same deck). The method is high on both edges, unlike the stack creep above, and we have not found the cause. The three pins stand in `signoff/pending` with their errors. Pins B and CI of FAx1 come within 3.43%. Devices in XNOR2xp5 and MAJIxp5 swing down to -28 mV along the sweep, which the tables now hold.
 
-The figures of the sample at tt, from the `pincap` benches of `.ci/run` on a clean clone of 14a67da (2026-12-20, CI run 3 of this part), against a bound of 5%:
+The figures of the sample at tt, from the `pincap` benches of `.ci/run` on a clean clone of 1a03a9b (2026-12-20), against a bound of 5%:
 
 | Flavour | Worst pin, side state, edge | Method (fF) | ngspice (fF) | Error | Written Liberty (fF) |
 |---|---|---|---|---|---|
-| R | NAND3xp33 C, A * B, falling | 0.4768 | 0.4682 | 1.84% | 0.4605 |
-| L | NAND3xp33 C, A * B, falling | 0.4968 | 0.4924 | 0.89% | 0.4843 |
-| SL | INVx1 A, rising | 0.6612 | 0.6597 | 0.21% | 0.6612 |
+| R | NAND3xp33 C, A * B, falling | 0.4768 | 0.4694 | 1.56% | 0.4605 |
+| L | NAND3xp33 B, A * C, falling | 0.4832 | 0.4799 | 0.68% | 0.4725 |
+| SL | NAND2xp33 A, B, falling | 0.3560 | 0.3554 | 0.17% | 0.3517 |
+
+In the CI runs of 14a67da, before the reference's ramps were written in segments and the tables reached -0.9 V, the worst errors were 1.84%, 0.89% and 0.21%, with the same method values: the reference of NAND3xp33_R pin C falling read 0.4682 fF then.
 
 NAND3xp33_R pin A (B = C = 1) splits into devices 0.2705 fF, layout to ground 0.0560 fF and coupling 0.1819 fF, 0.5084 fF in all, against 0.5071 fF rising and 0.5095 fF falling in ngspice; the layout part is 0.238 fF of it. Layout to ground is the same in every flavour, since the cells share their layout; coupling differs between flavours only through the swing of inner nets, and the device part grows from R to SL.
 
@@ -201,7 +203,14 @@ These are `tests/step.test`, which runs each point through the probe, the estima
 
 The cost of the sample libraries, each time measured back to back on one 8-core machine on 2026-12-20 with `bin/betsi liberty --set sample`:
 
-COST_TABLE
+| Code | R | L | SL | In all | Time points of the new transients |
+|---|---|---|---|---|---|
+| before this step rule (254c7b3), first run | 234 | 231 | 249 | 714 | not counted by that code |
+| before this step rule, run again just before the next row | 244 | 209 | 237 | 690 | not counted by that code |
+| this step rule, right after the row above | 129 | 129 | 135 | 393 (57% of 690) | 533,193, 555,195 and 645,686 |
+| this step rule, in `.ci/run` on a clean clone of 1a03a9b | 114 | 134 | 142 | 390 | the same |
+
+The figures are CPU seconds as the job logs give them (each job's run time under GNU parallel), so they grow when other work loads the machine. All four builds simulated 2,407 or 2,418 transients; SL ran 11 more, one refined point more per side state in one arc. The whole `.ci/run` of 1a03a9b took 601 s on 8 cores and 1,473 CPU s of user time. The sample libraries' share fell, while the device tables (96 CPU s) and their `lut` bench in signoff (232 s) grew with the tables' new VGS range and check points.
 
 ### Measurement
 
