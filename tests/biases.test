@@ -35,7 +35,7 @@ test biases-1.1 {AOI22xp5_R: B2's PMOS sits below zero VGS by the node between t
     expr {[betsi::pincap::net_of $parsed $node] eq "Y" ? $node : [continue]}
   }]
 
-  set records [betsi::pincap::biases R AOI22xp5 0.7 25 $netlists]
+  set records [betsi::pincap::sweep R AOI22xp5 0.7 25 $netlists]
   set key [betsi::charz::op_job $ctx AOI22xp5]
   set n [betsi::charz::vector_index AOI22xp5 {A1 1 A2 1 B1 0 B2 1}]
   set text [betsi::spice::read_file [betsi::spice::kept $key op_$n.ic]]
@@ -113,6 +113,10 @@ test biases-4.3 {no record to pick from fails} -body {
 test biases-4.4 {a record without a number for its VGS fails} -body {
   betsi::pincap::lowest_vgs [list [bias_record m1 -0.3 0.2] [bias_record m2 nan 0.1]]
 } -returnCodes error -result {a bias record has no number for vgs: device m2 vgs nan vds 0.1}
+
+test biases-4.5 {an extreme other than low or high is refused} -body {
+  betsi::extreme [list [bias_record m1 -0.3 0.2]] vgs middle bias
+} -returnCodes error -result {an extreme is low or high, not middle}
 
 # Node files
 

@@ -44,3 +44,14 @@ proc own_deck {folder name text} {
   close $handle
   return $log
 }
+
+# A cell's netlist as the netlist step writes it but with the kit's resistors as they stand, in
+# folder. Returns its path.
+proc raw_netlist {folder flavour base} {
+  set cell [betsi::kit::cell_name $base $flavour]
+  set kit_path [betsi::kit::netlist_file asap7 $flavour]
+  set text [betsi::kit::for_ngspice [betsi::kit::extract [betsi::spice::read_file $kit_path] $cell]]
+  set path [file join $folder $cell.sp]
+  betsi::spice::write_file $path "* $cell from [file tail $kit_path], resistors as the kit has them\n$text"
+  return $path
+}

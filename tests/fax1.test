@@ -12,11 +12,7 @@ set raised_folder [file join $build netlists raised]
 set raw_folder [file join $build netlists raw]
 betsi::kit::write_netlists asap7 R FAx1 $raised_folder
 
-# the raw netlist: the netlist step without the raising
-set kit_path [betsi::kit::netlist_file asap7 R]
-set kit_text [betsi::spice::read_file $kit_path]
-betsi::spice::write_file [file join $raw_folder $cell.sp] \
-  "* $cell from [file tail $kit_path], resistors as the kit has them\n[betsi::kit::for_ngspice [betsi::kit::extract $kit_text $cell]]"
+raw_netlist $raw_folder R FAx1
 
 # DC sweep of pin A with B = 0 and CI = 0, up and down
 
@@ -57,24 +53,14 @@ lassign [betsi::charz::start_grid $raised_ctx FAx1] slews loads
 set slew [lindex $slews 2]
 set load [lindex $loads 2]
 
-# the probe at this point alone, its window doubled until the output settles
-set window $betsi::charz::first_window
-for {set round 1} {1} {incr round} {
-  set probe_point [betsi::charz::point $slew $load $window [betsi::charz::probe_step $raised_ctx $slew $window]]
-  set probe_key [betsi::charz::arc_job $raised_ctx FAx1 $arc $side [list $probe_point] [dict get $ops raised] 1]
-  betsi::spice::run_jobs fax1.probe$round
-  set values [betsi::spice::results $probe_key]
-  if {[dict get $values settled_0_e1] && [dict get $values settled_0_e2]} {
-    break
-  }
-  if {$round >= $betsi::charz::probe_rounds} {
-    error "FAx1_R did not settle in $round probe runs"
-  }
-  set window [expr {2 * $window}]
-}
-set item [dict create base FAx1 arc $arc side $side slews [list $slew] loads [list $load] \
-  settle [expr {max([dict get $values settle_0_e1], [dict get $values settle_0_e2])}]]
+# the characteriser's probe, then this point alone through the estimate
 set name FAx1/[betsi::charz::arc_name $arc]
+set probed [betsi::charz::probe $raised_ctx FAx1 [dict create FAx1 [dict get $ops raised]]]
+foreach candidate [dict get $probed $name] {
+  if {[dict get $candidate side] eq $side} {
+    set item [dict replace $candidate slews [list $slew] loads [list $load]]
+  }
+}
 lassign [betsi::charz::estimate $raised_ctx [dict create $name [list $item]] [dict create FAx1 [dict get $ops raised]]] estimates
 set point [betsi::charz::planned $slew $load [dict get $estimates $name 0 $slew $load]]
 set measured [dict create]

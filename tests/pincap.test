@@ -300,11 +300,11 @@ test pincap-5.1 {the worst of two unequal errors, in both orders} -body {
 
 test pincap-5.2 {no record to judge fails} -body {
   betsi::pincap::worst {}
-} -returnCodes error -result {no pin record to judge}
+} -returnCodes error -result {no pin record to pick from}
 
 test pincap-5.3 {a record without a number for its error fails} -body {
   betsi::pincap::worst [list [record INVx1_ASAP7_75t_R A nan]]
-} -returnCodes error -match glob -result {a pin record has no error: *}
+} -returnCodes error -match glob -result {a pin record has no number for error: *}
 
 test pincap-5.4 {withheld pins are left out of the judged records, in both orders} -body {
   set a [dict merge [record INVx1_ASAP7_75t_R A 0.4] {withheld 0}]

@@ -450,15 +450,15 @@ test table-6.1 {worst takes the larger error in either order} -body {
 
 test table-6.2 {a record without an error fails} -body {
   betsi::devices::worst {{quantity id error 1.5} {quantity gds}}
-} -returnCodes error -result {a playback record has no error: quantity gds}
+} -returnCodes error -result {a playback record has no number for error: quantity gds}
 
 test table-6.3 {a record with a garbled error fails} -body {
   betsi::devices::worst {{quantity id error 1.5} {quantity gds error abc}}
-} -returnCodes error -result {a playback record has no error: quantity gds error abc}
+} -returnCodes error -result {a playback record has no number for error: quantity gds error abc}
 
 test table-6.4 {an empty list fails} -body {
   betsi::devices::worst {}
-} -returnCodes error -result {no playback record to judge}
+} -returnCodes error -result {no playback record to pick from}
 
 # Broken table files
 

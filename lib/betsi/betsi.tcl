@@ -9,21 +9,31 @@ proc betsi::is_number {value} {
   return [expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]}]
 }
 
-# The record with the largest error; the first of equals. what names the records in messages.
-proc betsi::worst {records what} {
+# The record with the greatest value of key, or with sense low the least; the first of equals.
+# what names the records in messages.
+proc betsi::extreme {records key sense what} {
+  if {$sense ni {low high}} {
+    error "an extreme is low or high, not $sense"
+  }
   set found ""
   foreach record $records {
-    if {![dict exists $record error] || ![betsi::is_number [dict get $record error]]} {
-      error "a $what record has no error: $record"
+    if {![dict exists $record $key] || ![betsi::is_number [dict get $record $key]]} {
+      error "a $what record has no number for $key: $record"
     }
-    if {$found eq "" || [dict get $record error] > [dict get $found error]} {
+    set value [dict get $record $key]
+    if {$found eq "" || ($sense eq "low" ? $value < [dict get $found $key] : $value > [dict get $found $key])} {
       set found $record
     }
   }
   if {$found eq ""} {
-    error "no $what record to judge"
+    error "no $what record to pick from"
   }
   return $found
+}
+
+# The record with the largest error
+proc betsi::worst {records what} {
+  return [extreme $records error high $what]
 }
 
 foreach module {kit spice measure cells grid charz liberty pending devices table pincap} {

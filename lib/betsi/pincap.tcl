@@ -837,35 +837,12 @@ proc betsi::pincap::sweep {flavours bases supplies temps netlists} {
   return $found
 }
 
-# One flavour, supply and temperature
-proc betsi::pincap::biases {flavour bases vdd celsius netlists} {
-  return [sweep [list $flavour] $bases [list $vdd] [list $celsius] $netlists]
-}
-
-# The record with the lowest value of key, or with sense high the highest; the first of equals
-proc betsi::pincap::extreme {records key {sense low}} {
-  set found ""
-  foreach record $records {
-    if {![dict exists $record $key] || ![betsi::is_number [dict get $record $key]]} {
-      error "a bias record has no number for $key: $record"
-    }
-    set value [dict get $record $key]
-    if {$found eq "" || ($sense eq "low" ? $value < [dict get $found $key] : $value > [dict get $found $key])} {
-      set found $record
-    }
-  }
-  if {$found eq ""} {
-    error "no bias record to pick from"
-  }
-  return $found
-}
-
 proc betsi::pincap::lowest_vgs {records} {
-  return [extreme $records vgs low]
+  return [betsi::extreme $records vgs low bias]
 }
 
 proc betsi::pincap::highest_vds {records} {
-  return [extreme $records vds high]
+  return [betsi::extreme $records vds high bias]
 }
 
 # Records whose VGS or VDS lies beyond the device tables' axes

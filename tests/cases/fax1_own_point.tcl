@@ -4,9 +4,7 @@
 
 set here [file normalize [file dirname [info script]]]
 set project [file normalize [file join $here .. ..]]
-lappend auto_path [file join $project lib]
-package require betsi
-betsi::cells::load [file join $project cells asap7.tcl]
+source [file join $project tests common.tcl]
 
 set build [file join $project build cases fax1_own_point]
 betsi::spice::configure -build $build
@@ -16,10 +14,7 @@ set tables {cell_rise cell_fall rise_transition fall_transition}
 foreach flavour {R L SL} {
   betsi::kit::write_netlists asap7 $flavour FAx1 [file join $build netlists $flavour]
 }
-set cell [betsi::kit::cell_name FAx1 R]
-set kit_path [betsi::kit::netlist_file asap7 R]
-betsi::spice::write_file [file join $build netlists R_raw $cell.sp] \
-  "* $cell from [file tail $kit_path], resistors as the kit has them\n[betsi::kit::for_ngspice [betsi::kit::extract [betsi::spice::read_file $kit_path] $cell]]"
+raw_netlist [file join $build netlists R_raw] R FAx1
 
 # A job that fails stops its step, and parallel starts no job after it. Each side state's two
 # transients run as one step, and a job that was not started then runs alone.

@@ -264,7 +264,7 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `faults` | signoff | each `[[fault]]` patch in `tests/faults/` is applied and its build run, and the check it names must fail: `arcs` for the kelvin fault, and `tests/netlists.test` for the card swap |
 | `tests/kit.test` | tcltest | the netlist text for ngspice, cell extraction, a wrong kit (`nokit`), flavour or `PDK_ROOT`, LEF area, the Liberty header reader and unit scales, SPICE numbers with a scale, and the resistor rule (0.99 mOhm raised, 1 and 1.01 mOhm kept, a garbled or short line refused, the count in the header) |
 | `tests/netlists.test` | tcltest | every written netlist, element by element, against the kit's text, and that a swapped card or a wrong resistor in a copy is named |
-| `tests/fax1.test` | tcltest | FAx1_R's DC sweep of pin A with B = CI = 0 finishes on the raised netlist (141 points each way), and one FAx1_R delay point against the raw netlist within 0.01 ps, a listed miss (`cell_rise` 0.0138 ps apart) |
+| `tests/fax1.test` | tcltest | FAx1_R's DC sweep of pin A with B = CI = 0 finishes on the raised netlist (141 points each way), and one FAx1_R delay point against the raw netlist within 0.01 ps, a listed miss (`cell_rise` 0.0140 ps apart) |
 | `tests/biases.test` | tcltest | every device of the eight cells on the tables' axes at 0.25, 0.7 and 0.85 V and 25 and 125 C in every flavour, the AOI22xp5_R case, and the sweep's refusals and picks in both orders |
 | `tests/spice.test` | tcltest | templates, the files behind include lines (quoted or bare, four levels deep and not five, a missing one, a changed one in the key), temperatures in one session, forged logs and log patterns, the cache key (a line added to any module, template or `bin/betsi` changes it), kept node files, failed runs (including 398.15 C and a non-zero exit code), the jobs option, the temperature note, the stored operating point against the transient's own |
 | `tests/measure.test` | tcltest | delay, slew, charge and settling on waveforms with known crossings, swapped edges, garbled wave files, and the step bound exactly at and just above its limit |
