@@ -143,16 +143,29 @@ proc bench {kind folder args} {
   return [list $status $output]
 }
 
-test devices-4.1 {the lut bench prints every figure on good tables, and how many points had capacitances only} -body {
-  lassign [bench lut $tables] status output
-  list $status [regexp -all -line {^(id|gm_id|gds|cgs|cgd|cgg)_error_pct = [0-9.]+$} $output] \
-    [regexp -line {^240 of 555 bias points per device lie below VGS -0.1 V and were checked for Cgs, Cgd and Cgg only: } $output]
-} -result {0 6 1}
+# Figures a bench printed, each checked to lie above 0 and within the specification's 5%
+proc figures {output names} {
+  set found {}
+  foreach name $names {
+    if {![regexp -line "^${name}_error_pct = (\\S+)\$" $output -> value]} {
+      lappend found $name missing
+      continue
+    }
+    lappend found $name [expr {[string is double -strict $value] && $value > 0 && $value < 5}]
+  }
+  return $found
+}
 
-test devices-4.2 {the noise bench prints its figure} -body {
+test devices-4.1 {the lut bench on good tables prints each figure within 5%, and how many points had capacitances only} -body {
+  lassign [bench lut $tables] status output
+  list $status [figures $output {id gm_id gds cgs cgd cgg}] \
+    [regexp -line {^656 of 4756 bias points per device lie below VGS -0.1 V and were checked for Cgs, Cgd and Cgg only: } $output]
+} -result {0 {id 1 gm_id 1 gds 1 cgs 1 cgd 1 cgg 1} 1}
+
+test devices-4.2 {the noise bench on good tables prints its figure within 5%} -body {
   lassign [bench noise $tables] status output
-  list $status [regexp -all -line {^density_error_pct = [0-9.]+$} $output]
-} -result {0 1}
+  list $status [figures $output density]
+} -result {0 {density 1}}
 
 proc copy_tables {name} {
   set folder [file join $::build copies $name]

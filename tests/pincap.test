@@ -295,31 +295,31 @@ proc record {cell pin error} {
 test pincap-5.1 {the worst of two unequal errors, in both orders} -body {
   set a [record INVx1_ASAP7_75t_R A 0.4]
   set b [record NAND3xp33_ASAP7_75t_R C 1.8]
-  list [dict get [betsi::pincap::worst [list $a $b]] pin] [dict get [betsi::pincap::worst [list $b $a]] pin]
+  list [dict get [betsi::bench::pincap::worst [list $a $b]] pin] [dict get [betsi::bench::pincap::worst [list $b $a]] pin]
 } -result {C C}
 
 test pincap-5.2 {no record to judge fails} -body {
-  betsi::pincap::worst {}
+  betsi::bench::pincap::worst {}
 } -returnCodes error -result {no pin record to pick from}
 
 test pincap-5.3 {a record without a number for its error fails} -body {
-  betsi::pincap::worst [list [record INVx1_ASAP7_75t_R A nan]]
+  betsi::bench::pincap::worst [list [record INVx1_ASAP7_75t_R A nan]]
 } -returnCodes error -match glob -result {a pin record has no number for error: *}
 
 test pincap-5.4 {withheld pins are left out of the judged records, in both orders} -body {
   set a [dict merge [record INVx1_ASAP7_75t_R A 0.4] {withheld 0}]
   set b [dict merge [record NAND3xp33_ASAP7_75t_R C 7.5] {withheld 1}]
-  list [lmap r [betsi::pincap::judged [list $a $b]] {dict get $r pin}] \
-    [lmap r [betsi::pincap::judged [list $b $a]] {dict get $r pin}]
+  list [lmap r [betsi::bench::pincap::judged [list $a $b]] {dict get $r pin}] \
+    [lmap r [betsi::bench::pincap::judged [list $b $a]] {dict get $r pin}]
 } -result {A A}
 
 test pincap-5.5 {a reference charge against the input's sense fails} -body {
-  betsi::pincap::reference_values NAND2xp33_ASAP7_75t_R [list [list A {B 1}]] \
+  betsi::bench::pincap::reference_values NAND2xp33_ASAP7_75t_R [list [list A {B 1}]] \
     [dict create q_rise_1 2.3e-16 q_fall_1 2.3e-16] 0.7
 } -returnCodes error -result {NAND2xp33_ASAP7_75t_R pin A takes -2.3e-16 C on a fall of its input, against the input's sense}
 
 test pincap-5.6 {reference capacitances are charge over swing, rising and falling} -body {
-  set found [betsi::pincap::reference_values NAND2xp33_ASAP7_75t_R [list [list A {B 1}]] \
+  set found [betsi::bench::pincap::reference_values NAND2xp33_ASAP7_75t_R [list [list A {B 1}]] \
     [dict create q_rise_1 2.1e-16 q_fall_1 -2.8e-16] 0.7]
   list [format %.3g [dict get $found {A B rise}]] [format %.3g [dict get $found {A B fall}]]
 } -result {3e-16 4e-16}
@@ -339,24 +339,24 @@ set lib_text "library (t) {\n  capacitive_load_unit (1,ff);\n  cell (INVx1_ASAP7
 test pincap-6.1 {rise_capacitance and fall_capacitance of a written library, in F} -body {
   set path [file join $build good.lib]
   betsi::spice::write_file $path $lib_text
-  set caps [betsi::pincap::liberty_caps $path INVx1_ASAP7_75t_R]
+  set caps [betsi::bench::pincap::liberty_caps $path INVx1_ASAP7_75t_R]
   list [format %.6g [dict get $caps A rise]] [format %.6g [dict get $caps A fall]]
 } -result {6.15086e-16 6.15134e-16}
 
 test pincap-6.2 {a library in other capacitance units fails} -body {
   set path [file join $build pf.lib]
   betsi::spice::write_file $path [string map {(1,ff) (1,pf)} $lib_text]
-  betsi::pincap::liberty_caps $path INVx1_ASAP7_75t_R
+  betsi::bench::pincap::liberty_caps $path INVx1_ASAP7_75t_R
 } -returnCodes error -match glob -result {*pf.lib gives no capacitive_load_unit (1,ff)}
 
 test pincap-6.3 {a garbled capacitance in the library fails} -body {
   set path [file join $build garbled.lib]
   betsi::spice::write_file $path [string map {0.615134 0.61x5134} $lib_text]
-  betsi::pincap::liberty_caps $path INVx1_ASAP7_75t_R
+  betsi::bench::pincap::liberty_caps $path INVx1_ASAP7_75t_R
 } -returnCodes error -match glob -result {*garbled.lib: INVx1_ASAP7_75t_R pin A has the fall_capacitance "0.61x5134"}
 
 test pincap-6.4 {a missing library fails} -body {
-  betsi::pincap::liberty_caps [file join $build none.lib] INVx1_ASAP7_75t_R
+  betsi::bench::pincap::liberty_caps [file join $build none.lib] INVx1_ASAP7_75t_R
 } -returnCodes error -match glob -result {no library */none.lib}
 
 # The bench's refusals before any simulation
@@ -406,7 +406,7 @@ test pincap-8.5 {the reference reads a cell behind the include lines that signof
   set fixture [file join $::project tests fixtures INVx1_ASAP7_75t_R.sp]
   set cells [file join $build cells.spice]
   betsi::spice::write_file $cells "* The cells of bench pincap\n.include \"$fixture\"\n"
-  lassign [betsi::pincap::reference_parts $header $cells INVx1_ASAP7_75t_R INVx1 0.7 25] deck includes meta cases
+  lassign [betsi::bench::pincap::reference_parts $header $cells INVx1_ASAP7_75t_R INVx1 0.7 25] deck includes meta cases
   list [expr {$fixture in $includes}] [expr {[betsi::kit::model_card] in $includes}] [llength $cases] \
     [regexp -line {^\.include "?[^"]*cells\.spice"?$} $deck]
 } -result {1 1 1 1}

@@ -192,13 +192,13 @@ test spice-cache-4.2 {a changed included file gives a new key} -body {
 } -result {64 1}
 
 # Every code file in the key: the copy's list against the real tree, then one line more in each
-test spice-cache-4.3 {one more line in any module, deck template or bin/betsi gives a new key} -setup {
+test spice-cache-4.3 {one more line in any module in the key or any deck template gives a new key} -setup {
   set root $betsi::spice::code_root
 } -body {
   betsi::spice::reset_step
   set tree [file join $build tree]
   set names {}
-  foreach pattern {lib/betsi/*.tcl decks/* bin/betsi} {
+  foreach pattern {lib/betsi/*.tcl decks/*} {
     foreach path [glob -types f -directory $project -- $pattern] {
       set name [string range $path [string length $project]+1 end]
       # the modules left out of the key, which test 4.5 names one by one
@@ -237,11 +237,11 @@ test spice-cache-4.3 {one more line in any module, deck template or bin/betsi gi
   betsi::spice::forget_digests
 } -result {1 1 {} 1}
 
-test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty, pending, table and pincap modules are not} -setup {
+test spice-cache-4.5 {a bench, bin/betsi and the netlist, Liberty, pending, table, pincap, report and steps modules are outside the key; a measuring module and a new module are in it} -setup {
   set root $betsi::spice::code_root
 } -body {
   set tree [file join $build tree_outside]
-  foreach pattern {lib/betsi/*.tcl decks/* bin/betsi} {
+  foreach pattern {lib/betsi/*.tcl lib/betsi/bench/*.tcl decks/* bin/betsi} {
     foreach path [glob -types f -directory $project -- $pattern] {
       set name [string range $path [string length $project]+1 end]
       file mkdir [file dirname [file join $tree $name]]
@@ -252,20 +252,23 @@ test spice-cache-4.5 {a new module is in the key, and the netlist, Liberty, pend
   betsi::spice::forget_digests
   set deck [nmos_deck "nmos_rvt against another copied tree" [current_controls 25]]
   set before [betsi::spice::key $deck [list $models $osdi] {temps 25}]
+  set outside [concat [lmap name {kit liberty pending table pincap report steps} {string cat lib/betsi/ $name .tcl}] \
+    [lmap path [lsort [glob -directory [file join $tree lib betsi bench] *.tcl]] {string range $path [string length $tree]+1 end}] \
+    bin/betsi]
   set same {}
-  foreach name {kit.tcl liberty.tcl pending.tcl table.tcl pincap.tcl} {
-    set path [file join $tree lib betsi $name]
-    betsi::spice::write_file $path "[betsi::spice::read_file $path]# one more line\n"
+  foreach name [concat $outside lib/betsi/measure.tcl lib/betsi/extra.tcl] {
+    set path [file join $tree $name]
+    set text [expr {[file exists $path] ? [betsi::spice::read_file $path] : ""}]
+    betsi::spice::write_file $path "$text# one more line\n"
     betsi::spice::forget_digests
-    lappend same [expr {[betsi::spice::key $deck [list $models $osdi] {temps 25}] eq $before}]
+    lappend same [file tail $name] [expr {[betsi::spice::key $deck [list $models $osdi] {temps 25}] eq $before}]
+    betsi::spice::write_file $path $text
   }
-  betsi::spice::write_file [file join $tree lib betsi extra.tcl] "# a new module\n"
-  betsi::spice::forget_digests
-  lappend same [expr {[betsi::spice::key $deck [list $models $osdi] {temps 25}] eq $before}]
+  set same
 } -cleanup {
   set betsi::spice::code_root $root
   betsi::spice::forget_digests
-} -result {1 1 1 1 1 0}
+} -result {kit.tcl 1 liberty.tcl 1 pending.tcl 1 table.tcl 1 pincap.tcl 1 report.tcl 1 steps.tcl 1 common.tcl 1 lut.tcl 1 noise.tcl 1 pincap.tcl 1 betsi 1 measure.tcl 0 extra.tcl 0}
 
 test spice-cache-4.4 {a code root without the modules fails} -setup {
   set root $betsi::spice::code_root

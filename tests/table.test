@@ -445,19 +445,19 @@ test table-5.8 {a non-numeric temperature is refused} -body {
 test table-6.1 {worst takes the larger error in either order} -body {
   set low {quantity id error 1.5}
   set high {quantity gds error 2.5}
-  list [betsi::devices::worst [list $low $high]] [betsi::devices::worst [list $high $low]]
+  list [betsi::bench::worst [list $low $high] playback] [betsi::bench::worst [list $high $low] playback]
 } -result {{quantity gds error 2.5} {quantity gds error 2.5}}
 
 test table-6.2 {a record without an error fails} -body {
-  betsi::devices::worst {{quantity id error 1.5} {quantity gds}}
+  betsi::bench::worst {{quantity id error 1.5} {quantity gds}} playback
 } -returnCodes error -result {a playback record has no number for error: quantity gds}
 
 test table-6.3 {a record with a garbled error fails} -body {
-  betsi::devices::worst {{quantity id error 1.5} {quantity gds error abc}}
+  betsi::bench::worst {{quantity id error 1.5} {quantity gds error abc}} playback
 } -returnCodes error -result {a playback record has no number for error: quantity gds error abc}
 
 test table-6.4 {an empty list fails} -body {
-  betsi::devices::worst {}
+  betsi::bench::worst {} playback
 } -returnCodes error -result {no playback record to pick from}
 
 # Broken table files
@@ -777,60 +777,56 @@ proc interval {axis value} {
   return -1
 }
 
+# Every point strictly inside one interval of each axis, and each pair of intervals once
 proc check_spread {kind vgs_grid vds_grid} {
   set outside {}
-  set vgs_found {}
-  set vds_found {}
-  set low_vds 0
-  foreach point [betsi::devices::check_points $kind] {
+  set pairs {}
+  foreach point [betsi::bench::${kind}::points] {
     lassign $point g d
     set x [interval $vgs_grid $g]
     set y [interval $vds_grid $d]
     if {$x < 0 || $y < 0} {
       lappend outside $point
     }
-    lappend vgs_found $x
-    lappend vds_found $y
-    if {$d < 0.01} {
-      set low_vds 1
-    }
+    lappend pairs $x,$y
   }
-  return [list $outside [expr {0 in $vgs_found}] [expr {[llength $vgs_grid] - 2 in $vgs_found}] \
-    [expr {0 in $vds_found}] [expr {[llength $vds_grid] - 2 in $vds_found}] $low_vds]
+  set want [expr {([llength $vgs_grid] - 1) * ([llength $vds_grid] - 1)}]
+  return [list $outside [llength $pairs] [llength [lsort -unique $pairs]] $want]
 }
 
-test table-9.1 {lut check points lie off the grid, in the end intervals and below 10 mV} -body {
+test table-9.1 {the lut bench checks a point in every VGS and VDS interval of the tables' grid} -body {
   check_spread lut [betsi::devices::grid vgs] [betsi::devices::grid vds]
-} -result {{} 1 1 1 1 1}
+} -result {{} 4756 4756 4756}
 
-test table-9.2 {noise check points lie off the noise grid and in its end intervals} -body {
-  lrange [check_spread noise [betsi::devices::grid noise_vgs] [betsi::devices::grid noise_vds]] 0 4
-} -result {{} 1 1 1 1}
+test table-9.2 {the noise bench checks a point in every interval of the noise grid} -body {
+  check_spread noise [betsi::devices::grid noise_vgs] [betsi::devices::grid noise_vds]
+} -result {{} 216 216 216}
 
-test table-9.4 {lut check points fill every 50 mV interval below -0.1 V and lie at -0.095 and -0.045 V} -body {
-  set grid [betsi::devices::grid vgs]
-  set below {}
-  set found {}
-  foreach point [betsi::devices::check_points lut] {
-    set g [lindex $point 0]
-    if {$g < 0} {
-      lappend found $g
-    }
-    if {$g < -0.1} {
-      lappend below [interval $grid $g]
-    }
+test table-9.4 {the lut bench's VGS points run from -0.875 V in 50 mV steps to -0.125 V, then from -0.095 V in 10 mV steps} -body {
+  set found [lsort -unique -real [lmap point [betsi::bench::lut::points] {lindex $point 0}]]
+  list [llength $found] [lrange $found 0 1] [lrange $found 15 17] [lindex $found end] [betsi::bench::lut::sweeps]
+} -result {116 {-0.875 -0.825} {-0.125 -0.095 -0.085} 0.895 {{-0.875 -0.125 0.05} {-0.095 0.895 0.01}}}
+
+test table-9.6 {table sweeps with a gap between them stop the lut bench} -setup {
+  rename betsi::devices::vgs_sweeps saved_sweeps
+  proc betsi::devices::vgs_sweeps {} {
+    return {{-0.9 -0.2 0.05} {-0.1 0.9 0.01}}
   }
-  list [lsort -unique -integer $below] [lrange [lsort -unique -real $found] end-2 end]
-} -result {{0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {-0.125 -0.095 -0.045}}
+} -body {
+  betsi::bench::lut::sweeps
+} -cleanup {
+  rename betsi::devices::vgs_sweeps {}
+  rename saved_sweeps betsi::devices::vgs_sweeps
+} -returnCodes error -result {the table sweeps leave a gap from -0.2 V to -0.1 V}
 
 test table-9.5 {below -0.1 V the lut bench checks the capacitances only} -body {
   lmap bias {{-0.105 0.3} {-0.875 0.00025} {-0.1 0.3} {-0.095 0.3} {-0.095 0.005}} {
-    betsi::devices::checked lut {*}$bias
+    betsi::bench::lut::checked {*}$bias
   }
 } -result {{cgs cgd cgg} {cgs cgd cgg} {id gm_id gds cgs cgd cgg} {id gm_id gds cgs cgd cgg} {id gds cgs cgd cgg}}
 
-test table-9.3 {an unknown kind of check fails} -body {
-  betsi::devices::check_points gain
-} -returnCodes error -result {no check of kind gain; the checks are lut and noise}
+test table-9.3 {an unknown kind of check prints the usage} -body {
+  list [catch {exec tclsh [file join $project bin betsi] check gain 2>@1} output] [lindex [split $output \n] 0]
+} -result {1 {usage: bin/betsi netlists [--kit K] [--flavours R,L,SL] [--cells A,B] [--set S]}}
 
 cleanupTests

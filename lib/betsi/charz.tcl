@@ -8,6 +8,7 @@ namespace eval betsi::charz {
   variable probe_rounds 6
   variable first_window 1e-9
   variable plain_tolerance 0.005
+  variable changed "its netlist, models, corner, thresholds or code changed since its tables were stored"
   # A measured transient's largest step is its fastest output edge over step_count. It is set from
   # the expected edge with a fifth to spare, because an edge read on a probe's coarse step runs long.
   variable step_count 40
@@ -363,20 +364,29 @@ proc betsi::charz::stale {ctx folder base} {
     return "its stored tables carry no record of the jobs they came from"
   }
   if {[dict get $stored stamp] ne [stamp $ctx $base]} {
-    return "its netlist, models, corner, thresholds or code changed since its tables were stored"
+    variable changed
+    return $changed
   }
   return ""
 }
 
 # The cells of a library. Those in bases are characterised now. The other members are read back
-# from folder, and a member whose stored tables are stale is characterised again.
-# Returns {cells found again}: again holds each member characterised again, with the reason.
-proc betsi::charz::library {ctx folder members bases} {
+# from folder, and a member whose stored tables are stale is characterised again, or with keep
+# read back as it is.
+# Returns {cells found again kept}: again and kept hold each stale member with the reason.
+proc betsi::charz::library {ctx folder members bases {keep 0}} {
   set again [dict create]
+  set kept [dict create]
   foreach base $members {
     if {$base ni $bases} {
       set reason [stale $ctx $folder $base]
-      if {$reason ne ""} {
+      if {$reason eq ""} {
+        continue
+      }
+      variable changed
+      if {$keep && $reason eq $changed} {
+        dict set kept $base $reason
+      } else {
         dict set again $base $reason
       }
     }
@@ -400,7 +410,7 @@ proc betsi::charz::library {ctx folder members bases} {
       dict set cells $base [dict get [betsi::spice::read_file [file join $folder $base.tcl]] cell]
     }
   }
-  return [dict create cells $cells found $found again $again]
+  return [dict create cells $cells found $found again $again kept $kept]
 }
 
 # The probe: one transient per arc and side state at the slowest start point, its window doubled

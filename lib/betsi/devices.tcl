@@ -207,21 +207,26 @@ proc betsi::devices::job {flavour polarity nfin celsius netlist} {
 # Run output
 
 # wrdata blocks, each a header line and one row per VGS step of one sweep, in the order of the
-# VDS grid and, within each VDS, of the sweeps
-proc betsi::devices::read_sweeps {path sign} {
-  variable probes
-  set names [concat v-sweep v(g) v(d) [lmap probe $probes {string cat @n.xdut.n1\[ $probe \]}]]
+# VDS values and, within each VDS, of the sweeps. The layout may give other sweeps, VDS values,
+# device and probes than the tables' own.
+proc betsi::devices::read_sweeps {path sign {layout {}}} {
+  set layout [dict merge [dict create sweeps [vgs_sweeps] vds [grid vds] device @n.xdut.n1 \
+    probes $betsi::devices::probes] $layout]
+  lassign [lmap key {sweeps vds device probes} {dict get $layout $key}] sweeps vds device probes
+  set names [concat v-sweep v(g) v(d) [lmap probe $probes {string cat $device \[ $probe \]}]]
   if {![file isfile $path]} {
     error "the run wrote no [file tail $path]"
   }
-  set vgs [grid vgs]
-  set vds [grid vds]
+  set vgs {}
+  foreach sweep $sweeps {
+    lappend vgs {*}[steps {*}$sweep]
+  }
 
   # first VGS index and row count of every block
   set blocks {}
   foreach y $vds {
     set start 0
-    foreach sweep [vgs_sweeps] {
+    foreach sweep $sweeps {
       set count [llength [steps {*}$sweep]]
       lappend blocks [list $y $start $count]
       incr start $count
@@ -377,165 +382,6 @@ proc betsi::devices::build {flavours nfins folder} {
   return [dict keys $keys]
 }
 
-# Playback against fresh ngspice runs at points off every grid
-
-proc betsi::devices::check_points {kind} {
-  switch -- $kind {
-    lut {
-      set vgs [concat [steps -0.875 -0.125 0.05] -0.095 -0.045 [steps 0.005 0.855 0.05] 0.895]
-      set vds {0.00025 0.00075 0.00175 0.00375 0.0075 0.0175 0.0375 0.0625 0.1125 0.2125 0.3125 0.4625 0.6125 0.7625 0.8875}
-    }
-    noise {
-      set vgs [concat [steps 0.0125 0.8625 0.05] 0.8875]
-      set vds {0.075 0.15 0.275 0.425 0.6 0.8}
-    }
-    default {error "no check of kind $kind; the checks are lut and noise"}
-  }
-  set points {}
-  foreach y $vds {
-    foreach x $vgs {
-      lappend points [list $x $y]
-    }
-  }
-  return $points
-}
-
-proc betsi::devices::checked {kind vgs vds} {
-  variable floor
-  variable current_vgs
-  if {$kind eq "noise"} {
-    return {noise}
-  }
-  if {$vgs < $current_vgs} {
-    return {cgs cgd cgg}
-  }
-  if {$vds < $floor} {
-    return {id gds cgs cgd cgg}
-  }
-  return {id gm_id gds cgs cgd cgg}
-}
-
-# The devices that betsi_devices holds, in port order, from a netlist or the files it includes
-proc betsi::devices::wrapper {netlist {depth 0}} {
-  if {![file isfile $netlist]} {
-    error "no device netlist $netlist"
-  }
-  set text [betsi::spice::read_file $netlist]
-  if {[regexp -line -nocase {^\.subckt\s+betsi_devices\s+(.*)$} $text -> ports]} {
-    set tags {}
-    foreach {drain gate} [lrange $ports 0 end-1] {
-      if {![regexp {^d_(\S+)$} $drain -> tag] || $gate ne "g_$tag"} {
-        error "$netlist: betsi_devices has the ports $drain $gate, not d_NAME g_NAME"
-      }
-      lappend tags $tag
-    }
-    return $tags
-  }
-  if {$depth < 4} {
-    foreach {- path} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $text] {
-      if {[catch {wrapper [file join [file dirname $netlist] $path] [expr {$depth + 1}]} tags] == 0} {
-        return $tags
-      }
-    }
-  }
-  error "$netlist holds no betsi_devices"
-}
-
-# The reference takes its models and temperature from the header alone.
-proc betsi::devices::check_deck {kind flavour polarity nfin header netlist} {
-  variable noise_hz
-  set sign [check_polarity $polarity]
-  set celsius [header_temperature $header]
-  set tag [name $flavour $polarity $nfin]
-  set members [wrapper $netlist]
-  if {$tag ni $members} {
-    error "$netlist: betsi_devices does not hold $tag"
-  }
-  set ports {}
-  foreach member $members {
-    lappend ports {*}[expr {$member eq $tag ? {drain g} : {0 0}}]
-  }
-  set device @n.xdut.x$tag.n1
-  set lines {}
-  set names {}
-  set n 0
-  foreach point [check_points $kind] {
-    lassign $point vgs vds
-    incr n
-    lappend lines "alter vg dc=[fmt [expr {$sign * $vgs}]]" "alter vd dc=[fmt [expr {$sign * $vds}]]"
-    if {$kind eq "noise"} {
-      lappend lines "noise v(out) vg lin 1 $noise_hz $noise_hz" "let noise_$n = onoise_spectrum" "print noise_$n"
-      lappend names noise_$n
-      continue
-    }
-    lappend lines op
-    set printed {}
-    foreach probe {ids gm gds cgs cgd cgg} {
-      lappend lines "let ${probe}_$n = $device\[$probe\]"
-      lappend printed ${probe}_$n
-    }
-    lappend lines "print [join $printed]"
-    lappend names {*}$printed
-  }
-  set text [betsi::spice::render device_check.sp [list \
-    title "$tag $kind check" header $header netlist $netlist ports [join $ports] points [join $lines \n]]]
-  set meta [dict create temps [betsi::spice::deck_temperatures $celsius] measures $names]
-  set includes [lsort -unique [concat [betsi::spice::included $header] [betsi::spice::included $netlist] [betsi::kit::osdi]]]
-  return [list $text $includes $meta]
-}
-
-# The header's temperature is the one the log must show.
-proc betsi::devices::header_temperature {header} {
-  set found [regexp -all -inline -line -nocase {^\.temp\s+(\S+)\s*$} [betsi::spice::read_file $header]]
-  if {[llength $found] != 2 || ![betsi::is_number [lindex $found 1]]} {
-    error "$header sets no single .temp"
-  }
-  return [lindex $found 1]
-}
-
-proc betsi::devices::error_pct {value reference} {
-  if {![betsi::is_number $reference] || $reference == 0} {
-    error "a reference of \"$reference\" can't give a relative error"
-  }
-  return [expr {100.0 * abs($value - $reference) / abs($reference)}]
-}
-
-# Errors of one set against its reference run, a record per point and quantity
-proc betsi::devices::compare {kind set flavour polarity nfin celsius values} {
-  set sign [check_polarity $polarity]
-  set records {}
-  set n 0
-  foreach point [check_points $kind] {
-    lassign $point vgs vds
-    incr n
-    if {$kind eq "noise"} {
-      set reference [dict create noise [dict get $values noise_$n]]
-    } else {
-      set id [expr {$sign * [dict get $values ids_$n]}]
-      if {$id <= 0} {
-        error "ngspice gives ids = [dict get $values ids_$n] at VGS = $vgs V, VDS = $vds V, against the device's polarity"
-      }
-      set reference [dict create id $id gds [dict get $values gds_$n] cgs [dict get $values cgs_$n] \
-        cgd [dict get $values cgd_$n] cgg [dict get $values cgg_$n] gm_id [expr {[dict get $values gm_$n] / $id}]]
-    }
-    foreach quantity [checked $kind $vgs $vds] {
-      if {$quantity in [dict get $set withheld]} {
-        continue
-      }
-      set table [betsi::table::query $set $quantity $vgs $vds $celsius]
-      set ref [dict get $reference $quantity]
-      lappend records [dict create table [name $flavour $polarity $nfin $celsius] quantity $quantity \
-        vgs $vgs vds $vds value $table reference $ref error [error_pct $table $ref]]
-    }
-  }
-  return $records
-}
-
-# The record with the largest error; the first of equals
-proc betsi::devices::worst {records} {
-  return [betsi::worst $records playback]
-}
-
 # A device or one of its quantities that missed its playback bound is held back from every
 # use. It stands in signoff/pending as betsi:devices/NAME or betsi:devices/NAME/QUANTITY, with
 # its measured error as the reason.
@@ -555,29 +401,4 @@ proc betsi::devices::withheld {pending} {
     dict lappend found $device [expr {$quantity eq "" ? "all" : $quantity}]
   }
   return $found
-}
-
-proc betsi::devices::playback {kind flavours nfins folder header netlist celsius {withheld {}}} {
-  set sets [dict create]
-  set keys [dict create]
-  set members [members $flavours $nfins]
-  if {abs([header_temperature $header] - $celsius) > 1e-9} {
-    error "the header sets .temp [header_temperature $header], and the corner is at $celsius C"
-  }
-  foreach member $members {
-    set held [expr {[dict exists $withheld [name {*}$member]] ? [dict get $withheld [name {*}$member]] : {}}]
-    if {"all" in $held} {
-      continue
-    }
-    set id [join $member /]
-    dict set sets $id [betsi::table::load $folder {*}$member "" $held]
-    dict set keys $id [betsi::spice::job {*}[check_deck $kind {*}$member $header $netlist]]
-  }
-  betsi::spice::run_jobs $kind
-  set records {}
-  dict for {id key} $keys {
-    lassign [split $id /] flavour polarity nfin
-    lappend records {*}[compare $kind [dict get $sets $id] $flavour $polarity $nfin $celsius [betsi::spice::results $key]]
-  }
-  return $records
 }

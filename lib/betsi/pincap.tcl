@@ -8,11 +8,7 @@ namespace eval betsi::pincap {
   # A table coordinate at most this far beyond the tables' bias range (a stack node microvolts
   # past its rail) is read at the end of the range; one further out lies outside the table and fails.
   variable edge_slack 0.001
-  # The reference: the pin ramps up, holds, ramps down and holds; one ammeter per instance.
-  # It reads charge, not edge times, so its step is a fixed share of the ramp.
-  variable ramp 1e-9
-  variable hold 1e-9
-  variable max_step 1e-11
+  variable timing [dict create seconds 0.0 records 0]
 }
 
 proc betsi::pincap::fmt {value} {
@@ -541,8 +537,16 @@ proc betsi::pincap::cell_method {ctx base parsed sets cases key} {
   return $found
 }
 
-# The pin capacitance of cells by the method, a record per pin, side state and edge
+# What the method reads: the corner, the models and the folders of the netlists and tables
+proc betsi::pincap::context {flavour vdd celsius build} {
+  return [dict create flavour $flavour vdd $vdd temp $celsius models [betsi::kit::model_card] \
+    netlists [file join $build netlists $flavour] tables [file join $build devices]]
+}
+
+# The pin capacitance of cells by the method, a record per pin, side state and edge. timing
+# holds the method's own time and count of pins and edges, runs and table loads aside.
 proc betsi::pincap::capacitances {ctx bases} {
+  variable timing
   set work {}
   set sets {}
   foreach base $bases {
@@ -553,123 +557,13 @@ proc betsi::pincap::capacitances {ctx bases} {
   }
   betsi::spice::run_jobs pincap
   set found {}
+  set started [clock microseconds]
   foreach entry $work {
     lassign $entry base parsed cases key
     lappend found {*}[cell_method $ctx $base $parsed $sets $cases $key]
   }
+  set timing [dict create seconds [expr {([clock microseconds] - $started) * 1e-6}] records [llength $found]]
   return $found
-}
-
-# Reference: ngspice charge over swing
-
-proc betsi::pincap::times {} {
-  variable ramp
-  variable hold
-  set t1 $hold
-  set t2 [expr {$t1 + $ramp}]
-  set t3 [expr {$t2 + $hold}]
-  set t4 [expr {$t3 + $ramp}]
-  set t5 [expr {$t4 + $hold}]
-  return [list $t1 $t2 $t3 $t4 $t5]
-}
-
-# One transient per cell from the header and netlist that signoff gives: every case on its own
-# instance behind its own ammeter, all driven by one ramp up and down
-proc betsi::pincap::reference_parts {header netlist cell base vdd celsius} {
-  variable max_step
-  set files [betsi::spice::included $netlist]
-  set text [join [lmap path $files {betsi::spice::read_file $path}] \n]
-  if {[catch {parse $text $cell} parsed]} {
-    error "$netlist: $parsed"
-  }
-  set cases [cases $base]
-  set instances {}
-  set measures {}
-  set names {}
-  lassign [times] t1 t2 t3 t4 t5
-  set n 0
-  foreach case $cases {
-    incr n
-    lappend instances "vp$n in p$n 0" [instance $parsed $base $n $case p$n]
-    lappend measures "meas tran q_rise_$n integ i(vp$n) from=[fmt $t1] to=[fmt $t3]" \
-      "meas tran q_fall_$n integ i(vp$n) from=[fmt $t3] to=[fmt $t5]"
-    lappend names q_rise_$n q_fall_$n
-  }
-  set points [concat {0 0} [betsi::charz::ramp_points $t1 [expr {$t2 - $t1}] 0 $vdd] \
-    [betsi::charz::ramp_points $t3 [expr {$t4 - $t3}] $vdd 0] [list $t5 0]]
-  set pwl [join [lmap value $points {fmt $value}]]
-  set deck [betsi::spice::render pincap_ref.sp [list title "charge over swing of $cell at [fmt $vdd] V" \
-    header $header netlist $netlist vdd [fmt $vdd] pwl $pwl instances [join $instances \n] \
-    step [fmt $max_step] stop [fmt $t5] max_step [fmt $max_step] measures [join $measures \n]]]
-  set meta [dict create temps [betsi::spice::deck_temperatures $celsius] measures $names]
-  set includes [lsort -unique [concat [betsi::spice::included $header] $files [betsi::kit::osdi]]]
-  return [list $deck $includes $meta $cases]
-}
-
-# Reference capacitances of the cases: charge into the pin over its swing, rising and falling
-proc betsi::pincap::reference_values {cell cases values vdd} {
-  set found {}
-  set n 0
-  foreach case $cases {
-    incr n
-    set rise [expr {[dict get $values q_rise_$n] / $vdd}]
-    set fall [expr {-[dict get $values q_fall_$n] / $vdd}]
-    foreach edge {rise fall} value [list $rise $fall] {
-      if {$value <= 0} {
-        error "$cell pin [lindex $case 0] takes [format %.4g [expr {$value * $vdd}]] C on a $edge of its input, against the input's sense"
-      }
-      dict set found [list [lindex $case 0] [state_text [lindex $case 1]] $edge] $value
-    }
-  }
-  return $found
-}
-
-# Liberty
-
-# rise_capacitance and fall_capacitance of every input pin of a cell in a library we wrote, in F
-proc betsi::pincap::liberty_caps {path cell} {
-  if {![file isfile $path]} {
-    error "no library $path"
-  }
-  set text [betsi::spice::read_file $path]
-  if {![regexp {capacitive_load_unit\s*\(\s*1\s*,\s*ff\s*\)} $text]} {
-    error "$path gives no capacitive_load_unit (1,ff)"
-  }
-  set found [dict create]
-  set in_cell 0
-  set pin ""
-  foreach line [split $text \n] {
-    if {[regexp {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} $line -> name]} {
-      set in_cell [expr {$name eq $cell}]
-      set pin ""
-      continue
-    }
-    if {!$in_cell} {
-      continue
-    }
-    if {[regexp {^\s*pin\s*\(\s*"?([^")\s]+)"?\s*\)} $line -> pin]} {
-      continue
-    }
-    if {$pin ne "" && [regexp {^\s*(rise|fall)_capacitance\s*:\s*(\S+?)\s*;} $line -> edge value]} {
-      if {![betsi::is_number $value]} {
-        error "$path: $cell pin $pin has the ${edge}_capacitance \"$value\""
-      }
-      dict set found $pin $edge [expr {$value * 1e-15}]
-    }
-  }
-  return $found
-}
-
-# Judging
-
-# The record with the largest error; the first of equals
-proc betsi::pincap::worst {records} {
-  return [betsi::worst $records pin]
-}
-
-# The records of pins not held back
-proc betsi::pincap::judged {records} {
-  return [lmap record $records {expr {[dict get $record withheld] ? [continue] : $record}}]
 }
 
 # A pin that missed its bound is held back from the predictors and the check. It stands in
@@ -690,43 +584,6 @@ proc betsi::pincap::withheld {pending} {
     lappend found [list $cell $pin]
   }
   return $found
-}
-
-# The pincap bench: the method against the reference for every case and edge of the cells
-proc betsi::pincap::check {ctx bases header netlist liberty withheld} {
-  set celsius [betsi::devices::header_temperature $header]
-  if {abs($celsius - [dict get $ctx temp]) > 1e-9} {
-    error "the header sets .temp $celsius, and the corner is at [dict get $ctx temp] C"
-  }
-  set vdd [dict get $ctx vdd]
-  set references {}
-  foreach base $bases {
-    set cell [betsi::kit::cell_name $base [dict get $ctx flavour]]
-    lassign [reference_parts $header $netlist $cell $base $vdd $celsius] deck includes meta cases
-    lappend references [list $base $cell $cases [betsi::spice::job $deck $includes $meta]]
-  }
-  set records [capacitances $ctx $bases]
-  set measured [dict create]
-  set written [dict create]
-  foreach entry $references {
-    lassign $entry base cell cases key
-    dict set measured $cell [reference_values $cell $cases [betsi::spice::results $key] $vdd]
-    dict set written $cell [liberty_caps $liberty $cell]
-  }
-  set out {}
-  foreach record $records {
-    set cell [dict get $record cell]
-    set pin [dict get $record pin]
-    set edge [dict get $record edge]
-    set reference [dict get $measured $cell [list $pin [dict get $record state] $edge]]
-    set lib [dict get $written $cell]
-    dict set record reference $reference
-    dict set record error [betsi::devices::error_pct [dict get $record total] $reference]
-    dict set record liberty [expr {[dict exists $lib $pin $edge] ? [dict get $lib $pin $edge] : "-"}]
-    dict set record withheld [expr {[list $cell $pin] in $withheld}]
-    lappend out $record
-  }
-  return $out
 }
 
 # A side state as Liberty writes it, or - for a pin with no side pins

@@ -32,10 +32,9 @@ foreach flavour {R L SL} {
     string cat ".include \"" [file join $build netlists $flavour [betsi::kit::cell_name $base $flavour].sp] "\""
   }]
   betsi::spice::write_file $netlist "* the cells of the run\n[join $includes \n]\n"
-  set ctx [dict create flavour $flavour vdd $vdd temp $celsius models [betsi::kit::model_card] \
-    netlists [file join $build netlists $flavour] tables [file join $build devices]]
+  set ctx [betsi::pincap::context $flavour $vdd $celsius $build]
   set started [clock milliseconds]
-  set records [betsi::pincap::check $ctx $bases $header $netlist [file join $build lib sample ${flavour}_tt.lib] {}]
+  set records [betsi::bench::pincap::check $ctx $bases $header $netlist [file join $build lib sample ${flavour}_tt.lib] {}]
   set counts $betsi::spice::counts
   puts [format "%s: %d pins and edges; %d ngspice runs, %.0f CPU s, %.0f s elapsed" $flavour [llength $records] \
     [dict get $counts run] [dict get $counts seconds] [expr {([clock milliseconds] - $started) / 1000.0}]]
@@ -50,7 +49,7 @@ foreach flavour {R L SL} {
   foreach base $bases {
     set cell [betsi::kit::cell_name $base $flavour]
     set mine [lmap record $records {expr {[dict get $record cell] eq $cell ? $record : [continue]}}]
-    set top [betsi::pincap::worst $mine]
+    set top [betsi::bench::pincap::worst $mine]
     lappend worst [format "%s %s: worst %.3f%% at pin %s (%s), %s input" $flavour $base [dict get $top error] \
       [dict get $top pin] [dict get $top state] [dict get $top edge]]
   }

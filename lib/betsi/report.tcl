@@ -1,0 +1,73 @@
+# Reports and tables of the steps: text only, after the runs
+
+namespace eval betsi::report {}
+
+# A library's report in Markdown
+proc betsi::report::library {ctx cells found counts elapsed bases} {
+  set lines {}
+  set tag [dict get $ctx flavour]_[dict get $ctx corner]
+  lappend lines "# $tag characterisation" ""
+  lappend lines "Run: [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S} -gmt 1] UTC on [info hostname], [exec nproc] cores, [betsi::spice::ngspice_version]."
+  lappend lines "Corner: [dict get $ctx vdd] V, [dict get $ctx temp] C. Characterised now: [join $bases {, }]."
+  lappend lines [format "Transients: %d simulated, %d from the cache; %d time points in those simulated; %.0f CPU s in %d jobs; %.0f s elapsed." \
+    [dict get $counts transients] [dict get $counts cached_transients] [dict get $counts points] [dict get $counts seconds] \
+    [dict get $counts run] $elapsed]
+  lappend lines "Grid: [dict get $found rounds] rounds of measured transients, [dict get $found reruns] points run again because their step was longer than their measured edges allow."
+  lappend lines ""
+  foreach note $betsi::spice::notes {
+    lappend lines "Note: $note." ""
+  }
+  lappend lines "| cell | arc | side states | grid (slew x load) | predicted midpoint error, slew / load |" "|---|---|---|---|---|"
+  dict for {base cell} $cells {
+    foreach arc [dict get $cell arcs] {
+      lassign [dict get $arc predicted] slew load
+      lappend lines [format "| %s | %s to %s, %s | %d | %d x %d | %.2f%% / %.2f%% |" $base [dict get $arc related] \
+        [dict get $arc pin] [dict get $arc sense] [dict get $arc states] [llength [dict get $arc slews]] \
+        [llength [dict get $arc loads]] [expr {100 * $slew}] [expr {100 * $load}]]
+    }
+  }
+  lappend lines "" "Stored operating point against a transient that solves its own (one point per cell characterised now):" ""
+  lappend lines "| cell | arc | table | own op (ps) | stored op (ps) |" "|---|---|---|---|---|"
+  foreach entry [dict get $found plain] {
+    lassign $entry base name key a b
+    lappend lines [format "| %s | %s | %s | %.4f | %.4f |" $base [lindex [split $name /] end] $key [expr {$a * 1e12}] [expr {$b * 1e12}]]
+  }
+  return [join $lines \n]\n
+}
+
+# Pin capacitance records as a tab-separated table, in fF
+proc betsi::report::pincap_lines {records} {
+  set lines [list [join {cell pin side_state edge method_fF devices_fF ground_fF coupling_fF reference_fF error_pct liberty_fF withheld} \t]]
+  foreach record $records {
+    set row [list [dict get $record cell] [dict get $record pin] [dict get $record state] [dict get $record edge]]
+    foreach key {total devices ground coupling} {
+      lappend row [format %.6f [expr {[dict get $record $key] * 1e15}]]
+    }
+    if {[dict exists $record reference]} {
+      set lib [dict get $record liberty]
+      lappend row [format %.6f [expr {[dict get $record reference] * 1e15}]] [format %.4f [dict get $record error]] \
+        [expr {$lib eq "-" ? "-" : [format %.6f [expr {$lib * 1e15}]]}] [dict get $record withheld]
+    } else {
+      lappend row - - - -
+    }
+    lappend lines [join $row \t]
+  }
+  return [join $lines \n]\n
+}
+
+# The bias sweep's extremes as a tab-separated table
+proc betsi::report::bias_lines {extremes} {
+  set lines [list [join {cell flavour lowest_vgs_V vgs_device vgs_vector vgs_vdd_V vgs_temp_C
+    highest_vds_V vds_device vds_vector vds_vdd_V vds_temp_C points off_axis} \t]]
+  foreach entry $extremes {
+    set row [list [dict get $entry base] [dict get $entry flavour]]
+    foreach {which key} {lowest vgs highest vds} {
+      set record [dict get $entry $which]
+      lappend row [format %.6f [dict get $record $key]] [dict get $record device] [dict get $record vector] \
+        [dict get $record vdd] [dict get $record temp]
+    }
+    lappend row [dict get $entry points] [dict get $entry off_axis]
+    lappend lines [join $row \t]
+  }
+  return [join $lines \n]\n
+}

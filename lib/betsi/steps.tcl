@@ -1,0 +1,170 @@
+# One procedure per command of bin/betsi, each taking the parsed options as a dict
+
+namespace eval betsi::steps {}
+
+proc betsi::steps::words {text} {
+  return [split [string map {, " "} $text]]
+}
+
+proc betsi::steps::load_cells {} {
+  betsi::cells::load [file join $betsi::root cells asap7.tcl]
+}
+
+proc betsi::steps::cell_list {set_name cells} {
+  set members [betsi::cells::members $set_name]
+  set bases [words $cells]
+  if {![llength $bases]} {
+    return $members
+  }
+  foreach base $bases {
+    if {$base ni $members} {
+      error "$base is not in the $set_name set ([join $members {, }])"
+    }
+  }
+  return $bases
+}
+
+proc betsi::steps::elapsed {started} {
+  return [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+proc betsi::steps::netlists {opts} {
+  load_cells
+  set bases [words [dict get $opts cells]]
+  if {![llength $bases]} {
+    set bases [expr {[dict get $opts set] ne "" ? [betsi::cells::members [dict get $opts set]] : [betsi::cells::names]}]
+  }
+  foreach base $bases {
+    betsi::cells::get $base
+  }
+  foreach flavour [words [dict get $opts flavours]] {
+    set folder [file join [dict get $opts build] netlists $flavour]
+    set written [betsi::kit::write_netlists [dict get $opts kit] $flavour $bases $folder]
+    puts "netlists $flavour: [llength $written] cells in $folder"
+  }
+}
+
+# A library per flavour and corner. Members not named by --cells are read back from their stored
+# tables; with --stale keep, stored tables made before a change of netlist, models, corner,
+# thresholds or code are read back too, and the library and its report say which.
+proc betsi::steps::liberty {opts} {
+  load_cells
+  set set_name [dict get $opts set]
+  set members [betsi::cells::members $set_name]
+  set bases [cell_list $set_name [dict get $opts cells]]
+  if {[dict get $opts stale] ni {again keep}} {
+    error "--stale is again or keep, not \"[dict get $opts stale]\""
+  }
+  set keep [expr {[dict get $opts stale] eq "keep"}]
+  set build [dict get $opts build]
+  betsi::spice::configure -build $build -cores [dict get $opts jobs]
+  set command "bin/betsi liberty --set $set_name"
+  foreach flavour [words [dict get $opts flavours]] {
+    foreach corner [words [dict get $opts corners]] {
+      set started [clock milliseconds]
+      betsi::spice::reset_step
+      set tag ${flavour}_$corner
+      set ctx [betsi::charz::context [dict get $opts kit] $flavour $corner [file join $build netlists $flavour]]
+      set library [betsi::charz::library $ctx [file join $build charz $set_name $tag] $members $bases $keep]
+      dict for {base reason} [dict get $library again] {
+        puts "liberty $tag: characterising $base again: $reason"
+      }
+      dict for {base reason} [dict get $library kept] {
+        set text "$base is read back from stored tables although $reason"
+        betsi::spice::note $text
+        puts "liberty $tag: $text"
+      }
+      set cells [dict get $library cells]
+      set found [dict get $library found]
+      set lib [file join $build lib $set_name $tag.lib]
+      betsi::liberty::write $lib $ctx $cells $command
+      set counts $betsi::spice::counts
+      set seconds [elapsed $started]
+      betsi::spice::write_file [file join $build lib $set_name $tag.md] \
+        [betsi::report::library $ctx $cells $found $counts $seconds [dict keys [dict get $found cells]]]
+      puts [format "liberty %s: %d transients simulated, %d from the cache, %.0f CPU s in %d jobs, %.0f s elapsed, %d time points; wrote %s" \
+        $tag [dict get $counts transients] [dict get $counts cached_transients] [dict get $counts seconds] \
+        [dict get $counts run] $seconds [dict get $counts points] $lib]
+      foreach note $betsi::spice::notes {
+        puts "liberty $tag: note: $note"
+      }
+    }
+  }
+}
+
+proc betsi::steps::devices {opts} {
+  set build [dict get $opts build]
+  betsi::spice::configure -build $build -cores [dict get $opts jobs]
+  betsi::spice::reset_step
+  set started [clock milliseconds]
+  set folder [file join $build devices]
+  set tables [betsi::devices::build [words [dict get $opts flavours]] [betsi::devices::nfins [dict get $opts set]] $folder]
+  set counts $betsi::spice::counts
+  puts [format "devices: %d tables in %s; %d ngspice sessions run, %d from the cache, %.1f CPU s, %.1f s elapsed" \
+    [llength $tables] $folder [dict get $counts run] [dict get $counts cached] [dict get $counts seconds] [elapsed $started]]
+}
+
+# Pin capacitance of the set's cells by the method, at the corners of the cell table
+proc betsi::steps::pincap {opts} {
+  load_cells
+  set bases [cell_list [dict get $opts set] [dict get $opts cells]]
+  set build [dict get $opts build]
+  betsi::spice::configure -build $build -cores [dict get $opts jobs]
+  foreach flavour [words [dict get $opts flavours]] {
+    foreach corner [words [dict get $opts corners]] {
+      betsi::spice::reset_step
+      set spec [betsi::cells::corner_spec $corner]
+      set ctx [betsi::pincap::context $flavour [dict get $spec vdd] [dict get $spec temp] $build]
+      set records [betsi::pincap::capacitances $ctx $bases]
+      set path [file join $build pincap [dict get $opts set] ${flavour}_$corner.tsv]
+      betsi::spice::write_file $path [betsi::report::pincap_lines $records]
+      set counts $betsi::spice::counts
+      puts [format "pincap %s_%s: %d pins and edges of %d cells; %d DC jobs run, %d from the cache; %.1f s in the method; wrote %s" \
+        $flavour $corner [llength $records] [llength $bases] [dict get $counts run] [dict get $counts cached] \
+        [dict get $betsi::pincap::timing seconds] $path]
+    }
+  }
+}
+
+# Every device's VGS and VDS in every input vector of the cells, at each supply and temperature
+proc betsi::steps::biases {opts} {
+  load_cells
+  set bases [words [dict get $opts cells]]
+  if {![llength $bases]} {
+    set bases [betsi::cells::names]
+  }
+  set build [dict get $opts build]
+  betsi::spice::configure -build $build -cores [dict get $opts jobs]
+  betsi::spice::reset_step
+  set started [clock milliseconds]
+  set extremes [betsi::pincap::extremes [betsi::pincap::sweep [words [dict get $opts flavours]] $bases \
+    [words [dict get $opts supplies]] [words [dict get $opts temps]] [file join $build netlists]]]
+  set path [file join $build biases lowest_vgs.tsv]
+  betsi::spice::write_file $path [betsi::report::bias_lines $extremes]
+  foreach entry $extremes {
+    set low [dict get $entry lowest]
+    set high [dict get $entry highest]
+    puts [format "biases %s_%s: lowest VGS %.4f V at %s (%s) %s V %s C; highest VDS %.4f V at %s (%s) %s V %s C; %d of %d off the tables' axes" \
+      [dict get $entry base] [dict get $entry flavour] [dict get $low vgs] [dict get $low device] [dict get $low vector] \
+      [dict get $low vdd] [dict get $low temp] [dict get $high vds] [dict get $high device] [dict get $high vector] \
+      [dict get $high vdd] [dict get $high temp] [dict get $entry off_axis] [dict get $entry points]]
+  }
+  set counts $betsi::spice::counts
+  puts [format "biases: %d operating-point jobs run, %d from the cache, %.1f CPU s, %.1f s elapsed; wrote %s" \
+    [dict get $counts run] [dict get $counts cached] [dict get $counts seconds] [elapsed $started] $path]
+  foreach note $betsi::spice::notes {
+    puts "biases: note: $note"
+  }
+}
+
+proc betsi::steps::pending_check {opts} {
+  set text [betsi::spice::read_file [file join $betsi::root signoff pending]]
+  set wrong [betsi::pending::faults $text [betsi::pending::configs [file join $betsi::root signoff]]]
+  foreach line $wrong {
+    puts stderr "pending: $line"
+  }
+  if {[llength $wrong]} {
+    error "[llength $wrong] of [llength [betsi::pending::rows $text]] rows break the rules"
+  }
+  puts "pending: [llength [betsi::pending::rows $text]] rows keep to the rules"
+}
