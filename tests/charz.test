@@ -129,6 +129,13 @@ test charz-5.2 {max_of of nothing is an error} -body {
   betsi::charz::max_of {}
 } -returnCodes error -result {no value to take the largest of}
 
+# FAx1's pin A has an arc to CON and one to SN, so its input charge is the larger of two arcs.
+test charz-5.3 {the input charge of a pin is its largest over arcs, unequal charges in both orders} -body {
+  set first {{A rise 2e-16} {A fall 1e-16} {B rise 1e-16}}
+  set second {{A rise 3e-16} {A fall 0.5e-16} {B rise 4e-16}}
+  list [betsi::charz::largest_charges [concat $first $second]] [betsi::charz::largest_charges [concat $second $first]]
+} -result {{A {rise 3e-16 fall 1e-16} B {rise 4e-16}} {A {rise 3e-16 fall 1e-16} B {rise 4e-16}}}
+
 test charz-5.3 {merged tables hold the slower side state at each point, where two states cross} -body {
   set done [dict create]
   foreach slew {1 2} {

@@ -413,6 +413,18 @@ proc betsi::charz::library {ctx folder members bases {keep 0}} {
   return [dict create cells $cells found $found again $again kept $kept]
 }
 
+# The largest charge of each pin and edge over entries {pin edge charge}, one per arc
+proc betsi::charz::largest_charges {entries} {
+  set charges [dict create]
+  foreach entry $entries {
+    lassign $entry pin in charge
+    if {![dict exists $charges $pin $in] || $charge > [dict get $charges $pin $in]} {
+      dict set charges $pin $in $charge
+    }
+  }
+  return $charges
+}
+
 # The probe: one transient per arc and side state at the slowest start point, its window doubled
 # until the output settles. Returns {arc name: [items]}, each item one side state with its settling time.
 proc betsi::charz::probe {ctx bases ops} {
@@ -738,7 +750,7 @@ proc betsi::charz::gather {ctx base arcs axes done op_key} {
   }
   lassign [start_grid $ctx $base] start_slews start_loads
   set found {}
-  set charges [dict create]
+  set charges {}
   dict for {name items} $arcs {
     if {![string match $base/* $name]} {
       continue
@@ -754,14 +766,11 @@ proc betsi::charz::gather {ctx base arcs axes done op_key} {
     set pin [dict get $arc related]
     set states [dict get $done $name [lindex $start_slews 2] [lindex $start_loads 0]]
     foreach in {rise fall} {
-      set charge [max_of [lmap state $states {dict get $state charge_$in}]]
-      if {![dict exists $charges $pin $in] || $charge > [dict get $charges $pin $in]} {
-        dict set charges $pin $in $charge
-      }
+      lappend charges [list $pin $in [max_of [lmap state $states {dict get $state charge_$in}]]]
     }
   }
   set pins [dict create]
-  dict for {pin both} $charges {
+  dict for {pin both} [largest_charges $charges] {
     dict set pins $pin [dict create rise [expr {[dict get $both rise] / [dict get $ctx vdd]}] \
       fall [expr {[dict get $both fall] / [dict get $ctx vdd]}]]
   }
