@@ -24,7 +24,7 @@ signoff simulates these same files (the `netlist` key in `signoff/sets/*.toml`),
 
 Every ngspice run goes through `lib/betsi/spice.tcl`. A deck is rendered from a template in `decks/` (`op.sp` for operating points, `arc.sp` for transients) by replacing its `@name@` tokens. A token left without a value, or a value for a token the template lacks, is an error.
 
-A job is a rendered deck together with what its run must show: the temperatures of its analyses, the measures it prints, the waves it writes and the files it keeps. Its cache key is the SHA-256 of the rendered deck, the job's description, the `sha256sum` digests of the model card, the netlist and the OSDI library, the digests of the code that builds, runs, measures or judges a run, and the ngspice version. The code is every module in `lib/betsi/`, every template in `decks/` and `bin/betsi`, except `kit.tcl`, `liberty.tcl` and `pending.tcl`. Those three reach a run only through files the key already holds by content (the netlists, and the header's thresholds in the job's description) or never touch one, and leaving them out lets the card-swap fault rebuild only the cell whose netlist it changes. A new module is in the key unless it is added to that list. The deck's include paths are hashed by file name and content, so a copy of the project in another folder (signoff builds its faults in one) still finds the runs it shares with the original. The parent process takes each file's digest with `sha256sum` once per step, because a pure-Tcl SHA-256 of the OSDI library alone takes seconds. The cache keeps measured figures and not waves, which is why the key holds the job's description and the code.
+A job is a rendered deck together with what its run must show: the temperatures of its analyses, the measures it prints, the waves it writes and the files it keeps. Its cache key is the SHA-256 of the rendered deck, the job's description, the `sha256sum` digests of the model card, the netlist and the OSDI library, the digests of the code that builds, runs, measures or judges a run, and the ngspice version. The code is every module in `lib/betsi/` and every template in `decks/`, except `kit.tcl`, `liberty.tcl`, `pending.tcl`, `table.tcl`, `pincap.tcl`, `report.tcl` and `steps.tcl`. Those reach a run only through files the key already holds by content (the netlists, and the header's thresholds in the job's description) or through the deck text alone, or never touch one, and leaving them out lets the card-swap fault rebuild only the cell whose netlist it changes. The signoff benches live in `lib/betsi/bench/`, one file per bench, and `bin/betsi` only parses options and calls one procedure per command, so neither is in the key: an edit to a bench or a report reruns nothing, while an edit to a measuring module such as `measure.tcl` misses the cache (`tests/spice.test` holds both lists). The job worker is `betsi::spice::run_job`, inside the key. A new module is in the key unless it is added to that list. The deck's include paths are hashed by file name and content, so a copy of the project in another folder (signoff builds its faults in one) still finds the runs it shares with the original. The parent process takes each file's digest with `sha256sum` once per step, because a pure-Tcl SHA-256 of the OSDI library alone takes seconds. The cache keeps measured figures and not waves, which is why the key holds the job's description and the code.
 
 | Folder | Contents |
 |---|---|
@@ -226,7 +226,7 @@ Once per cell, one transient started from the stored point is compared with one 
 
 ### Partial rebuilds
 
-`bin/betsi liberty --cells A,B` characterises the cells named and reads the other cells of the set back from `build/charz/<set>/<flavour>_<corner>/<cell>.tcl`. Each stored cell holds the keys of the jobs it came from and a stamp: the key of its operating-point job (which holds its netlist, the models, the corner and the code), with the thresholds, the header and the cell table's entry. A stored cell whose stamp no longer matches, or that is missing or unreadable, is characterised again in the same run, and the command says which and why.
+`bin/betsi liberty --cells A,B` characterises the cells named and reads the other cells of the set back from `build/charz/<set>/<flavour>_<corner>/<cell>.tcl`. Each stored cell holds the keys of the jobs it came from and a stamp: the key of its operating-point job (which holds its netlist, the models, the corner and the code), with the thresholds, the header and the cell table's entry. A stored cell whose stamp no longer matches, or that is missing or unreadable, is characterised again in the same run, and the command says which and why. With `--stale keep`, a stored cell whose stamp no longer matches is read back as it is, and the command, the library's header and its report name each such cell. The kelvin fault builds this way (`--cells INVx1 --stale keep`): its patch changes the simulation layer and so every stamp, yet only INVx1_R is characterised again, at 298.15 C. In runs of this session on the same machine, the fault's build took 738 transients and 115 CPU s by the job logs (118 s user and system time) when it remade the whole R library on the landed code (1a34c9f), and 129 transients and 11 CPU s (13 s) with INVx1_R alone.
 
 ### Pin capacitance and leakage
 
