@@ -1,7 +1,5 @@
 # Device table playback: cubic in VGS and VDS, cubic over 1/T between temperatures
 
-package require math::interpolate
-
 namespace eval betsi::table {
   variable quantities {id id_reduced gm_id gds cgs cgd cgg noise}
   variable logs {id id_reduced gds noise}
@@ -13,14 +11,127 @@ namespace eval betsi::table {
   # temperature and VDS row. A corner at VC between -0.15 and -0.1 V gives (-0.1 - VC) / 0.05,
   # so 0.95 catches any corner above -0.1475 V.
   variable slope_share 0.95
+  # columns of a dc table as the devices step writes them, which the quick reader expects
+  variable dc_columns {vgs vds id gm_id gds cgs cgd cgg igs igd igidl igisl}
+  # normalized path to {stamp table}
+  variable parsed
+  array set parsed {}
 }
 
 # Reading
 
+# A table file is parsed once per process. A file is parsed again when its size, times or inode
+# change, or when the limits that its checks read have changed.
 proc betsi::table::load_file {path} {
+  variable parsed
+  variable slope_share
   if {![file isfile $path]} {
     error "no device table $path"
   }
+  set key [file normalize $path]
+  file stat $key info
+  set stamp [list $info(dev) $info(ino) $info(size) $info(mtime) $info(ctime) \
+    $betsi::devices::floor $betsi::devices::current_vgs $slope_share]
+  if {[info exists parsed($key)] && [lindex $parsed($key) 0] eq $stamp} {
+    return [lindex $parsed($key) 1]
+  }
+  set table [from_text $path [read_table $path]]
+  set parsed($key) [list $stamp $table]
+  return $table
+}
+
+proc betsi::table::forget {} {
+  variable parsed
+  array unset parsed
+}
+
+# A pattern that matches a table file only if it is laid out as the devices step writes it and
+# every row holds one plain decimal number in each column ("-" for gm/ID). Every number it takes
+# is one that string is double takes, and finite.
+proc betsi::table::layout {} {
+  variable dc_columns
+  set number {(?:[-+]?(?:(?:[1-9][0-9]{0,19}|0)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE](?:-[0-9]{1,3}|\+?[0-9]{1,2}))?)}
+  set sections {}
+  foreach section {dc noise} columns [list $dc_columns {vgs vds noise}] {
+    set row [join [lmap column $columns {expr {$column eq "gm_id" ? "(?:$number|-)" : $number}}] {\t}]
+    lappend sections [string cat "table $section\\n" [join $columns {\t}] "\\n(?:$row\\n)*$row"]
+  }
+  return [string cat {^(?:# [!-~]+ [!-~]+\n|\n)*} [join $sections {\n}] {\n*$}]
+}
+
+namespace eval betsi::table {
+  variable layout [layout]
+}
+
+# Meta and sections of a table file. A section is its columns, its number of rows and a list of
+# values for each column.
+# A file that matches the layout is checked by that one match. Any other file is read line by
+# line, which finds the same files good and names the first bad line.
+proc betsi::table::read_table {path} {
+  variable layout
+  variable dc_columns
+  set handle [open $path]
+  fconfigure $handle -translation binary
+  set text [read $handle]
+  close $handle
+  if {![regexp $layout $text]} {
+    return [read_lines $path]
+  }
+  set lines [split $text \n]
+  set dc [lsearch -exact $lines "table dc"]
+  set noise [lsearch -exact -start $dc $lines "table noise"]
+  set end [llength $lines]
+  while {[lindex $lines $end-1] eq ""} {
+    incr end -1
+  }
+
+  # meta lines
+  set meta [dict create]
+  foreach line [lrange $lines 0 $dc-1] {
+    if {[regexp -nocase {\m(nan|inf(inity)?)\M} $line]} {
+      return [read_lines $path]
+    }
+    if {[regexp {^# (\S+) (\S+)$} $line -> key value]} {
+      dict set meta $key $value
+    }
+  }
+
+  set sections [dict create dc [dict create columns $dc_columns rows [expr {$noise - $dc - 2}] \
+    values [dc_values [lrange $lines $dc+2 $noise-1]]]]
+  set vgs {}
+  set vds {}
+  set noise_values {}
+  foreach {x y value} [split [join [lrange $lines $noise+2 $end-1] \t] \t] {
+    lappend vgs $x
+    lappend vds $y
+    lappend noise_values $value
+  }
+  dict set sections noise [dict create columns {vgs vds noise} rows [llength $vgs] \
+    values [dict create vgs $vgs vds $vds noise $noise_values]]
+  return [dict create meta $meta sections $sections]
+}
+
+# The columns that playback reads from the rows of a dc table in dc_columns order
+proc betsi::table::dc_values {lines} {
+  foreach name {vgs vds id gm_id gds cgs cgd cgg} {
+    set $name {}
+  }
+  foreach line $lines {
+    lassign [split $line \t] x y current ratio conductance source drain gate
+    lappend vgs $x
+    lappend vds $y
+    lappend id $current
+    lappend gm_id $ratio
+    lappend gds $conductance
+    lappend cgs $source
+    lappend cgd $drain
+    lappend cgg $gate
+  }
+  return [dict create vgs $vgs vds $vds id $id gm_id $gm_id gds $gds cgs $cgs cgd $cgd cgg $cgg]
+}
+
+# The same line by line
+proc betsi::table::read_lines {path} {
   set meta [dict create]
   set section ""
   array set columns {}
@@ -60,8 +171,9 @@ proc betsi::table::load_file {path} {
     if {[llength $fields] != [llength $columns($section)]} {
       error "$path line $number has [llength $fields] fields, not [llength $columns($section)]"
     }
+    # 1e999 reads as Inf too
     foreach value $fields column $columns($section) {
-      if {![string is double -strict $value] && !($value eq "-" && $column eq "gm_id")} {
+      if {($value ne "-" || $column ne "gm_id") && (![string is double -strict $value] || abs($value) == Inf)} {
         error "$path line $number holds \"$value\" for $column"
       }
     }
@@ -69,10 +181,29 @@ proc betsi::table::load_file {path} {
   }
   set sections [dict create]
   foreach section {dc noise} {
-    if {![info exists rows($section)] || ![llength $rows($section)]} {
+    if {![info exists rows($section)]} {
+      continue
+    }
+    set values [dict create]
+    set at 0
+    foreach column $columns($section) {
+      if {![dict exists $values $column]} {
+        dict set values $column [lsearch -all -inline -subindices -index $at $rows($section) *]
+      }
+      incr at
+    }
+    dict set sections $section [dict create columns $columns($section) rows [llength $rows($section)] values $values]
+  }
+  return [dict create meta $meta sections $sections]
+}
+
+proc betsi::table::from_text {path parsed} {
+  set meta [dict get $parsed meta]
+  set sections [dict get $parsed sections]
+  foreach section {dc noise} {
+    if {![dict exists $sections $section] || ![dict get $sections $section rows]} {
       error "$path holds no $section table"
     }
-    dict set sections $section [dict create columns $columns($section) rows $rows($section)]
   }
   foreach key {flavour polarity nfin temp noise_hz deck ngspice} {
     if {![dict exists $meta $key]} {
@@ -85,13 +216,12 @@ proc betsi::table::load_file {path} {
   set table $meta
   set vt [betsi::devices::thermal_voltage [dict get $meta temp]]
   dict set table vt $vt
-  set dc [grid $path [dict get $sections dc] {id gm_id gds cgs cgd cgg}]
-  dict set table dc $dc
+  dict set table dc [grid $path [dict get $sections dc] {id gm_id gds cgs cgd cgg}]
   dict set table noise [grid $path [dict get $sections noise] {noise}]
   return [transform $path $table]
 }
 
-# Rows to axes and one surface per column: surface(vds index)(vgs index)
+# Columns to axes and one surface per column: surface(vds index)(vgs index)
 proc betsi::table::grid {path section wanted} {
   set columns [dict get $section columns]
   foreach column [concat vgs vds $wanted] {
@@ -99,20 +229,69 @@ proc betsi::table::grid {path section wanted} {
       error "$path has no column $column"
     }
   }
-  set at_vgs [lsearch $columns vgs]
-  set at_vds [lsearch $columns vds]
+  set values [dict get $section values]
+  set axes [ordered_grid [dict get $values vgs] [dict get $values vds]]
+  if {![llength $axes]} {
+    return [grid_by_points $path $values $wanted]
+  }
+  lassign $axes vgs vds
+  set width [llength $vgs]
+  set found [dict create vgs $vgs vds $vds]
+  foreach column $wanted {
+    set surface {}
+    set all [dict get $values $column]
+    for {set start 0} {$start < [llength $all]} {incr start $width} {
+      lappend surface [lrange $all $start [expr {$start + $width - 1}]]
+    }
+    dict set found $column $surface
+  }
+  return $found
+}
+
+# The VGS and VDS axes when the rows run over VGS within VDS, both rising and written as the
+# axes print (format %.9g); otherwise nothing
+proc betsi::table::ordered_grid {xs ys} {
+  set width [lsearch -exact -not $ys [lindex $ys 0]]
+  if {$width < 0} {
+    set width [llength $ys]
+  }
+  if {[llength $ys] % $width} {
+    return {}
+  }
+  set vgs [lrange $xs 0 $width-1]
+  set vds {}
+  for {set start 0} {$start < [llength $ys]} {incr start $width} {
+    set last [expr {$start + $width - 1}]
+    set y [lindex $ys $start]
+    if {[lrange $xs $start $last] ne $vgs || [lsearch -exact -not [lrange $ys $start $last] $y] >= 0} {
+      return {}
+    }
+    lappend vds $y
+  }
+  foreach axis [list $vgs $vds] {
+    if {[lmap value $axis {format %.9g $value}] ne $axis || [lsort -real -unique $axis] ne $axis} {
+      return {}
+    }
+  }
+  return [list $vgs $vds]
+}
+
+# Any order of rows, each bias as it prints
+proc betsi::table::grid_by_points {path values wanted} {
   array set cells {}
   array set xs {}
   array set ys {}
-  foreach row [dict get $section rows] {
-    set x [format %.9g [lindex $row $at_vgs]]
-    set y [format %.9g [lindex $row $at_vds]]
+  set row 0
+  foreach x [dict get $values vgs] y [dict get $values vds] {
+    set x [format %.9g $x]
+    set y [format %.9g $y]
     if {[info exists cells($x,$y)]} {
       error "$path holds VGS = $x V, VDS = $y V twice"
     }
     set cells($x,$y) $row
     set xs($x) 1
     set ys($y) 1
+    incr row
   }
   set vgs [lsort -real [array names xs]]
   set vds [lsort -real [array names ys]]
@@ -121,12 +300,12 @@ proc betsi::table::grid {path section wanted} {
   }
   set found [dict create vgs $vgs vds $vds]
   foreach column $wanted {
-    set at [lsearch $columns $column]
+    set all [dict get $values $column]
     set surface {}
     foreach y $vds {
       set line {}
       foreach x $vgs {
-        lappend line [lindex $cells($x,$y) $at]
+        lappend line [lindex $all $cells($x,$y)]
       }
       lappend surface $line
     }
@@ -140,42 +319,47 @@ proc betsi::table::grid {path section wanted} {
 proc betsi::table::transform {path table} {
   set vt [dict get $table vt]
   set dc [dict get $table dc]
+  set vgs [dict get $dc vgs]
   set vds [dict get $dc vds]
   set reduced {}
+  set conductance {}
   foreach y $vds id_line [dict get $dc id] gds_line [dict get $dc gds] {
-    set line {}
-    foreach x [dict get $dc vgs] id $id_line gds $gds_line {
-      if {$gds <= 0} {
-        error "$path gives gds = $gds at VGS = $x V, VDS = $y V"
+    # log() fails below zero and gives -Inf at zero, which marks the row for the point by point check
+    if {[catch {lmap gds $gds_line {expr {log($gds)}}} logs] || [lsearch -exact -real $logs -Inf] >= 0} {
+      reduced_line $path $vgs $y $id_line $gds_line
+    }
+    if {$y == 0} {
+      if {[lsearch -exact -real -not $id_line 0] >= 0} {
+        reduced_line $path $vgs $y $id_line $gds_line
       }
-      if {$y == 0} {
-        if {$id != 0} {
-          error "$path gives ID = $id at VGS = $x V, VDS = 0"
-        }
-        lappend line [expr {log($gds * $vt)}]
-      } elseif {$id <= 0} {
-        error "$path gives ID = $id at VGS = $x V, VDS = $y V"
-      } else {
-        lappend line [expr {log($id / (1 - exp(-$y / $vt)))}]
+      set line [lmap gds $gds_line {expr {log($gds * $vt)}}]
+    } else {
+      set scale [expr {1 - exp(-$y / $vt)}]
+      if {[catch {lmap id $id_line {expr {log($id / $scale)}}} line] || [lsearch -exact -real $line -Inf] >= 0} {
+        reduced_line $path $vgs $y $id_line $gds_line
       }
     }
     lappend reduced $line
+    lappend conductance $logs
   }
-  dict set table surfaces id_reduced [dict create vgs [dict get $dc vgs] vds $vds values $reduced]
-  dict set table surfaces gds [dict create vgs [dict get $dc vgs] vds $vds values [logs $path [dict get $dc gds]]]
+  dict set table surfaces id_reduced [dict create vgs $vgs vds $vds values $reduced]
+  dict set table surfaces gds [dict create vgs $vgs vds $vds values $conductance]
   foreach {name what} {id_reduced "ln ID" gds "ln gds"} {
     check_floor $path [dict get $table surfaces $name] $what
   }
   foreach name {cgs cgd cgg} {
-    dict set table surfaces $name [dict create vgs [dict get $dc vgs] vds $vds values [dict get $dc $name]]
+    dict set table surfaces $name [dict create vgs $vgs vds $vds values [dict get $dc $name]]
   }
   set floor $betsi::devices::floor
   set first -1
   foreach line [dict get $dc gm_id] y $vds {
     set want [expr {$y < $floor - 1e-12 ? "-" : "number"}]
-    foreach value $line {
-      if {($value eq "-") != ($want eq "-")} {
-        error "$path gives gm/ID = $value at VDS = $y V; it is tabulated exactly from [format %g [expr {1000 * $floor}]] mV"
+    set wrong [expr {$want eq "-" ? [lsearch -exact -not $line -] : [lsearch -exact $line -]}]
+    if {$wrong >= 0} {
+      foreach value $line {
+        if {($value eq "-") != ($want eq "-")} {
+          error "$path gives gm/ID = $value at VDS = $y V; it is tabulated exactly from [format %g [expr {1000 * $floor}]] mV"
+        }
       }
     }
     if {$first < 0 && $want ne "-"} {
@@ -186,13 +370,29 @@ proc betsi::table::transform {path table} {
     error "$path holds no gm/ID value"
   }
   set rows [lrange [dict get $dc gm_id] $first end]
-  dict set table surfaces gm_id [dict create vgs [dict get $dc vgs] vds [lrange $vds $first end] values $rows]
+  dict set table surfaces gm_id [dict create vgs $vgs vds [lrange $vds $first end] values $rows]
   set noise [dict get $table noise]
   dict set table surfaces noise [dict create vgs [dict get $noise vgs] vds [dict get $noise vds] \
     values [logs $path [dict get $noise noise]]]
   dict unset table dc
   dict unset table noise
   return $table
+}
+
+# The first bad point of a current row, in the order of the row
+proc betsi::table::reduced_line {path vgs y id_line gds_line} {
+  foreach x $vgs id $id_line gds $gds_line {
+    if {$gds <= 0} {
+      error "$path gives gds = $gds at VGS = $x V, VDS = $y V"
+    }
+    if {$y == 0} {
+      if {$id != 0} {
+        error "$path gives ID = $id at VGS = $x V, VDS = 0"
+      }
+    } elseif {$id <= 0} {
+      error "$path gives ID = $id at VGS = $x V, VDS = $y V"
+    }
+  }
 }
 
 # The cubic just above current_vgs reaches down to the grid point below it, so that point must
@@ -224,14 +424,14 @@ proc betsi::table::check_floor {path surface what} {
 proc betsi::table::logs {path surface} {
   set out {}
   foreach line $surface {
-    set row {}
-    foreach value $line {
-      if {$value <= 0} {
-        error "$path holds $value where its log is tabulated"
+    if {[lindex [lsort -real $line] 0] <= 0} {
+      foreach value $line {
+        if {$value <= 0} {
+          error "$path holds $value where its log is tabulated"
+        }
       }
-      lappend row [expr {log($value)}]
     }
-    lappend out $row
+    lappend out [lmap value $line {expr {log($value)}}]
   }
   return $out
 }
@@ -275,58 +475,84 @@ proc betsi::table::from_tables {tables {withheld {}}} {
     }
   }
   set sorted [lsort -real -index 1 [lmap table $tables {list $table [dict get $table temp]}]]
-  return [dict create temps [lmap entry $sorted {lindex $entry 1}] tables [lmap entry $sorted {lindex $entry 0}] \
-    withheld $withheld]
+  set temps [lmap entry $sorted {lindex $entry 1}]
+  return [dict create temps $temps inverse [lmap celsius $temps {expr {1.0 / ($celsius + 273.15)}}] \
+    tables [lmap entry $sorted {lindex $entry 0}] withheld $withheld]
 }
 
 # Interpolation
 
-# Four points around x, fewer where the axis has fewer; x must lie on the axis
+# Four points around x, fewer where the axis has fewer; x must lie on the axis. A point inside
+# the axis away from its ends is settled first. The bounds are written out because Tcl's min()
+# and max() are procedures and cost more than the rest.
 proc betsi::table::stencil {axis x what} {
   variable slack
   set count [llength $axis]
+  set at [lsearch -sorted -real -bisect $axis $x]
+  if {$at >= 1 && $at <= $count - 3 && [lindex $axis $at] != $x} {
+    return [list [expr {$at - 1}] [expr {$at + 2}]]
+  }
   set low [lindex $axis 0]
   set high [lindex $axis end]
-  set span [expr {max(abs($low), abs($high), 1e-30)}]
+  set span [expr {abs($low) > abs($high) ? abs($low) : abs($high)}]
+  if {$span < 1e-30} {
+    set span 1e-30
+  }
   if {$x < $low - $slack * $span || $x > $high + $slack * $span} {
     error "$what = $x lies outside the table's $low to $high"
   }
-  set at [expr {max(0, min([lsearch -sorted -real -bisect $axis $x], $count - 2))}]
+  if {$at > $count - 2} {
+    set at [expr {$count - 2}]
+  }
+  if {$at < 0} {
+    set at 0
+  }
   if {$at > 0 && [lindex $axis $at] == $x} {
     incr at -1
   }
-  set first [expr {max(0, min($at - 1, $count - 4))}]
-  set last [expr {min($count - 1, $first + 3)}]
+  set first [expr {$at - 1 < $count - 4 ? $at - 1 : $count - 4}]
+  if {$first < 0} {
+    set first 0
+  }
+  set last [expr {$first + 3 < $count - 1 ? $first + 3 : $count - 1}]
   return [list $first $last]
 }
 
-# tcllib's Lagrange form serves for a four-point cubic on an uneven axis.
-proc betsi::table::cubic {xs ys x} {
-  set pairs {}
-  foreach a $xs b $ys {
-    lappend pairs $a $b
+# Lagrange weights of the points at x. A point of the axis gets exactly 1 and the others 0, so
+# the table's own value comes back there.
+proc betsi::table::weights {nodes x} {
+  if {[llength $nodes] == 4} {
+    lassign $nodes a b c d
+    set xa [expr {$x - $a}]
+    set xb [expr {$x - $b}]
+    set xc [expr {$x - $c}]
+    set xd [expr {$x - $d}]
+    return [list [expr {$xb * $xc * $xd / (($a - $b) * ($a - $c) * ($a - $d))}] \
+      [expr {$xa * $xc * $xd / (($b - $a) * ($b - $c) * ($b - $d))}] \
+      [expr {$xa * $xb * $xd / (($c - $a) * ($c - $b) * ($c - $d))}] \
+      [expr {$xa * $xb * $xc / (($d - $a) * ($d - $b) * ($d - $c))}]]
   }
-  if {[llength $xs] == 1} {
-    return [lindex $ys 0]
+  set found {}
+  set count [llength $nodes]
+  for {set i 0} {$i < $count} {incr i} {
+    set node [lindex $nodes $i]
+    set above 1.0
+    set below 1.0
+    for {set j 0} {$j < $count} {incr j} {
+      if {$j != $i} {
+        set other [lindex $nodes $j]
+        set above [expr {$above * ($x - $other)}]
+        set below [expr {$below * ($node - $other)}]
+      }
+    }
+    lappend found [expr {$above / $below}]
   }
-  return [math::interpolate::interp-lagrange $pairs $x]
-}
-
-# tcllib's interp-table is bilinear only, so the cubic runs along VGS and then along VDS.
-proc betsi::table::surface {surface vgs vds what} {
-  set xs [dict get $surface vgs]
-  set ys [dict get $surface vds]
-  lassign [stencil $xs $vgs "$what at VGS"] x0 x1
-  lassign [stencil $ys $vds "$what at VDS"] y0 y1
-  set column {}
-  foreach line [lrange [dict get $surface values] $y0 $y1] {
-    lappend column [cubic [lrange $xs $x0 $x1] [lrange $line $x0 $x1] $vgs]
-  }
-  return [cubic [lrange $ys $y0 $y1] $column $vds]
+  return $found
 }
 
 # A quantity at a bias and temperature: current, gds and capacitances from VDS = 0,
-# gm/ID and noise from their first tabulated VDS
+# gm/ID and noise from their first tabulated VDS. The temperature tables of a device share
+# their axes, so each axis's stencil and weights are worked out once a query.
 proc betsi::table::query {set quantity vgs vds celsius} {
   variable quantities
   variable logs
@@ -335,12 +561,16 @@ proc betsi::table::query {set quantity vgs vds celsius} {
   if {$quantity ni $quantities} {
     error "the device tables hold [join $quantities {, }], not $quantity"
   }
-  foreach {name value} [list VGS $vgs VDS $vds temperature $celsius] {
-    if {![betsi::is_number $value]} {
-      error "$name \"$value\" is not a number"
+  # Any finite number passes this; anything else is named by betsi::is_number.
+  if {[catch {expr {abs($vgs) + abs($vds) + abs($celsius) < Inf}} finite] || !$finite} {
+    foreach {name value} [list VGS $vgs VDS $vds temperature $celsius] {
+      if {![betsi::is_number $value]} {
+        error "$name \"$value\" is not a number"
+      }
     }
   }
-  if {$quantity in [dict get $set withheld] || ($quantity eq "id_reduced" && "id" in [dict get $set withheld])} {
+  set withheld [dict get $set withheld]
+  if {[llength $withheld] && ($quantity in $withheld || ($quantity eq "id_reduced" && "id" in $withheld))} {
     set table [lindex [dict get $set tables] 0]
     error "$quantity of [betsi::devices::name [dict get $table flavour] [dict get $table polarity] [dict get $table nfin]] is withheld after a playback miss"
   }
@@ -352,14 +582,47 @@ proc betsi::table::query {set quantity vgs vds celsius} {
   if {$quantity in {gm_id noise} && $vds < $betsi::devices::floor} {
     error "$quantity is not tabulated below VDS = [format %g [expr {1000 * $betsi::devices::floor}]] mV, and VDS = [format %g $vds] V was asked for"
   }
-  set temps [dict get $set temps]
-  set inverse [lmap t $temps {expr {1.0 / ($t + 273.15)}}]
-  lassign [stencil $temps $celsius temperature] t0 t1
-  set values {}
-  foreach table [lrange [dict get $set tables] $t0 $t1] {
-    lappend values [surface [dict get $table surfaces $source] $vgs $vds $quantity]
+
+  # temperature weights over 1/T
+  lassign [stencil [dict get $set temps] $celsius temperature] t0 t1
+  set over [weights [lrange [dict get $set inverse] $t0 $t1] [expr {1.0 / ($celsius + 273.15)}]]
+
+  # each table's surface at the VGS and VDS weights, most often four points by four
+  set xs ""
+  set ys ""
+  set value 0.0
+  foreach table [lrange [dict get $set tables] $t0 $t1] weight $over {
+    set surface [dict get $table surfaces $source]
+    if {[dict get $surface vgs] ne $xs} {
+      set xs [dict get $surface vgs]
+      lassign [stencil $xs $vgs "$quantity at VGS"] x0 x1
+      set across [weights [lrange $xs $x0 $x1] $vgs]
+      lassign $across a b c d
+      lassign [list $x0 [expr {$x0 + 1}] [expr {$x0 + 2}] [expr {$x0 + 3}]] i0 i1 i2 i3
+    }
+    if {[dict get $surface vds] ne $ys} {
+      set ys [dict get $surface vds]
+      lassign [stencil $ys $vds "$quantity at VDS"] y0 y1
+      set down [weights [lrange $ys $y0 $y1] $vds]
+    }
+    set sum 0.0
+    if {[llength $across] == 4} {
+      foreach line [lrange [dict get $surface values] $y0 $y1] share $down {
+        set sum [expr {$sum + $share * ($a * [lindex $line $i0] + $b * [lindex $line $i1]
+          + $c * [lindex $line $i2] + $d * [lindex $line $i3])}]
+      }
+    } else {
+      foreach line [lrange [dict get $surface values] $y0 $y1] share $down {
+        set row 0.0
+        foreach point [lrange $line $x0 $x1] part $across {
+          set row [expr {$row + $part * $point}]
+        }
+        set sum [expr {$sum + $share * $row}]
+      }
+    }
+    set value [expr {$value + $weight * $sum}]
   }
-  set value [cubic [lrange $inverse $t0 $t1] $values [expr {1.0 / ($celsius + 273.15)}]]
+
   if {$source in $logs} {
     set value [expr {exp($value)}]
   }
@@ -367,4 +630,85 @@ proc betsi::table::query {set quantity vgs vds celsius} {
     set value [expr {$value * (1 - exp(-$vds / [betsi::devices::thermal_voltage $celsius]))}]
   }
   return $value
+}
+
+# Benchmark
+
+# Figures of playback on a folder of table files: every file loaded and parsed afresh, every
+# device with all its temperatures loaded afresh, and a fixed list of count queries spread over
+# those devices
+proc betsi::table::benchmark {folder {count 2000}} {
+  variable quantities
+  variable currents
+  set paths [lsort [glob -nocomplain -directory $folder -type f *.tsv]]
+  if {![llength $paths]} {
+    error "no device tables in $folder"
+  }
+
+  # file loads
+  set spent 0
+  foreach path $paths {
+    forget
+    set started [clock microseconds]
+    load_file $path
+    incr spent [expr {[clock microseconds] - $started}]
+  }
+  set file_ms [expr {$spent / 1000.0 / [llength $paths]}]
+
+  # device loads
+  set devices {}
+  foreach path $paths {
+    if {[regexp {^(R|L|SL)_(n|p)_f([0-9]+)_} [file tail $path] -> flavour polarity nfin]
+        && [list $flavour $polarity $nfin] ni $devices} {
+      lappend devices [list $flavour $polarity $nfin]
+    }
+  }
+  set sets {}
+  set spent 0
+  foreach device $devices {
+    forget
+    set started [clock microseconds]
+    lappend sets [load $folder {*}$device "" {}]
+    incr spent [expr {[clock microseconds] - $started}]
+  }
+  if {![llength $sets]} {
+    error "no device in $folder has its tables named flavour_polarity_fN_TC.tsv"
+  }
+  set device_ms [expr {$spent / 1000.0 / [llength $sets]}]
+
+  # queries on fixed low-discrepancy points over each quantity's range
+  set queries {}
+  for {set k 0} {$k < $count} {incr k} {
+    set quantity [lindex $quantities [expr {$k % [llength $quantities]}]]
+    set low_vgs [expr {$quantity eq "noise" ? 0.0 : $quantity in $currents ? $betsi::devices::current_vgs : -0.9}]
+    set low_vds [expr {$quantity eq "noise" ? 0.05 : $quantity eq "gm_id" ? $betsi::devices::floor : 0.0}]
+    set vgs [expr {$low_vgs + (0.9 - $low_vgs) * fmod($k * 0.6180339887498949, 1.0)}]
+    set vds [expr {$low_vds + (0.9 - $low_vds) * fmod($k * 0.7548776662466927, 1.0)}]
+    set celsius [expr {125.0 * fmod($k * 0.5698402909980532, 1.0)}]
+    lappend queries [lindex $sets [expr {$k / [llength $quantities] % [llength $sets]}]] $quantity $vgs $vds $celsius
+  }
+  # Tcl converts a table value from text on its first use, so the first pass pays for the
+  # conversions and the second is the cost of the arithmetic alone.
+  set passes {}
+  foreach pass {first second} {
+    set started [clock microseconds]
+    foreach {set quantity vgs vds celsius} $queries {
+      query $set $quantity $vgs $vds $celsius
+    }
+    lappend passes [expr {double([clock microseconds] - $started) / $count}]
+  }
+  return [dict create files [llength $paths] file_ms $file_ms devices [llength $sets] device_ms $device_ms \
+    queries $count first_us [lindex $passes 0] query_us [lindex $passes 1]]
+}
+
+# The benchmark's figures as bin/betsi bench playback prints them
+proc betsi::table::benchmark_report {folder} {
+  set figures [benchmark $folder]
+  return [list \
+    [format "playback: %.0f us a query over %d queries" [dict get $figures query_us] [dict get $figures queries]] \
+    [format "playback: %.0f us a query over the same %d queries on their first pass" [dict get $figures first_us] \
+      [dict get $figures queries]] \
+    [format "playback: %.0f ms a load over %d table files" [dict get $figures file_ms] [dict get $figures files]] \
+    [format "playback: %.0f ms a device load over %d devices, all temperatures of each" \
+      [dict get $figures device_ms] [dict get $figures devices]]]
 }
