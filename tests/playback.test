@@ -274,7 +274,7 @@ test playback-1.2 {every surface differs at its eight corners, two axis ends eac
   set counts
 } -result {8 8 8 8 8 8 8}
 
-test playback-1.3 {the draw holds a few hundred points, with caps below -0.1 V and all in each last interval} -body {
+test playback-1.3 {the draw holds 261 points, some below -0.1 V and eight in the last interval of all three axes} -body {
   set low 0
   set count 0
   foreach point $points {
@@ -520,11 +520,11 @@ proc one_row_text {field} {
     "table noise" [join {vgs vds noise} \t] [join {0.1 0.2 1e-15} \t]] \n]\n
 }
 
-test playback-6.1 {the pattern takes the numbers that the devices step writes} -body {
-  lmap field {0 -0.9 0.0005 1.25074473e-05 3.31692162e-17 1e-05 .5 5. -0 1E+07} {
+test playback-6.1 {the pattern takes the numbers that the devices step writes, and 20 digits and e99 and e-999} -body {
+  lmap field {0 -0.9 0.0005 1.25074473e-05 3.31692162e-17 1e-05 .5 5. -0 1E+07 12345678901234567890 1e99 1e-999} {
     regexp $betsi::table::layout [one_row_text $field]
   }
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test playback-6.2 {every drawn field the pattern takes is a finite number} -body {
   expr {srand(31)}

@@ -40,6 +40,7 @@ proc betsi::table::load_file {path} {
   return $table
 }
 
+# Every parsed table dropped, so that the next load of each file parses it again
 proc betsi::table::forget {} {
   variable parsed
   array unset parsed
@@ -63,10 +64,10 @@ namespace eval betsi::table {
   variable layout [layout]
 }
 
-# Meta and sections of a table file. A section is its columns, its number of rows and a list of
-# values for each column.
-# A file that matches the layout is checked by that one match. Any other file is read line by
-# line, which finds the same files good and names the first bad line.
+# Meta and sections of a table file: each section's columns, its number of rows and a list of
+# values for each column. A file laid out as the worker writes it is checked by one match of the
+# layout pattern. Any other file is read line by line, which takes the same files as before and
+# names the first bad line of the others.
 proc betsi::table::read_table {path} {
   variable layout
   variable dc_columns
@@ -111,26 +112,30 @@ proc betsi::table::read_table {path} {
   return [dict create meta $meta sections $sections]
 }
 
-# The columns that playback reads from the rows of a dc table in dc_columns order
+# The columns that playback reads from the rows of a dc table in dc_columns order. The rows are
+# split 128 at a time, which is quicker than one by one or all at once.
 proc betsi::table::dc_values {lines} {
   foreach name {vgs vds id gm_id gds cgs cgd cgg} {
     set $name {}
   }
-  foreach line $lines {
-    lassign [split $line \t] x y current ratio conductance source drain gate
-    lappend vgs $x
-    lappend vds $y
-    lappend id $current
-    lappend gm_id $ratio
-    lappend gds $conductance
-    lappend cgs $source
-    lappend cgd $drain
-    lappend cgg $gate
+  set count [llength $lines]
+  for {set start 0} {$start < $count} {incr start 128} {
+    set block [split [join [lrange $lines $start [expr {$start + 127}]] \t] \t]
+    foreach {x y current ratio conductance source drain gate - - - -} $block {
+      lappend vgs $x
+      lappend vds $y
+      lappend id $current
+      lappend gm_id $ratio
+      lappend gds $conductance
+      lappend cgs $source
+      lappend cgd $drain
+      lappend cgg $gate
+    }
   }
   return [dict create vgs $vgs vds $vds id $id gm_id $gm_id gds $gds cgs $cgs cgd $cgd cgg $cgg]
 }
 
-# The same line by line
+# Line by line, for any layout and for a file that fails the pattern
 proc betsi::table::read_lines {path} {
   set meta [dict create]
   set section ""

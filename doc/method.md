@@ -65,9 +65,13 @@ signoff hands a bench its netlist as a file of `.include` lines. A bench that re
 
 A table file, `build/devices/<flavour>_<pol>_f<nfin>_<temp>C.tsv`, starts with comment lines that give the flavour, polarity, nfin, temperature, noise frequency, deck hash (the job's cache key) and ngspice version. Then come `table dc` and `table noise`, each a tab-separated header and its rows. The worker writes the file only from a run in which every sweep row lies on the grid and holds finite numbers, the current has the sign of the device's polarity, the current is above zero wherever VDS is, gds is positive, and the log gives the noise at every grid point exactly once. The card sets no noise parameters, so the noise is its default flicker and thermal noise. After the sweeps the deck runs `delete all`, because the sweeps' `save` list would otherwise leave the noise runs without output.
 
-Playback (`lib/betsi/table.tcl`) is a four-point cubic in VGS and then in VDS over the points around the query, shifted inward at the ends of an axis so that the first and last intervals are cubics too. Between temperatures it is the same cubic over 1/T through the table temperatures. We use tcllib's `math::interpolate::interp-lagrange` for each four-point cubic, since it takes an uneven axis. Current is played back in its reduced form and multiplied by 1 - exp(-VDS/VT) at the query's temperature, so it is exactly 0 at VDS = 0, and `id_reduced` gives the reduced value itself, gds0 * VT at VDS = 0. Current, gds and the capacitances answer from VDS = 0, gm/ID from 10 mV and noise from 50 mV, where its grid starts. A query below 10 mV of gm/ID or noise, or outside the tables in VGS, VDS or temperature, is an error.
+Playback (`lib/betsi/table.tcl`) is a four-point cubic in VGS and then in VDS over the points around the query, shifted inward at the ends of an axis so that the first and last intervals are cubics too. Between temperatures it is the same cubic over 1/T through the table temperatures. The four Lagrange weights of an axis depend only on the axis and the query point, so a query works them out once for VGS, VDS and 1/T (the four temperature tables of a device share their axes) and applies them to the stencil's 16 values in each table. A query at a grid point gets weights of exactly 1 and 0 and reads the table's own value. Current is played back in its reduced form and multiplied by 1 - exp(-VDS/VT) at the query's temperature, so it is exactly 0 at VDS = 0, and `id_reduced` gives the reduced value itself, gds0 * VT at VDS = 0. Current, gds and the capacitances answer from VDS = 0, gm/ID from 10 mV and noise from 50 mV, where its grid starts. A query below 10 mV of gm/ID or noise, or outside the tables in VGS, VDS or temperature, is an error.
 
 Off devices in the cells sit well below VGS = 0 (B2's PMOS in AOI22xp5_R reaches -0.657 V), so the DC table starts at -0.9 V, and the capacitances answer over the whole axis. Current, gm/ID and gds answer only from -0.1 V up (`current_vgs` in `lib/betsi/devices.tcl`). The channel current of every device has a floor below that, where `ids` stops depending on VGS, and in the sample's tables the corner into it (where the weak-inversion line through -0.1 and -0.09 V meets the current at -0.9 V) lies between -0.18 V (R NMOS, 0 C, VDS 0.5 mV) and -0.66 V (SL PMOS, 125 C, VDS 0.9 V). A cubic through four table points can't follow such a corner, so a query of current, gm/ID or gds below -0.1 V is an error that says so. A query at exactly -0.1 V reads the grid values, and one just above it uses the points from -0.15 V up. The loader makes sure that -0.15 V still lies on the weak-inversion line. In every VDS row the slope of ln ID (and of ln gds) from -0.15 to -0.1 V must be at least 0.95 of the slope from -0.1 to -0.09 V. The sample's tables give 0.99999 to 1.013, while a corner at VC between the two points gives (-0.1 - VC) / 0.05, so a card whose corner moves above -0.1475 V fails at load. Should the playback miss in some interval, that grid gains points. A temperature point added that way can never be 10, 50 or 100 C, the temperatures of the corners in `signoff/devices.limits.toml`, so a miss at 100 C would add 90 C, for example. No point has been added so far.
+
+A table file is parsed once per process and kept by its normalized path. It is parsed again when its size, modification or change time or inode differs from the kept one, so a table rebuilt in place is read afresh (the times have a resolution of one second, so a rewrite within the same second that keeps the size and the inode would be missed). A file laid out as the worker writes it is checked by one regular expression, which takes only plain decimal numbers of at most 20 integer digits and two-digit positive exponents, and only `-` in the gm/ID column. Any file that fails it is read line by line as before, which refuses the same files with the same messages and also reads other row orders and spellings. Values that Tcl reads as infinite (`1e999`) are refused as well.
+
+`bin/betsi bench playback [--tables DIR]` times the loads of every table file in the folder, the loads of every device with its four temperatures, and a fixed list of 2,000 queries spread over the quantities, the devices and the ranges of VGS, VDS and temperature. It is a benchmark and not a test, since its figures depend on the machine and its load. Three runs on the sample's 72 tables, on the 8-core 2.0 GHz build machine while other jobs ran on it (load average about 2, the benchmark included), gave 57 to 71 ms a file load, 220 to 248 ms a device load and 66 to 105 us a query. The list's first pass took 121 to 198 us a query, because Tcl converts each table value from text when a query first uses it. The previous loader and tcllib playback, timed by the same benchmark between those runs, took 225 to 282 ms, 779 to 1,071 ms and 557 to 654 us. The query is within a factor of two of the design's 50 us, and the load is about three times its 20 ms. Most of a load is spent making about 40,000 Tcl values from the text and taking the logarithm of about 10,000 currents and conductances, and we found no Tcl reader of this file layout that avoids either.
 
 A device or one quantity of it that misses its bound is withheld. It stands in `signoff/pending` as `betsi:devices/R_n_f3` or `betsi:devices/R_n_f3/noise` with its measured error, every query of it is refused, and the benches leave it out and judge the rest. No device is withheld now.
 
@@ -276,6 +280,7 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `tests/liberty.test` | tcltest | the writer's header, units, tables, `when` and `sdf_cond`, read back and read by OpenSTA |
 | `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%); below VGS = -0.1 V the capacitances only |
 | `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that every check point lies off the grids |
+| `tests/playback.test` | tcltest | playback on synthetic tables on the real bias grids and four temperatures, written by the test from smooth functions whose corners all differ, against the former tcllib Lagrange form at 261 fixed-seed points (every quantity, VGS below and above -0.1 V, VDS near each quantity's first row, the last interval of every axis, temperatures off the grid) to 1e-9, grid points against the file's values, slack at the axis ends and refusals just past them, one parse per file and a new parse after a change of size or time, garbled, cut and reordered files, and the quick reader's pattern against `string is double` on 3,000 drawn fields |
 | `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good and broken inputs, and withheld devices |
 | `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
 | `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, the netlist reader's and sweep reader's refusals, the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
