@@ -168,3 +168,7 @@ proc betsi::steps::pending_check {opts} {
   }
   puts "pending: [llength [betsi::pending::rows $text]] rows keep to the rules"
 }
+
+proc betsi::steps::playback_benchmark {opts} {
+  puts [join [betsi::table::benchmark_report [dict get $opts tables]] \n]
+}
