@@ -552,13 +552,115 @@ test playback-6.3 {leading zeros, long integers and large exponents go to the li
   }
 } -result {0 0 0 0 0}
 
+# Runs of one temperature: after 64 queries of a quantity at a temperature, its rows are combined
+# over 1/T and kept, at a temperature off the grid and at a table's own
+
+test playback-2.7 {three passes over the draw at 50 C and at 75 C agree with the reference to 1e-9} -body {
+  set found {}
+  foreach celsius {50 75} {
+    set at_one [lmap point $points {lreplace $point 3 3 $celsius}]
+    set miss {}
+    foreach pass {1 2 3} {
+      lappend miss {*}[misses $at_one]
+    }
+    lappend found $celsius [llength $at_one] $miss
+  }
+  set found
+} -result {50 261 {} 75 261 {}}
+
+test playback-2.8 {a run of one temperature keeps combined rows, and only for that temperature} -body {
+  set set [betsi::table::load [file join $folder set] R n 1 $temperatures {}]
+  array unset betsi::table::collapsed
+  set betsi::table::kept(collapsed) 0
+  foreach k {1 2 3 4 5 6 7 8 9 10} {
+    foreach point $points {
+      lassign $point quantity g d
+      if {$quantity eq "cgg"} {
+        betsi::table::query $set cgg $g $d 50
+      }
+    }
+  }
+  set names [array names betsi::table::collapsed "[dict get $set id] *"]
+  list [expr {[llength $names] > 0}] [lsort -unique [lmap name $names {lrange $name 1 2}]]
+} -result {1 {{cgg 50}}}
+
+# Playback files
+
+proc surfaces_equal {a b} {
+  foreach name [dict keys [dict get $a surfaces]] {
+    foreach key {vgs vds} {
+      if {[dict get $a surfaces $name $key] ne [dict get $b surfaces $name $key]} {
+        return "$name $key"
+      }
+    }
+    foreach line [dict get $a surfaces $name values] other [dict get $b surfaces $name values] {
+      foreach x $line y $other {
+        if {$x != $y} {
+          return "$name $x $y"
+        }
+      }
+    }
+  }
+  return same
+}
+
+test playback-8.1 {a table loads from its playback file to the values of its text, with no parse} -body {
+  set path [write_lines [table_path played 75] $lines(75)]
+  betsi::table::forget
+  set text [betsi::table::load_file $path]
+  betsi::table::write_playback $path
+  betsi::table::forget
+  set reads [count_reads {
+    set played [betsi::table::load_file $path]
+  }]
+  list $reads [surfaces_equal $text $played] [expr {[dict remove $text surfaces] eq [dict remove $played surfaces]}] \
+    [near [betsi::table::query [betsi::table::from_tables [list $played]] gds 0.4321 0.3333 75] \
+      [betsi::table::query [betsi::table::from_tables [list $text]] gds 0.4321 0.3333 75] 1e-15]
+} -result {0 same 1 1}
+
+test playback-8.2 {a playback file made from an earlier text of its table is passed over} -body {
+  set path [write_lines [table_path stale 75] $lines(75)]
+  betsi::table::write_playback $path
+  set time [file mtime $path]
+  write_lines $path [scaled_cgg $lines(75) 2]
+  file mtime $path [expr {$time + 2}]
+  betsi::table::forget
+  set reads [count_reads {
+    set table [betsi::table::load_file $path]
+  }]
+  set scaled [lindex [dict get $table surfaces cgg values] 3 5]
+  set plain [lindex [dict get [betsi::table::from_text $path [betsi::table::read_table [write_lines [table_path plain 75] $lines(75)]]] surfaces cgg values] 3 5]
+  list $reads [near $scaled [expr {2 * $plain}] 1e-12]
+} -result {1 1}
+
+test playback-8.3 {a playback file cut short or with a garbled header fails} -body {
+  set path [write_lines [table_path cut 75] $lines(75)]
+  set play [betsi::table::write_playback $path]
+  set handle [open $play]
+  fconfigure $handle -translation binary
+  set bytes [read $handle]
+  close $handle
+  set found {}
+  foreach {name text} [list short [string range $bytes 0 end-8] header "betsi playback 1\n\{stamp\n"] {
+    set handle [open $play w]
+    fconfigure $handle -translation binary
+    puts -nonewline $handle $text
+    close $handle
+    betsi::table::forget
+    catch {betsi::table::load_file $path} message
+    lappend found $name [regsub {^\S+/} $message {}]
+  }
+  set found
+} -result {short {R_n_f1_75C.play holds 29157 values, and its header says 29158} header {R_n_f1_75C.play is not a playback file; remove it or run bin/betsi devices again}}
+
 # The benchmark
 
 test playback-7.1 {the benchmark reports loads and queries on a folder of tables} -body {
-  set figures [betsi::table::benchmark [file join $folder set] 40]
-  list [dict get $figures files] [dict get $figures devices] [dict get $figures queries] \
-    [expr {[dict get $figures query_us] > 0 && [dict get $figures file_ms] > 0}]
-} -result {4 1 40 1}
+  set figures [betsi::table::benchmark [file join $folder set] 4]
+  list [dict get $figures files] [dict get $figures from_playback] [dict get $figures devices] \
+    [expr {[dict get $figures queries] > 20}] [dict get $figures scattered] \
+    [expr {[dict get $figures query_us] > 0 && [dict get $figures file_ms] > 0 && [dict get $figures text_ms] > 0}]
+} -result {4 0 1 1 2000 1}
 
 test playback-7.2 {the benchmark of an empty folder fails} -body {
   file mkdir [file join $folder empty]

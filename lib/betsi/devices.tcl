@@ -376,8 +376,14 @@ proc betsi::devices::build {flavours nfins folder} {
     }
   }
   betsi::spice::run_jobs devices
+  # A table equal to the one in place is left alone, so that its playback file stays valid.
   dict for {table key} $keys {
-    file copy -force [betsi::spice::kept $key table.tsv] [file join $folder $table.tsv]
+    set source [betsi::spice::kept $key table.tsv]
+    set target [file join $folder $table.tsv]
+    if {![file isfile $target] || [file size $target] != [file size $source]
+        || [betsi::spice::read_file $target] ne [betsi::spice::read_file $source]} {
+      file copy -force $source $target
+    }
   }
   return [dict keys $keys]
 }

@@ -99,9 +99,17 @@ proc betsi::steps::devices {opts} {
   set started [clock milliseconds]
   set folder [file join $build devices]
   set tables [betsi::devices::build [words [dict get $opts flavours]] [betsi::devices::nfins [dict get $opts set]] $folder]
+  set written 0
+  foreach table $tables {
+    set path [file join $folder $table.tsv]
+    if {[catch {betsi::table::read_playback $path [betsi::table::file_stamp $path]} table] || $table eq ""} {
+      betsi::table::write_playback $path
+      incr written
+    }
+  }
   set counts $betsi::spice::counts
-  puts [format "devices: %d tables in %s; %d ngspice sessions run, %d from the cache, %.1f CPU s, %.1f s elapsed" \
-    [llength $tables] $folder [dict get $counts run] [dict get $counts cached] [dict get $counts seconds] [elapsed $started]]
+  puts [format "devices: %d tables in %s (%d playback files written); %d ngspice sessions run, %d from the cache, %.1f CPU s, %.1f s elapsed" \
+    [llength $tables] $folder $written [dict get $counts run] [dict get $counts cached] [dict get $counts seconds] [elapsed $started]]
 }
 
 # Pin capacitance of the set's cells by the method, at the corners of the cell table

@@ -16,6 +16,23 @@ namespace eval betsi::table {
   # normalized path to {stamp table}
   variable parsed
   array set parsed {}
+  # temperatures of a set and one asked for, to the weights over 1/T
+  variable over
+  array set over {}
+  # the last weights of each axis
+  variable last
+  array set last {}
+  # rows combined over temperature: "set quantity celsius row" to the row, and how often each
+  # "set quantity celsius" was asked for
+  variable collapsed
+  array set collapsed {}
+  variable asked
+  array set asked {}
+  # entries in each of those arrays, which array size would count one by one
+  variable kept
+  array set kept {asked 0 collapsed 0 over 0}
+  # sets made so far, which names each one in collapsed
+  variable sets 0
 }
 
 # Reading
@@ -29,15 +46,109 @@ proc betsi::table::load_file {path} {
     error "no device table $path"
   }
   set key [file normalize $path]
-  file stat $key info
-  set stamp [list $info(dev) $info(ino) $info(size) $info(mtime) $info(ctime) \
-    $betsi::devices::floor $betsi::devices::current_vgs $slope_share]
+  set stamp [file_stamp $key]
   if {[info exists parsed($key)] && [lindex $parsed($key) 0] eq $stamp} {
     return [lindex $parsed($key) 1]
   }
-  set table [from_text $path [read_table $path]]
+  set table [read_playback $path $stamp]
+  if {$table eq ""} {
+    set table [from_text $path [read_table $path]]
+  }
   set parsed($key) [list $stamp $table]
   return $table
+}
+
+# Playback files
+#
+# The devices step writes beside each table a playback file: one header line, a Tcl dict of the
+# table's meta, the stamp of the table file it was made from and the shape of each surface, then
+# the surfaces' values as little-endian doubles. Loading one takes a few milliseconds, against
+# tens for the table's text. A playback file whose stamp differs from the table's is not used.
+
+proc betsi::table::playback_path {path} {
+  return [file rootname $path].play
+}
+
+proc betsi::table::write_playback {path} {
+  if {![file isfile $path]} {
+    error "no device table $path"
+  }
+  set table [from_text $path [read_table $path]]
+  lassign [file_stamp $path] - ino size mtime - floor limit share
+  set stamp [list $ino $size $mtime $floor $limit $share]
+  set shapes {}
+  set values {}
+  dict for {name surface} [dict get $table surfaces] {
+    set xs [dict get $surface vgs]
+    set ys [dict get $surface vds]
+    lappend shapes [list $name $xs $ys]
+    foreach line [dict get $surface values] {
+      if {[llength $line] != [llength $xs]} {
+        error "$path: a row of $name has [llength $line] values, not [llength $xs]"
+      }
+      lappend values {*}$line
+    }
+  }
+  set header [dict create stamp $stamp meta [dict remove $table surfaces] shapes $shapes count [llength $values]]
+  set target [playback_path $path]
+  set handle [open $target.part w]
+  fconfigure $handle -translation binary
+  puts -nonewline $handle "betsi playback 1\n$header\n[binary format q* $values]"
+  close $handle
+  file rename -force $target.part $target
+  return $target
+}
+
+# The table from its playback file, or "" when there is none or it was made from another file
+proc betsi::table::read_playback {path stamp} {
+  set source [playback_path $path]
+  if {![file isfile $source]} {
+    return ""
+  }
+  # the two text lines by gets, so that the values stay bytes that binary scan reads directly
+  set handle [open $source]
+  fconfigure $handle -translation binary
+  gets $handle title
+  gets $handle header
+  set bytes [read $handle]
+  close $handle
+  if {$title ne "betsi playback 1" || [catch {dict size $header}]
+      || ![dict exists $header stamp] || ![dict exists $header meta] || ![dict exists $header shapes]
+      || ![dict exists $header count]} {
+    error "$source is not a playback file; remove it or run bin/betsi devices again"
+  }
+  lassign $stamp - ino size mtime - floor limit share
+  if {[dict get $header stamp] ne [list $ino $size $mtime $floor $limit $share]} {
+    return ""
+  }
+  set count [dict get $header count]
+  if {[string length $bytes] != 8 * $count || [binary scan $bytes q* values] != 1 || [llength $values] != $count} {
+    error "$source holds [format %g [expr {[string length $bytes] / 8.0}]] values, and its header says $count"
+  }
+  set table [dict get $header meta]
+  set at 0
+  foreach shape [dict get $header shapes] {
+    lassign $shape name xs ys
+    set width [llength $xs]
+    set rows {}
+    foreach y $ys {
+      lappend rows [lrange $values $at [expr {$at + $width - 1}]]
+      incr at $width
+    }
+    dict set table surfaces $name [dict create vgs $xs vds $ys values $rows]
+  }
+  if {$at != $count} {
+    error "$source holds $count values, and its surfaces take $at"
+  }
+  return $table
+}
+
+# What a load compares: the file's place, size and times, and the limits its checks read
+proc betsi::table::file_stamp {path} {
+  variable slope_share
+  file stat [file normalize $path] info
+  return [list $info(dev) $info(ino) $info(size) $info(mtime) $info(ctime) \
+    $betsi::devices::floor $betsi::devices::current_vgs $slope_share]
 }
 
 # Every parsed table dropped, so that the next load of each file parses it again
@@ -481,8 +592,51 @@ proc betsi::table::from_tables {tables {withheld {}}} {
   }
   set sorted [lsort -real -index 1 [lmap table $tables {list $table [dict get $table temp]}]]
   set temps [lmap entry $sorted {lindex $entry 1}]
-  return [dict create temps $temps inverse [lmap celsius $temps {expr {1.0 / ($celsius + 273.15)}}] \
-    tables [lmap entry $sorted {lindex $entry 0}] withheld $withheld]
+  set inverse [lmap celsius $temps {expr {1.0 / ($celsius + 273.15)}}]
+  set tables [lmap entry $sorted {lindex $entry 0}]
+  variable sets
+  set set [dict create id [incr sets] temps $temps inverse $inverse tables $tables withheld $withheld]
+  if {[llength $temps] >= 4} {
+    dict set set fast [fast_form $inverse $tables]
+  }
+  return $set
+}
+
+# Where every temperature shares a quantity's axes and each axis has four points or more, the
+# quantity's surfaces are kept side by side with the denominators of each stencil's Lagrange
+# weights, so that a query does its arithmetic inline.
+proc betsi::table::fast_form {inverse tables} {
+  set found [dict create temperature [denominators $inverse]]
+  foreach source [dict keys [dict get [lindex $tables 0] surfaces]] {
+    set first [dict get [lindex $tables 0] surfaces $source]
+    set xs [dict get $first vgs]
+    set ys [dict get $first vds]
+    if {[llength $xs] < 4 || [llength $ys] < 4} {
+      continue
+    }
+    set surfaces {}
+    foreach table $tables {
+      set surface [dict get $table surfaces $source]
+      if {[dict get $surface vgs] ne $xs || [dict get $surface vds] ne $ys} {
+        break
+      }
+      lappend surfaces [dict get $surface values]
+    }
+    if {[llength $surfaces] == [llength $tables]} {
+      dict set found $source [list $xs $ys [denominators $xs] [denominators $ys] $surfaces]
+    }
+  }
+  return $found
+}
+
+# For each stencil start k, the four products (xi - xj) over j != i of the points k to k + 3
+proc betsi::table::denominators {axis} {
+  set found {}
+  foreach a [lrange $axis 0 end-3] b [lrange $axis 1 end-2] c [lrange $axis 2 end-1] d [lrange $axis 3 end] {
+    lappend found [list [expr {($a - $b) * ($a - $c) * ($a - $d)}] [expr {($b - $a) * ($b - $c) * ($b - $d)}] \
+      [expr {($c - $a) * ($c - $b) * ($c - $d)}] [expr {($d - $a) * ($d - $b) * ($d - $c)}]]
+  }
+  return $found
 }
 
 # Interpolation
@@ -588,6 +742,162 @@ proc betsi::table::query {set quantity vgs vds celsius} {
     error "$quantity is not tabulated below VDS = [format %g [expr {1000 * $betsi::devices::floor}]] mV, and VDS = [format %g $vds] V was asked for"
   }
 
+  if {[dict exists $set fast $source]} {
+    set value [fast_query [dict get $set fast] $set $source $quantity $vgs $vds $celsius]
+  } else {
+    set value [general_query $set $source $quantity $vgs $vds $celsius]
+  }
+  if {$source in $logs} {
+    set value [expr {exp($value)}]
+  }
+  if {$quantity eq "id"} {
+    set value [expr {$value * (1 - exp(-$vds / [betsi::devices::thermal_voltage $celsius]))}]
+  }
+  return $value
+}
+
+# Four points by four by four temperatures, the same stencils as the general form's
+proc betsi::table::fast_query {fast set source quantity vgs vds celsius} {
+  variable collapsed
+  lassign [dict get $fast $source] xs ys xden yden surfaces
+  lassign [axis_weights $xs $xden $vgs VGS "$quantity at VGS"] x0 wa wb wc wd
+  lassign [axis_weights $ys $yden $vds VDS "$quantity at VDS"] y0 va vb vc vd
+  set x1 [expr {$x0 + 1}]
+  set x2 [expr {$x0 + 2}]
+  set x3 [expr {$x0 + 3}]
+
+  # A run asks for a few temperatures many times each. Once a quantity has been asked for 64 times
+  # at one temperature, its rows are combined over 1/T as they are needed and kept; before that,
+  # and for a temperature asked for once, the four temperatures are combined at the 16 points.
+  variable asked
+  variable kept
+  set stem "[dict get $set id] $source $celsius"
+  if {![info exists asked($stem)]} {
+    if {[incr kept(asked)] > 10000} {
+      array unset asked
+      set kept(asked) 1
+    }
+    set asked($stem) 0
+  }
+  if {[incr asked($stem)] <= 64} {
+    lassign [temperature_weights $set $celsius] t0 over
+    set value 0.0
+    foreach surface [lrange $surfaces $t0 $t0+3] weight $over {
+      if {$weight == 0} {
+        continue
+      }
+      lassign [lrange $surface $y0 $y0+3] r0 r1 r2 r3
+      set value [expr {$value + $weight * (
+        $va * ($wa * [lindex $r0 $x0] + $wb * [lindex $r0 $x1] + $wc * [lindex $r0 $x2] + $wd * [lindex $r0 $x3])
+        + $vb * ($wa * [lindex $r1 $x0] + $wb * [lindex $r1 $x1] + $wc * [lindex $r1 $x2] + $wd * [lindex $r1 $x3])
+        + $vc * ($wa * [lindex $r2 $x0] + $wb * [lindex $r2 $x1] + $wc * [lindex $r2 $x2] + $wd * [lindex $r2 $x3])
+        + $vd * ($wa * [lindex $r3 $x0] + $wb * [lindex $r3 $x1] + $wc * [lindex $r3 $x2] + $wd * [lindex $r3 $x3]))}]
+    }
+    return $value
+  }
+  set rows {}
+  for {set y $y0} {$y < $y0 + 4} {incr y} {
+    set key "$stem $y"
+    if {![info exists collapsed($key)]} {
+      if {[incr kept(collapsed)] > 100000} {
+        array unset collapsed
+        set kept(collapsed) 1
+      }
+      set collapsed($key) [collapse $set $surfaces $y $celsius]
+    }
+    lappend rows $collapsed($key)
+  }
+  lassign $rows r0 r1 r2 r3
+  return [expr {
+    $va * ($wa * [lindex $r0 $x0] + $wb * [lindex $r0 $x1] + $wc * [lindex $r0 $x2] + $wd * [lindex $r0 $x3])
+    + $vb * ($wa * [lindex $r1 $x0] + $wb * [lindex $r1 $x1] + $wc * [lindex $r1 $x2] + $wd * [lindex $r1 $x3])
+    + $vc * ($wa * [lindex $r2 $x0] + $wb * [lindex $r2 $x1] + $wc * [lindex $r2 $x2] + $wd * [lindex $r2 $x3])
+    + $vd * ($wa * [lindex $r3 $x0] + $wb * [lindex $r3 $x1] + $wc * [lindex $r3 $x2] + $wd * [lindex $r3 $x3])}]
+}
+
+# One row of a surface at a temperature: the cubic over 1/T at every VGS point. At a table's own
+# temperature it is that table's row.
+proc betsi::table::collapse {set surfaces y celsius} {
+  lassign [temperature_weights $set $celsius] t0 over
+  set rows {}
+  set weights {}
+  foreach surface [lrange $surfaces $t0 $t0+3] weight $over {
+    if {$weight != 0} {
+      lappend rows [lindex $surface $y]
+      lappend weights $weight
+    }
+  }
+  if {[llength $rows] == 1 && [lindex $weights 0] == 1} {
+    return [lindex $rows 0]
+  }
+  if {[llength $rows] == 4} {
+    lassign $rows s0 s1 s2 s3
+    lassign $weights w0 w1 w2 w3
+    return [lmap a $s0 b $s1 c $s2 d $s3 {expr {$w0 * $a + $w1 * $b + $w2 * $c + $w3 * $d}}]
+  }
+  set found [lmap value [lindex $rows 0] {expr {[lindex $weights 0] * $value}}]
+  foreach row [lrange $rows 1 end] weight [lrange $weights 1 end] {
+    set found [lmap sum $found value $row {expr {$sum + $weight * $value}}]
+  }
+  return $found
+}
+
+# The stencil's first point and its four weights on an axis. Callers ask for several quantities
+# at one bias in turn, so the last answer of each axis is kept.
+proc betsi::table::axis_weights {axis denominators x name what} {
+  variable last
+  if {[info exists last($name)] && [lindex $last($name) 0] == $x && [lindex $last($name) 1] eq $axis} {
+    return [lindex $last($name) 2]
+  }
+  set count [llength $axis]
+  set at [lsearch -sorted -real -bisect $axis $x]
+  if {$at >= 1 && $at <= $count - 3 && [lindex $axis $at] != $x} {
+    set first [expr {$at - 1}]
+  } else {
+    set first [lindex [stencil $axis $x $what] 0]
+  }
+  lassign [lrange $axis $first $first+3] a b c d
+  lassign [lindex $denominators $first] da db dc dd
+  set pa [expr {$x - $a}]
+  set pb [expr {$x - $b}]
+  set pc [expr {$x - $c}]
+  set pd [expr {$x - $d}]
+  set found [list $first [expr {$pb * $pc * $pd / $da}] [expr {$pa * $pc * $pd / $db}] \
+    [expr {$pa * $pb * $pd / $dc}] [expr {$pa * $pb * $pc / $dd}]]
+  set last($name) [list $x $axis $found]
+  return $found
+}
+
+# The first table and the four weights over 1/T at a temperature, kept for the temperatures asked
+# for, which are few in any one run
+proc betsi::table::temperature_weights {set celsius} {
+  variable over
+  variable kept
+  set key "[dict get $set temps] $celsius"
+  if {[info exists over($key)]} {
+    return $over($key)
+  }
+  set temps [dict get $set temps]
+  set t0 [lindex [stencil $temps $celsius temperature] 0]
+  set inverse [expr {1.0 / ($celsius + 273.15)}]
+  lassign [lrange [dict get $set inverse] $t0 $t0+3] a b c d
+  lassign [lindex [dict get $set fast temperature] $t0] da db dc dd
+  set pa [expr {$inverse - $a}]
+  set pb [expr {$inverse - $b}]
+  set pc [expr {$inverse - $c}]
+  set pd [expr {$inverse - $d}]
+  set found [list $t0 [list [expr {$pb * $pc * $pd / $da}] [expr {$pa * $pc * $pd / $db}] \
+    [expr {$pa * $pb * $pd / $dc}] [expr {$pa * $pb * $pc / $dd}]]]
+  if {[incr kept(over)] > 1000} {
+    array unset over
+    set kept(over) 1
+  }
+  set over($key) $found
+  return $found
+}
+
+# Any stencil: fewer than four temperatures or points on an axis, or axes that differ by temperature
+proc betsi::table::general_query {set source quantity vgs vds celsius} {
   # temperature weights over 1/T
   lassign [stencil [dict get $set temps] $celsius temperature] t0 t1
   set over [weights [lrange [dict get $set inverse] $t0 $t1] [expr {1.0 / ($celsius + 273.15)}]]
@@ -627,22 +937,18 @@ proc betsi::table::query {set quantity vgs vds celsius} {
     }
     set value [expr {$value + $weight * $sum}]
   }
-
-  if {$source in $logs} {
-    set value [expr {exp($value)}]
-  }
-  if {$quantity eq "id"} {
-    set value [expr {$value * (1 - exp(-$vds / [betsi::devices::thermal_voltage $celsius]))}]
-  }
   return $value
 }
 
 # Benchmark
 
-# Figures of playback on a folder of table files: every file loaded and parsed afresh, every
-# device with all its temperatures loaded afresh, and a fixed list of count queries spread over
-# those devices
-proc betsi::table::benchmark {folder {count 2000}} {
+# Figures of playback on a folder of table files: every file loaded afresh as a run loads it (from
+# its playback file where it has a valid one) and parsed afresh from its text, every device loaded
+# with all its temperatures, and two fixed lists of queries. The first asks as the study does: a
+# run works at one temperature (10, 50 and 100 C, where the benches check, and 25 and 125 C, where
+# the predictors work), and at each bias asks for every quantity that plays back there. The second
+# asks for one quantity at each point, each at a temperature of its own.
+proc betsi::table::benchmark {folder {points 40}} {
   variable quantities
   variable currents
   set paths [lsort [glob -nocomplain -directory $folder -type f *.tsv]]
@@ -650,15 +956,24 @@ proc betsi::table::benchmark {folder {count 2000}} {
     error "no device tables in $folder"
   }
 
-  # file loads
+  # file loads, and the text of each file parsed
   set spent 0
+  set parsed 0
+  set from_playback 0
   foreach path $paths {
     forget
     set started [clock microseconds]
     load_file $path
     incr spent [expr {[clock microseconds] - $started}]
+    if {![catch {read_playback $path [file_stamp $path]} table] && $table ne ""} {
+      incr from_playback
+    }
+    set started [clock microseconds]
+    from_text $path [read_table $path]
+    incr parsed [expr {[clock microseconds] - $started}]
   }
   set file_ms [expr {$spent / 1000.0 / [llength $paths]}]
+  set text_ms [expr {$parsed / 1000.0 / [llength $paths]}]
 
   # device loads
   set devices {}
@@ -681,9 +996,31 @@ proc betsi::table::benchmark {folder {count 2000}} {
   }
   set device_ms [expr {$spent / 1000.0 / [llength $sets]}]
 
-  # queries on fixed low-discrepancy points over each quantity's range
+  # the study's way: one temperature at a time, every quantity at each point
   set queries {}
-  for {set k 0} {$k < $count} {incr k} {
+  set k 0
+  foreach celsius {10 50 100 25 125} {
+    foreach set $sets {
+      for {set point 0} {$point < $points} {incr point} {
+        incr k
+        set vgs [expr {-0.9 + 1.8 * fmod($k * 0.6180339887498949, 1.0)}]
+        set vds [expr {0.9 * fmod($k * 0.7548776662466927, 1.0)}]
+        foreach quantity {id gm_id gds cgs cgd cgg noise} {
+          if {($quantity in $currents && $vgs < $betsi::devices::current_vgs)
+              || ($quantity in {gm_id noise} && $vds < $betsi::devices::floor)
+              || ($quantity eq "noise" && ($vgs < 0 || $vds < 0.05))} {
+            continue
+          }
+          lappend queries $set $quantity $vgs $vds $celsius
+        }
+      }
+    }
+  }
+  set study [timed $queries]
+
+  # one quantity a point, a temperature each
+  set queries {}
+  for {set k 0} {$k < 2000} {incr k} {
     set quantity [lindex $quantities [expr {$k % [llength $quantities]}]]
     set low_vgs [expr {$quantity eq "noise" ? 0.0 : $quantity in $currents ? $betsi::devices::current_vgs : -0.9}]
     set low_vds [expr {$quantity eq "noise" ? 0.05 : $quantity eq "gm_id" ? $betsi::devices::floor : 0.0}]
@@ -692,28 +1029,34 @@ proc betsi::table::benchmark {folder {count 2000}} {
     set celsius [expr {125.0 * fmod($k * 0.5698402909980532, 1.0)}]
     lappend queries [lindex $sets [expr {$k / [llength $quantities] % [llength $sets]}]] $quantity $vgs $vds $celsius
   }
-  # Tcl converts a table value from text on its first use, so the first pass pays for the
-  # conversions and the second is the cost of the arithmetic alone.
-  set passes {}
-  foreach pass {first second} {
-    set started [clock microseconds]
-    foreach {set quantity vgs vds celsius} $queries {
-      query $set $quantity $vgs $vds $celsius
-    }
-    lappend passes [expr {double([clock microseconds] - $started) / $count}]
+  set scattered [timed $queries]
+
+  return [dict create files [llength $paths] from_playback $from_playback file_ms $file_ms text_ms $text_ms \
+    devices [llength $sets] device_ms $device_ms queries [lindex $study 0] query_us [lindex $study 1] \
+    scattered [lindex $scattered 0] scattered_us [lindex $scattered 1]]
+}
+
+# The count of queries {set quantity vgs vds celsius ...} and their mean time in us
+proc betsi::table::timed {queries} {
+  set count [expr {[llength $queries] / 5}]
+  set started [clock microseconds]
+  foreach {set quantity vgs vds celsius} $queries {
+    query $set $quantity $vgs $vds $celsius
   }
-  return [dict create files [llength $paths] file_ms $file_ms devices [llength $sets] device_ms $device_ms \
-    queries $count first_us [lindex $passes 0] query_us [lindex $passes 1]]
+  return [list $count [expr {double([clock microseconds] - $started) / $count}]]
 }
 
 # The benchmark's figures as bin/betsi bench playback prints them
 proc betsi::table::benchmark_report {folder} {
   set figures [benchmark $folder]
   return [list \
-    [format "playback: %.0f us a query over %d queries" [dict get $figures query_us] [dict get $figures queries]] \
-    [format "playback: %.0f us a query over the same %d queries on their first pass" [dict get $figures first_us] \
-      [dict get $figures queries]] \
-    [format "playback: %.0f ms a load over %d table files" [dict get $figures file_ms] [dict get $figures files]] \
+    [format "playback: %.0f us a query over %d queries, one temperature at a time and every quantity at each bias" \
+      [dict get $figures query_us] [dict get $figures queries]] \
+    [format "playback: %.0f us a query over %d queries, one quantity at each bias and a temperature of its own" \
+      [dict get $figures scattered_us] [dict get $figures scattered]] \
+    [format "playback: %.0f ms a load over %d table files (%d from their playback files)" [dict get $figures file_ms] \
+      [dict get $figures files] [dict get $figures from_playback]] \
+    [format "playback: %.0f ms to parse a table file's text" [dict get $figures text_ms]] \
     [format "playback: %.0f ms a device load over %d devices, all temperatures of each" \
       [dict get $figures device_ms] [dict get $figures devices]]]
 }
