@@ -52,12 +52,26 @@ it, and that part stands in ``signoff/pending`` until it is built.
        about 328 C, ngspice finds no operating point, and the fault's build
        fails, which signoff does not count as a catch.
      - high
-     - The kelvin fault rebuilds the R library at tt only, which runs at
-       298.15 C where the cards still simulate, and must fail ``arcs`` of
-       ``R.toml``.
+     - The kelvin fault rebuilds INVx1_R at tt only (``bin/betsi liberty
+       --cells INVx1 --stale keep``, which reads the other cells back from
+       their stored tables although the patch changed their stamps), which
+       runs at 298.15 C where the cards still simulate, and must fail
+       ``arcs`` of ``R.toml``. A reviewer's probe found that the catch rests
+       on the slew tables, which move by 23% to 73% at 298.15 C, while delays
+       near the table's diagonal move by less than 1%. In our run of the
+       fault on this repair (signoff R-sample, 2026-12-20) 9 of INVx1_R's 13
+       ``arcs`` items failed: four slews (+22.9% to +33.1%), three delays away
+       from the diagonal (+14.0% at 10 ps and 46 fF, -13.5% and -15.6%) and
+       two leakage states (46,000 and 196,000 pW written against 35 and
+       39 pW). One delay item passed. The catch therefore does not rest on the
+       slews alone in signoff's own items, but a fault that moved only the
+       delays near the diagonal would not be seen.
      - The kelvin ``[[fault]]`` in ``signoff/R.toml`` with the patch
        ``tests/faults/kelvin.patch``. Its build's report states that
-       298.15 C lies outside -40 C to 125 C and extrapolates the models.
+       298.15 C lies outside -40 C to 125 C and extrapolates the models,
+       and names the two cells read back. Its build took 129 transients and
+       11 CPU s by the job logs, against 738 and 115 s when it remade the
+       whole R library (same machine, 2026-12-20).
        ``tests/spice.test`` runs a deck at 398.15 C and shows that it is a
        failed run with no cache entry.
    * - 4\. One configuration name for two sets
@@ -129,7 +143,7 @@ it, and that part stands in ``signoff/pending`` until it is built.
      - high
      - The budget is counted in transients and includes signoff and each
        fault's build. Each fault rebuilds only what it must fail (the card swap
-       NAND3xp33_R at tt, the kelvin fault the R library at tt). ``.ci/run``
+       NAND3xp33_R's netlist, the kelvin fault INVx1_R at tt). ``.ci/run``
        prints ``nproc``, the elapsed time of each part and the transients of
        the sample libraries. A run of ``.ci/run`` on a clean clone on
        2026-12-19, held to 2 cores with ``taskset``, simulated 1,515
@@ -566,8 +580,12 @@ it, and that part stands in ``signoff/pending`` until it is built.
        cache key, which hashes every module of ``lib/betsi/``, so an edit to
        a bench's report would rerun every device table and transient.
      - low
-     - The benches live in ``lib/betsi/bench/``, outside the key.
-     - Not built yet. It belongs to the next repair, which moves the benches
-       out of ``bin/betsi``, with a test that a bench edit leaves a job's key
-       unchanged and a measuring edit changes it. Listed as
-       ``betsi:bench/folder``.
+     - The benches live in ``lib/betsi/bench/`` (``common.tcl``, ``lut.tcl``,
+       ``noise.tcl``, ``pincap.tcl``), outside the key, and ``bin/betsi`` only
+       parses options and calls one procedure per command, so it is outside
+       the key too. Reports and the commands' sequencing moved to
+       ``report.tcl`` and ``steps.tcl``, which are outside the key as well.
+     - ``tests/spice.test`` (4.5): one more line in any bench file,
+       ``bin/betsi``, ``report.tcl`` or ``steps.tcl`` leaves a job's key
+       unchanged, and one more line in ``measure.tcl`` or a new module
+       changes it; 4.3 holds every module in the key.

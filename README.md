@@ -7,12 +7,12 @@ The flow is a chain of steps, each reading the previous step's files under `buil
 | Step | Command | Writes |
 |---|---|---|
 | netlists | `bin/betsi netlists` | `build/netlists/<flavour>/<cell>.sp`: the cell and its `PM_*` parasitics from the kit `.sp`, devices renamed for OSDI, resistors below 1 mOhm raised to 1 mOhm |
-| devices | `bin/betsi devices --set sample\|full` | `build/devices/<flavour>_<pol>_f<nfin>_<temp>C.tsv` for nfin 1 to 3 (sample) or 1 to 4 (full) at 0, 25, 75 and 125 C, and the device netlist `build/devices/devices.sp` |
+| devices | `bin/betsi devices --set sample\|full` | `build/devices/<flavour>_<pol>_f<nfin>_<temp>C.tsv` for nfin 1 to 3 (sample) or 1 to 4 (full) at 0, 25, 75 and 125 C, a playback file (`.play`) beside each, and the device netlist `build/devices/devices.sp` |
 | liberty | `bin/betsi liberty --set sample\|full` | `build/lib/<set>/<flavour>_<corner>.lib` and a short report beside it |
 | pincap | `bin/betsi pincap --set sample\|full` | `build/pincap/<set>/<flavour>_<corner>.tsv`: each input pin's capacitance by side state and edge, split into devices, layout to ground and coupling |
 | biases | `bin/betsi biases` | `build/biases/lowest_vgs.tsv`: per cell and flavour, the lowest VGS and highest VDS of any device over every input vector, at 0.25, 0.7 and 0.85 V and 25 and 125 C |
 
-Every ngspice run goes through `lib/betsi/spice.tcl`. A deck is rendered from a template in `decks/`, and its results are cached under a SHA-256 key of the deck, the digests of the model card, netlist and OSDI library, the ngspice version and the code that builds, runs, measures or judges a run. Jobs run through GNU parallel, one run folder and one ngspice thread each. A run that fails (an error line, a missing measure, a temperature in the log other than the one asked for) is never cached and stops the step with its deck and log named. The characteriser solves one operating point per cell, input vector and corner, starts every transient from it, and runs both edges of an arc in one transient on a 7 by 7 grid of slew and load that is refined where the tables bend. Each transient's largest time step is 1/40 of the fastest output edge it must resolve, and is checked against the edges it measured; every input ramp is written as 20 equal PWL segments, on whose vertices ngspice steps. `bin/betsi liberty --cells A,B` characterises those cells and reads the rest of the set back from `build/charz/`, characterising again any stored cell whose netlist, models, corner or code has changed since. `doc/method.md` gives the method and `doc/design_review.rst` the review findings and what was done about each.
+Every ngspice run goes through `lib/betsi/spice.tcl`. A deck is rendered from a template in `decks/`, and its results are cached under a SHA-256 key of the deck, the digests of the model card, netlist and OSDI library, the ngspice version and the code that builds, runs, measures or judges a run. Jobs run through GNU parallel, one run folder and one ngspice thread each. A run that fails (an error line, a missing measure, a temperature in the log other than the one asked for) is never cached and stops the step with its deck and log named. The characteriser solves one operating point per cell, input vector and corner, starts every transient from it, and runs both edges of an arc in one transient on a 7 by 7 grid of slew and load that is refined where the tables bend. Each transient's largest time step is 1/40 of the fastest output edge it must resolve, and is checked against the edges it measured; every input ramp is written as 20 equal PWL segments, on whose vertices ngspice steps. `bin/betsi liberty --cells A,B` characterises those cells and reads the rest of the set back from `build/charz/`, characterising again any stored cell whose netlist, models, corner or code has changed since, unless `--stale keep` asks for it to be read back as it is (the library then names it). `bin/betsi bench playback` times the device-table playback. `doc/method.md` gives the method and `doc/design_review.rst` the review findings and what was done about each.
 
 ## Set-up
 
@@ -31,8 +31,8 @@ The project needs the `signoff` tool, which judges what we build: it reads the l
 
 | Path | Contents |
 |---|---|
-| `bin/betsi` | command line |
-| `lib/betsi/` | Tcl package: `kit`, `spice`, `measure`, `cells`, `grid`, `charz`, `liberty`, `pending`, `devices`, `table`, `pincap` |
+| `bin/betsi` | command line: parses options and calls one procedure per command |
+| `lib/betsi/` | Tcl package: `kit`, `spice`, `measure`, `cells`, `grid`, `charz`, `liberty`, `pending`, `devices`, `table`, `pincap`, `report`, `steps`; the signoff benches in `lib/betsi/bench/` (`lut`, `noise`, `pincap`) |
 | `decks/` | SPICE deck templates |
 | `cells/asap7.tcl` | the cell table: pins, directions and functions in Liberty syntax, cell sets and corners |
 | `signoff/` | configurations, locked limits, cell sets, `pending` |

@@ -65,40 +65,60 @@ signoff hands a bench its netlist as a file of `.include` lines. A bench that re
 
 A table file, `build/devices/<flavour>_<pol>_f<nfin>_<temp>C.tsv`, starts with comment lines that give the flavour, polarity, nfin, temperature, noise frequency, deck hash (the job's cache key) and ngspice version. Then come `table dc` and `table noise`, each a tab-separated header and its rows. The worker writes the file only from a run in which every sweep row lies on the grid and holds finite numbers, the current has the sign of the device's polarity, the current is above zero wherever VDS is, gds is positive, and the log gives the noise at every grid point exactly once. The card sets no noise parameters, so the noise is its default flicker and thermal noise. After the sweeps the deck runs `delete all`, because the sweeps' `save` list would otherwise leave the noise runs without output.
 
-Playback (`lib/betsi/table.tcl`) is a four-point cubic in VGS and then in VDS over the points around the query, shifted inward at the ends of an axis so that the first and last intervals are cubics too. Between temperatures it is the same cubic over 1/T through the table temperatures. The four Lagrange weights of an axis depend only on the axis and the query point, so a query works them out once for VGS, VDS and 1/T (the four temperature tables of a device share their axes) and applies them to the stencil's 16 values in each table. A query at a grid point gets weights of exactly 1 and 0 and reads the table's own value. Current is played back in its reduced form and multiplied by 1 - exp(-VDS/VT) at the query's temperature, so it is exactly 0 at VDS = 0, and `id_reduced` gives the reduced value itself, gds0 * VT at VDS = 0. Current, gds and the capacitances answer from VDS = 0, gm/ID from 10 mV and noise from 50 mV, where its grid starts. A query below 10 mV of gm/ID or noise, or outside the tables in VGS, VDS or temperature, is an error.
+Playback (`lib/betsi/table.tcl`) is a four-point cubic in VGS and then in VDS over the points around the query, shifted inward at the ends of an axis so that the first and last intervals are cubics too. Between temperatures it is the same cubic over 1/T through the table temperatures. The four Lagrange weights of an axis depend only on the axis and the query point, so a query works them out once for VGS, VDS and 1/T (the four temperature tables of a device share their axes, and the denominators of every stencil are worked out when a device is loaded) and applies them to the stencil's 16 values in each table. The last weights of each axis and the weights of each temperature asked for are kept, since callers ask for several quantities at one bias in turn and work at a few temperatures. Once a run has asked for one quantity of a device 64 times at one temperature, each row it touches is combined over 1/T once and kept, and later queries read 16 values instead of 64. The answers are those of the earlier tcllib Lagrange form to rounding (`tests/playback.test`, 1e-9). A query at a grid point gets weights of exactly 1 and 0 and reads the table's own value. Current is played back in its reduced form and multiplied by 1 - exp(-VDS/VT) at the query's temperature, so it is exactly 0 at VDS = 0, and `id_reduced` gives the reduced value itself, gds0 * VT at VDS = 0. Current, gds and the capacitances answer from VDS = 0, gm/ID from 10 mV and noise from 50 mV, where its grid starts. A query below 10 mV of gm/ID or noise, or outside the tables in VGS, VDS or temperature, is an error.
 
 Off devices in the cells sit well below VGS = 0 (B2's PMOS in AOI22xp5_R reaches -0.657 V), so the DC table starts at -0.9 V, and the capacitances answer over the whole axis. Current, gm/ID and gds answer only from -0.1 V up (`current_vgs` in `lib/betsi/devices.tcl`). The channel current of every device has a floor below that, where `ids` stops depending on VGS, and in the sample's tables the corner into it (where the weak-inversion line through -0.1 and -0.09 V meets the current at -0.9 V) lies between -0.18 V (R NMOS, 0 C, VDS 0.5 mV) and -0.66 V (SL PMOS, 125 C, VDS 0.9 V). A cubic through four table points can't follow such a corner, so a query of current, gm/ID or gds below -0.1 V is an error that says so. A query at exactly -0.1 V reads the grid values, and one just above it uses the points from -0.15 V up. The loader makes sure that -0.15 V still lies on the weak-inversion line. In every VDS row the slope of ln ID (and of ln gds) from -0.15 to -0.1 V must be at least 0.95 of the slope from -0.1 to -0.09 V. The sample's tables give 0.99999 to 1.013, while a corner at VC between the two points gives (-0.1 - VC) / 0.05, so a card whose corner moves above -0.1475 V fails at load. Should the playback miss in some interval, that grid gains points. A temperature point added that way can never be 10, 50 or 100 C, the temperatures of the corners in `signoff/devices.limits.toml`, so a miss at 100 C would add 90 C, for example. No point has been added so far.
 
-A table file is parsed once per process and kept by its normalized path. It is parsed again when its size, modification or change time or inode differs from the kept one, so a table rebuilt in place is read afresh (the times have a resolution of one second, so a rewrite within the same second that keeps the size and the inode would be missed). A file laid out as the worker writes it is checked by one regular expression, which takes only plain decimal numbers of at most 20 integer digits and two-digit positive exponents, and only `-` in the gm/ID column. Any file that fails it is read line by line as before, which refuses the same files with the same messages and also reads other row orders and spellings. Values that Tcl reads as infinite (`1e999`) are refused as well.
+A table file is parsed once per process and kept by its normalized path. It is parsed again when its size, modification or change time or inode differs from the kept one, so a table rebuilt in place is read afresh (the times have a resolution of one second, so a rewrite within the same second that keeps the size and the inode would be missed). A file laid out as the worker writes it is checked by one regular expression, which takes only plain decimal numbers of at most 20 integer digits and two-digit positive exponents, and only `-` in the gm/ID column. Any file that fails it is read line by line, which refuses the same files with the same messages and also reads other row orders and spellings. Values that Tcl reads as infinite (`1e999`) are refused as well.
 
-`bin/betsi bench playback [--tables DIR]` times the loads of every table file in the folder, the loads of every device with its four temperatures, and a fixed list of 2,000 queries spread over the quantities, the devices and the ranges of VGS, VDS and temperature. It is a benchmark and not a test, since its figures depend on the machine and its load. Three runs on the sample's 72 tables, on the 8-core 2.0 GHz build machine while other jobs ran on it (load average about 2, the benchmark included), gave 57 to 71 ms a file load, 220 to 248 ms a device load and 66 to 105 us a query. The list's first pass took 121 to 198 us a query, because Tcl converts each table value from text when a query first uses it. The previous loader and tcllib playback, timed by the same benchmark between those runs, took 225 to 282 ms, 779 to 1,071 ms and 557 to 654 us. The query is within a factor of two of the design's 50 us, and the load is about three times its 20 ms. Most of a load is spent making about 40,000 Tcl values from the text and taking the logarithm of about 10,000 currents and conductances, and we found no Tcl reader of this file layout that avoids either.
+Parsing a table's text still takes 60 to 100 ms on the build machine, most of it in making about 40,000 Tcl values and taking about 10,000 logarithms, and no Tcl reader of the text that we tried avoids either. `bin/betsi devices` therefore writes a playback file beside each table (`R_n_f1_25C.play`): a title line, a line holding a Tcl dict of the table's meta, the inode, size and time of the table file it was made from, the limits its checks read and the axes of each surface, and then every surface's values, already transformed, as little-endian doubles. A load reads the playback file when its record matches the table file, and the table's text otherwise. A playback file cut short or with a garbled header stops the load with its name. Tables that a later run of the devices step finds unchanged are not copied again, so their playback files stay valid.
+
+`bin/betsi bench playback [--tables DIR]` (also `bin/betsi benchmark playback`) times the loads of every table file in the folder, the parse of each one's text, the loads of every device with its four temperatures, and two fixed lists of queries. The first asks as the study does: one temperature at a time (10, 50 and 100 C, where the benches check, and 25 and 125 C, where the predictors will work), 40 bias points per device and temperature, and at each point every quantity that plays back there (18,484 queries on the sample's tables). The second asks for one quantity at each of 2,000 points, each at a temperature of its own, which is the worst case for the kept weights. It is a benchmark and not a test, since its figures depend on the machine and its load. Run back to back on the sample's 72 tables on the 8-core 2.0 GHz build machine while a two-core job of ours ran beside it (load average about 2), the landed playback (1a34c9f) and this one gave:
+
+| Figure | Landed playback | Now |
+|---|---|---|
+| a table file's load | 323 ms (its text) | 9 ms (its playback file); 99 ms to parse the text |
+| a device's load, four temperatures | 1,160 ms | 27 ms |
+| a query, the study's list | 657 us | 44 us |
+| a query, a temperature of its own | 640 us | 96 us |
+
+The landed playback's figures come from `tests/cases/old_playback.tcl`, which runs the same lists on another tree's package. The pin capacitance method spends most of its time in queries. On the sample's 36 pins and edges at tt it took 797 ms per pin and edge with the landed playback and 85 ms now, and a device load 933 ms and 28 ms, timed the same way on each tree's own build.
 
 A device or one quantity of it that misses its bound is withheld. It stands in `signoff/pending` as `betsi:devices/R_n_f3` or `betsi:devices/R_n_f3/noise` with its measured error, every query of it is refused, and the benches leave it out and judge the rest. No device is withheld now.
 
 ### Playback benches
 
-`bin/betsi check lut` and `bin/betsi check noise` are the benches of `signoff/devices.toml`. signoff runs them once per corner (10, 50 and 100 C, none of them a table temperature) with `SIGNOFF_HEADER` (the card and the corner's `.temp`) and `SIGNOFF_NETLIST` (which includes `build/devices/devices.sp`). For every device of the set, one ngspice session (`decks/device_check.sp`) includes both, instantiates `betsi_devices` with only that device biased, and takes a fresh `op` (or `.noise`) at each check point. The log must show the header's temperature, and it must be the corner's. The check points lie halfway between grid points in VGS and VDS, in the first and last interval of each axis and below 10 mV:
+`bin/betsi check lut` and `bin/betsi check noise` are the benches of `signoff/devices.toml`, written in `lib/betsi/bench/lut.tcl` and `noise.tcl` with what they share in `common.tcl`. signoff runs them once per corner (10, 50 and 100 C, none of them a table temperature) with `SIGNOFF_HEADER` (the card and the corner's `.temp`) and `SIGNOFF_NETLIST` (which includes `build/devices/devices.sp`). For every device of the set, one ngspice session (`decks/device_check.sp`) includes both and instantiates `betsi_devices` with only that device biased. The log must show the header's temperature, and it must be the corner's. Each bench checks a point at the middle of every interval of its grid in VGS and in VDS:
 
 | Bench | VGS (V) | VDS (mV) | Points per device |
 |---|---|---|---|
-| `lut` | -0.875, -0.825, ... -0.125 (every 50 mV interval), -0.095, -0.045, 0.005, 0.055, ... 0.855 (every fifth interval) and 0.895 | 0.25, 0.75, 1.75, 3.75, 7.5, 17.5, 37.5, 62.5, 112.5, 212.5, 312.5, 462.5, 612.5, 762.5, 887.5 | 555 (current and gds at the 315 from -0.095 V, gm/ID at the 210 of those from 17.5 mV) |
-| `noise` | 0.0125, 0.0625, ... 0.8625 and 0.8875 | 75, 150, 275, 425, 600, 800 | 114 |
+| `lut` | -0.875, -0.825, ... -0.125 (every 50 mV interval), then -0.095, -0.085, ... 0.895 (every 10 mV interval) | 0.25, 0.75, 1.75, 3.75, 7.5, 17.5, then 37.5, 62.5, ... 887.5 | 4,756 (116 by 41) |
+| `noise` | 0.0125, 0.0375, ... 0.8875 | 75, 150, 275, 425, 600, 800 | 216 (36 by 6) |
 
-Below -0.1 V the `lut` bench checks Cgs, Cgd and Cgg only, and it prints how many points were checked that way and why. Each figure is the worst of |table - ngspice| / |ngspice| over every device and point, and the bench prints the point where it lies and writes every point to `lut.tsv` or `noise.tsv` in its run folder.
+The `lut` reference runs as the tables do, two DC sweeps of VGS for every VDS (`alter` and `dc`, written with `wrdata`), and each point of a sweep is an operating point solved afresh at that bias. The `noise` reference runs one `.noise` analysis per point. Below -0.1 V the `lut` bench checks Cgs, Cgd and Cgg only (656 of its 4,756 points), and it prints how many points were checked that way and why. Current, gds and the capacitances are checked at all 41 VDS points and gm/ID from 17.5 mV. Each figure is the worst of |table - ngspice| / |ngspice| over every device and point, and the bench prints the point where it lies and writes every point to `lut.tsv` or `noise.tsv` in its run folder.
 
-The worst errors over the three corners in the sample's CI run (`.ci/run` on a clean clone of 1a03a9b, 2026-12-20, nfin 1 to 3) were these, against a bound of 5%:
+Until this repair the `lut` bench took a fresh `op` at 555 points per device (every 50 mV interval below -0.1 V, every fifth 10 mV interval above and 15 of the 41 VDS intervals) and the `noise` bench 114. In runs of `signoff run signoff/devices.toml -D set=sample` on the same machine this session (2026-12-20), one on the landed code (1a34c9f) and one on this repair's, with a two-core job of ours running beside both:
 
-| Figure | Worst | Where | Before the tables reached -0.9 V (db6ce57) |
+| | Landed code | Every interval |
+|---|---|---|
+| table values compared, three corners | 135,270 (lut), 6,156 (noise) | 1,407,672 (lut), 11,664 (noise) |
+| ngspice CPU by the job logs, per corner | 203 s (lut), 7.1 s (noise) | 38 s (lut), 10.7 s (noise) |
+| the `spec` check's time | 264 s | 85 s |
+| the whole run, elapsed and user CPU | 265 s, 820 s | 86 s, 256 s |
+
+The worst errors over the three corners, against a bound of 5%:
+
+| Figure | Every interval | Where | Landed code (555 and 114 points) |
 |---|---|---|---|
-| `lut.id_error_pct` | 0.24% | SL PMOS nfin 1, 100 C, VGS 0.055 V, VDS 17.5 mV | the same |
-| `lut.gm_id_error_pct` | 0.34% | L PMOS nfin 2, 100 C, VGS 0.155 V, VDS 17.5 mV | the same |
-| `lut.gds_error_pct` | 1.23% | SL NMOS nfin 2, 10 C, VGS -0.095 V, VDS 37.5 mV | 1.22% at VGS 0.005 V |
-| `lut.cgs_error_pct` | 0.31% | SL PMOS nfin 3, 100 C, VGS 0.105 V, VDS 37.5 mV | the same |
-| `lut.cgd_error_pct` | 0.28% | SL NMOS nfin 3, 10 C, VGS 0.205 V, VDS 37.5 mV | the same |
-| `lut.cgg_error_pct` | 2.13% | SL NMOS nfin 1, 50 C, VGS -0.875 V, VDS 0.25 mV | 0.22% |
-| `noise.density_error_pct` | 4.02% | R NMOS nfin 1, 10 C, VGS 0.4125 V, VDS 150 mV | the same |
+| `lut.id_error_pct` | 0.245% | L PMOS nfin 2, 100 C, VGS 0.115 V, VDS 17.5 mV | 0.245% |
+| `lut.gm_id_error_pct` | 0.341% | R PMOS nfin 3, 100 C, VGS 0.215 V, VDS 17.5 mV | 0.338% |
+| `lut.gds_error_pct` | 1.225% | SL NMOS nfin 2, 10 C, VGS -0.095 V, VDS 37.5 mV | the same point |
+| `lut.cgs_error_pct` | 0.319% | R PMOS nfin 2, 100 C, VGS 0.215 V, VDS 37.5 mV | 0.313% |
+| `lut.cgd_error_pct` | 0.280% | SL NMOS nfin 2, 10 C, VGS 0.205 V, VDS 37.5 mV | the same point |
+| `lut.cgg_error_pct` | 2.131% | SL NMOS nfin 1, 50 C, VGS -0.875 V, VDS 0.25 mV | the same point |
+| `noise.density_error_pct` | 4.017% | R NMOS nfin 1, 10 C, VGS 0.4125 V, VDS 150 mV | the same point |
 
-The new worst Cgg points lie in the first 50 mV intervals, where accumulation begins (1.47% at 10 C, 2.13% at 50 C and 1.33% at 100 C, at -0.725, -0.875 and -0.825 V). The `lut` bench now compares 45,090 table values per corner against 29,070 before, and the `spec` check of `devices.toml` took 231 s in that run against 106 s for the earlier tables in a run of 254c7b3 the same day.
+The points the earlier benches skipped hold no larger error than those they checked, to within 0.006 percentage points. The worst Cgg lies in the first 50 mV interval, where accumulation begins.
 
 Noise has the least margin, and its worst points all lie in the noise grid's 0.1 to 0.2 V interval of VDS. A missing or garbled table, a failed run, a header at another temperature than the corner, or a device that `betsi_devices` lacks stops the bench with a non-zero exit.
 
@@ -265,23 +285,23 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `reference` | signoff | our tables against the kit's tables at tt (median 25%) |
 | `rebuilt` | signoff | the sample libraries rebuilt in CI against `liberty/sample/` |
 | `lock` | signoff | that the locked files are unchanged |
-| `faults` | signoff | each `[[fault]]` patch in `tests/faults/` is applied and its build run, and the check it names must fail: `arcs` for the kelvin fault, and `tests/netlists.test` for the card swap |
+| `faults` | signoff | each `[[fault]]` patch in `tests/faults/` is applied and its build run, and the check it names must fail: `arcs` for the kelvin fault (its build remakes INVx1_R alone), and `tests/netlists.test` for the card swap |
 | `tests/kit.test` | tcltest | the netlist text for ngspice, cell extraction, a wrong kit (`nokit`), flavour or `PDK_ROOT`, LEF area, the Liberty header reader and unit scales, SPICE numbers with a scale, and the resistor rule (0.99 mOhm raised, 1 and 1.01 mOhm kept, a garbled or short line refused, the count in the header) |
 | `tests/netlists.test` | tcltest | every written netlist, element by element, against the kit's text, and that a swapped card or a wrong resistor in a copy is named |
 | `tests/fax1.test` | tcltest | FAx1_R's DC sweep of pin A with B = CI = 0 finishes on the raised netlist (141 points each way), and one FAx1_R delay point against the raw netlist within 0.01 ps, a listed miss (`cell_rise` 0.0140 ps apart) |
 | `tests/biases.test` | tcltest | every device of the eight cells on the tables' axes at 0.25, 0.7 and 0.85 V and 25 and 125 C in every flavour, the AOI22xp5_R case, and the sweep's refusals and picks in both orders |
-| `tests/spice.test` | tcltest | templates, the files behind include lines (quoted or bare, four levels deep and not five, a missing one, a changed one in the key), temperatures in one session, forged logs and log patterns, the cache key (a line added to any module, template or `bin/betsi` changes it), kept node files, failed runs (including 398.15 C and a non-zero exit code), the jobs option, the temperature note, the stored operating point against the transient's own |
+| `tests/spice.test` | tcltest | templates, the files behind include lines (quoted or bare, four levels deep and not five, a missing one, a changed one in the key), temperatures in one session, forged logs and log patterns, the cache key (a line added to any module in the key or any template changes it, while one added to a bench, `bin/betsi` or a module outside the key does not), kept node files, failed runs (including 398.15 C and a non-zero exit code), the jobs option, the temperature note, the stored operating point against the transient's own |
 | `tests/measure.test` | tcltest | delay, slew, charge and settling on waveforms with known crossings, swapped edges, garbled wave files, and the step bound exactly at and just above its limit |
 | `tests/grid.test` | tcltest | interpolation off the grid, the worst side state in both orders, ragged tables, the 2% trigger and the cap of 6 points |
 | `tests/step.test` | tcltest | the INVx1_R points at 320 ps against a run at a 0.1 ps step, and INVx1_R and NAND3xp33_R pin C at 5 ps against a run at a 0.05 ps step (0.3%) |
 | `tests/handcheck.test` | tcltest | one NAND3xp33_R point of `liberty/sample/R_tt.lib` (delays, slews, pin A's capacitance and one leakage state) against two decks of our own in `tests/cases/` |
-| `tests/charz.test` | tcltest | ramp and edge timing, 21 vertices per edge of the input (19 and 21 segments told apart), the print step with either ramp the shorter, the largest step from the output edge, the start grid, the instance's port order, the merged tables, the stored output levels, what a refined point expects from its neighbours, the grid rounds with the simulator replaced (round count, its limit, a rerun and a second miss), and stale stored cells in a partial rebuild |
+| `tests/charz.test` | tcltest | ramp and edge timing, 21 vertices per edge of the input (19 and 21 segments told apart), the print step with either ramp the shorter, the largest step from the output edge, the start grid, the instance's port order, the merged tables, the stored output levels, what a refined point expects from its neighbours, the grid rounds with the simulator replaced (round count, its limit, a rerun and a second miss), stale stored cells in a partial rebuild, and a pin's input charge as the largest over its arcs with unequal charges in both orders |
 | `tests/cells.test` | tcltest | Liberty functions, side states, senses and `when` against a truth table worked out in the test, every cell's pins, directions and truth tables against the kit's own Liberty, and the sets and corner against `signoff/` |
 | `tests/liberty.test` | tcltest | the writer's header, units, tables, `when` and `sdf_cond`, read back and read by OpenSTA |
 | `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%); below VGS = -0.1 V the capacitances only |
-| `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that every check point lies off the grids |
-| `tests/playback.test` | tcltest | playback on synthetic tables on the real bias grids and four temperatures, written by the test from smooth functions whose corners all differ, against the former tcllib Lagrange form at 261 fixed-seed points (every quantity, VGS below and above -0.1 V, VDS near each quantity's first row, the last interval of every axis, temperatures off the grid) to 1e-9, grid points against the file's values, slack at the axis ends and refusals just past them, one parse per file and a new parse after a change of size or time, garbled, cut and reordered files, and the quick reader's pattern against `string is double` on 3,000 drawn fields |
-| `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good and broken inputs, and withheld devices |
+| `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that the benches check one point in every interval of their grids and none on a grid line |
+| `tests/playback.test` | tcltest | playback on synthetic tables on the real bias grids and four temperatures, written by the test from smooth functions whose corners all differ, against the former tcllib Lagrange form at 261 fixed-seed points (every quantity, VGS below and above -0.1 V, VDS near each quantity's first row, the last interval of every axis, temperatures off the grid) to 1e-9, grid points against the file's values, slack at the axis ends and refusals just past them, one parse per file and a new parse after a change of size or time, garbled, cut and reordered files, the quick reader's pattern against `string is double` on 3,000 drawn fields, the draw at one temperature off the grid and at a table's own through the rows kept over 1/T, and playback files (the text's values exactly, a file made from an earlier text passed over, a cut or garbled one refused) |
+| `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good tables (each printed figure above 0 and within 5%) and on broken inputs, and withheld devices |
 | `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
 | `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, the netlist reader's and sweep reader's refusals, the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
