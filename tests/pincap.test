@@ -103,6 +103,43 @@ test pincap-7.1 {gate charge of an inverter's devices: tables along the DC sweep
   list [near $method $reference 0.02] [format "method %.4f fF, transient %.4f fF" [expr {$method * 1e15}] [expr {$reference * 1e15}]]
 } -match glob -result {1 *}
 
+# The whole method on INVx1_R against the bench's own reference
+#
+# cell_method reads pin A's trajectory from the cell's DC job and adds the device part, from the same
+# 25 C tables, to the layout part. The reference is the bench's charge over swing, a transient of the
+# same netlist at 0.7 V and 25 C. With the devices' charges summed with the wrong sign the method
+# reads about -0.04 fF, so the specification's 5% catches that.
+set inv_folder [file join $build netlists R]
+lassign [betsi::kit::raise_resistors [betsi::kit::for_ngspice [fixture INVx1_ASAP7_75t_R.sp]] INVx1_ASAP7_75t_R] inv_text
+betsi::spice::write_file [file join $inv_folder INVx1_ASAP7_75t_R.sp] \
+  "* INVx1_ASAP7_75t_R from the kit fixture, as the netlist step writes it\n$inv_text"
+set inv_header [file join $build reference_header.spice]
+betsi::spice::write_file $inv_header "* tt\n.include [betsi::kit::model_card]\n.temp 25\n.param vdd=0.7\n"
+set inv_ctx [betsi::pincap::context R 0.7 25 $build]
+set inv_sets [dict create R/n/3 [dict get $device_tables n] R/p/3 [dict get $device_tables p]]
+
+test pincap-7.2 {INVx1_R pin A through the method, devices and layout, against the bench's charge over swing} -body {
+  set parsed [betsi::pincap::read_cell $inv_ctx INVx1]
+  set cases [betsi::pincap::cases INVx1]
+  set dc_key [betsi::spice::job {*}[betsi::pincap::dc_parts $inv_ctx INVx1 $parsed $cases]]
+  lassign [betsi::bench::pincap::reference_parts $inv_header [betsi::charz::netlist $inv_ctx INVx1] \
+    INVx1_ASAP7_75t_R INVx1 0.7 25] deck includes meta reference_cases
+  set reference_key [betsi::spice::job $deck $includes $meta]
+  betsi::spice::run_jobs pincap_inv
+  set inv_records [betsi::pincap::cell_method $inv_ctx INVx1 $parsed $inv_sets $cases $dc_key]
+  set reference [betsi::bench::pincap::reference_values INVx1_ASAP7_75t_R $reference_cases \
+    [betsi::spice::results $reference_key] 0.7]
+  set found {}
+  foreach record $inv_records {
+    set edge [dict get $record edge]
+    set measured [dict get $reference [list A - $edge]]
+    lappend found $edge [near [dict get $record total] $measured 0.05] \
+      [format "method %.4f fF (devices %.4f), ngspice %.4f fF" [expr {[dict get $record total] * 1e15}] \
+        [expr {[dict get $record devices] * 1e15}] [expr {$measured * 1e15}]]
+  }
+  set found
+} -match glob -result {rise 1 * fall 1 *}
+
 # Refusals of the netlist reader
 
 test pincap-2.1 {a cell missing from the netlist fails} -body {
