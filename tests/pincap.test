@@ -1,5 +1,6 @@
 # Pin capacitance from the C-V tables: the layout part summed in the test, the gate-charge integral on a table
-# with a closed form and against a second simulation, and the bench's refusals
+# with a closed form and against a second simulation, the whole method against the bench's reference, and the
+# bench's refusals
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -66,15 +67,17 @@ test pincap-1.4 {the devices each pin drives, by gate} -body {
 # transient of the same devices measures the charge into the input over a slow rising ramp. They
 # agree within 1% (0.3258 fF against 0.3285 fF when this test was written); with Cgd set to zero
 # (no Miller charge) the method read 0.2522 fF, 23% low, so the test's 2% catches that.
+
+# tables of INVx1_R's and NAND2xp33_R's devices at 25 C, keyed as the method keys them
 set device_tables [dict create]
-foreach polarity {n p} {
-  set path [betsi::devices::subcircuit_file [file join $build netlist] R $polarity 3]
-  dict set device_tables $polarity [betsi::devices::job R $polarity 3 25 $path]
+foreach key {R/n/3 R/p/3 R/n/2 R/p/1} {
+  lassign [split $key /] flavour polarity nfin
+  set path [betsi::devices::subcircuit_file [file join $build netlist] $flavour $polarity $nfin]
+  dict set device_tables $key [betsi::devices::job $flavour $polarity $nfin 25 $path]
 }
 betsi::spice::run_jobs pincap_tables
-foreach polarity {n p} {
-  dict set device_tables $polarity [betsi::table::from_tables \
-    [list [betsi::table::load_file [betsi::spice::kept [dict get $device_tables $polarity] table.tsv]]]]
+dict for {key job} $device_tables {
+  dict set device_tables $key [betsi::table::from_tables [list [betsi::table::load_file [betsi::spice::kept $job table.tsv]]]]
 }
 
 set inverter [join [list ".include \"[betsi::kit::model_card]\"" ".subckt inv_devices vss vdd a y" \
@@ -97,7 +100,7 @@ test pincap-7.1 {gate charge of an inverter's devices: tables along the DC sweep
   set charge 0.0
   foreach {polarity rail} {n vss p vdd} {
     set device [dict create name m$polarity polarity $polarity g a d y s $rail]
-    set charge [expr {$charge + [betsi::pincap::gate_charge $device [dict get $device_tables $polarity] $rows 25]}]
+    set charge [expr {$charge + [betsi::pincap::gate_charge $device [dict get $device_tables R/$polarity/3] $rows 25]}]
   }
   set method [expr {$charge / 0.7}]
   list [near $method $reference 0.02] [format "method %.4f fF, transient %.4f fF" [expr {$method * 1e15}] [expr {$reference * 1e15}]]
@@ -107,30 +110,26 @@ test pincap-7.1 {gate charge of an inverter's devices: tables along the DC sweep
 #
 # cell_method reads pin A's trajectory from the cell's DC job and adds the device part, from the same
 # 25 C tables, to the layout part. The reference is the bench's charge over swing, a transient of the
-# same netlist at 0.7 V and 25 C. With the devices' charges summed with the wrong sign the method
-# reads about -0.04 fF, so the specification's 5% catches that.
-set inv_folder [file join $build netlists R]
-lassign [betsi::kit::raise_resistors [betsi::kit::for_ngspice [fixture INVx1_ASAP7_75t_R.sp]] INVx1_ASAP7_75t_R] inv_text
-betsi::spice::write_file [file join $inv_folder INVx1_ASAP7_75t_R.sp] \
-  "* INVx1_ASAP7_75t_R from the kit fixture, as the netlist step writes it\n$inv_text"
-set inv_header [file join $build reference_header.spice]
-betsi::spice::write_file $inv_header "* tt\n.include [betsi::kit::model_card]\n.temp 25\n.param vdd=0.7\n"
+# same netlist at 0.7 V and 25 C. They agreed within 0.6% when this test was written (0.6151 fF
+# against 0.6182 fF rising and 0.6159 fF falling). With the devices' charges summed with the wrong
+# sign the method reads -0.0365 fF, so the specification's 5% catches that.
+betsi::kit::write_netlists asap7 R {INVx1 NAND2xp33} [file join $build netlists R]
+set reference_header [file join $build reference_header.spice]
+betsi::spice::write_file $reference_header "* tt\n.include [betsi::kit::model_card]\n.temp 25\n.param vdd=0.7\n"
 set inv_ctx [betsi::pincap::context R 0.7 25 $build]
-set inv_sets [dict create R/n/3 [dict get $device_tables n] R/p/3 [dict get $device_tables p]]
 
 test pincap-7.2 {INVx1_R pin A through the method, devices and layout, against the bench's charge over swing} -body {
   set parsed [betsi::pincap::read_cell $inv_ctx INVx1]
   set cases [betsi::pincap::cases INVx1]
   set dc_key [betsi::spice::job {*}[betsi::pincap::dc_parts $inv_ctx INVx1 $parsed $cases]]
-  lassign [betsi::bench::pincap::reference_parts $inv_header [betsi::charz::netlist $inv_ctx INVx1] \
+  lassign [betsi::bench::pincap::reference_parts $reference_header [betsi::charz::netlist $inv_ctx INVx1] \
     INVx1_ASAP7_75t_R INVx1 0.7 25] deck includes meta reference_cases
   set reference_key [betsi::spice::job $deck $includes $meta]
   betsi::spice::run_jobs pincap_inv
-  set inv_records [betsi::pincap::cell_method $inv_ctx INVx1 $parsed $inv_sets $cases $dc_key]
   set reference [betsi::bench::pincap::reference_values INVx1_ASAP7_75t_R $reference_cases \
     [betsi::spice::results $reference_key] 0.7]
   set found {}
-  foreach record $inv_records {
+  foreach record [betsi::pincap::cell_method $inv_ctx INVx1 $parsed $device_tables $cases $dc_key] {
     set edge [dict get $record edge]
     set measured [dict get $reference [list A - $edge]]
     lappend found $edge [near [dict get $record total] $measured 0.05] \
@@ -139,6 +138,46 @@ test pincap-7.2 {INVx1_R pin A through the method, devices and layout, against t
   }
   set found
 } -match glob -result {rise 1 * fall 1 *}
+
+# The sweep down is a DC solution of its own and not the sweep up run backwards. On NAND2xp33_R at
+# 0.25 V and 25 C the node between the NMOS pair, weakly driven while A is low, ends the sweep down
+# 0.22 mV from where the sweep up starts, and pin A's falling value with B = 1 lies 1.1e-4 above its
+# rising one, the largest gap over the cells, flavours, supplies and temperatures of
+# tests/cases/pincap_sweeps.tsv. The gap follows ngspice's DC tolerance: in a probe of this deck it
+# fell to 2.2e-5 at reltol = 1e-4. It is far above rounding, so the test can tell a falling value
+# read from the sweep down from one read from the sweep up backwards.
+set nand2_ctx [betsi::pincap::context R 0.25 25 $build]
+
+test pincap-7.3 {NAND2xp33_R pin A falling at 0.25 V, 25 C: the record comes from the sweep down, which differs from the sweep up} -body {
+  set parsed [betsi::pincap::read_cell $nand2_ctx NAND2xp33]
+  set cases [betsi::pincap::cases NAND2xp33]
+  set key [betsi::spice::job {*}[betsi::pincap::dc_parts $nand2_ctx NAND2xp33 $parsed $cases]]
+  betsi::spice::run_jobs pincap_nand2
+  set names [lmap name [betsi::pincap::vectors $parsed NAND2xp33 $cases 0.25] {string cat v( $name )}]
+  set rise [betsi::pincap::read_sweep [betsi::spice::kept $key rise.txt] $names 0.25 rise]
+  set fall [betsi::pincap::read_sweep [betsi::spice::kept $key fall.txt] $names 0.25 fall]
+  set moved 0.0
+  foreach up $rise down [lreverse $fall] {
+    dict for {name value} $up {
+      set moved [expr {max($moved, abs($value - [dict get $down $name]))}]
+    }
+  }
+  set n [expr {[lsearch -exact $cases {A {B 1}}] + 1}]
+  set values {}
+  foreach sweep [list $fall [lreverse $rise]] {
+    set rows [betsi::pincap::trajectory $parsed NAND2xp33 $n {A {B 1}} 0.25 $sweep]
+    lappend values [dict get [betsi::pincap::method R $parsed $device_tables A $rows 25] total]
+  }
+  lassign $values down backwards
+  foreach record [betsi::pincap::cell_method $nand2_ctx NAND2xp33 $parsed $device_tables $cases $key] {
+    if {[dict get $record pin] eq "A" && [dict get $record edge] eq "fall"} {
+      set falling [dict get $record total]
+    }
+  }
+  set gap [expr {abs($down - $backwards) / $backwards}]
+  list $n [near $falling $down 1e-12] [expr {$gap > 1e-6}] [format "sweep down %.6f fF, sweep up backwards %.6f fF, %.2g apart; nodes up to %.3f mV apart" \
+    [expr {$down * 1e15}] [expr {$backwards * 1e15}] $gap [expr {$moved * 1e3}]]
+} -match glob -result {1 1 1 *}
 
 # Refusals of the netlist reader
 
@@ -322,6 +361,16 @@ test pincap-4.5 {a rising sweep read as a falling one fails} -body {
 test pincap-4.6 {a missing sweep fails} -body {
   betsi::pincap::read_sweep [file join $build none.txt] {v(in)} 0.1 rise
 } -returnCodes error -match glob -result {no sweep file */none.txt}
+
+test pincap-4.7 {a sweep down read as the up sweep fails} -body {
+  read_case down [sweep_text [lreverse [sweep_rows 0.1]]] rise
+} -returnCodes error -result {down.txt line 2 lies at 0.1 V, not at 0 V}
+
+test pincap-4.8 {a sweep with two rows out of order fails} -body {
+  set rows [sweep_rows 0.1]
+  set rows [lreplace $rows 5 6 [lindex $rows 6] [lindex $rows 5]]
+  read_case swapped [sweep_text $rows] rise
+} -returnCodes error -result {swapped.txt line 7 lies at 0.03 V, not at 0.025 V}
 
 # Judging
 

@@ -116,6 +116,8 @@ A pin that misses the specification's 5% is held back from the predictors: it st
 
 **Rise and fall.** Gate charge is a function of the node voltages, so the method gives the same capacitance for both edges up to the integration. The reference's edges differ by up to 1.8% (NAND3xp33_R pin C: 0.4761 fF rising, 0.4682 fF falling). After a falling input, the stack node between the bottom device and the one above it is left weakly driven and creeps toward its DC level: in NAND3xp33_R with pin C falling it stood at 0.499 V 0.1 ns after the ramp and at 0.543 V after 1 ns, against 0.652 V at the end of the DC sweep. A probe of the NAND3xp33_R reference deck (as f3fc3b1 wrote it, at reltol=1e-4) with holds of 0.3, 1 and 5 ns gave 0.4671, 0.4682 and 0.4715 fF for pin C falling, against 0.4761 fF rising with the 1 ns hold, while the DC sweep holds that node at its DC level. The method therefore reads the falling edge of a stack's lower inputs high by up to 1.8% against a 1 ns hold.
 
+The falling edge is read from the sweep down, which ngspice solves on its own and not as the sweep up backwards. `tests/cases/pincap_sweeps.tcl` runs the DC deck of every cell in every flavour at 0.25, 0.7 and 0.85 V and at 25 and 125 C, and writes to `tests/cases/pincap_sweeps.tsv` the largest gap between the two sweeps at the same pin voltage, in any saved node and in the method's capacitance. In its run on 2026-12-20 the nodes differed by up to 0.87 mV, except at one point of FAx1_R at 0.85 V and 25 C, where the internal node n_17_1 of the instance with B = CI = 1 stood 11.3 mV apart at 0.41 V on the pin. There the sweep up itself jumps by 11 mV for one point and back. The capacitances differed by at most 1.1e-4 of their value (NAND2xp33_R pin A with B = 1 at 0.25 V and 25 C, 0.272188 fF rising and 0.272219 fF falling) and by more than 1e-5 only in R at 25 C. The gaps follow ngspice's DC tolerance on weakly driven nodes. In a probe of the same decks at a tighter `reltol`, NAND2xp33_R's capacitance gap fell to 2.2e-5 at 1e-4 and 8.3e-6 at 1e-5, and INVx1_R's largest node gap at 0.7 V fell from 414 uV to 46 uV and 4.7 uV. FAx1_R at 0.85 V did not finish its sweep at `reltol` = 1e-4.
+
 **The other study cells.** `tests/cases/pincap_extra.tcl` runs the method and the reference on XNOR2xp5, MAJIxp5, AOI22xp5, BUFx8 and FAx1 in every flavour at tt, with a header and a file of include lines made as signoff makes them, and writes every pin, side state and edge to `tests/cases/pincap_extra.tsv`. These cells are not in the sets yet, so this is a run and not a bench. In its run on 2026-12-20 the worst error per cell was:
 
 | Cell | R | L | SL | Worst pin in R |
@@ -278,7 +280,7 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that every check point lies off the grids |
 | `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good and broken inputs, and withheld devices |
 | `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
-| `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, the netlist reader's and sweep reader's refusals, the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
+| `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, INVx1_R pin A through the whole method against the bench's charge over swing (5%), NAND2xp33_R pin A's falling value taken from the sweep down, the netlist reader's and sweep reader's refusals (a sweep in the wrong order among them), the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
 | pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more; a `*` in the key's name or item, or a key with no item, is expanded over the configurations and their spec rows first |
 | stored operating point | every library build | the check above, at one point per cell, within 0.5% |
