@@ -555,12 +555,16 @@ test playback-6.3 {leading zeros, long integers and large exponents go to the li
 # Runs of one temperature: after 64 queries of a quantity at a temperature, its rows are combined
 # over 1/T and kept, at a temperature off the grid and at a table's own
 
-test playback-2.7 {three passes over the draw at 50 C and at 75 C agree with the reference to 1e-9} -body {
+# The draw holds at least 18 points of each quantity (noise), so these passes take every quantity
+# past combine_after and two passes beyond.
+set passes [expr {$betsi::table::combine_after / 18 + 3}]
+
+test playback-2.7 {passes over the draw at 50 C and at 75 C, past the point where rows are combined, agree with the reference to 1e-9} -body {
   set found {}
   foreach celsius {50 75} {
     set at_one [lmap point $points {lreplace $point 3 3 $celsius}]
     set miss {}
-    foreach pass {1 2 3} {
+    for {set pass 0} {$pass < $passes} {incr pass} {
       lappend miss {*}[misses $at_one]
     }
     lappend found $celsius [llength $at_one] $miss
@@ -572,7 +576,7 @@ test playback-2.8 {a run of one temperature keeps combined rows, and only for th
   set set [betsi::table::load [file join $folder set] R n 1 $temperatures {}]
   array unset betsi::table::collapsed
   set betsi::table::kept(collapsed) 0
-  foreach k {1 2 3 4 5 6 7 8 9 10} {
+  for {set pass 0} {$pass < $passes} {incr pass} {
     foreach point $points {
       lassign $point quantity g d
       if {$quantity eq "cgg"} {
@@ -658,9 +662,9 @@ test playback-8.3 {a playback file cut short or with a garbled header fails} -bo
 test playback-7.1 {the benchmark reports loads and queries on a folder of tables} -body {
   set figures [betsi::table::benchmark [file join $folder set] 4]
   list [dict get $figures files] [dict get $figures from_playback] [dict get $figures devices] \
-    [expr {[dict get $figures queries] > 20}] [dict get $figures scattered] \
+    [dict get $figures queries] [expr {[dict get $figures study] > 20}] [dict get $figures scattered] \
     [expr {[dict get $figures query_us] > 0 && [dict get $figures file_ms] > 0 && [dict get $figures text_ms] > 0}]
-} -result {4 0 1 1 2000 1}
+} -result {4 0 1 26068 1 2000 1}
 
 test playback-7.2 {the benchmark of an empty folder fails} -body {
   file mkdir [file join $folder empty]

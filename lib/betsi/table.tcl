@@ -7,6 +7,14 @@ namespace eval betsi::table {
   variable currents {id id_reduced gm_id gds}
   # a query may overshoot an axis end by rounding only
   variable slack 1e-9
+  # Combining a row over 1/T costs about as much as a dozen queries, so a run's rows are combined
+  # only once it has asked for a quantity this often at one temperature.
+  variable combine_after 200
+  # each quantity's surface, and whether it is a log, refused below current_vgs, refused below floor
+  variable kinds {
+    id {id_reduced 1 1 0} id_reduced {id_reduced 1 1 0} gm_id {gm_id 0 1 1} gds {gds 1 1 0}
+    cgs {cgs 0 0 0} cgd {cgd 0 0 0} cgg {cgg 0 0 0} noise {noise 1 0 1}
+  }
   # The sample's tables give 0.99999 to 1.013 for this ratio of slopes in every device,
   # temperature and VDS row. A corner at VC between -0.15 and -0.1 V gives (-0.1 - VC) / 0.05,
   # so 0.95 catches any corner above -0.1475 V.
@@ -16,7 +24,7 @@ namespace eval betsi::table {
   # normalized path to {stamp table}
   variable parsed
   array set parsed {}
-  # temperatures of a set and one asked for, to the weights over 1/T
+  # "set celsius" to the first table and the weights over 1/T
   variable over
   array set over {}
   # the last weights of each axis
@@ -713,13 +721,13 @@ proc betsi::table::weights {nodes x} {
 # gm/ID and noise from their first tabulated VDS. The temperature tables of a device share
 # their axes, so each axis's stencil and weights are worked out once a query.
 proc betsi::table::query {set quantity vgs vds celsius} {
-  variable quantities
-  variable logs
-  variable currents
+  variable kinds
   variable slack
-  if {$quantity ni $quantities} {
+  if {![dict exists $kinds $quantity]} {
+    variable quantities
     error "the device tables hold [join $quantities {, }], not $quantity"
   }
+  lassign [dict get $kinds $quantity] source log current floored
   # Any finite number passes this; anything else is named by betsi::is_number.
   if {[catch {expr {abs($vgs) + abs($vds) + abs($celsius) < Inf}} finite] || !$finite} {
     foreach {name value} [list VGS $vgs VDS $vds temperature $celsius] {
@@ -733,12 +741,11 @@ proc betsi::table::query {set quantity vgs vds celsius} {
     set table [lindex [dict get $set tables] 0]
     error "$quantity of [betsi::devices::name [dict get $table flavour] [dict get $table polarity] [dict get $table nfin]] is withheld after a playback miss"
   }
-  set source [expr {$quantity eq "id" ? "id_reduced" : $quantity}]
-  if {$quantity in $currents && $vgs < $betsi::devices::current_vgs - $slack} {
+  if {$current && $vgs < $betsi::devices::current_vgs - $slack} {
     error "$quantity is not played back below VGS = [format %g $betsi::devices::current_vgs] V, and VGS = [format %g $vgs] V was asked for:\
       the card's channel current has a floor below there, and a cubic can't follow its corner"
   }
-  if {$quantity in {gm_id noise} && $vds < $betsi::devices::floor} {
+  if {$floored && $vds < $betsi::devices::floor} {
     error "$quantity is not tabulated below VDS = [format %g [expr {1000 * $betsi::devices::floor}]] mV, and VDS = [format %g $vds] V was asked for"
   }
 
@@ -747,7 +754,7 @@ proc betsi::table::query {set quantity vgs vds celsius} {
   } else {
     set value [general_query $set $source $quantity $vgs $vds $celsius]
   }
-  if {$source in $logs} {
+  if {$log} {
     set value [expr {exp($value)}]
   }
   if {$quantity eq "id"} {
@@ -756,21 +763,33 @@ proc betsi::table::query {set quantity vgs vds celsius} {
   return $value
 }
 
-# Four points by four by four temperatures, the same stencils as the general form's
 proc betsi::table::fast_query {fast set source quantity vgs vds celsius} {
+  variable combine_after
+  variable last
+  variable over
+  variable asked
+  variable kept
   variable collapsed
   lassign [dict get $fast $source] xs ys xden yden surfaces
-  lassign [axis_weights $xs $xden $vgs VGS "$quantity at VGS"] x0 wa wb wc wd
-  lassign [axis_weights $ys $yden $vds VDS "$quantity at VDS"] y0 va vb vc vd
+
+  # weights of each axis, the last ones kept because callers ask for several quantities at a bias
+  if {[info exists last(VGS)] && [lindex $last(VGS) 0] == $vgs && [lindex $last(VGS) 1] eq $xs} {
+    lassign [lindex $last(VGS) 2] x0 wa wb wc wd
+  } else {
+    lassign [axis_weights $xs $xden $vgs VGS "$quantity at VGS"] x0 wa wb wc wd
+  }
+  if {[info exists last(VDS)] && [lindex $last(VDS) 0] == $vds && [lindex $last(VDS) 1] eq $ys} {
+    lassign [lindex $last(VDS) 2] y0 va vb vc vd
+  } else {
+    lassign [axis_weights $ys $yden $vds VDS "$quantity at VDS"] y0 va vb vc vd
+  }
   set x1 [expr {$x0 + 1}]
   set x2 [expr {$x0 + 2}]
   set x3 [expr {$x0 + 3}]
 
-  # A run asks for a few temperatures many times each. Once a quantity has been asked for 64 times
-  # at one temperature, its rows are combined over 1/T as they are needed and kept; before that,
-  # and for a temperature asked for once, the four temperatures are combined at the 16 points.
-  variable asked
-  variable kept
+  # A run asks for a few temperatures many times each. Once a quantity has been asked for
+  # combine_after times at one temperature, its rows are combined over 1/T as they are needed and
+  # kept; before that, the four temperatures are combined at the stencil's 16 points.
   set stem "[dict get $set id] $source $celsius"
   if {![info exists asked($stem)]} {
     if {[incr kept(asked)] > 10000} {
@@ -779,10 +798,15 @@ proc betsi::table::fast_query {fast set source quantity vgs vds celsius} {
     }
     set asked($stem) 0
   }
-  if {[incr asked($stem)] <= 64} {
-    lassign [temperature_weights $set $celsius] t0 over
+  if {[incr asked($stem)] <= $combine_after} {
+    set key "[dict get $set id] $celsius"
+    if {[info exists over($key)]} {
+      lassign $over($key) t0 weights
+    } else {
+      lassign [temperature_weights $set $celsius] t0 weights
+    }
     set value 0.0
-    foreach surface [lrange $surfaces $t0 $t0+3] weight $over {
+    foreach surface [lrange $surfaces $t0 $t0+3] weight $weights {
       if {$weight == 0} {
         continue
       }
@@ -873,7 +897,7 @@ proc betsi::table::axis_weights {axis denominators x name what} {
 proc betsi::table::temperature_weights {set celsius} {
   variable over
   variable kept
-  set key "[dict get $set temps] $celsius"
+  set key "[dict get $set id] $celsius"
   if {[info exists over($key)]} {
     return $over($key)
   }
@@ -944,10 +968,7 @@ proc betsi::table::general_query {set source quantity vgs vds celsius} {
 
 # Figures of playback on a folder of table files: every file loaded afresh as a run loads it (from
 # its playback file where it has a valid one) and parsed afresh from its text, every device loaded
-# with all its temperatures, and two fixed lists of queries. The first asks as the study does: a
-# run works at one temperature (10, 50 and 100 C, where the benches check, and 25 and 125 C, where
-# the predictors work), and at each bias asks for every quantity that plays back there. The second
-# asks for one quantity at each point, each at a temperature of its own.
+# with all its temperatures, and the three lists of query_lists
 proc betsi::table::benchmark {folder {points 40}} {
   variable quantities
   variable currents
@@ -996,11 +1017,50 @@ proc betsi::table::benchmark {folder {points 40}} {
   }
   set device_ms [expr {$spent / 1000.0 / [llength $sets]}]
 
-  # the study's way: one temperature at a time, every quantity at each point
-  set queries {}
+  set lists [query_lists [llength $sets] $points]
+  lassign [lmap list $lists {
+    timed [lmap {device quantity vgs vds celsius} $list {list [lindex $sets $device] $quantity $vgs $vds $celsius}]
+  }] bench study scattered
+
+  return [dict create files [llength $paths] from_playback $from_playback file_ms $file_ms text_ms $text_ms \
+    devices [llength $sets] device_ms $device_ms queries [lindex $bench 0] query_us [lindex $bench 1] \
+    study [lindex $study 0] study_us [lindex $study 1] scattered [lindex $scattered 0] scattered_us [lindex $scattered 1]]
+}
+
+# The benchmark's three lists of queries {device quantity vgs vds celsius ...} over devices 0 to
+# count - 1: the lut bench's way; one temperature at a time and every quantity at each of points
+# biases per device; and one quantity at each of 2,000 biases, each at a temperature of its own
+proc betsi::table::query_lists {count points} {
+  variable quantities
+  variable currents
+
+  # the lut bench's way: the middle of every interval of the tables' grid, VDS by VDS, and every
+  # quantity that plays back there, at 50 C, on every sixth device
+  set middles {}
+  foreach axis {vgs vds} {
+    set grid [betsi::devices::grid $axis]
+    lappend middles [lmap low [lrange $grid 0 end-1] high [lrange $grid 1 end] {expr {($low + $high) / 2.0}}]
+  }
+  lassign $middles vgs_points vds_points
+  set bench {}
+  for {set device 0} {$device < $count} {incr device 6} {
+    foreach vds $vds_points {
+      foreach vgs $vgs_points {
+        foreach quantity {id gm_id gds cgs cgd cgg} {
+          if {($quantity in $currents && $vgs < $betsi::devices::current_vgs)
+              || ($quantity eq "gm_id" && $vds < $betsi::devices::floor)} {
+            continue
+          }
+          lappend bench $device $quantity $vgs $vds 50
+        }
+      }
+    }
+  }
+
+  set study {}
   set k 0
   foreach celsius {10 50 100 25 125} {
-    foreach set $sets {
+    for {set device 0} {$device < $count} {incr device} {
       for {set point 0} {$point < $points} {incr point} {
         incr k
         set vgs [expr {-0.9 + 1.8 * fmod($k * 0.6180339887498949, 1.0)}]
@@ -1011,15 +1071,12 @@ proc betsi::table::benchmark {folder {points 40}} {
               || ($quantity eq "noise" && ($vgs < 0 || $vds < 0.05))} {
             continue
           }
-          lappend queries $set $quantity $vgs $vds $celsius
+          lappend study $device $quantity $vgs $vds $celsius
         }
       }
     }
   }
-  set study [timed $queries]
-
-  # one quantity a point, a temperature each
-  set queries {}
+  set scattered {}
   for {set k 0} {$k < 2000} {incr k} {
     set quantity [lindex $quantities [expr {$k % [llength $quantities]}]]
     set low_vgs [expr {$quantity eq "noise" ? 0.0 : $quantity in $currents ? $betsi::devices::current_vgs : -0.9}]
@@ -1027,31 +1084,28 @@ proc betsi::table::benchmark {folder {points 40}} {
     set vgs [expr {$low_vgs + (0.9 - $low_vgs) * fmod($k * 0.6180339887498949, 1.0)}]
     set vds [expr {$low_vds + (0.9 - $low_vds) * fmod($k * 0.7548776662466927, 1.0)}]
     set celsius [expr {125.0 * fmod($k * 0.5698402909980532, 1.0)}]
-    lappend queries [lindex $sets [expr {$k / [llength $quantities] % [llength $sets]}]] $quantity $vgs $vds $celsius
+    lappend scattered [expr {$k / [llength $quantities] % $count}] $quantity $vgs $vds $celsius
   }
-  set scattered [timed $queries]
-
-  return [dict create files [llength $paths] from_playback $from_playback file_ms $file_ms text_ms $text_ms \
-    devices [llength $sets] device_ms $device_ms queries [lindex $study 0] query_us [lindex $study 1] \
-    scattered [lindex $scattered 0] scattered_us [lindex $scattered 1]]
+  return [list $bench $study $scattered]
 }
 
-# The count of queries {set quantity vgs vds celsius ...} and their mean time in us
+# The count of queries, each {set quantity vgs vds celsius}, and their mean time in us
 proc betsi::table::timed {queries} {
-  set count [expr {[llength $queries] / 5}]
   set started [clock microseconds]
-  foreach {set quantity vgs vds celsius} $queries {
-    query $set $quantity $vgs $vds $celsius
+  foreach entry $queries {
+    query {*}$entry
   }
-  return [list $count [expr {double([clock microseconds] - $started) / $count}]]
+  return [list [llength $queries] [expr {double([clock microseconds] - $started) / [llength $queries]}]]
 }
 
 # The benchmark's figures as bin/betsi bench playback prints them
 proc betsi::table::benchmark_report {folder} {
   set figures [benchmark $folder]
   return [list \
-    [format "playback: %.0f us a query over %d queries, one temperature at a time and every quantity at each bias" \
+    [format "playback: %.0f us a query over %d queries, as the lut bench asks at 50 C" \
       [dict get $figures query_us] [dict get $figures queries]] \
+    [format "playback: %.0f us a query over %d queries, 40 biases a device at each of five temperatures" \
+      [dict get $figures study_us] [dict get $figures study]] \
     [format "playback: %.0f us a query over %d queries, one quantity at each bias and a temperature of its own" \
       [dict get $figures scattered_us] [dict get $figures scattered]] \
     [format "playback: %.0f ms a load over %d table files (%d from their playback files)" [dict get $figures file_ms] \

@@ -65,7 +65,7 @@ signoff hands a bench its netlist as a file of `.include` lines. A bench that re
 
 A table file, `build/devices/<flavour>_<pol>_f<nfin>_<temp>C.tsv`, starts with comment lines that give the flavour, polarity, nfin, temperature, noise frequency, deck hash (the job's cache key) and ngspice version. Then come `table dc` and `table noise`, each a tab-separated header and its rows. The worker writes the file only from a run in which every sweep row lies on the grid and holds finite numbers, the current has the sign of the device's polarity, the current is above zero wherever VDS is, gds is positive, and the log gives the noise at every grid point exactly once. The card sets no noise parameters, so the noise is its default flicker and thermal noise. After the sweeps the deck runs `delete all`, because the sweeps' `save` list would otherwise leave the noise runs without output.
 
-Playback (`lib/betsi/table.tcl`) is a four-point cubic in VGS and then in VDS over the points around the query, shifted inward at the ends of an axis so that the first and last intervals are cubics too. Between temperatures it is the same cubic over 1/T through the table temperatures. The four Lagrange weights of an axis depend only on the axis and the query point, so a query works them out once for VGS, VDS and 1/T (the four temperature tables of a device share their axes, and the denominators of every stencil are worked out when a device is loaded) and applies them to the stencil's 16 values in each table. The last weights of each axis and the weights of each temperature asked for are kept, since callers ask for several quantities at one bias in turn and work at a few temperatures. Once a run has asked for one quantity of a device 64 times at one temperature, each row it touches is combined over 1/T once and kept, and later queries read 16 values instead of 64. The answers are those of the earlier tcllib Lagrange form to rounding (`tests/playback.test`, 1e-9). A query at a grid point gets weights of exactly 1 and 0 and reads the table's own value. Current is played back in its reduced form and multiplied by 1 - exp(-VDS/VT) at the query's temperature, so it is exactly 0 at VDS = 0, and `id_reduced` gives the reduced value itself, gds0 * VT at VDS = 0. Current, gds and the capacitances answer from VDS = 0, gm/ID from 10 mV and noise from 50 mV, where its grid starts. A query below 10 mV of gm/ID or noise, or outside the tables in VGS, VDS or temperature, is an error.
+Playback (`lib/betsi/table.tcl`) is a four-point cubic in VGS and then in VDS over the points around the query, shifted inward at the ends of an axis so that the first and last intervals are cubics too. Between temperatures it is the same cubic over 1/T through the table temperatures. The four Lagrange weights of an axis depend only on the axis and the query point, so a query works them out once for VGS, VDS and 1/T (the four temperature tables of a device share their axes, and the denominators of every stencil are worked out when a device is loaded) and applies them to the stencil's 16 values in each table. The last weights of each axis and the weights of each temperature asked for are kept, since callers ask for several quantities at one bias in turn and work at a few temperatures. Once a run has asked for one quantity of a device 200 times at one temperature (`combine_after`), each row it touches is combined over 1/T once and kept, and later queries read 16 values instead of 64. Combining a row costs about as much as a dozen queries, so a run that asks less often never does it. The answers are those of the earlier tcllib Lagrange form to rounding (`tests/playback.test`, 1e-9). A query at a grid point gets weights of exactly 1 and 0 and reads the table's own value. Current is played back in its reduced form and multiplied by 1 - exp(-VDS/VT) at the query's temperature, so it is exactly 0 at VDS = 0, and `id_reduced` gives the reduced value itself, gds0 * VT at VDS = 0. Current, gds and the capacitances answer from VDS = 0, gm/ID from 10 mV and noise from 50 mV, where its grid starts. A query below 10 mV of gm/ID or noise, or outside the tables in VGS, VDS or temperature, is an error.
 
 Off devices in the cells sit well below VGS = 0 (B2's PMOS in AOI22xp5_R reaches -0.657 V), so the DC table starts at -0.9 V, and the capacitances answer over the whole axis. Current, gm/ID and gds answer only from -0.1 V up (`current_vgs` in `lib/betsi/devices.tcl`). The channel current of every device has a floor below that, where `ids` stops depending on VGS, and in the sample's tables the corner into it (where the weak-inversion line through -0.1 and -0.09 V meets the current at -0.9 V) lies between -0.18 V (R NMOS, 0 C, VDS 0.5 mV) and -0.66 V (SL PMOS, 125 C, VDS 0.9 V). A cubic through four table points can't follow such a corner, so a query of current, gm/ID or gds below -0.1 V is an error that says so. A query at exactly -0.1 V reads the grid values, and one just above it uses the points from -0.15 V up. The loader makes sure that -0.15 V still lies on the weak-inversion line. In every VDS row the slope of ln ID (and of ln gds) from -0.15 to -0.1 V must be at least 0.95 of the slope from -0.1 to -0.09 V. The sample's tables give 0.99999 to 1.013, while a corner at VC between the two points gives (-0.1 - VC) / 0.05, so a card whose corner moves above -0.1475 V fails at load. Should the playback miss in some interval, that grid gains points. A temperature point added that way can never be 10, 50 or 100 C, the temperatures of the corners in `signoff/devices.limits.toml`, so a miss at 100 C would add 90 C, for example. No point has been added so far.
 
@@ -73,16 +73,17 @@ A table file is parsed once per process and kept by its normalized path. It is p
 
 Parsing a table's text still takes 60 to 100 ms on the build machine, most of it in making about 40,000 Tcl values and taking about 10,000 logarithms, and no Tcl reader of the text that we tried avoids either. `bin/betsi devices` therefore writes a playback file beside each table (`R_n_f1_25C.play`): a title line, a line holding a Tcl dict of the table's meta, the inode, size and time of the table file it was made from, the limits its checks read and the axes of each surface, and then every surface's values, already transformed, as little-endian doubles. A load reads the playback file when its record matches the table file, and the table's text otherwise. A playback file cut short or with a garbled header stops the load with its name. Tables that a later run of the devices step finds unchanged are not copied again, so their playback files stay valid.
 
-`bin/betsi bench playback [--tables DIR]` (also `bin/betsi benchmark playback`) times the loads of every table file in the folder, the parse of each one's text, the loads of every device with its four temperatures, and two fixed lists of queries. The first asks as the study does: one temperature at a time (10, 50 and 100 C, where the benches check, and 25 and 125 C, where the predictors will work), 40 bias points per device and temperature, and at each point every quantity that plays back there (18,484 queries on the sample's tables). The second asks for one quantity at each of 2,000 points, each at a temperature of its own, which is the worst case for the kept weights. It is a benchmark and not a test, since its figures depend on the machine and its load. Run back to back on the sample's 72 tables on the 8-core 2.0 GHz build machine while a two-core job of ours ran beside it (load average about 2), the landed playback (1a34c9f) and this one gave:
+`bin/betsi bench playback [--tables DIR]` (also `bin/betsi benchmark playback`) times the loads of every table file in the folder, the parse of each one's text, the loads of every device with its four temperatures, and three fixed lists of queries. The first asks as the `lut` bench does, the heaviest user of playback: the middle of every interval of the tables' grid, VDS by VDS, every quantity that plays back at each point, at 50 C, on every sixth device (78,204 queries on the sample's tables). The second asks at 40 biases a device at each of 10, 25, 50, 100 and 125 C in turn, every quantity at each (18,484 queries), as a run that asks less often at each temperature would. The third asks for one quantity at each of 2,000 biases, each at a temperature of its own, which is the worst case for what a query keeps. It is a benchmark and not a test, since its figures depend on the machine and its load. Run back to back on the sample's 72 tables on the 8-core 2.0 GHz build machine with nothing else of ours running (load average about 0.5), the landed playback (1a34c9f) and this one gave:
 
 | Figure | Landed playback | Now |
 |---|---|---|
-| a table file's load | 323 ms (its text) | 9 ms (its playback file); 99 ms to parse the text |
-| a device's load, four temperatures | 1,160 ms | 27 ms |
-| a query, the study's list | 657 us | 44 us |
-| a query, a temperature of its own | 640 us | 96 us |
+| a table file's load | 250 ms (its text) | 6 ms (its playback file); 72 ms to parse the text |
+| a device's load, four temperatures | 759 ms | 30 ms |
+| a query, as the `lut` bench asks | 351 us | 32 us |
+| a query, 40 biases a device and temperature | 535 us | 43 us |
+| a query, a temperature of its own each | 800 us | 90 us |
 
-The landed playback's figures come from `tests/cases/old_playback.tcl`, which runs the same lists on another tree's package. The pin capacitance method spends most of its time in queries. On the sample's 36 pins and edges at tt it took 797 ms per pin and edge with the landed playback and 85 ms now, and a device load 933 ms and 28 ms, timed the same way on each tree's own build.
+The landed playback's figures come from `tests/cases/old_playback.tcl`, which runs the same lists, made by this tree's `betsi::table::query_lists`, on another tree's package. A query at a table's own temperature reads one table, and one between them reads four until its rows are combined, which is why the lists differ. The pin capacitance method spends most of its time in queries. On the sample's 36 pins and edges at tt it took 789 ms per pin and edge with the landed playback and 58 ms now, and a device load 984 ms and 29 ms (`tests/cases/pin_method_time.tcl`, run back to back on each tree's own build).
 
 A device or one quantity of it that misses its bound is withheld. It stands in `signoff/pending` as `betsi:devices/R_n_f3` or `betsi:devices/R_n_f3/noise` with its measured error, every query of it is refused, and the benches leave it out and judge the rest. No device is withheld now.
 
