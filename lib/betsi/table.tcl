@@ -997,16 +997,9 @@ proc betsi::table::benchmark {folder {points 40}} {
   set text_ms [expr {$parsed / 1000.0 / [llength $paths]}]
 
   # device loads
-  set devices {}
-  foreach path $paths {
-    if {[regexp {^(R|L|SL)_(n|p)_f([0-9]+)_} [file tail $path] -> flavour polarity nfin]
-        && [list $flavour $polarity $nfin] ni $devices} {
-      lappend devices [list $flavour $polarity $nfin]
-    }
-  }
   set sets {}
   set spent 0
-  foreach device $devices {
+  foreach device [devices_in $paths] {
     forget
     set started [clock microseconds]
     lappend sets [load $folder {*}$device "" {}]
@@ -1025,6 +1018,18 @@ proc betsi::table::benchmark {folder {points 40}} {
   return [dict create files [llength $paths] from_playback $from_playback file_ms $file_ms text_ms $text_ms \
     devices [llength $sets] device_ms $device_ms queries [lindex $bench 0] query_us [lindex $bench 1] \
     study [lindex $study 0] study_us [lindex $study 1] scattered [lindex $scattered 0] scattered_us [lindex $scattered 1]]
+}
+
+# Each {flavour polarity nfin} that table files of these paths name, once
+proc betsi::table::devices_in {paths} {
+  set devices {}
+  foreach path $paths {
+    if {[regexp {^(R|L|SL)_(n|p)_f([0-9]+)_} [file tail $path] -> flavour polarity nfin]
+        && [list $flavour $polarity $nfin] ni $devices} {
+      lappend devices [list $flavour $polarity $nfin]
+    }
+  }
+  return $devices
 }
 
 # The benchmark's three lists of queries {device quantity vgs vds celsius ...} over devices 0 to

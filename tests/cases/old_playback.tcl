@@ -14,26 +14,19 @@ foreach path $paths {
 }
 puts [format "%.0f ms a load over %d table files" [expr {$spent / 1000.0 / [llength $paths]}] [llength $paths]]
 
-set devices {}
-foreach path $paths {
-  if {[regexp {^(R|L|SL)_(n|p)_f([0-9]+)_} [file tail $path] -> flavour polarity nfin]
-      && [list $flavour $polarity $nfin] ni $devices} {
-    lappend devices [list $flavour $polarity $nfin]
-  }
-}
+# device names and query lists from this tree
+interp create lists
+lists eval [list lappend auto_path [file join $here lib]]
+lists eval {package require betsi}
 set sets {}
 set spent 0
-foreach device $devices {
+foreach device [lists eval [list betsi::table::devices_in $paths]] {
   set started [clock microseconds]
   lappend sets [betsi::table::load $folder {*}$device "" {}]
   incr spent [expr {[clock microseconds] - $started}]
 }
 puts [format "%.0f ms a device load over %d devices" [expr {$spent / 1000.0 / [llength $sets]}] [llength $sets]]
 
-# the lists from this tree
-interp create lists
-lists eval [list lappend auto_path [file join $here lib]]
-lists eval {package require betsi}
 lassign [lists eval [list betsi::table::query_lists [llength $sets] 40]] bench study scattered
 
 foreach {name queries} [list "as the lut bench asks at 50 C" $bench \
