@@ -10,11 +10,14 @@ namespace eval betsi::table {
   # Combining a row over 1/T costs about as much as a dozen queries, so a run's rows are combined
   # only once it has asked for a quantity this often at one temperature.
   variable combine_after 200
-  # each quantity's surface, and whether it is a log, refused below current_vgs, refused below floor
-  variable kinds {
-    id {id_reduced 1 1 0} id_reduced {id_reduced 1 1 0} gm_id {gm_id 0 1 1} gds {gds 1 1 0}
-    cgs {cgs 0 0 0} cgd {cgd 0 0 0} cgg {cgg 0 0 0} noise {noise 1 0 1}
+  # each quantity's surface, and whether it is a log, is refused below current_vgs and is refused
+  # below the VDS floor, looked up once a query
+  variable kinds [dict create]
+  foreach quantity $quantities {
+    dict set kinds $quantity [list [expr {$quantity eq "id" ? "id_reduced" : $quantity}] \
+      [expr {$quantity in $logs}] [expr {$quantity in $currents}] [expr {$quantity in {gm_id noise}}]]
   }
+  unset quantity
   # The sample's tables give 0.99999 to 1.013 for this ratio of slopes in every device,
   # temperature and VDS row. A corner at VC between -0.15 and -0.1 V gives (-0.1 - VC) / 0.05,
   # so 0.95 catches any corner above -0.1475 V.
