@@ -484,4 +484,29 @@ test charz-13.5 {a partial rebuild characterises the cells asked for and every s
     [dict get [betsi::spice::read_file [file join $stored_folder NAND3xp33.tcl]] keys]
 } -result {NAND3xp33 {INVx1 {name INVx1 fresh 1} NAND2xp33 {name NAND2xp33} NAND3xp33 {name NAND3xp33 fresh 1}} {} KNAND3xp33}
 
+test charz-13.6 {with keep, a member whose stamp changed is read back and named, and a garbled one is characterised again} -body {
+  store INVx1
+  swap_nand3
+  store NAND3xp33
+  restore_nand3
+  betsi::spice::write_file [file join $stored_folder NAND2xp33.tcl] "cell {name NAND2xp33} area"
+  rename betsi::charz::characterise real_characterise
+  proc betsi::charz::characterise {ctx bases} {
+    set cells [dict create]
+    set keys [dict create]
+    foreach base $bases {
+      dict set cells $base [dict create name $base fresh 1]
+      dict set keys $base [list K$base]
+    }
+    return [dict create cells $cells keys $keys]
+  }
+  try {
+    set library [betsi::charz::library $stored_ctx $stored_folder {INVx1 NAND2xp33 NAND3xp33} INVx1 1]
+  } finally {
+    rename betsi::charz::characterise {}
+    rename real_characterise betsi::charz::characterise
+  }
+  list [dict keys [dict get $library again]] [dict get $library kept] [dict get $library cells]
+} -result {NAND2xp33 {NAND3xp33 {its netlist, models, corner, thresholds or code changed since its tables were stored}} {INVx1 {name INVx1 fresh 1} NAND2xp33 {name NAND2xp33 fresh 1} NAND3xp33 {name NAND3xp33}}}
+
 cleanupTests

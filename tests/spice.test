@@ -450,6 +450,10 @@ test spice-jobs-8.3 {bin/betsi liberty with -j 0 or BETSI_JOBS=0 stops before it
   list [liberty_run {env -u BETSI_JOBS} {-j 0}] [liberty_run {env BETSI_JOBS=0} {}]
 } -result {{1 {bin/betsi liberty: the number of parallel jobs from -j must be a whole number of 1 or more, not "0"} 0} {1 {bin/betsi liberty: the number of parallel jobs from BETSI_JOBS must be a whole number of 1 or more, not "0"} 0}}
 
+test spice-jobs-8.4 {bin/betsi liberty with --stale other than again or keep stops before it writes a deck} -body {
+  liberty_run {} {--stale maybe}
+} -result {1 {bin/betsi liberty: --stale is again or keep, not "maybe"} 0}
+
 # Stored operating point against the transient's own (finding 7)
 
 test spice-stored-6.1 {NAND3xp33 A to Y from the stored operating point agrees with its own within 0.5%} -body {

@@ -445,19 +445,19 @@ test table-5.8 {a non-numeric temperature is refused} -body {
 test table-6.1 {worst takes the larger error in either order} -body {
   set low {quantity id error 1.5}
   set high {quantity gds error 2.5}
-  list [betsi::bench::worst [list $low $high] playback] [betsi::bench::worst [list $high $low] playback]
+  list [betsi::worst [list $low $high] playback] [betsi::worst [list $high $low] playback]
 } -result {{quantity gds error 2.5} {quantity gds error 2.5}}
 
 test table-6.2 {a record without an error fails} -body {
-  betsi::bench::worst {{quantity id error 1.5} {quantity gds}} playback
+  betsi::worst {{quantity id error 1.5} {quantity gds}} playback
 } -returnCodes error -result {a playback record has no number for error: quantity gds}
 
 test table-6.3 {a record with a garbled error fails} -body {
-  betsi::bench::worst {{quantity id error 1.5} {quantity gds error abc}} playback
+  betsi::worst {{quantity id error 1.5} {quantity gds error abc}} playback
 } -returnCodes error -result {a playback record has no number for error: quantity gds error abc}
 
 test table-6.4 {an empty list fails} -body {
-  betsi::bench::worst {} playback
+  betsi::worst {} playback
 } -returnCodes error -result {no playback record to pick from}
 
 # Broken table files

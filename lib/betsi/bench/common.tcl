@@ -134,11 +134,6 @@ proc betsi::bench::device_playback {kind flavours nfins folder header netlist ce
   return $records
 }
 
-# The record with the largest error; the first of equals
-proc betsi::bench::worst {records what} {
-  return [betsi::worst $records $what]
-}
-
 # The lut and noise benches: every point to KIND.tsv in the signoff folder, and the worst error
 # of each quantity as FIGURE_error_pct
 proc betsi::bench::device_run {kind opts figures} {
@@ -158,7 +153,7 @@ proc betsi::bench::device_run {kind opts figures} {
   }
   betsi::spice::write_file [file join $::env(SIGNOFF_DIR) $kind.tsv] [join $lines \n]\n
   foreach {quantity figure} $figures {
-    set worst [worst [lmap record $records {
+    set worst [betsi::worst [lmap record $records {
       expr {[dict get $record quantity] eq $quantity ? $record : [continue]}
     }] playback]
     puts [format "worst %s: %s at VGS %s V, VDS %s V: table %.6g, ngspice %.6g" $quantity [dict get $worst table] \
