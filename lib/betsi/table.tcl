@@ -52,7 +52,6 @@ namespace eval betsi::table {
 # change, or when the limits that its checks read have changed.
 proc betsi::table::load_file {path} {
   variable parsed
-  variable slope_share
   if {![file isfile $path]} {
     error "no device table $path"
   }
@@ -85,8 +84,7 @@ proc betsi::table::write_playback {path} {
     error "no device table $path"
   }
   set table [from_text $path [read_table $path]]
-  lassign [file_stamp $path] - ino size mtime - floor limit share
-  set stamp [list $ino $size $mtime $floor $limit $share]
+  set stamp [playback_stamp [file_stamp $path]]
   set shapes {}
   set values {}
   dict for {name surface} [dict get $table surfaces] {
@@ -128,8 +126,7 @@ proc betsi::table::read_playback {path stamp} {
       || ![dict exists $header count]} {
     error "$source is not a playback file; remove it or run bin/betsi devices again"
   }
-  lassign $stamp - ino size mtime - floor limit share
-  if {[dict get $header stamp] ne [list $ino $size $mtime $floor $limit $share]} {
+  if {[dict get $header stamp] ne [playback_stamp $stamp]} {
     return ""
   }
   set count [dict get $header count]
@@ -160,6 +157,13 @@ proc betsi::table::file_stamp {path} {
   file stat [file normalize $path] info
   return [list $info(dev) $info(ino) $info(size) $info(mtime) $info(ctime) \
     $betsi::devices::floor $betsi::devices::current_vgs $slope_share]
+}
+
+# What a playback file records of its table's stamp: the device and the change time are left
+# out, because a copy of the build folder alters them
+proc betsi::table::playback_stamp {stamp} {
+  lassign $stamp - ino size mtime - floor limit share
+  return [list $ino $size $mtime $floor $limit $share]
 }
 
 # Every parsed table dropped, so that the next load of each file parses it again
@@ -768,31 +772,20 @@ proc betsi::table::query {set quantity vgs vds celsius} {
 
 proc betsi::table::fast_query {fast set source quantity vgs vds celsius} {
   variable combine_after
-  variable last
-  variable over
   variable asked
   variable kept
   variable collapsed
   lassign [dict get $fast $source] xs ys xden yden surfaces
-
-  # weights of each axis, the last ones kept because callers ask for several quantities at a bias
-  if {[info exists last(VGS)] && [lindex $last(VGS) 0] == $vgs && [lindex $last(VGS) 1] eq $xs} {
-    lassign [lindex $last(VGS) 2] x0 wa wb wc wd
-  } else {
-    lassign [axis_weights $xs $xden $vgs VGS "$quantity at VGS"] x0 wa wb wc wd
-  }
-  if {[info exists last(VDS)] && [lindex $last(VDS) 0] == $vds && [lindex $last(VDS) 1] eq $ys} {
-    lassign [lindex $last(VDS) 2] y0 va vb vc vd
-  } else {
-    lassign [axis_weights $ys $yden $vds VDS "$quantity at VDS"] y0 va vb vc vd
-  }
+  lassign [axis_weights $xs $xden $vgs VGS "$quantity at VGS"] x0 wa wb wc wd
+  lassign [axis_weights $ys $yden $vds VDS "$quantity at VDS"] y0 va vb vc vd
   set x1 [expr {$x0 + 1}]
   set x2 [expr {$x0 + 2}]
   set x3 [expr {$x0 + 3}]
 
   # A run asks for a few temperatures many times each. Once a quantity has been asked for
   # combine_after times at one temperature, its rows are combined over 1/T as they are needed and
-  # kept; before that, the four temperatures are combined at the stencil's 16 points.
+  # kept; before that, the four temperatures are combined at the stencil's 16 points. Either way
+  # the sum runs over blocks of a weight and four rows.
   set stem "[dict get $set id] $source $celsius"
   if {![info exists asked($stem)]} {
     if {[incr kept(asked)] > 10000} {
@@ -801,45 +794,40 @@ proc betsi::table::fast_query {fast set source quantity vgs vds celsius} {
     }
     set asked($stem) 0
   }
+  set blocks {}
   if {[incr asked($stem)] <= $combine_after} {
-    set key "[dict get $set id] $celsius"
-    if {[info exists over($key)]} {
-      lassign $over($key) t0 weights
-    } else {
-      lassign [temperature_weights $set $celsius] t0 weights
-    }
-    set value 0.0
+    lassign [temperature_weights $set $celsius] t0 weights
     foreach surface [lrange $surfaces $t0 $t0+3] weight $weights {
-      if {$weight == 0} {
-        continue
+      if {$weight != 0} {
+        lappend blocks $weight [lrange $surface $y0 $y0+3]
       }
-      lassign [lrange $surface $y0 $y0+3] r0 r1 r2 r3
-      set value [expr {$value + $weight * (
-        $va * ($wa * [lindex $r0 $x0] + $wb * [lindex $r0 $x1] + $wc * [lindex $r0 $x2] + $wd * [lindex $r0 $x3])
-        + $vb * ($wa * [lindex $r1 $x0] + $wb * [lindex $r1 $x1] + $wc * [lindex $r1 $x2] + $wd * [lindex $r1 $x3])
-        + $vc * ($wa * [lindex $r2 $x0] + $wb * [lindex $r2 $x1] + $wc * [lindex $r2 $x2] + $wd * [lindex $r2 $x3])
-        + $vd * ($wa * [lindex $r3 $x0] + $wb * [lindex $r3 $x1] + $wc * [lindex $r3 $x2] + $wd * [lindex $r3 $x3]))}]
     }
-    return $value
-  }
-  set rows {}
-  for {set y $y0} {$y < $y0 + 4} {incr y} {
-    set key "$stem $y"
-    if {![info exists collapsed($key)]} {
-      if {[incr kept(collapsed)] > 100000} {
-        array unset collapsed
-        set kept(collapsed) 1
+  } else {
+    set rows {}
+    for {set y $y0} {$y < $y0 + 4} {incr y} {
+      set key "$stem $y"
+      if {![info exists collapsed($key)]} {
+        if {[incr kept(collapsed)] > 100000} {
+          array unset collapsed
+          set kept(collapsed) 1
+        }
+        set collapsed($key) [collapse $set $surfaces $y $celsius]
       }
-      set collapsed($key) [collapse $set $surfaces $y $celsius]
+      lappend rows $collapsed($key)
     }
-    lappend rows $collapsed($key)
+    lappend blocks 1.0 $rows
   }
-  lassign $rows r0 r1 r2 r3
-  return [expr {
-    $va * ($wa * [lindex $r0 $x0] + $wb * [lindex $r0 $x1] + $wc * [lindex $r0 $x2] + $wd * [lindex $r0 $x3])
-    + $vb * ($wa * [lindex $r1 $x0] + $wb * [lindex $r1 $x1] + $wc * [lindex $r1 $x2] + $wd * [lindex $r1 $x3])
-    + $vc * ($wa * [lindex $r2 $x0] + $wb * [lindex $r2 $x1] + $wc * [lindex $r2 $x2] + $wd * [lindex $r2 $x3])
-    + $vd * ($wa * [lindex $r3 $x0] + $wb * [lindex $r3 $x1] + $wc * [lindex $r3 $x2] + $wd * [lindex $r3 $x3])}]
+
+  set value 0.0
+  foreach {weight rows} $blocks {
+    lassign $rows r0 r1 r2 r3
+    set value [expr {$value + $weight * (
+      $va * ($wa * [lindex $r0 $x0] + $wb * [lindex $r0 $x1] + $wc * [lindex $r0 $x2] + $wd * [lindex $r0 $x3])
+      + $vb * ($wa * [lindex $r1 $x0] + $wb * [lindex $r1 $x1] + $wc * [lindex $r1 $x2] + $wd * [lindex $r1 $x3])
+      + $vc * ($wa * [lindex $r2 $x0] + $wb * [lindex $r2 $x1] + $wc * [lindex $r2 $x2] + $wd * [lindex $r2 $x3])
+      + $vd * ($wa * [lindex $r3 $x0] + $wb * [lindex $r3 $x1] + $wc * [lindex $r3 $x2] + $wd * [lindex $r3 $x3]))}]
+  }
+  return $value
 }
 
 # One row of a surface at a temperature: the cubic over 1/T at every VGS point. At a table's own
