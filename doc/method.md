@@ -73,17 +73,17 @@ A table file is parsed once per process and kept by its normalized path. It is p
 
 Parsing a table's text still takes 60 to 100 ms on the build machine, most of it in making about 40,000 Tcl values and taking about 10,000 logarithms, and no Tcl reader of the text that we tried avoids either. `bin/betsi devices` therefore writes a playback file beside each table (`R_n_f1_25C.play`): a title line, a line holding a Tcl dict of the table's meta, the inode, size and time of the table file it was made from, the limits its checks read and the axes of each surface, and then every surface's values, already transformed, as little-endian doubles. A load reads the playback file when its record matches the table file, and the table's text otherwise. A playback file cut short or with a garbled header stops the load with its name. Tables that a later run of the devices step finds unchanged are not copied again, so their playback files stay valid.
 
-`bin/betsi bench playback [--tables DIR]` (also `bin/betsi benchmark playback`) times the loads of every table file in the folder, the parse of each one's text, the loads of every device with its four temperatures, and three fixed lists of queries. The first asks as the `lut` bench does, the heaviest user of playback: the middle of every interval of the tables' grid, VDS by VDS, every quantity that plays back at each point, at 50 C, on every sixth device (78,204 queries on the sample's tables). The second asks at 40 biases a device at each of 10, 25, 50, 100 and 125 C in turn, every quantity at each (18,484 queries), as a run that asks less often at each temperature would. The third asks for one quantity at each of 2,000 biases, each at a temperature of its own, which is the worst case for what a query keeps. It is a benchmark and not a test, since its figures depend on the machine and its load. Run back to back on the sample's 72 tables on the 8-core 2.0 GHz build machine with nothing else of ours running (load average about 0.5), the landed playback (1a34c9f) and this one gave:
+`bin/betsi bench playback [--tables DIR]` (also `bin/betsi benchmark playback`) times the loads of every table file in the folder, the parse of each one's text, the loads of every device with its four temperatures, and three fixed lists of queries. The first asks as the `lut` bench does, the heaviest user of playback: the middle of every interval of the tables' grid, VDS by VDS, every quantity that plays back at each point, at 50 C, on every sixth device (78,204 queries on the sample's tables). The second asks at 40 biases a device at each of 10, 25, 50, 100 and 125 C in turn, every quantity at each (18,484 queries), as a run that asks less often at each temperature would. The third asks for one quantity at each of 2,000 biases, each at a temperature of its own, which is the worst case for what a query keeps. It is a benchmark and not a test, since its figures depend on the machine and its load (the same command varied by up to a third between runs minutes apart). Run back to back on the sample's 72 tables of CI's build of e9f684c, on the 8-core 2.0 GHz build machine with nothing else of ours running, the landed playback (a clone of 1a34c9f) and this one gave:
 
 | Figure | Landed playback | Now |
 |---|---|---|
-| a table file's load | 250 ms (its text) | 6 ms (its playback file); 72 ms to parse the text |
-| a device's load, four temperatures | 759 ms | 30 ms |
-| a query, as the `lut` bench asks | 351 us | 32 us |
-| a query, 40 biases a device and temperature | 535 us | 43 us |
-| a query, a temperature of its own each | 800 us | 90 us |
+| a table file's load | 182 ms (its text) | 5 ms (its playback file); 53 ms to parse the text |
+| a device's load, four temperatures | 706 ms | 16 ms |
+| a query, as the `lut` bench asks | 346 us | 17 us |
+| a query, 40 biases a device and temperature | 408 us | 30 us |
+| a query, a temperature of its own each | 396 us | 55 us |
 
-The landed playback's figures come from `tests/cases/old_playback.tcl`, which runs the same lists, made by this tree's `betsi::table::query_lists`, on another tree's package. A query at a table's own temperature reads one table, and one between them reads four until its rows are combined, which is why the lists differ. The pin capacitance method spends most of its time in queries. On the sample's 36 pins and edges at tt it took 789 ms per pin and edge with the landed playback and 58 ms now, and a device load 984 ms and 29 ms (`tests/cases/pin_method_time.tcl`, run back to back on each tree's own build).
+The landed playback's figures come from `tests/cases/old_playback.tcl`, which runs the same lists, made by this tree's `betsi::table::query_lists`, on another tree's package. A query at a table's own temperature reads one table, and one between them reads four until its rows are combined, which is why the lists differ. The pin capacitance method spends most of its time in queries. On the sample's 36 pins and edges at tt it took 607 ms per pin and edge with the landed playback and 53 ms now, and a device load 759 ms and 26 ms (`tests/cases/pin_method_time.tcl`, run back to back on each tree's own build, the same day).
 
 A device or one quantity of it that misses its bound is withheld. It stands in `signoff/pending` as `betsi:devices/R_n_f3` or `betsi:devices/R_n_f3/noise` with its measured error, every query of it is refused, and the benches leave it out and judge the rest. No device is withheld now.
 
