@@ -1,4 +1,4 @@
-# Kit files: cell netlists, model cards, LEF areas and the shipped Liberty header
+# Kit files: cell netlists, model cards, LEF areas, the shipped Liberty header and the kit's delay tables
 
 namespace eval betsi::kit {
   variable kits {asap7}
@@ -19,6 +19,11 @@ namespace eval betsi::kit {
   # microsiemens leaves the matrix badly conditioned. The netlist step raises them to this.
   variable least_resistance 1e-3
   variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+  variable table_kinds {cell_rise cell_fall rise_transition fall_transition}
+  variable table_axes {input_net_transition total_output_net_capacitance}
+  # Kit Liberty read in this process: the cells of each file, and each cell read so far
+  variable liberty_index {}
+  variable liberty_cells {}
 }
 
 proc betsi::kit::check {kit {flavour ""}} {
@@ -322,4 +327,434 @@ proc betsi::kit::unit_scale {unit} {
     error "\"$unit\" has no known prefix"
   }
   return [expr {$scale * [dict get $prefixes $prefix]}]
+}
+
+# Kit delay tables
+
+proc betsi::kit::liberty_files {flavour} {
+  variable models
+  check asap7 $flavour
+  set vt [dict get $models $flavour shipped]
+  set folder [file join [flow_home] platforms asap7 lib NLDM]
+  set files {}
+  foreach path [lsort [glob -nocomplain -directory $folder asap7sc7p5t_*_${vt}_TT_*.lib*]] {
+    if {[regexp {\.lib(\.gz)?$} $path]} {
+      lappend files $path
+    }
+  }
+  if {![llength $files]} {
+    error "the kit has no TT Liberty of flavour $flavour ($vt) in $folder"
+  }
+  return $files
+}
+
+proc betsi::kit::stamp {path} {
+  return [list [file size $path] [file mtime $path]]
+}
+
+# The cells a Liberty file names, as often as it names them
+proc betsi::kit::cells_in {path} {
+  variable liberty_index
+  set stamp [stamp $path]
+  if {[dict exists $liberty_index $path] && [dict get $liberty_index $path stamp] eq $stamp} {
+    return [dict get $liberty_index $path names]
+  }
+  set names {}
+  foreach {- name} [regexp -all -inline {\mcell\s*\(\s*"?([^\s")]+)"?\s*\)} [read_text $path]] {
+    lappend names $name
+  }
+  dict set liberty_index $path [dict create stamp $stamp names $names]
+  return $names
+}
+
+proc betsi::kit::cell_liberty {flavour base} {
+  set cell [cell_name $base $flavour]
+  set found {}
+  foreach path [liberty_files $flavour] {
+    foreach name [cells_in $path] {
+      if {$name eq $cell} {
+        lappend found $path
+      }
+    }
+  }
+  if {![llength $found]} {
+    error "no TT Liberty of the kit holds $cell"
+  }
+  if {[llength $found] > 1} {
+    error "$cell stands more than once in the kit's TT Liberty: [join [lmap path $found {file tail $path}] {, }]"
+  }
+  return [lindex $found 0]
+}
+
+# Liberty text as tokens: quoted strings, words and punctuation. The kit ends some simple
+# attributes at the line's end without a semicolon (area in the INVBUF files), as OpenSTA
+# accepts, so such a line gets one.
+proc betsi::kit::liberty_tokens {text} {
+  regsub -all {/\*.*?\*/} $text " " text
+  regsub -all {\\[ \t]*\r?\n} $text " " text
+  regsub -all -line {^([ \t]*[A-Za-z_]\w*[ \t]*:[^;{}\n]*[^;{}\s])[ \t]*$} $text {\1;} text
+  return [regexp -all -inline {"[^"]*"|[^\s{}();:,"]+|[{}();:,"]} $text]
+}
+
+proc betsi::kit::word {token source} {
+  if {$token eq "\""} {
+    error "$source: a string is not closed"
+  }
+  if {[string index $token 0] eq "\""} {
+    return [string range $token 1 end-1]
+  }
+  return $token
+}
+
+# Statements from tokens at index up to a closing brace or the end, as items
+# {attribute name value}, {complex name arguments} and {group name arguments items}
+proc betsi::kit::liberty_statements {tokens_name index_name source} {
+  upvar 1 $tokens_name tokens $index_name at
+  set count [llength $tokens]
+  set items {}
+  while {$at < $count && [lindex $tokens $at] ne "\}"} {
+    set name [lindex $tokens $at]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+      error "$source: \"$name\" where a statement should start"
+    }
+    incr at
+    set next [lindex $tokens $at]
+    if {$next eq ":"} {
+      incr at
+      set words {}
+      while {$at < $count && [lindex $tokens $at] ni {; \{ \} :}} {
+        lappend words [word [lindex $tokens $at] $source]
+        incr at
+      }
+      if {[lindex $tokens $at] ne ";" || ![llength $words]} {
+        error "$source: the attribute $name has no value ending in ;"
+      }
+      incr at
+      lappend items [list attribute $name [join $words " "]]
+      continue
+    }
+    if {$next ne "("} {
+      error "$source: $name is followed by \"$next\", not : or ("
+    }
+
+    incr at
+    set arguments {}
+    set words {}
+    while {$at < $count && [lindex $tokens $at] ne ")"} {
+      set token [lindex $tokens $at]
+      if {$token in {; \{ \} : (}} {
+        error "$source: \"$token\" inside the arguments of $name"
+      }
+      if {$token eq ","} {
+        lappend arguments [join $words " "]
+        set words {}
+      } else {
+        lappend words [word $token $source]
+      }
+      incr at
+    }
+    if {$at >= $count} {
+      error "$source: the arguments of $name are not closed"
+    }
+    if {[llength $words] || [llength $arguments]} {
+      lappend arguments [join $words " "]
+    }
+    incr at
+    if {[lindex $tokens $at] eq "\{"} {
+      incr at
+      set body [liberty_statements tokens at $source]
+      if {[lindex $tokens $at] ne "\}"} {
+        error "$source: the group $name ([join $arguments {, }]) is not closed"
+      }
+      incr at
+      lappend items [list group $name $arguments $body]
+    } else {
+      if {[lindex $tokens $at] eq ";"} {
+        incr at
+      }
+      lappend items [list complex $name $arguments]
+    }
+  }
+  return $items
+}
+
+proc betsi::kit::parse_liberty {text source} {
+  set tokens [liberty_tokens $text]
+  set at 0
+  set items [liberty_statements tokens at $source]
+  if {$at < [llength $tokens]} {
+    error "$source: a \} with no group to close"
+  }
+  return $items
+}
+
+# Index of the brace that closes the group opened at index open. Quoted strings and comments
+# are skipped, because a brace inside them does not count.
+proc betsi::kit::group_end {text open source} {
+  set depth 0
+  set at $open
+  while {[regexp -start $at -indices {[{}"]|/\*} $text found]} {
+    set start [lindex $found 0]
+    switch -- [string index $text $start] {
+      "\{" {
+        incr depth
+        set at [expr {$start + 1}]
+      }
+      "\}" {
+        incr depth -1
+        if {$depth == 0} {
+          return $start
+        }
+        set at [expr {$start + 1}]
+      }
+      "\"" {
+        set at [string first "\"" $text [expr {$start + 1}]]
+        if {$at < 0} {
+          break
+        }
+        incr at
+      }
+      default {
+        set at [string first "*/" $text [expr {$start + 2}]]
+        if {$at < 0} {
+          break
+        }
+        incr at 2
+      }
+    }
+  }
+  error "$source: the group that opens at character $open is not closed"
+}
+
+proc betsi::kit::items_named {items kind name} {
+  return [lsearch -all -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $items $kind] $name]
+}
+
+proc betsi::kit::attribute {items name} {
+  set found [items_named $items attribute $name]
+  if {![llength $found]} {
+    return ""
+  }
+  return [lindex $found end 2]
+}
+
+proc betsi::kit::numbers {text what} {
+  set values {}
+  foreach word [split $text ,] {
+    set word [string trim $word]
+    if {![betsi::is_number $word]} {
+      error "$what holds \"$word\", not a number"
+    }
+    lappend values $word
+  }
+  return $values
+}
+
+# A kit cell as its Liberty file holds it, read once in a process:
+# {stamp file cell header time_scale capacitance_scale templates {name items} items}
+proc betsi::kit::cell_group {flavour base} {
+  variable liberty_cells
+  set path [cell_liberty $flavour $base]
+  set cell [cell_name $base $flavour]
+  set key [list $path $cell]
+  set stamp [stamp $path]
+  if {[dict exists $liberty_cells $key] && [dict get $liberty_cells $key stamp] eq $stamp} {
+    return [dict get $liberty_cells $key]
+  }
+
+  set source [file tail $path]
+  set text [read_text $path]
+  set header [parse_header $text $source]
+  lassign [dict get $header capacitive_load_unit] scale unit
+  set time_scale [unit_scale [dict get $header time_unit]]
+  set capacitance_scale [expr {$scale * [unit_scale 1$unit]}]
+
+  # templates from the library head
+  regexp -indices {\mlibrary\s*\([^)]*\)\s*\{} $text library
+  if {![regexp -indices -start [lindex $library 1] {\mcell\s*\(} $text first]} {
+    error "$source: no cell group"
+  }
+  set head [parse_liberty [string range $text [expr {[lindex $library 1] + 1}] [expr {[lindex $first 0] - 1}]] "$source head"]
+  set templates [dict create]
+  foreach group [items_named $head group lu_table_template] {
+    dict set templates [lindex $group 2 0] [lindex $group 3]
+  }
+
+  set pattern "\\mcell\\s*\\(\\s*\"?[string map {. \\.} $cell]\"?\\s*\\)\\s*\\\{"
+  if {![regexp -indices $pattern $text opening]} {
+    error "$source: no group for $cell"
+  }
+  set open [lindex $opening 1]
+  set end [group_end $text $open "$source, $cell"]
+  set items [parse_liberty [string range $text [expr {$open + 1}] [expr {$end - 1}]] "$source, $cell"]
+
+  set record [dict create stamp $stamp file $path cell $cell header $header time_scale $time_scale \
+                capacitance_scale $capacitance_scale templates $templates items $items]
+  dict set liberty_cells $key $record
+  return $record
+}
+
+proc betsi::kit::pin_group {record pin} {
+  foreach group [items_named [dict get $record items] group pin] {
+    if {$pin in [lindex $group 2]} {
+      return [lindex $group 3]
+    }
+  }
+  error "[dict get $record cell] has no pin $pin in [file tail [dict get $record file]]"
+}
+
+# One table of a timing group, its indexes from the template where the table has none
+proc betsi::kit::table_of {record group kind what} {
+  variable table_axes
+  set found [items_named $group group $kind]
+  if {[llength $found] != 1} {
+    error "$what has [llength $found] $kind tables, not one"
+  }
+  lassign [lindex $found 0] - - arguments items
+  set name [lindex $arguments 0]
+  set templates [dict get $record templates]
+  if {![dict exists $templates $name]} {
+    error "$what: $kind uses the template \"$name\", which the library does not define"
+  }
+  set template [dict get $templates $name]
+  set axes [list [attribute $template variable_1] [attribute $template variable_2]]
+  if {$axes ne $table_axes || [attribute $template variable_3] ne ""} {
+    error "$what: $kind template $name has variables [join $axes {, }], not [join $table_axes {, }]"
+  }
+
+  set table [dict create]
+  foreach index {index_1 index_2} {
+    set given [items_named $items complex $index]
+    if {![llength $given]} {
+      set given [items_named $template complex $index]
+    }
+    if {[llength $given] != 1 || [llength [lindex $given 0 2]] != 1} {
+      error "$what: $kind has no single $index"
+    }
+    dict set table $index [numbers [lindex $given 0 2 0] "$what, $kind $index"]
+  }
+  set given [items_named $items complex values]
+  if {[llength $given] != 1} {
+    error "$what: $kind has no values"
+  }
+  dict set table values [lmap row [lindex $given 0 2] {numbers $row "$what, $kind values"}]
+  check_table $table "$what, $kind"
+  return $table
+}
+
+# The timing groups of output pin from related, in the library's units, as a list of
+# {when timing_sense timing_type cell_rise cell_fall rise_transition fall_transition
+#  time_scale capacitance_scale header file}; when is "" for a group without one.
+# A table is {index_1 slews index_2 loads values rows}. The header (parse_header) holds the
+# library's slew thresholds and derate, which define the slew of index_1.
+proc betsi::kit::arc_tables {flavour base pin related} {
+  variable table_kinds
+  set record [cell_group $flavour $base]
+  set cell [dict get $record cell]
+  set arcs {}
+  foreach group [items_named [pin_group $record $pin] group timing] {
+    set items [lindex $group 3]
+    if {$related ni [split [attribute $items related_pin]]} {
+      continue
+    }
+    set when [attribute $items when]
+    set what "$cell $related to $pin[expr {$when eq "" ? "" : " when $when"}]"
+    set sense [attribute $items timing_sense]
+    if {$sense ni {positive_unate negative_unate non_unate}} {
+      error "$what: timing_sense \"$sense\" is not one of positive_unate, negative_unate, non_unate"
+    }
+    set type [attribute $items timing_type]
+    if {$type eq ""} {
+      set type combinational
+    }
+    set arc [dict create when $when timing_sense $sense timing_type $type]
+    foreach kind $table_kinds {
+      dict set arc $kind [table_of $record $items $kind $what]
+    }
+    dict set arc time_scale [dict get $record time_scale]
+    dict set arc capacitance_scale [dict get $record capacitance_scale]
+    dict set arc header [dict get $record header]
+    dict set arc file [dict get $record file]
+    lappend arcs $arc
+  }
+  if {![llength $arcs]} {
+    error "$cell has no timing arc from $related to $pin in [file tail [dict get $record file]]"
+  }
+  return $arcs
+}
+
+proc betsi::kit::pin_capacitance {flavour base pin} {
+  set record [cell_group $flavour $base]
+  set value [attribute [pin_group $record $pin] capacitance]
+  if {![betsi::is_number $value]} {
+    error "[dict get $record cell] pin $pin has no capacitance in [file tail [dict get $record file]]"
+  }
+  return [expr {$value * [dict get $record capacitance_scale]}]
+}
+
+proc betsi::kit::check_table {table what} {
+  foreach key {index_1 index_2 values} {
+    if {![dict exists $table $key]} {
+      error "$what: no $key"
+    }
+  }
+  foreach key {index_1 index_2} {
+    foreach value [dict get $table $key] {
+      if {![betsi::is_number $value]} {
+        error "$what: $key holds \"$value\", not a number"
+      }
+    }
+    betsi::grid::check_axis [dict get $table $key] "$what $key"
+  }
+  set rows [dict get $table values]
+  set columns [llength [dict get $table index_2]]
+  if {[llength $rows] != [llength [dict get $table index_1]]} {
+    error "$what: [llength $rows] rows for [llength [dict get $table index_1]] points of index_1"
+  }
+  foreach row $rows {
+    if {[llength $row] != $columns} {
+      error "$what: a row of [llength $row] values for $columns points of index_2"
+    }
+    foreach value $row {
+      if {![betsi::is_number $value]} {
+        error "$what: values hold \"$value\", not a number"
+      }
+    }
+  }
+}
+
+# Interval of axis for x: outside the axis, the end interval, so the reading extrapolates
+proc betsi::kit::end_interval {axis x} {
+  set last [expr {[llength $axis] - 2}]
+  for {set i 0} {$i < $last} {incr i} {
+    if {$x < [lindex $axis [expr {$i + 1}]]} {
+      return $i
+    }
+  }
+  return $last
+}
+
+# Bilinear in slew (index_1) and load (index_2), and linear beyond either end from the end
+# interval, as OpenSTA reads a table. Slew and load in the table's units.
+proc betsi::kit::table_at {table slew load} {
+  check_table $table table
+  foreach {name value} [list slew $slew load $load] {
+    if {![betsi::is_number $value]} {
+      error "the $name \"$value\" is not a number"
+    }
+  }
+  set slews [dict get $table index_1]
+  set loads [dict get $table index_2]
+  set rows [dict get $table values]
+  set i [end_interval $slews $slew]
+  set j [end_interval $loads $load]
+  set x0 [lindex $slews $i]
+  set y0 [lindex $loads $j]
+  set u [expr {double($slew - $x0) / ([lindex $slews [expr {$i + 1}]] - $x0)}]
+  set v [expr {double($load - $y0) / ([lindex $loads [expr {$j + 1}]] - $y0)}]
+  set f00 [lindex $rows $i $j]
+  set f01 [lindex $rows $i [expr {$j + 1}]]
+  set f10 [lindex $rows [expr {$i + 1}] $j]
+  set f11 [lindex $rows [expr {$i + 1}] [expr {$j + 1}]]
+  return [expr {(1 - $u) * (1 - $v) * $f00 + (1 - $u) * $v * $f01 + $u * (1 - $v) * $f10 + $u * $v * $f11}]
 }

@@ -290,6 +290,7 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `lock` | signoff | that the locked files are unchanged |
 | `faults` | signoff | each `[[fault]]` patch in `tests/faults/` is applied and its build run, and the check it names must fail: `arcs` for the kelvin fault (its build remakes INVx1_R alone), and `tests/netlists.test` for the card swap |
 | `tests/kit.test` | tcltest | the netlist text for ngspice, cell extraction, a wrong kit (`nokit`), flavour or `PDK_ROOT`, LEF area, the Liberty header reader and unit scales, SPICE numbers with a scale, and the resistor rule (0.99 mOhm raised, 1 and 1.01 mOhm kept, a garbled or short line refused, the count in the header) |
+| `tests/kitlib.test` | tcltest | the reader of the kit's own delay tables: a made-up 3 x 4 table whose corners all differ read on every grid point, off the grid in both axes, in the last interval of each axis and beyond each end, and garbled tables refused; the TT file of each of the eight cells; NAND3xp33_R C to Y `cell_fall` on a grid point against the number in the kit's text and between points against a hand bilinear value; the `when` groups of XNOR2xp5 and MAJIxp5; a cell, pin or arc the kit lacks; and on a made-up kit, a cell in two files, a template with swapped axes, a missing table or template, garbled values and a changed file |
 | `tests/netlists.test` | tcltest | every written netlist, element by element, against the kit's text, and that a swapped card or a wrong resistor in a copy is named |
 | `tests/fax1.test` | tcltest | FAx1_R's DC sweep of pin A with B = CI = 0 finishes on the raised netlist (141 points each way), and one FAx1_R delay point against the raw netlist within 0.01 ps, a listed miss (`cell_rise` 0.0140 ps apart) |
 | `tests/biases.test` | tcltest | every device of the eight cells on the tables' axes at 0.25, 0.7 and 0.85 V and 25 and 125 C in every flavour, the AOI22xp5_R case, and the sweep's refusals and picks in both orders |
