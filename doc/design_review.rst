@@ -353,8 +353,12 @@ it, and that part stands in ``signoff/pending`` until it is built.
        fails CI. Stack currents are solved from the device tables instead of
        divided by the depth. Finding 25 sets the scale k.
      - The ``predict_kit`` row of each flavour, with a test of the stack
-       solver against the same stack simulated in ngspice. The ``predict``
-       bench is not built yet. Listed as ``R:spec:predict_kit``,
+       solver against the same stack simulated in ngspice
+       (``tests/stack.test`` 3.1, within 2%). The 0.395 holds with every
+       gate of the stack at V/2 at Na's second point. With only the
+       switching device there, as ``betsi::stack::ieff`` places it, the
+       ratio is 0.431 in the tables and in ngspice. The ``predict`` bench is
+       not built yet. Listed as ``R:spec:predict_kit``,
        ``L:spec:predict_kit``, ``SL:spec:predict_kit`` and
        ``betsi:tid/predictors``.
    * - 19\. Where the kelvin patch is placed
@@ -438,9 +442,10 @@ it, and that part stands in ``signoff/pending`` until it is built.
        keep the 10 mV floor. For current this replaces the floor of
        finding 2.
      - The ``lut`` bench over the new interval (current and gds at five
-       VDS values below 10 mV, at 10, 50 and 100 C). The test that solves
-       the XNOR2xp5 stack against an ngspice operating point belongs to the
-       stack solver, which is not built yet (``betsi:tid/predictors``).
+       VDS values below 10 mV, at 10, 50 and 100 C), and
+       ``tests/stack.test`` 4.1, which solves the XNOR2xp5_R pull-down at
+       0.5 V and 25 C against an ngspice operating point of the same two
+       devices (0.2925 uA, with the B device at 0.855 mV, within 2%).
    * - 23\. A library that lacks BUFx8
      - A BUFx8 that misses its bound is left out of its library, which then
        holds no buffer. The default ABC script fails on it ("status B"), the

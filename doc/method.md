@@ -123,6 +123,33 @@ The points the earlier benches skipped hold no larger error than those they chec
 
 Noise has the least margin, and its worst points all lie in the noise grid's 0.1 to 0.2 V interval of VDS. A missing or garbled table, a failed run, a header at another temperature than the corner, or a device that `betsi_devices` lacks stops the bench with a non-zero exit.
 
+## Stack currents
+
+`lib/betsi/stack.tcl` solves a series stack on the device tables, so that every device in it carries the same current. It gives the LUT predictor its Ieff. A stack is a list of devices from the top node down to the rail, each a table set and a gate voltage. Every voltage is a magnitude measured from the stack's rail, so for a PMOS pull-up the rail is VDD and a gate at 0 V has VG = VDD. The tables hold each device with its body on its source, while a stack's bodies sit on the rail. The card's devices carry the same current either way (41.486 uA and 41.486 uA for the three-high stack below, in `tests/stack.test` 3.1), so the solver needs no body term.
+
+| Procedure | Gives |
+|---|---|
+| `betsi::stack::solve devices vtop celsius` | the current with the top node at vtop, each device's VDS and VGS (top first) and the steps its searches took |
+| `betsi::stack::current devices vtop celsius` | the current alone |
+| `betsi::stack::voltage devices current vmax celsius` | each device's VDS and the top node's voltage at a given current, or an error if a device can't carry it below vmax |
+| `betsi::stack::ieff devices vdd celsius switching` | Na's Ieff of the stack and its two currents (`high`, `low`) |
+
+For a trial current we walk up from the rail. Each device below the top gets the VDS at which it carries that current, with its VGS being its gate less the node below it. The top device then carries what the table gives across the rest of vtop, and the search moves the trial current until the two agree. A one-device stack is the table's own current, read once. The internal VDS values fall to fractions of a millivolt (0.86 mV in the XNOR2xp5 case below), where the tables answer down to VDS = 0.
+
+Both searches work in the logarithm of their unknown, with logs of currents as values, because currents span decades and an inner VDS can be microvolts. Each first steps its unknown down by a factor of 1000 until it lies below the root, then takes ITP steps (Oliveira and Takahashi, "An Enhancement of the Bisection Method Average Performance Preserving Minmax Optimality", ACM TOMS, 2020), a regula falsi kept within reach of bisection. We use ITP because the current is nearly a step function when a device sits in saturation under strong ones, as the switching bottom device of a pull-down does at Na's second point, and plain regula falsi crawls there even with the Illinois change. ITP ends at most one step after bisection would. Each search is limited to 60 steps and ends once its current matches, or its bracket closes, to 1e-9 of its value. A search that runs out of steps, a stack whose solution needs a device below VGS = -0.1 V, and a current that a device can't carry within the given voltage are errors, never a result.
+
+For Na's Ieff the switching device's gate is at V and the top at V/2 at the first point, and the gate is at V/2 and the top at V at the second. The other gates stay at V. `tests/stack.test` checks the solver against direct ngspice operating points of the same devices at 25 C:
+
+| Stack | Tables | ngspice |
+|---|---|---|
+| three nmos_rvt, nfin 3, gates and top at 0.7 V | 41.49 uA | 41.49 uA |
+| the same, Na's Ieff at 0.7 V with the bottom device switching | 21.97 uA | 21.97 uA |
+| that Ieff over one device's (50.93 uA) | 0.4314 | 0.4314 |
+| the same ratio with every gate at V/2 at the second point | 0.3952 | 0.3952 |
+| XNOR2xp5_R pull-down (A to Y falling, B = 1), second point at 0.5 V | 0.2925 uA, B device at 0.855 mV | 0.2925 uA, 0.855 mV |
+
+The ratio of 0.395 in the design review (finding 18) is the one with every gate moving. With only the switching device moving, as `ieff` places it, the stack gives 0.431 of one device's Ieff, which is even further from 1/3. One `ieff` of this three-high stack took 12 to 21 ms in `tests/cases/stack_ieff_time.tcl` (on this tree's sample tables, 0.25 to 0.85 V, 25 to 125 C, at a load average of about 2 on 8 cores). Most of its cost lies in the second point, where the current search took 16 to 36 steps against 9 to 16 at the first.
+
 ## Pin capacitance from the C-V tables
 
 `lib/betsi/pincap.tcl` gives each input pin's capacitance from the device tables and the cell's layout capacitance, for a rising and a falling input, in every side state that an arc of the pin names. It is the C of the delay predictors, and `bin/betsi pincap` writes it to `build/pincap/<set>/<flavour>_<corner>.tsv`.
@@ -304,6 +331,7 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%); below VGS = -0.1 V the capacitances only |
 | `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that the benches check one point in every interval of their grids and none on a grid line |
 | `tests/playback.test` | tcltest | playback on synthetic tables on the real bias grids and four temperatures, written by the test from smooth functions whose corners all differ, against the former tcllib Lagrange form at 261 fixed-seed points (every quantity, VGS below and above -0.1 V, VDS near each quantity's first row, the last interval of every axis, temperatures off the grid) to 1e-9, grid points against the file's values, slack at the axis ends and refusals just past them, one parse per file and a new parse after a change of size or time, garbled, cut and reordered files, the quick reader's pattern against `string is double` on 3,000 drawn fields, the draw at one temperature off the grid and at a table's own through the rows kept over 1/T, and playback files (the text's values exactly, a file made from an earlier text passed over, a cut or garbled one refused) |
+| `tests/stack.test` | tcltest | one device against the table exactly, two devices against a bisection of the middle node written in the test (unequal gates in both orders, both polarities, temperatures off the grid), a solved stack walked back to its top, the three-high nmos_rvt stack and the XNOR2xp5_R pull-down against direct operating points (2%), and the refusals: a current past what the stack carries, a solution below VGS = -0.1 V, a missing set, garbled devices, voltages and switching index, and a search one step short of its need |
 | `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good tables (each printed figure above 0 and within 5%) and on broken inputs, and withheld devices |
 | `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
 | `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, INVx1_R pin A through the whole method against the bench's charge over swing (5%), NAND2xp33_R pin A's falling value taken from the sweep down, the netlist reader's and sweep reader's refusals (a sweep in the wrong order among them), the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
