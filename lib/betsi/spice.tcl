@@ -6,13 +6,13 @@ namespace eval betsi::spice {
   # Modules that reach a run only through files the key holds by content (the netlists, the
   # header's thresholds in the meta) or through the deck text alone (pincap.tcl writes its decks
   # and reads their sweeps after the run, and the worker never calls it), or never touch one
-  # (table.tcl reads the tables after their runs, report.tcl writes reports, steps.tcl sequences
-  # the commands). The cell table reaches a run through the deck. The benches in lib/betsi/bench
+  # (table.tcl reads the tables after their runs, stages.tcl reads netlists and simulates nothing,
+  # report.tcl writes reports, steps.tcl sequences the commands). The cell table reaches a run through the deck. The benches in lib/betsi/bench
   # and bin/betsi, which only parses options, lie outside the glob. Leaving them out lets a fault
   # planted in the netlist step rebuild only the cell it changes, and a bench or report edit rerun
   # nothing.
   variable outside_key {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl lib/betsi/table.tcl
-    lib/betsi/pincap.tcl lib/betsi/report.tcl lib/betsi/steps.tcl}
+    lib/betsi/pincap.tcl lib/betsi/stages.tcl lib/betsi/report.tcl lib/betsi/steps.tcl}
   variable decks [file join $betsi::root decks]
   variable digests
   array set digests {}

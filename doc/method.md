@@ -24,7 +24,7 @@ signoff simulates these same files (the `netlist` key in `signoff/sets/*.toml`),
 
 Every ngspice run goes through `lib/betsi/spice.tcl`. A deck is rendered from a template in `decks/` (`op.sp` for operating points, `arc.sp` for transients) by replacing its `@name@` tokens. A token left without a value, or a value for a token the template lacks, is an error.
 
-A job is a rendered deck together with what its run must show: the temperatures of its analyses, the measures it prints, the waves it writes and the files it keeps. Its cache key is the SHA-256 of the rendered deck, the job's description, the `sha256sum` digests of the model card, the netlist and the OSDI library, the digests of the code that builds, runs, measures or judges a run, and the ngspice version. The code is every module in `lib/betsi/` and every template in `decks/`, except `kit.tcl`, `liberty.tcl`, `pending.tcl`, `table.tcl`, `pincap.tcl`, `report.tcl` and `steps.tcl`. Those reach a run only through files the key already holds by content (the netlists, and the header's thresholds in the job's description) or through the deck text alone, or never touch one, and leaving them out lets the card-swap fault rebuild only the cell whose netlist it changes. The signoff benches live in `lib/betsi/bench/`, one file per bench, and `bin/betsi` only parses options and calls one procedure per command, so neither is in the key: an edit to a bench or a report reruns nothing, while an edit to a measuring module such as `measure.tcl` misses the cache (`tests/spice.test` holds both lists). The job worker is `betsi::spice::run_job`, inside the key. A new module is in the key unless it is added to that list. The deck's include paths are hashed by file name and content, so a copy of the project in another folder (signoff builds its faults in one) still finds the runs it shares with the original. The parent process takes each file's digest with `sha256sum` once per step, because a pure-Tcl SHA-256 of the OSDI library alone takes seconds. The cache keeps measured figures and not waves, which is why the key holds the job's description and the code.
+A job is a rendered deck together with what its run must show: the temperatures of its analyses, the measures it prints, the waves it writes and the files it keeps. Its cache key is the SHA-256 of the rendered deck, the job's description, the `sha256sum` digests of the model card, the netlist and the OSDI library, the digests of the code that builds, runs, measures or judges a run, and the ngspice version. The code is every module in `lib/betsi/` and every template in `decks/`, except `kit.tcl`, `liberty.tcl`, `pending.tcl`, `table.tcl`, `pincap.tcl`, `stages.tcl`, `report.tcl` and `steps.tcl`. Those reach a run only through files the key already holds by content (the netlists, and the header's thresholds in the job's description) or through the deck text alone, or never touch one, and leaving them out lets the card-swap fault rebuild only the cell whose netlist it changes. The signoff benches live in `lib/betsi/bench/`, one file per bench, and `bin/betsi` only parses options and calls one procedure per command, so neither is in the key: an edit to a bench or a report reruns nothing, while an edit to a measuring module such as `measure.tcl` misses the cache (`tests/spice.test` holds both lists). The job worker is `betsi::spice::run_job`, inside the key. A new module is in the key unless it is added to that list. The deck's include paths are hashed by file name and content, so a copy of the project in another folder (signoff builds its faults in one) still finds the runs it shares with the original. The parent process takes each file's digest with `sha256sum` once per step, because a pure-Tcl SHA-256 of the OSDI library alone takes seconds. The cache keeps measured figures and not waves, which is why the key holds the job's description and the code.
 
 | Folder | Contents |
 |---|---|
@@ -166,6 +166,39 @@ The figures of the sample at tt, from the `pincap` benches of `.ci/run` on a cle
 In the CI runs of 14a67da, before the reference's ramps were written in segments and the tables reached -0.9 V, the worst errors were 1.84%, 0.89% and 0.21%, with the same method values: the reference of NAND3xp33_R pin C falling read 0.4682 fF then.
 
 NAND3xp33_R pin A (B = C = 1) splits into devices 0.2705 fF, layout to ground 0.0560 fF and coupling 0.1819 fF, 0.5084 fF in all, against 0.5071 fF rising and 0.5095 fF falling in ngspice; the layout part is 0.238 fF of it. Layout to ground is the same in every flavour, since the cells share their layout; coupling differs between flavours only through the swing of inner nets, and the device part grows from R to SL.
+
+## Stages of an arc
+
+The delay predictors sum k * C * V / Ieff over every stage of a cell's critical arc, so they need to know which nets an arc moves, in what order, and which devices pull each one. `lib/betsi/stages.tcl` reads that from the same netlist as the pin method, by switch-level logic and without a simulation. `betsi::stages::arc` takes the cell, the pin, its edge, the output and the side inputs, and returns one record per stage from the pin to the output.
+
+| Field | Meaning |
+|---|---|
+| `input` | the net whose edge drives the stage (the pin for the first stage) |
+| `net`, `edge` | the net the stage drives and its edge (the output for the last stage) |
+| `rail` | `vdd` or `vss`, the rail the net is pulled to |
+| `path` | the conducting devices from the net to the rail, net side first, each with its fins, model, gate net, whether that gate is the stage's input (`switching`), `drain_net` (toward the net), `source_net` (toward the rail) and `parallel` |
+| `loads` | the devices whose gate lies on the net, with fins and polarity |
+| `others` | the devices of the path's polarity with a drain or source on the net that are not on the path |
+| `opposing` | the devices of the other polarity with a drain or source on the net |
+
+**Levels.** For one input vector every net gets a level: an NMOS conducts when its gate is at 1 and a PMOS when its gate is at 0, and nets joined by conducting devices take the level of the rail or pin among them. The rounds repeat until no net changes. A net that reaches both levels, or neither, stops it, except a stack node that gates nothing, which may float (net 7 of NAND3xp33 with A = B = 0) and reads `z`. A port that reaches no drain or source is an input and every other port an output, which matches the cell table in every cell and flavour. Every output matches the cell table's function in every input vector of every flavour (`tests/stages.test`).
+
+**Stages.** The levels before and after the pin's edge give the nets that move. Starting from the output, each moving net is pulled by the conducting path to its new rail that holds a device whose gate moved, through NMOS to VSS or PMOS to VDD only. Where several such paths exist, the one with the fewest devices is taken, and of equal ones the first in netlist order. The moved net that gates the path is the stage's input, and if two moved nets gate it, the one more stages from the pin is taken, because it settles last. The walk then repeats from that input until it reaches the pin. Nets that move but lead elsewhere are not stages. The netlist's drain and source are not kept in order, so a path entry names its nets by side: `drain_net` is the one toward the driven net for a PMOS as well as an NMOS. A conducting device that joins the same two nets as a path device is listed under that device's `parallel`, because it carries part of the current. These are the seven other fingers of each BUFx8 output device, and in AOI22xp5 the second PMOS of a pair when both side inputs of that pair are 0. An arc whose output does not move, a pin the cell lacks and a net that reaches its rail only through the other polarity all stop it.
+
+Every arc of the eight cells has one stage except the ones below, and L and SL give the same stages and devices as R.
+
+| Cell | Arc | Side states | Stages |
+|---|---|---|---|
+| BUFx8 | A to Y | | net 4, then Y |
+| XNOR2xp5 | A to Y | B = 1 | net 5, then Y |
+| XNOR2xp5 | B to Y | A = 1 | net 5, then Y |
+| FAx1 | A to SN | B and CI differ | CON, then SN |
+| FAx1 | B to SN | A and CI differ | CON, then SN |
+| FAx1 | CI to SN | A and B differ | CON, then SN |
+
+For example, NAND3xp33_R with C rising and A = B = 1 gives one stage: Y falls to VSS through NM0 (A), net 7, NM1 (B), net 8 and NM2 (C), with only NM2 switching. With A1 falling and A2 = B2 = 1, B1 = 0, AOI22xp5_R's Y rises through NM7 (B1) to noxref_7 and NM4 (A1) to VDD.
+
+The finder assumes complementary static CMOS. The shortest path counts devices, not current, and a parallel device in a path is listed but not merged into it, so the stack solver must add it. CON is an output of FAx1 and also drives NM8 and NM20 inside the cell, so its `loads` are not empty.
 
 ## Device biases in the cells
 
