@@ -71,3 +71,23 @@ proc betsi::report::bias_lines {extremes} {
   }
   return [join $lines \n]\n
 }
+
+proc betsi::report::predict_row {flavour base vdd celsius cell} {
+  lassign [dict get $cell item] - arc side
+  set ps {value {format %.4f [expr {1e12 * $value}]}}
+  return [list $flavour $base [betsi::predict::arc_name $arc $side] $vdd $celsius \
+    [apply $ps [dict get $cell ngspice rise delay]] [apply $ps [dict get $cell ngspice fall delay]] \
+    [apply $ps [dict get $cell ngspice delay]] [apply $ps [dict get $cell lut rise]] [apply $ps [dict get $cell lut fall]] \
+    [apply $ps [dict get $cell lut delay]] [format %.4f [dict get $cell implied rise]] [format %.4f [dict get $cell implied fall]]]
+}
+
+# The predictors' table: a row per flavour, cell, supply and temperature, delays in ps
+proc betsi::report::predict_lines {k rows} {
+  set lines [list [format "# k from the support cells at 0.7 V and 25 C: rise %.6f, fall %.6f" [dict get $k rise] [dict get $k fall]] \
+    "# the model predictor is not built: it needs the weak-inversion fit" \
+    [join {flavour cell arc vdd temp ngspice_rise_ps ngspice_fall_ps ngspice_ps lut_rise_ps lut_fall_ps lut_ps implied_k_rise implied_k_fall} \t]]
+  foreach row $rows {
+    lappend lines [join $row \t]
+  }
+  return [join $lines \n]\n
+}

@@ -28,20 +28,51 @@ proc betsi::stack::check {devices {gates 1}} {
     if {![dict exists $device set]} {
       error "$what has no table set: \"$device\""
     }
-    set keys [lsort [dict keys $device]]
+    set keys [lsort [dict keys [dict remove $device parallel]]]
     if {$keys ne $wanted && ($gates || $keys ne {gate set})} {
       error "$what has the keys \"$keys\", not \"$wanted\""
     }
-    set set [dict get $device set]
-    if {[catch {dict size $set}] || ![dict exists $set id] || ![dict exists $set tables]
-        || ![dict exists $set withheld] || ![dict exists $set temps]} {
-      error "$what has a set that is not a loaded device table: \"[string range $set 0 80]\""
-    }
+    check_set [dict get $device set] $what
     if {$gates && ![betsi::is_number [dict get $device gate]]} {
       error "$what has the gate voltage \"[dict get $device gate]\""
     }
+    if {[dict exists $device parallel]} {
+      foreach other [dict get $device parallel] {
+        if {[catch {dict size $other}] || ![dict exists $other set]} {
+          error "$what has a parallel device that is no dict with a set: \"$other\""
+        }
+        check_set [dict get $other set] "a device in parallel with $what"
+        if {$gates && (![dict exists $other gate] || ![betsi::is_number [dict get $other gate]])} {
+          error "a device in parallel with $what has no gate voltage"
+        }
+      }
+    }
     incr index
   }
+}
+
+proc betsi::stack::check_set {set what} {
+  if {[catch {dict size $set}] || ![dict exists $set id] || ![dict exists $set tables]
+      || ![dict exists $set withheld] || ![dict exists $set temps]} {
+    error "$what has a set that is not a loaded device table: \"[string range $set 0 80]\""
+  }
+}
+
+# The current of a place in the stack with its source at node: its device and any devices in
+# parallel with it, each at its own gate
+proc betsi::stack::carried {device node vds celsius} {
+  set sum [betsi::table::query [dict get $device set] id [expr {[dict get $device gate] - $node}] $vds $celsius]
+  if {[dict exists $device parallel]} {
+    foreach other [dict get $device parallel] {
+      set vgs [expr {[dict get $other gate] - $node}]
+      if {$vgs < $betsi::devices::current_vgs} {
+        error [format "the stack's solution needs a device in parallel at VGS = %.4g V, below the tables' %g V" \
+          $vgs $betsi::devices::current_vgs]
+      }
+      set sum [expr {$sum + [betsi::table::query [dict get $other set] id $vgs $vds $celsius]}]
+    }
+  }
+  return $sum
 }
 
 proc betsi::stack::check_voltage {name value} {
@@ -132,20 +163,21 @@ proc betsi::stack::settle {function high above what} {
 
 # The VDS at which a device carries a current, found between 0 and room, and the steps the
 # search took; or "" when the device can't carry that much with room across it
-proc betsi::stack::drain {set vgs current room celsius} {
+proc betsi::stack::drain {device node current room celsius} {
   variable tolerance
   if {$current == 0} {
     return {0.0 0}
   }
+  set vgs [expr {[dict get $device gate] - $node}]
   set floor $betsi::devices::current_vgs
   if {$vgs < $floor} {
     # The current only falls below the floor, so a current above the floor's is out of reach.
-    if {$current >= [betsi::table::query $set id $floor $room $celsius]} {
+    if {$current >= [betsi::table::query [dict get $device set] id $floor $room $celsius]} {
       return ""
     }
     error [format "the stack's solution needs a device at VGS = %.4g V, below the tables' %g V" $vgs $floor]
   }
-  set most [betsi::table::query $set id $vgs $room $celsius]
+  set most [carried $device $node $room $celsius]
   if {$most < $current} {
     return ""
   }
@@ -153,14 +185,14 @@ proc betsi::stack::drain {set vgs current room celsius} {
   if {$above <= $tolerance} {
     return [list $room 0]
   }
-  lassign [settle [list betsi::stack::drain_miss $set $vgs $current $celsius] $room $above \
+  lassign [settle [list betsi::stack::drain_miss $device $node $current $celsius] $room $above \
     [format "the VDS for %.6g A at VGS = %.6g V" $current $vgs]] vds - count
   return [list $vds $count]
 }
 
-proc betsi::stack::drain_miss {set vgs current celsius vds} {
+proc betsi::stack::drain_miss {device node current celsius vds} {
   variable tolerance
-  set miss [expr {log([betsi::table::query $set id $vgs $vds $celsius] / $current)}]
+  set miss [expr {log([carried $device $node $vds $celsius] / $current)}]
   return [list $miss [expr {abs($miss) <= $tolerance}] {}]
 }
 
@@ -191,8 +223,7 @@ proc betsi::stack::walk {rising current vmax celsius} {
   set found {}
   set index 0
   foreach device $rising {
-    set search [drain [dict get $device set] [expr {[dict get $device gate] - $node}] $current \
-      [expr {$vmax - $node}] $celsius]
+    set search [drain $device $node $current [expr {$vmax - $node}] $celsius]
     if {$search eq ""} {
       return [dict create node $node vds $found short $index]
     }
@@ -218,17 +249,16 @@ proc betsi::stack::shortfall {rising top vtop celsius current} {
     return [list Inf 0 $walk]
   }
   set node [dict get $walk node]
-  set set [dict get $top set]
   set vgs [expr {[dict get $top gate] - $node}]
   set room [expr {$vtop - $node}]
   set floor $betsi::devices::current_vgs
   if {$vgs < $floor} {
-    if {$current >= [betsi::table::query $set id $floor $room $celsius]} {
+    if {$current >= [betsi::table::query [dict get $top set] id $floor $room $celsius]} {
       return [list Inf 0 $walk]
     }
     error [format "the stack's solution needs its top device at VGS = %.4g V, below the tables' %g V" $vgs $floor]
   }
-  set carried [betsi::table::query $set id $vgs $room $celsius]
+  set carried [carried $top $node $room $celsius]
   if {$carried <= 0} {
     return [list Inf 0 $walk]
   }
@@ -245,7 +275,7 @@ proc betsi::stack::solve {devices vtop celsius} {
   check $devices
   check_voltage "the stack's top voltage" $vtop
   set top [lindex $devices 0]
-  set most [betsi::table::query [dict get $top set] id [dict get $top gate] $vtop $celsius]
+  set most [carried $top 0.0 $vtop $celsius]
   if {[llength $devices] == 1} {
     return [dict create current $most vds [list $vtop] vgs [list [dict get $top gate]] steps 0 searched 0]
   }
@@ -279,7 +309,8 @@ proc betsi::stack::current {devices vtop celsius} {
 # Na's effective current of a stack (Na et al., IEDM 2002), the mean of two currents. At the
 # first (high) every gate is at vdd and the top at vdd/2; at the second (low) the gate of the
 # switching device (its index in the list, 0 at the top) is at vdd/2 and the top at vdd. The
-# other gates stay at vdd, and any gate a device brings is replaced.
+# other gates stay at vdd, and any gate a device brings is replaced. A device in parallel
+# ({set S switching 0|1}) moves with the switching device when it switches too.
 proc betsi::stack::ieff {devices vdd celsius switching} {
   check $devices 0
   check_voltage "the supply" $vdd
@@ -291,8 +322,20 @@ proc betsi::stack::ieff {devices vdd celsius switching} {
   set low {}
   set index 0
   foreach device $devices {
-    lappend high [dict create set [dict get $device set] gate $vdd]
-    lappend low [dict create set [dict get $device set] gate [expr {$index == $switching ? $half : $vdd}]]
+    set up [dict create set [dict get $device set] gate $vdd]
+    set down [dict create set [dict get $device set] gate [expr {$index == $switching ? $half : $vdd}]]
+    if {[dict exists $device parallel]} {
+      foreach key {up down} {
+        dict set $key parallel {}
+      }
+      foreach other [dict get $device parallel] {
+        set moves [expr {[dict exists $other switching] && [dict get $other switching]}]
+        dict lappend up parallel [dict create set [dict get $other set] gate $vdd]
+        dict lappend down parallel [dict create set [dict get $other set] gate [expr {$moves ? $half : $vdd}]]
+      }
+    }
+    lappend high $up
+    lappend low $down
     incr index
   }
   set first [current $high $half $celsius]

@@ -180,3 +180,39 @@ proc betsi::steps::pending_check {opts} {
 proc betsi::steps::playback_benchmark {opts} {
   puts [join [betsi::table::benchmark_report [dict get $opts tables]] \n]
 }
+
+# The ngspice and LUT predictors of the set's cells at each supply and temperature, with k from
+# the support cells at 0.7 V and 25 C
+proc betsi::steps::predict {opts} {
+  load_cells
+  set build [dict get $opts build]
+  betsi::spice::configure -build $build -cores [dict get $opts jobs]
+  set bases [cell_list [dict get $opts set] [dict get $opts cells]]
+  foreach base $betsi::predict::support {
+    if {$base ni $bases} {
+      lappend bases $base
+    }
+  }
+  foreach flavour [words [dict get $opts flavours]] {
+    betsi::spice::reset_step
+    set started [clock milliseconds]
+    set shipped [betsi::predict::predictors [betsi::predict::context $flavour 0.7 25 $build] $bases]
+    set k [dict get $shipped k]
+    set rows {}
+    foreach vdd [words [dict get $opts supplies]] {
+      foreach celsius [words [dict get $opts temps]] {
+        set found [expr {$vdd == 0.7 && $celsius == 25 ? $shipped
+          : [betsi::predict::predictors [betsi::predict::context $flavour $vdd $celsius $build] $bases $k]}]
+        dict for {base cell} [dict get $found cells] {
+          lappend rows [betsi::report::predict_row $flavour $base $vdd $celsius $cell]
+        }
+      }
+    }
+    set path [file join $build predict ${flavour}_[dict get $opts set].tsv]
+    betsi::spice::write_file $path [betsi::report::predict_lines $k $rows]
+    set counts $betsi::spice::counts
+    puts [format "predict %s: k rise %.4f, fall %.4f; %d rows; %d ngspice jobs run, %d from the cache, %.0f CPU s, %.0f s elapsed; wrote %s" \
+      $flavour [dict get $k rise] [dict get $k fall] [llength $rows] [dict get $counts run] [dict get $counts cached] \
+      [dict get $counts seconds] [elapsed $started] $path]
+  }
+}

@@ -1,0 +1,98 @@
+# The predict bench: the LUT predictor's critical-arc delay of the set's study cells against the
+# kit's own tables at the bench's input slew and load
+
+namespace eval betsi::bench::predict {}
+
+# The kit's delay of an arc for one output edge, at the bench's input slew into the cell and the
+# kit's own capacitance of the load
+proc betsi::bench::predict::kit_delay {flavour base arc side out_edge slew load} {
+  set group [kit_group [betsi::kit::arc_tables $flavour $base [dict get $arc pin] [dict get $arc related]] $side \
+    [dict get $arc sense]]
+  set value [betsi::kit::table_at [dict get $group cell_$out_edge] [expr {$slew / [dict get $group time_scale]}] \
+    [expr {$load / [dict get $group capacitance_scale]}]]
+  return [expr {$value * [dict get $group time_scale]}]
+}
+
+# The kit's timing group for a side state: the one whose when holds, else the only one of the
+# arc's sense without a when
+proc betsi::bench::predict::kit_group {groups side sense} {
+  set held {}
+  set plain {}
+  foreach group $groups {
+    if {[dict get $group timing_sense] ne $sense} {
+      continue
+    }
+    if {[dict get $group when] eq ""} {
+      lappend plain $group
+    } elseif {[betsi::cells::evaluate [dict get $group when] $side]} {
+      lappend held $group
+    }
+  }
+  foreach found [list $held $plain] {
+    if {[llength $found] == 1} {
+      return [lindex $found 0]
+    }
+    if {[llength $found] > 1} {
+      error "the kit has [llength $found] $sense timing groups for the side state [betsi::cells::when $side]"
+    }
+  }
+  error "the kit has no $sense timing group for the side state [betsi::cells::when $side]"
+}
+
+# Judged records must be study cells
+proc betsi::bench::predict::judged_median {records} {
+  foreach record $records {
+    if {[dict get $record base] in $betsi::predict::support} {
+      error "[dict get $record base] sets k, so it can't be judged"
+    }
+  }
+  return [betsi::predict::median [lmap record $records {dict get $record error}]]
+}
+
+# bin/betsi check predict, run by signoff at each corner of a flavour's configuration
+proc betsi::bench::predict::run {opts} {
+  betsi::bench::environment {SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR}
+  set flavour [dict get $opts flavour]
+  if {$flavour eq ""} {
+    error "the predict bench needs --flavour"
+  }
+  betsi::spice::configure -build [file join $::env(SIGNOFF_DIR) betsi]
+  betsi::spice::reset_step
+  betsi::steps::load_cells
+  set members [betsi::cells::members [dict get $opts set]]
+  set study [lmap base $members {expr {$base in $betsi::predict::support ? [continue] : $base}}]
+  if {![llength $study]} {
+    error "the [dict get $opts set] set holds no study cell"
+  }
+  set ctx [betsi::predict::context $flavour $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP) [dict get $opts build]]
+  set found [betsi::predict::predictors $ctx $members]
+  set k [dict get $found k]
+  puts [format "k from %s at %s: rise %.4f, fall %.4f" [join $betsi::predict::support " and "] [dict get $ctx corner] \
+    [dict get $k rise] [dict get $k fall]]
+
+  set load [expr {$betsi::predict::loads * [betsi::kit::pin_capacitance $flavour INVx1 A]}]
+  set lut_records {}
+  set ngspice_records {}
+  dict for {base cell} [dict get $found cells] {
+    lassign [dict get $cell item] - arc side
+    set kit {}
+    foreach edge {rise fall} {
+      lappend kit [kit_delay $flavour $base $arc $side $edge [dict get $cell ngspice $edge slew_in] $load]
+    }
+    set kit_delay [expr {([lindex $kit 0] + [lindex $kit 1]) / 2.0}]
+    set lut [dict get $cell lut delay]
+    set ngspice [dict get $cell ngspice delay]
+    set role [expr {$base in $betsi::predict::support ? "support cell, sets k, not judged" : "judged"}]
+    puts [format "%s %s: kit %.2f ps, ngspice %.2f ps (%+.1f%%), LUT %.2f ps (%+.1f%%), implied k rise %.4f fall %.4f; %s" \
+      $base [betsi::predict::arc_name $arc $side] [expr {1e12 * $kit_delay}] [expr {1e12 * $ngspice}] \
+      [expr {100 * ($ngspice / $kit_delay - 1)}] [expr {1e12 * $lut}] [expr {100 * ($lut / $kit_delay - 1)}] \
+      [dict get $cell implied rise] [dict get $cell implied fall] $role]
+    if {$base in $study} {
+      lappend lut_records [dict create base $base error [betsi::bench::error_pct $lut $kit_delay]]
+      lappend ngspice_records [dict create base $base error [betsi::bench::error_pct $ngspice $kit_delay]]
+    }
+  }
+  puts "the model predictor writes no delay at [dict get $ctx corner]: the weak-inversion model holds only in its fit window, far below this supply"
+  puts [format "ngspice predictor against the kit, median over %d study cells: %.4f%%" [llength $ngspice_records] [judged_median $ngspice_records]]
+  puts [format "lut_kit_median_pct = %.4f" [judged_median $lut_records]]
+}
