@@ -12,11 +12,13 @@ study: netlists
 	bin/betsi devices --set full --flavours $(FLAVOURS)
 	bin/betsi liberty --set full --flavours $(FLAVOURS) --corners $(CORNERS)
 	bin/betsi pincap --set full --flavours $(FLAVOURS) --corners $(CORNERS)
+	bin/betsi predict --set full --flavours $(FLAVOURS) --supplies 0.7,0.45 --temps 25,125
 
 sample: netlists
 	bin/betsi devices --set sample --flavours $(FLAVOURS)
 	bin/betsi liberty --set sample --flavours $(FLAVOURS) --corners $(CORNERS)
 	bin/betsi pincap --set sample --flavours $(FLAVOURS) --corners $(CORNERS)
+	bin/betsi predict --set sample --flavours $(FLAVOURS) --supplies 0.7,0.45 --temps 25,125
 
 check:
 	bin/check

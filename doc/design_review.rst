@@ -112,9 +112,13 @@ it, and that part stands in ``signoff/pending`` until it is built.
        each one's delay error is the error of its Ieff and C. Points outside
        the fit window are marked. Finding 25 later replaced k = 1/2 with a k
        measured on the support cells.
-     - The predictors (not built yet), with a test at one point against
-       C*V/(2*Ieff) worked out separately. Listed as
-       ``betsi:tid/predictors``.
+     - ``tests/predict.test`` 5.1, which works out k*C*V/Ieff of both stages
+       of BUFx8_R from table values read in the test (each Ieff from single
+       devices with the parallel fingers counted, the inner C against the
+       C-V tables at mid-swing with the net's layout capacitance, within
+       20%), and 5.2, which applies a given k unchanged. The LUT predictor
+       is built. The model predictor is not, because the fit is not; it is
+       listed as ``betsi:tid/predictors``.
    * - 7\. Operating point solved for every transient
      - FAx1_R with A=0, B=1, CI=0 at 0.7 V took 53 s (about 188,000
        iterations) to find its operating point before a 0.5 s transient, and
@@ -252,7 +256,13 @@ it, and that part stands in ``signoff/pending`` until it is built.
        critical arc. Each stage uses its own devices and edge, and an inner
        stage's C is the gate and layout capacitance of the internal net it
        drives.
-     - ``signoff/pending``, ``betsi:review2/3``
+     - The stage finder (``tests/stages.test``: two stages for BUFx8, and
+       for XNOR2xp5 and FAx1 to SN in the side states that have them) and
+       ``tests/predict.test`` 5.1, which sums both stages of BUFx8_R from
+       table values read in the test. The LUT predictor sums every stage;
+       BUFx8_R's LUT delay is 16.9 ps against 23.3 ps in its ngspice bench
+       at 0.7 V and 25 C (a run of ``betsi::predict::predictors`` on this
+       tree's sample build, 2026-12-20). The model predictor is not built.
    * - 4\. Paths that never time FAx1 or BUFx8
      - Yosys with ``abc -liberty`` mapped a 4-bit adder onto a probe
        library of the eight cells (cut from the shipped Liberty for this
@@ -352,15 +362,14 @@ it, and that part stands in ``signoff/pending`` until it is built.
        (``predict_kit``, tt only) fed by the ``predict`` bench, and a miss
        fails CI. Stack currents are solved from the device tables instead of
        divided by the depth. Finding 25 sets the scale k.
-     - The ``predict_kit`` row of each flavour, with a test of the stack
-       solver against the same stack simulated in ngspice
-       (``tests/stack.test`` 3.1, within 2%). The 0.395 holds with every
-       gate of the stack at V/2 at Na's second point. With only the
-       switching device there, as ``betsi::stack::ieff`` places it, the
-       ratio is 0.431 in the tables and in ngspice. The ``predict`` bench is
-       not built yet. Listed as ``R:spec:predict_kit``,
-       ``L:spec:predict_kit``, ``SL:spec:predict_kit`` and
-       ``betsi:tid/predictors``.
+     - The ``predict_kit`` row of each flavour in CI, fed by the ``predict``
+       bench (NAND3xp33, the sample's study cell: LUT 20.2%, 20.2% and 19.3%
+       below the kit in R, L and SL), with a test of the stack solver
+       against the same stack simulated in ngspice (``tests/stack.test``
+       3.1, within 2%). The 0.395 holds with every gate of the stack at V/2
+       at Na's second point. With only the switching device there, as
+       ``betsi::stack::ieff`` places it, the ratio is 0.431 in the tables and
+       in ngspice.
    * - 19\. Where the kelvin patch is placed
      - Planted inside the simulation layer, the kelvin patch would make the
        deck say 298.15 while the request said 25. The log check would void
@@ -402,7 +411,9 @@ it, and that part stands in ``signoff/pending`` until it is built.
        ``fax1_own_point.tsv`` (one transient of each kind per side state, at
        20 ps and 2.88 fF). The FAx1 build waits for its part, listed as the
        ``betsi:cell/<flavour>/<corner>/FAx1_ASAP7_75t_<flavour>`` rows, and
-       the cost of its side states as ``betsi:charz/op-cost``.
+       the cost of its side states as ``betsi:charz/op-cost``. The
+       predictors' bench also lets each transient solve its own point under
+       the characteriser's options, and has not been run on FAx1 yet.
    * - 21\. ABC fails on a library with no buffer
      - Yosys 0.69's default ``abc -liberty`` script (with ``&nf``) stops
        with "ABC failed with status B" when the library holds no buffer. The
@@ -445,7 +456,8 @@ it, and that part stands in ``signoff/pending`` until it is built.
        VDS values below 10 mV, at 10, 50 and 100 C), and
        ``tests/stack.test`` 4.1, which solves the XNOR2xp5_R pull-down at
        0.5 V and 25 C against an ngspice operating point of the same two
-       devices (0.2925 uA, with the B device at 0.855 mV, within 2%).
+       devices (0.2925 uA, with the B device at 0.855 mV, within 2%). The LUT
+       predictor solves every stack this way.
    * - 23\. A library that lacks BUFx8
      - A BUFx8 that misses its bound is left out of its library, which then
        holds no buffer. The default ABC script fails on it ("status B"), the
@@ -484,8 +496,14 @@ it, and that part stands in ``signoff/pending`` until it is built.
        ``tests/measure.test`` (a step exactly at the bound and just above
        it), ``tests/charz.test`` (21 vertices per edge, a rerun and a second
        miss), and every library build, which runs each grid point at its own
-       largest step. The predictors' bench, where the aborts were seen, is
-       not built yet (``betsi:tid/predictors``).
+       largest step. The predictors' bench (``decks/predict.sp``) takes 0.8
+       of its fastest edge (the cell's input or output) over 40 from a
+       probe, and a run whose step exceeds the bound on the edges it
+       measured stops (``tests/predict.test`` 5.4, a step at the bound and
+       just above it). It has run on INVx1, NAND2xp33, NAND3xp33, BUFx8,
+       XNOR2xp5, AOI22xp5 and MAJIxp5 in R at 0.7 V and 25 C, and on
+       NAND3xp33_R at 0.25 V, 25 C and 125 C, without an abort; FAx1 has not
+       been run in it.
    * - 25\. k = 1/2 against the kit's tables
      - For NAND3xp33_R (C to Y, 0.7 V, 25 C, bench load 2.46 fF, input slew
        about 8 ps) the kit's table gives 23.1 ps rising and 28.6 ps falling.
@@ -500,11 +518,11 @@ it, and that part stands in ``signoff/pending`` until it is built.
        ``predict_kit`` judges the study cells only. The model predictor stays
        out of the comparison at 0.7 V (case 2 of the second review) and
        writes no delay there.
-     - The ``predict_kit`` row of each flavour, with a test that the support
-       cells' k is applied unchanged and that a support cell is left out of
-       the judged median. The ``predict`` bench is not built yet. Listed as
-       ``R:spec:predict_kit``, ``L:spec:predict_kit``,
-       ``SL:spec:predict_kit`` and ``betsi:tid/predictors``.
+     - The ``predict_kit`` row of each flavour in CI, with
+       ``tests/predict.test`` 5.2 (a given k applied unchanged) and 4.3 (a
+       support cell in the judged median is refused). Measured k at 0.7 V
+       and 25 C: R 0.260 rising and 0.296 falling, L 0.292 and 0.328, SL
+       0.333 and 0.356 (``bin/betsi check predict``, 2026-12-20).
 
 .. list-table:: Findings of the review of the repair before the fit
    :header-rows: 1
@@ -578,8 +596,11 @@ it, and that part stands in ``signoff/pending`` until it is built.
        operating point and ends a fixed multiple of the probe's settling
        time after its input edge. The bench's cost per supply point is
        measured and budgeted before the TID corners land.
-     - The ``predict`` bench (not built yet), whose cost CI prints on every
-       landing. Listed as ``betsi:tid/predictors``.
+     - The ``predict`` bench, whose job count and CPU time CI prints on every
+       landing. Each edge is its own transient and ends twice the probe's
+       settling time after the ramp. It solves its own operating point
+       rather than starting from a stored one, which finding 26 showed is
+       safe on the raised netlists.
    * - 29\. Benches inside the run cache key
      - Moving each bench into its step's module would put it inside the run
        cache key, which hashes every module of ``lib/betsi/``, so an edit to

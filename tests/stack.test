@@ -313,6 +313,38 @@ test stack-4.1 {XNOR2xp5_R pull-down at 0.5 V, 25 C: current and the B device's 
 
 # Refusals
 
+# Devices in parallel
+
+test stack-4.2 {a place with a device in parallel carries the sum of both currents, each at its own gate} -body {
+  set place [dict create set $n3 gate 0.6 parallel [list [device $n3 0.45]]]
+  set alone [betsi::stack::solve [list $place] 0.3 25]
+  set sum [expr {[betsi::table::query $n3 id 0.6 0.3 25] + [betsi::table::query $n3 id 0.45 0.3 25]}]
+  near [dict get $alone current] $sum 1e-12
+} -result 1
+
+test stack-4.3 {two identical devices in parallel under a third give the stack of one double device, by hand bisection} -body {
+  set top [dict create set $n3 gate 0.7 parallel [list [device $n3 0.7]]]
+  set solved [betsi::stack::solve [list $top [device $n3 0.7]] 0.7 25]
+  set current [dict get $solved current]
+  set inner [lindex [dict get $solved vds] 1]
+  list [near [expr {2 * [betsi::table::query $n3 id [expr {0.7 - $inner}] [expr {0.7 - $inner}] 25]}] $current 1e-6] \
+    [near [betsi::table::query $n3 id 0.7 $inner 25] $current 1e-6]
+} -result {1 1}
+
+test stack-4.4 {in Ieff a device in parallel moves with the switching device only when it switches too} -body {
+  set moving [betsi::stack::ieff [list [dict create set $n3 parallel [list [dict create set $n3 switching 1]]]] 0.6 25 0]
+  set still [betsi::stack::ieff [list [dict create set $n3 parallel [list [dict create set $n3 switching 0]]]] 0.6 25 0]
+  set one [betsi::stack::ieff [list [dict create set $n3]] 0.6 25 0]
+  list [near [dict get $moving low] [expr {2 * [dict get $one low]}] 1e-12] \
+    [near [dict get $still low] [expr {[dict get $one low] + [betsi::table::query $n3 id 0.6 0.6 25]}] 1e-12] \
+    [near [dict get $still high] [dict get $moving high] 1e-12]
+} -result {1 1 1}
+
+test stack-4.5 {a device in parallel without a table set or a gate is refused} -body {
+  list [catch {betsi::stack::solve [list [dict create set $n3 gate 0.7 parallel {{gate 0.7}}]] 0.7 25} a] $a \
+    [catch {betsi::stack::solve [list [dict create set $n3 gate 0.7 parallel [list [dict create set $n3]]]] 0.7 25} b] $b
+} -result {1 {a parallel device of device 0 of the stack (0 is the top) is no dict with a set: "gate 0.7"} 1 {a device in parallel with device 0 of the stack (0 is the top) has no gate voltage}}
+
 test stack-5.1 {a current just past what the stack carries is refused, and one just inside is carried} -body {
   set devices [list [device $n3 0.7] [device $n3 0.7]]
   set most [betsi::table::query $n3 id 0.7 0.7 25]

@@ -37,12 +37,36 @@ proc betsi::predict::context {flavour vdd celsius build} {
 
 # Bench
 
+# The netlist files a bench includes for its cells: signoff's netlist when the context names one,
+# else the netlist step's files of the cell and INVx1
+proc betsi::predict::netlist_files {ctx base} {
+  if {[dict exists $ctx netlist]} {
+    return [list [dict get $ctx netlist]]
+  }
+  return [lsort -unique [list [betsi::charz::netlist $ctx $base] [betsi::charz::netlist $ctx INVx1]]]
+}
+
+# The text that holds a cell's .subckt: the files the bench's netlist includes, or the netlist step's file
+proc betsi::predict::cell_text {ctx base} {
+  if {[dict exists $ctx netlist]} {
+    return [join [lmap path [betsi::spice::included [dict get $ctx netlist]] {betsi::spice::read_file $path}] \n]
+  }
+  return [betsi::spice::read_file [betsi::charz::netlist $ctx $base]]
+}
+
+proc betsi::predict::read_cell {ctx base} {
+  set cell [betsi::kit::cell_name $base [dict get $ctx flavour]]
+  if {[catch {betsi::pincap::parse [cell_text $ctx $base] $cell} parsed]} {
+    error "[lindex [netlist_files $ctx $base] 0]: $parsed"
+  }
+  return $parsed
+}
+
 # An instance of base with its ports on the nodes that map names; any other output gets a node of its own
 proc betsi::predict::instance {ctx name base map} {
   set cell [betsi::kit::cell_name $base [dict get $ctx flavour]]
-  set text [betsi::spice::read_file [betsi::charz::netlist $ctx $base]]
-  if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
-    error "[betsi::charz::netlist $ctx $base] has no .subckt $cell"
+  if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" [cell_text $ctx $base] -> ports]} {
+    error "[lindex [netlist_files $ctx $base] 0] has no .subckt $cell"
   }
   set nodes {}
   foreach port [string trim $ports] {
@@ -97,16 +121,21 @@ proc betsi::predict::bench_job {ctx base arc side window step} {
     lappend points "alter @vramp\[pwl\] = \[ $pwl \]" "tran [fmt [expr {$step / 2.0}]] [fmt $stop] 0 [fmt $step]" \
       "wrdata wave_$n.txt v(ramp) v(cin) v(out)" "destroy all"
   }
-  set netlists [lsort -unique [list [betsi::charz::netlist $ctx $base] [betsi::charz::netlist $ctx INVx1]]]
+  set netlists [netlist_files $ctx $base]
+  set models [expr {[dict exists $ctx header] ? [dict get $ctx header] : [dict get $ctx models]}]
   set temps [betsi::spice::deck_temperatures [list [dict get $ctx temp]]]
   set deck [betsi::spice::render predict.sp [list \
     title "[betsi::kit::cell_name $base [dict get $ctx flavour]] $related to $output ([betsi::cells::when $side]) in the predictors' bench at [dict get $ctx corner]" \
-    models [dict get $ctx models] netlists [join [lmap path $netlists {string cat ".include \"" $path "\""}] \n] \
+    models $models netlists [join [lmap path $netlists {string cat ".include \"" $path "\""}] \n] \
     vdd [fmt [dict get $ctx vdd]] pwl [lindex [ramp_pwl $ctx rise] 0] driver [instance $ctx xdriver INVx1 [dict create A ramp Y cin]] \
     sides [join $sides \n] dut [instance $ctx xdut $base $map] loads [join $load_lines \n] temp [lindex $temps 0] \
     points [join $points \n]]]
   set meta [dict create temps $temps files {wave_1.txt wave_2.txt}]
-  return [betsi::spice::job $deck [concat [list [dict get $ctx models] [betsi::kit::osdi]] $netlists] $meta]
+  set includes [concat [betsi::spice::included $models] [betsi::kit::osdi]]
+  foreach path $netlists {
+    lappend includes {*}[betsi::spice::included $path]
+  }
+  return [betsi::spice::job $deck [lsort -unique $includes] $meta]
 }
 
 # The cell's input and output edges of one wave: the driver inverts the ramp
@@ -485,7 +514,7 @@ proc betsi::predict::predictors {ctx bases {k ""}} {
   set critical [critical $ctx $bases]
   set parsed [dict create]
   foreach base $bases {
-    dict set parsed $base [betsi::pincap::read_cell $ctx $base]
+    dict set parsed $base [read_cell $ctx $base]
   }
   set sets [table_sets $ctx [dict values $parsed]]
   set caps [load_caps $ctx]

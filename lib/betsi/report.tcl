@@ -91,3 +91,24 @@ proc betsi::report::predict_lines {k rows} {
   }
   return [join $lines \n]\n
 }
+
+# d(125 C) / d(25 C) of the ngspice and LUT predictors at each supply where a table row gives both
+proc betsi::report::ratio_lines {rows} {
+  set delays [dict create]
+  foreach row $rows {
+    lassign $row flavour base arc vdd celsius - - ngspice - - lut
+    dict set delays [list $flavour $base $arc $vdd] [format %g $celsius] [list $ngspice $lut]
+  }
+  set lines [list [join {flavour cell arc vdd ngspice_ratio lut_ratio lut_minus_ngspice} \t]]
+  dict for {key temps} $delays {
+    if {![dict exists $temps 25] || ![dict exists $temps 125]} {
+      continue
+    }
+    lassign [dict get $temps 25] ngspice_cold lut_cold
+    lassign [dict get $temps 125] ngspice_hot lut_hot
+    set ngspice [expr {$ngspice_hot / $ngspice_cold}]
+    set lut [expr {$lut_hot / $lut_cold}]
+    lappend lines [join [concat $key [format %.5f $ngspice] [format %.5f $lut] [format %+.5f [expr {$lut - $ngspice}]]] \t]
+  }
+  return [join $lines \n]\n
+}

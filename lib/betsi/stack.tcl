@@ -39,7 +39,7 @@ proc betsi::stack::check {devices {gates 1}} {
     if {[dict exists $device parallel]} {
       foreach other [dict get $device parallel] {
         if {[catch {dict size $other}] || ![dict exists $other set]} {
-          error "$what has a parallel device that is no dict with a set: \"$other\""
+          error "a parallel device of $what is no dict with a set: \"$other\""
         }
         check_set [dict get $other set] "a device in parallel with $what"
         if {$gates && (![dict exists $other gate] || ![betsi::is_number [dict get $other gate]])} {

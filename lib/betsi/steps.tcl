@@ -210,6 +210,8 @@ proc betsi::steps::predict {opts} {
     }
     set path [file join $build predict ${flavour}_[dict get $opts set].tsv]
     betsi::spice::write_file $path [betsi::report::predict_lines $k $rows]
+    betsi::spice::write_file [file join $build predict ${flavour}_[dict get $opts set]_ratio.tsv] \
+      [betsi::report::ratio_lines $rows]
     set counts $betsi::spice::counts
     puts [format "predict %s: k rise %.4f, fall %.4f; %d rows; %d ngspice jobs run, %d from the cache, %.0f CPU s, %.0f s elapsed; wrote %s" \
       $flavour [dict get $k rise] [dict get $k fall] [llength $rows] [dict get $counts run] [dict get $counts cached] \

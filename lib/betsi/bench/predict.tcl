@@ -49,9 +49,11 @@ proc betsi::bench::predict::judged_median {records} {
   return [betsi::predict::median [lmap record $records {dict get $record error}]]
 }
 
-# bin/betsi check predict, run by signoff at each corner of a flavour's configuration
+# bin/betsi check predict, run by signoff at each corner of a flavour's configuration. The
+# ngspice predictor simulates the header and netlist that signoff gives; the pin method and the
+# device tables are the build's own.
 proc betsi::bench::predict::run {opts} {
-  betsi::bench::environment {SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR}
+  betsi::bench::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR}
   set flavour [dict get $opts flavour]
   if {$flavour eq ""} {
     error "the predict bench needs --flavour"
@@ -65,6 +67,12 @@ proc betsi::bench::predict::run {opts} {
     error "the [dict get $opts set] set holds no study cell"
   }
   set ctx [betsi::predict::context $flavour $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP) [dict get $opts build]]
+  set header [file normalize $::env(SIGNOFF_HEADER)]
+  if {abs([betsi::bench::header_temperature $header] - $::env(SIGNOFF_TEMP)) > 1e-9} {
+    error "the header sets .temp [betsi::bench::header_temperature $header], and the corner is at $::env(SIGNOFF_TEMP) C"
+  }
+  dict set ctx header $header
+  dict set ctx netlist [file normalize $::env(SIGNOFF_NETLIST)]
   set found [betsi::predict::predictors $ctx $members]
   set k [dict get $found k]
   puts [format "k from %s at %s: rise %.4f, fall %.4f" [join $betsi::predict::support " and "] [dict get $ctx corner] \
@@ -92,7 +100,10 @@ proc betsi::bench::predict::run {opts} {
       lappend ngspice_records [dict create base $base error [betsi::bench::error_pct $ngspice $kit_delay]]
     }
   }
-  puts "the model predictor writes no delay at [dict get $ctx corner]: the weak-inversion model holds only in its fit window, far below this supply"
+  puts "the model predictor writes no delay at [dict get $ctx corner]: 0.7 V lies far above the weak-inversion fit's window, and the fit is not built"
+  set counts $betsi::spice::counts
+  puts [format "cost: %d ngspice runs, %d from the cache, %.1f CPU s, %d cells at %s" [dict get $counts run] \
+    [dict get $counts cached] [dict get $counts seconds] [llength $members] [dict get $ctx corner]]
   puts [format "ngspice predictor against the kit, median over %d study cells: %.4f%%" [llength $ngspice_records] [judged_median $ngspice_records]]
   puts [format "lut_kit_median_pct = %.4f" [judged_median $lut_records]]
 }

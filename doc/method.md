@@ -134,6 +134,8 @@ Noise has the least margin, and its worst points all lie in the noise grid's 0.1
 | `betsi::stack::voltage devices current vmax celsius` | each device's VDS and the top node's voltage at a given current, or an error if a device can't carry it below vmax |
 | `betsi::stack::ieff devices vdd celsius switching` | Na's Ieff of the stack and its two currents (`high`, `low`) |
 
+A place in the stack may also hold devices in parallel with its device (`parallel`, each a table set and a gate), which share its drain and source and add their currents at their own gates. In `ieff` a parallel device moves with the switching device when it switches too (the seven other fingers of a BUFx8 output device) and otherwise stays at V (the second PMOS of an AOI22xp5 pair whose side inputs are both 0). `tests/stack.test` 4.2 to 4.5 check a place against the sum of its devices' table currents and two devices in parallel under a third against a hand bisection.
+
 For a trial current we walk up from the rail. Each device below the top gets the VDS at which it carries that current, with its VGS being its gate less the node below it. The top device then carries what the table gives across the rest of vtop, and the search moves the trial current until the two agree. A one-device stack is the table's own current, read once. The internal VDS values fall to fractions of a millivolt (0.86 mV in the XNOR2xp5 case below), where the tables answer down to VDS = 0.
 
 Both searches work in the logarithm of their unknown, with logs of currents as values, because currents span decades and an inner VDS can be microvolts. Each first steps its unknown down by a factor of 1000 until it lies below the root, then takes ITP steps (Oliveira and Takahashi, "An Enhancement of the Bisection Method Average Performance Preserving Minmax Optimality", ACM TOMS, 2020), a regula falsi kept within reach of bisection. We use ITP because the current is nearly a step function when a device sits in saturation under strong ones, as the switching bottom device of a pull-down does at Na's second point, and plain regula falsi crawls there even with the Illinois change. ITP ends at most one step after bisection would. Each search is limited to 60 steps and ends once its current matches, or its bracket closes, to 1e-9 of its value. A search that runs out of steps, a stack whose solution needs a device below VGS = -0.1 V, and a current that a device can't carry within the given voltage are errors, never a result.
@@ -225,7 +227,31 @@ Every arc of the eight cells has one stage except the ones below, and L and SL g
 
 For example, NAND3xp33_R with C rising and A = B = 1 gives one stage: Y falls to VSS through NM0 (A), net 7, NM1 (B), net 8 and NM2 (C), with only NM2 switching. With A1 falling and A2 = B2 = 1, B1 = 0, AOI22xp5_R's Y rises through NM7 (B1) to noxref_7 and NM4 (A1) to VDD.
 
-The finder assumes complementary static CMOS. The shortest path counts devices, not current, and a parallel device in a path is listed but not merged into it, so the stack solver must add it. CON is an output of FAx1 and also drives NM8 and NM20 inside the cell, so its `loads` are not empty.
+The finder assumes complementary static CMOS. The shortest path counts devices, not current. A parallel device is listed but not merged into the path, and the predictor hands it to the stack solver beside its path device. CON is an output of FAx1 and also drives NM8 and NM20 inside the cell, so its `loads` are not empty.
+
+## Delay predictors
+
+For every cell we predict the delay of its critical arc at any supply and temperature. The ngspice predictor simulates the cell in a bench, and the LUT predictor sums k * C * V / Ieff over the stages of the arc with currents and charges from the device tables (`lib/betsi/predict.tcl`). The model predictor, which would do the same with the weak-inversion fit, is not built, because the fit is not built (see "What is checked").
+
+**Bench.** An INVx1 of the same flavour, fed by a straight ramp of 20 ps (10 to 90%) at every supply, drives the arc's input, and four INVx1 inputs load the output (`decks/predict.sp`). The side inputs sit at their levels and any other output is left open. Each edge of the ramp is its own transient, which solves its own operating point under the characteriser's options (`klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1`). A probe run at a step of a 200th of its window doubles the window, from 200 ps, until both output edges settle within 0.5% of the supply. The measured run then ends twice the probe's settling time after the ramp, and its largest step is 0.8 of the fastest edge of the run (the cell's input, which is the driver's output, or the cell's output, between the slew thresholds) over 40. A run whose step exceeds that bound on the edges it measured stops the step. Delays are taken from 50% of the cell's input to 50% of its output, and the cell's delay is the mean of its rising and falling output delays. The critical arc is the arc and side state of largest mean delay at 0.7 V and 25 C, of equals the first.
+
+**Stages and currents.** The stage finder gives each stage of the critical arc for each output edge. Each stage's Ieff is Na's, from the stack solver, with the stage's path as the stack and its parallel devices beside their path devices.
+
+**Capacitance.** The last stage's C is the pin capacitance of the four INVx1 inputs by the pin method, for the edge that the output makes, plus the gate capacitance toward the output of every device with a drain or source on it, read with the output at half the supply and every gate at its level after the edge. An inner stage's C is the gate charge that its net moves in the devices it drives, integrated with the C-V tables from the cell's levels before the edge to those after it, over the net's swing, plus the net's layout capacitance to ground and its couplings, each weighted by how far the net moves against the node across it. A stack node that no device drives in a state keeps its level from the state on the other side of the edge, or else sits at half the supply.
+
+**Scale.** k is measured once per flavour and output edge on INVx1 and NAND2xp33 at 0.7 V and 25 C, as the mean over the two cells of the ngspice delay over C * V / Ieff, and applied unchanged to every cell at every supply and temperature. A stage takes the k of its own net's edge.
+
+| Flavour | k rise | k fall | NAND3xp33 LUT | ngspice | kit | LUT against the kit |
+|---|---|---|---|---|---|---|
+| R | 0.2602 | 0.2961 | 20.82 ps | 22.40 ps | 26.09 ps | -20.2% |
+| L | 0.2924 | 0.3279 | 17.27 ps | 19.10 ps | 21.63 ps | -20.2% |
+| SL | 0.3327 | 0.3560 | 15.34 ps | 17.17 ps | 19.01 ps | -19.3% |
+
+These figures come from `bin/betsi check predict --flavour F --set sample` run on 2026-12-20 at 0.7 V and 25 C on this tree's sample build. NAND3xp33's critical arc is C to Y with A = B = 1. The kit's figure is its table (cell_rise and cell_fall, bilinear, and linear beyond the ends as OpenSTA reads it) at the input slew that the bench measured for each edge and at four times the kit's own INVx1 A capacitance.
+
+**Shipped corner.** The `predict` bench of `R.toml`, `L.toml` and `SL.toml` prints `lut_kit_median_pct`, the median over the set's study cells of the LUT predictor's error against the kit's table, which the locked `predict_kit` row holds to 25% at tt. The support cells set k and are never judged (`tests/predict.test` 4.3). The ngspice predictor's median error and each cell's implied k are printed beside it.
+
+`bin/betsi predict --supplies ... --temps ...` writes both predictors' delays of the set's cells to `build/predict/<flavour>_<set>.tsv`, with k from 0.7 V and 25 C, and the ratio d(125 C) / d(25 C) of each predictor at each supply to `build/predict/<flavour>_<set>_ratio.tsv`.
 
 ## Device biases in the cells
 
@@ -365,10 +391,13 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%); below VGS = -0.1 V the capacitances only |
 | `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that the benches check one point in every interval of their grids and none on a grid line |
 | `tests/playback.test` | tcltest | playback on synthetic tables on the real bias grids and four temperatures, written by the test from smooth functions whose corners all differ, against the former tcllib Lagrange form at 261 fixed-seed points (every quantity, VGS below and above -0.1 V, VDS near each quantity's first row, the last interval of every axis, temperatures off the grid) to 1e-9, grid points against the file's values, slack at the axis ends and refusals just past them, one parse per file and a new parse after a change of size or time, garbled, cut and reordered files, the quick reader's pattern against `string is double` on 3,000 drawn fields, the draw at one temperature off the grid and at a table's own through the rows kept over 1/T, and playback files (the text's values exactly, a file made from an earlier text passed over, a cut or garbled one refused) |
-| `tests/stack.test` | tcltest | one device against the table exactly, two devices against a bisection of the middle node written in the test (unequal gates in both orders, both polarities, temperatures off the grid), a solved stack walked back to its top, the three-high nmos_rvt stack and the XNOR2xp5_R pull-down against direct operating points (2%), and the refusals: a current past what the stack carries, a solution below VGS = -0.1 V, a missing set, garbled devices, voltages and switching index, and a search one step short of its need |
+| `tests/stack.test` | tcltest | one device against the table exactly, devices in parallel against the sum of their currents and a hand bisection, two devices against a bisection of the middle node written in the test (unequal gates in both orders, both polarities, temperatures off the grid), a solved stack walked back to its top, the three-high nmos_rvt stack and the XNOR2xp5_R pull-down against direct operating points (2%), and the refusals: a current past what the stack carries, a solution below VGS = -0.1 V, a missing set, garbled devices, voltages and switching index, and a search one step short of its need |
 | `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good tables (each printed figure above 0 and within 5%) and on broken inputs, and withheld devices |
 | `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
 | `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, INVx1_R pin A through the whole method against the bench's charge over swing (5%), NAND2xp33_R pin A's falling value taken from the sweep down, the netlist reader's and sweep reader's refusals (a sweep in the wrong order among them), the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
+| `predict` | our bench, judged by signoff's `spec` | the LUT predictor's critical-arc delay of the set's study cells against the kit's table at the bench's input slew and the kit's own load capacitance, median at tt (25%) |
+| `tests/predict.test` | tcltest | INVx1_R's falling delay in the bench against ngspice's own `meas` of the same circuit (1%), delays that differ at 25 C and 125 C, the critical arc in both orders, k per edge from the support cells, each stage taking its own edge's k, BUFx8_R's two stages from table values read in the test, a given k applied unchanged, a missing table, the step bound at and just above its limit, the kit's timing group by `when`, NAND3xp33_R's kit delay at 8 ps and 2.46 fF (23.1 and 28.6 ps), and the median with support cells refused |
+| `tests/stages.test` | tcltest | switch-level levels against every cell's function in every vector, the stages of INVx1, NAND3xp33 (switching device at the rail end or the net end), BUFx8, XNOR2xp5, FAx1 to SN and AOI22xp5, the shorter of two paths in both orders, and the refusals |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
 | pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more; a `*` in the key's name or item, or a key with no item, is expanded over the configurations and their spec rows first |
 | stored operating point | every library build | the check above, at one point per cell, within 0.5% |
