@@ -40,16 +40,16 @@ proc betsi::predict::context {flavour vdd celsius build} {
 # The netlist files a bench includes for its cells: signoff's netlist when the context names one,
 # else the netlist step's files of the cell and INVx1
 proc betsi::predict::netlist_files {ctx base} {
-  if {[dict exists $ctx netlist]} {
-    return [list [dict get $ctx netlist]]
+  if {[dict exists $ctx spice_netlist]} {
+    return [list [dict get $ctx spice_netlist]]
   }
   return [lsort -unique [list [betsi::charz::netlist $ctx $base] [betsi::charz::netlist $ctx INVx1]]]
 }
 
 # The text that holds a cell's .subckt: the files the bench's netlist includes, or the netlist step's file
 proc betsi::predict::cell_text {ctx base} {
-  if {[dict exists $ctx netlist]} {
-    return [join [lmap path [betsi::spice::included [dict get $ctx netlist]] {betsi::spice::read_file $path}] \n]
+  if {[dict exists $ctx spice_netlist]} {
+    return [join [lmap path [betsi::spice::included [dict get $ctx spice_netlist]] {betsi::spice::read_file $path}] \n]
   }
   return [betsi::spice::read_file [betsi::charz::netlist $ctx $base]]
 }
@@ -122,7 +122,7 @@ proc betsi::predict::bench_job {ctx base arc side window step} {
       "wrdata wave_$n.txt v(ramp) v(cin) v(out)" "destroy all"
   }
   set netlists [netlist_files $ctx $base]
-  set models [expr {[dict exists $ctx header] ? [dict get $ctx header] : [dict get $ctx models]}]
+  set models [expr {[dict exists $ctx spice_header] ? [dict get $ctx spice_header] : [dict get $ctx models]}]
   set temps [betsi::spice::deck_temperatures [list [dict get $ctx temp]]]
   set deck [betsi::spice::render predict.sp [list \
     title "[betsi::kit::cell_name $base [dict get $ctx flavour]] $related to $output ([betsi::cells::when $side]) in the predictors' bench at [dict get $ctx corner]" \
@@ -186,27 +186,41 @@ proc betsi::predict::bench_values {ctx key arc {probe 0}} {
 # both output edges settle, then each item runs once with its window and step from its probe.
 # Returns per item {rise {delay slew_in slew_out ...} fall {...} delay MEAN}.
 proc betsi::predict::ngspice {ctx items} {
+  return [ngspice_runs [lmap item $items {linsert $item 0 $ctx}]]
+}
+
+# The probe's first window grows with the fourth power of 0.7 V over the supply, since a window
+# too long costs the probe no more time points while one too short costs a round.
+proc betsi::predict::first_window {ctx} {
   variable first_window
+  return [expr {$first_window * max(1.0, (0.7 / [dict get $ctx vdd]) ** 4)}]
+}
+
+# The same for items {ctx base arc side}, each at its own corner, all run together
+proc betsi::predict::ngspice_runs {items} {
   variable probe_rounds
   variable tail
   variable step_count
   variable step_margin
-  set windows [lrepeat [llength $items] $first_window]
+  set windows [lmap item $items {first_window [lindex $item 0]}]
   set settles [lrepeat [llength $items] ""]
   for {set round 1} {"" in $settles} {incr round} {
     if {$round > $probe_rounds} {
-      error "an output of the predictors' bench at [dict get $ctx corner] did not settle in $probe_rounds probes"
+      set late [lsearch -exact $settles ""]
+      lassign [lindex $items $late] ctx base arc side
+      error "$base [arc_name $arc $side] in the predictors' bench at [dict get $ctx corner] did not settle in $probe_rounds probes"
     }
     set keys {}
     foreach item $items window $windows settle $settles {
-      lassign $item base arc side
+      lassign $item ctx base arc side
       lappend keys [expr {$settle eq "" ? [bench_job $ctx $base $arc $side $window [expr {$window / 200.0}]] : ""}]
     }
     betsi::spice::run_jobs predict.probe$round
     set next {}
+    set found_settles {}
     foreach item $items window $windows settle $settles key $keys {
       if {$settle eq ""} {
-        set values [bench_values $ctx $key [lindex $item 1] 1]
+        set values [bench_values [lindex $item 0] $key [lindex $item 2] 1]
         if {[dict get $values rise settled] && [dict get $values fall settled]} {
           set settle [dict create settle [expr {max([dict get $values rise settle], [dict get $values fall settle])}] \
             fastest [expr {min([dict get $values rise fastest], [dict get $values fall fastest])}] window $window]
@@ -219,11 +233,10 @@ proc betsi::predict::ngspice {ctx items} {
     }
     set windows $next
     set settles $found_settles
-    unset found_settles
   }
   set keys {}
   foreach item $items settle $settles {
-    lassign $item base arc side
+    lassign $item ctx base arc side
     set window [expr {$tail * [dict get $settle settle] + [dict get $settle window] / 200.0}]
     set step [expr {$step_margin * [dict get $settle fastest] / $step_count}]
     lappend keys [list [bench_job $ctx $base $arc $side $window $step] $step]
@@ -231,10 +244,11 @@ proc betsi::predict::ngspice {ctx items} {
   betsi::spice::run_jobs predict
   set found {}
   foreach item $items entry $keys {
+    lassign $item ctx base arc side
     lassign $entry key step
-    set values [bench_values $ctx $key [lindex $item 1]]
+    set values [bench_values $ctx $key $arc]
     check_step $step [expr {min([dict get $values rise fastest], [dict get $values fall fastest])}] \
-      "[lindex $item 0] [arc_name [lindex $item 1] [lindex $item 2]] at [dict get $ctx corner]"
+      "$base [arc_name $arc $side] at [dict get $ctx corner]"
     dict set values delay [expr {([dict get $values rise delay] + [dict get $values fall delay]) / 2.0}]
     dict set values step $step
     lappend found $values
@@ -392,20 +406,38 @@ proc betsi::predict::table_sets {ctx parsed_cells {sets {}}} {
 # The load's pin capacitance by the pin method, per edge of the cell's output: the INVx1 inputs
 # see that edge
 proc betsi::predict::load_caps {ctx} {
+  return [lindex [load_caps_many [list $ctx]] 0]
+}
+
+# The same for many corners, with the pin method's DC runs of all of them run together
+proc betsi::predict::load_caps_many {ctxs} {
   variable loads
-  set pctx [betsi::pincap::context [dict get $ctx flavour] [dict get $ctx vdd] [dict get $ctx temp] [dict get $ctx build]]
-  set found [dict create]
-  foreach record [betsi::pincap::capacitances $pctx INVx1] {
-    if {[dict get $record pin] eq "A"} {
-      dict set found [dict get $record edge] [expr {$loads * [dict get $record total]}]
-    }
+  set work {}
+  foreach ctx $ctxs {
+    set pctx [betsi::pincap::context [dict get $ctx flavour] [dict get $ctx vdd] [dict get $ctx temp] [dict get $ctx build]]
+    set parsed [betsi::pincap::read_cell $pctx INVx1]
+    set sets [betsi::pincap::load_sets [dict get $ctx flavour] $parsed [dict get $pctx tables]]
+    set cases [betsi::pincap::cases INVx1]
+    lappend work [list $pctx $parsed $sets $cases [betsi::spice::job {*}[betsi::pincap::dc_parts $pctx INVx1 $parsed $cases]]]
   }
-  foreach edge {rise fall} {
-    if {![dict exists $found $edge]} {
-      error "the pin method gave no $edge capacitance of INVx1 pin A"
+  betsi::spice::run_jobs pincap
+  set all {}
+  foreach entry $work {
+    lassign $entry pctx parsed sets cases key
+    set found [dict create]
+    foreach record [betsi::pincap::cell_method $pctx INVx1 $parsed $sets $cases $key] {
+      if {[dict get $record pin] eq "A"} {
+        dict set found [dict get $record edge] [expr {$loads * [dict get $record total]}]
+      }
     }
+    foreach edge {rise fall} {
+      if {![dict exists $found $edge]} {
+        error "the pin method gave no $edge capacitance of INVx1 pin A"
+      }
+    }
+    lappend all $found
   }
-  return $found
+  return $all
 }
 
 proc betsi::predict::input_edge {arc out_edge} {
@@ -451,6 +483,16 @@ proc betsi::predict::lut_stages {ctx parsed sets arc side out_edge load_caps} {
     lappend found [dict create net [dict get $stage net] edge [dict get $stage edge] cap $cap ieff $current \
       form [expr {$cap * $vdd / $current}]]
   }
+  return $found
+}
+
+# The LUT predictor's delays of one arc: {rise fall delay}
+proc betsi::predict::lut_delay {ctx parsed sets caps arc side k} {
+  set found [dict create]
+  foreach edge {rise fall} {
+    dict set found $edge [stage_sum [lut_stages $ctx $parsed $sets $arc $side $edge $caps] $k]
+  }
+  dict set found delay [expr {([dict get $found rise] + [dict get $found fall]) / 2.0}]
   return $found
 }
 
@@ -507,11 +549,17 @@ proc betsi::predict::median {values} {
   return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# The ngspice and LUT predictors of every cell at one corner, with k from the support cells at
-# this corner. Returns {k {rise fall} cells {base {item ngspice lut stages}}}.
-proc betsi::predict::predictors {ctx bases {k ""}} {
+# The ngspice and LUT predictors of every cell at one corner. Without k, k comes from the support
+# cells at this corner; without arcs, each cell's critical arc is found at this corner, else arcs
+# gives each cell's {base arc side}. Returns {k {rise fall} cells {base {item ngspice lut stages implied}}}.
+proc betsi::predict::predictors {ctx bases {k ""} {arcs ""}} {
   variable support
-  set critical [critical $ctx $bases]
+  if {$arcs eq ""} {
+    set critical [critical $ctx $bases]
+  } else {
+    set items [lmap base $bases {dict get $arcs $base}]
+    set critical [pick_critical $items [ngspice $ctx $items]]
+  }
   set parsed [dict create]
   foreach base $bases {
     dict set parsed $base [read_cell $ctx $base]

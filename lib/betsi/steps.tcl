@@ -181,8 +181,8 @@ proc betsi::steps::playback_benchmark {opts} {
   puts [join [betsi::table::benchmark_report [dict get $opts tables]] \n]
 }
 
-# The ngspice and LUT predictors of the set's cells at each supply and temperature, with k from
-# the support cells at 0.7 V and 25 C
+# The ngspice and LUT predictors of the set's cells at each supply and temperature, with k and
+# each cell's critical arc from 0.7 V and 25 C
 proc betsi::steps::predict {opts} {
   load_cells
   set build [dict get $opts build]
@@ -198,11 +198,12 @@ proc betsi::steps::predict {opts} {
     set started [clock milliseconds]
     set shipped [betsi::predict::predictors [betsi::predict::context $flavour 0.7 25 $build] $bases]
     set k [dict get $shipped k]
+    set arcs [dict map {base cell} [dict get $shipped cells] {dict get $cell item}]
     set rows {}
     foreach vdd [words [dict get $opts supplies]] {
       foreach celsius [words [dict get $opts temps]] {
         set found [expr {$vdd == 0.7 && $celsius == 25 ? $shipped
-          : [betsi::predict::predictors [betsi::predict::context $flavour $vdd $celsius $build] $bases $k]}]
+          : [betsi::predict::predictors [betsi::predict::context $flavour $vdd $celsius $build] $bases $k $arcs]}]
         dict for {base cell} [dict get $found cells] {
           lappend rows [betsi::report::predict_row $flavour $base $vdd $celsius $cell]
         }

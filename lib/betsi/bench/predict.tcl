@@ -71,8 +71,8 @@ proc betsi::bench::predict::run {opts} {
   if {abs([betsi::bench::header_temperature $header] - $::env(SIGNOFF_TEMP)) > 1e-9} {
     error "the header sets .temp [betsi::bench::header_temperature $header], and the corner is at $::env(SIGNOFF_TEMP) C"
   }
-  dict set ctx header $header
-  dict set ctx netlist [file normalize $::env(SIGNOFF_NETLIST)]
+  dict set ctx spice_header $header
+  dict set ctx spice_netlist [file normalize $::env(SIGNOFF_NETLIST)]
   set found [betsi::predict::predictors $ctx $members]
   set k [dict get $found k]
   puts [format "k from %s at %s: rise %.4f, fall %.4f" [join $betsi::predict::support " and "] [dict get $ctx corner] \
