@@ -457,15 +457,27 @@ proc betsi::pincap::dc_parts {ctx base parsed cases} {
   set deck [betsi::spice::render pincap_dc.sp [list \
     title "pin trajectories of [dict get $parsed cell] at [fmt $vdd] V" models [dict get $ctx models] \
     netlist $path vdd [fmt $vdd] instances [join $instances \n] temp [lindex $temps 0] \
-    saved [join $saved] step [fmt $sweep_step]]]
+    saved [join $saved] step [format %.12g [step_for $vdd]]]]
   return [list $deck [list [dict get $ctx models] $path [betsi::kit::osdi]] \
     [dict create temps $temps files {rise.txt fall.txt}]]
 }
 
 # A wrdata file of the sweep: the header v-sweep and the saved vectors, then one row per step
 # from one rail to the other
-proc betsi::pincap::read_sweep {path names vdd edge} {
+# The sweep's step: sweep_step, or a little less at a supply that is no multiple of it. It is cut
+# to whole picovolts below, because ngspice drops a last point that lies past the sweep's end by
+# rounding.
+proc betsi::pincap::step_for {vdd} {
   variable sweep_step
+  set count [expr {ceil($vdd / $sweep_step - 1e-6)}]
+  if {abs($count * $sweep_step - $vdd) < 1e-12} {
+    return $sweep_step
+  }
+  return [expr {floor(1e12 * $vdd / $count) / 1e12}]
+}
+
+proc betsi::pincap::read_sweep {path names vdd edge} {
+  set sweep_step [step_for $vdd]
   if {![file isfile $path]} {
     error "no sweep file $path"
   }

@@ -112,3 +112,104 @@ proc betsi::report::ratio_lines {rows} {
   }
   return [join $lines \n]\n
 }
+
+# The run that made a file: command, commit and date
+proc betsi::report::run_line {command} {
+  set commit [expr {[catch {exec git -C $betsi::root rev-parse --short HEAD} head] ? "no git commit" : "commit $head"}]
+  if {![catch {exec git -C $betsi::root status --porcelain -- lib bin decks cells} changes] && $changes ne ""} {
+    append commit " with local changes"
+  }
+  return "`$command` at $commit, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, [betsi::spice::ngspice_version]"
+}
+
+# Rows of the supply table per search, and the flavour supplies when every study cell was searched
+proc betsi::report::tid_tables {studies searches all_cells} {
+  set rows {}
+  set flavours [dict create]
+  dict for {key search} $searches {
+    lassign $key flavour base predictor
+    set supply [dict get $search supply]
+    set reference [dict get $searches [list $flavour $base ngspice] supply]
+    set minus -
+    set finds -
+    if {$predictor ne "ngspice"} {
+      set finds no
+      if {$supply ne "" && $reference ne ""} {
+        set minus [format %.1f [expr {1000 * ($supply - $reference)}]]
+        set finds [expr {abs($supply - $reference) <= $betsi::tid::within + 1e-9 ? "yes" : "no"}]
+      }
+    }
+    lassign [dict get $studies $flavour arcs $base] - arc side
+    set ps {value {format %.3f [expr {1e12 * $value}]}}
+    lappend rows [list $flavour $base [betsi::predict::arc_name $arc $side] $predictor \
+      [expr {$supply eq "" ? "none" : [format %.4f $supply]}] \
+      [expr {$supply eq "" ? "-" : [apply $ps [dict get $search cold]]}] \
+      [expr {$supply eq "" ? "-" : [apply $ps [dict get $search hot]]}] \
+      [llength [dict get $search changes]] [format %.5f [dict get $search f_low]] [format %.5f [dict get $search f_high]] \
+      $minus $finds]
+  }
+  if {$all_cells} {
+    foreach flavour [dict keys $studies] {
+      set found [dict create]
+      dict for {key search} $searches {
+        lassign $key f base predictor
+        if {$f eq $flavour && $predictor eq "ngspice"} {
+          dict set found $base [dict get $search supply]
+        }
+      }
+      dict set flavours $flavour [betsi::tid::flavour_supply $found]
+    }
+  }
+  return [dict create rows $rows flavours $flavours]
+}
+
+proc betsi::report::tid_supply_lines {run tables} {
+  set lines [list "# Supplies at which the critical-arc delay is the same at 25 C and 125 C, written by $run." \
+    "# supply_v is none where f(V) = d(125 C)/d(25 C) - 1 has no sign change from 0.25 V to 0.85 V; f_at_low and f_at_high are f there." \
+    "# The model predictor is not built." [join [betsi::tid::columns] \t]]
+  foreach row [dict get $tables rows] {
+    lappend lines [join $row \t]
+  }
+  dict for {flavour entry} [dict get $tables flavours] {
+    lappend lines [join [list $flavour median - ngspice [dict get $entry supply] - - [dict get $entry counted] - - - -] \t]
+  }
+  return [join $lines \n]\n
+}
+
+# Every point each search evaluated, for the error histograms
+proc betsi::report::tid_scan_lines {run searches} {
+  set lines [list "# Every supply each search evaluated, written by $run." \
+    [join {flavour cell predictor vdd delay_25c_ps delay_125c_ps f} \t]]
+  dict for {key search} $searches {
+    foreach point [dict get $search scan] {
+      lassign $point v f cold hot
+      lappend lines [join [concat $key $v [format %.4f [expr {1e12 * $cold}]] [format %.4f [expr {1e12 * $hot}]] [format %.6f $f]] \t]
+    }
+  }
+  return [join $lines \n]\n
+}
+
+proc betsi::report::tid_report {run studies tables} {
+  set lines [list "# Supply for temperature-insensitive delay" "" "Run: $run." ""]
+  lappend lines "For each study cell and flavour, f(V) = d(V, 125 C) / d(V, 25 C) - 1 of the critical arc's delay in the predictors'\
+    bench is scanned from 0.25 V to 0.85 V in 50 mV steps, and its first sign change bisected to 1 mV. A predictor finds the\
+    supply when its crossing lies within 10 mV of the ngspice one. The flavour supply is the median of the six cells' ngspice\
+    supplies, rounded to 5 mV. The model predictor and the hand check of equation (6) of \"A 2.6 nW, 0.45 V\
+    Temperature-Compensated Subthreshold CMOS Voltage Reference\" are not built, because the weak-inversion fit is not." ""
+  dict for {flavour study} $studies {
+    lappend lines [format "k from INVx1 and NAND2xp33 at 0.7 V and 25 C in %s: rise %.4f, fall %.4f." $flavour \
+      [dict get $study k rise] [dict get $study k fall]]
+  }
+  lappend lines "" "| flavour | cell | critical arc | predictor | supply (V) | delay at 25 C / 125 C (ps) | sign changes | from ngspice (mV) | finds it |" \
+    "|---|---|---|---|---|---|---|---|---|"
+  foreach row [dict get $tables rows] {
+    lassign $row flavour base arc predictor supply cold hot changes - - minus finds
+    lappend lines "| $flavour | $base | $arc | $predictor | $supply | $cold / $hot | $changes | $minus | $finds |"
+  }
+  lappend lines "" "| flavour | supply (V) | median (V) | cells counted | no crossing |" "|---|---|---|---|---|"
+  dict for {flavour entry} [dict get $tables flavours] {
+    lappend lines [format "| %s | %s | %.4f | %d | %s |" $flavour [dict get $entry supply] [dict get $entry median] \
+      [dict get $entry counted] [expr {[llength [dict get $entry missing]] ? [join [dict get $entry missing] {, }] : "-"}]]
+  }
+  return [join $lines \n]\n
+}

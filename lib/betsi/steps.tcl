@@ -219,3 +219,90 @@ proc betsi::steps::predict {opts} {
       [dict get $counts seconds] [elapsed $started] $path]
   }
 }
+
+# The supply search of the study cells in each flavour, by the ngspice and LUT predictors
+proc betsi::steps::tid {opts} {
+  load_cells
+  set build [dict get $opts build]
+  betsi::spice::configure -build $build -cores [dict get $opts jobs]
+  betsi::spice::reset_step
+  set started [clock milliseconds]
+  set study [lmap base [betsi::cells::names] {expr {$base in $betsi::predict::support ? [continue] : $base}}]
+  set cells [words [dict get $opts cells]]
+  if {![llength $cells]} {
+    set cells $study
+  }
+  foreach base $cells {
+    if {$base ni $study} {
+      error "$base is no study cell ([join $study {, }])"
+    }
+  }
+  set predictors [words [dict get $opts predictors]]
+  foreach predictor $predictors {
+    if {$predictor ni {ngspice lut}} {
+      error "a predictor is ngspice or lut, not \"$predictor\"; the model predictor is not built"
+    }
+  }
+  if {"ngspice" ni $predictors} {
+    error "the search needs the ngspice predictor, which the others are judged against"
+  }
+  set check [dict get $opts check]
+  if {$check ne "" && [dict get $opts commit]} {
+    error "--check compares with the committed file and --commit writes it; give one"
+  }
+  set committed [expr {$check eq "" ? "" : [betsi::tid::read_supplies $check]}]
+
+  set flavours [words [dict get $opts flavours]]
+  set studies [dict create]
+  set keys {}
+  foreach flavour $flavours {
+    dict set studies $flavour [betsi::tid::study $flavour $cells $build]
+    foreach base $cells {
+      foreach predictor $predictors {
+        lappend keys [list $flavour $base $predictor]
+      }
+    }
+  }
+  set searches [betsi::tid::run $keys [list betsi::tid::evaluate $studies]]
+
+  set all_cells [expr {[lsort $cells] eq [lsort $study]}]
+  set command "bin/betsi tid --flavours [join $flavours ,] --cells [join $cells ,] --predictors [join $predictors ,]"
+  set run [betsi::report::run_line $command]
+  set tables [betsi::report::tid_tables $studies $searches $all_cells]
+  set folder [file join $build tid]
+  betsi::spice::write_file [file join $folder supply.tsv] [betsi::report::tid_supply_lines $run $tables]
+  betsi::spice::write_file [file join $folder scan.tsv] [betsi::report::tid_scan_lines $run $searches]
+  foreach row [dict get $tables rows] {
+    puts "tid [join [lrange $row 0 4] { }] V, crossings [lindex $row 7], [lindex $row 10] mV from ngspice, finds [lindex $row 11]"
+  }
+  dict for {flavour entry} [dict get $tables flavours] {
+    puts [format "tid %s: flavour supply %s V, the median %.4f V of %d ngspice supplies%s" $flavour [dict get $entry supply] \
+      [dict get $entry median] [dict get $entry counted] \
+      [expr {[llength [dict get $entry missing]] ? ", no crossing for [join [dict get $entry missing] {, }]" : ""}]]
+  }
+  set counts $betsi::spice::counts
+  puts [format "tid: %d searches; %d ngspice runs, %d from the cache, %.0f CPU s, %.0f s elapsed; wrote %s" \
+    [llength $keys] [dict get $counts run] [dict get $counts cached] [dict get $counts seconds] [elapsed $started] $folder]
+  if {[dict get $opts commit]} {
+    if {!$all_cells} {
+      error "only a search of all six study cells writes results/ and reports/"
+    }
+    betsi::spice::write_file [file join $betsi::root results tid_supply.tsv] [betsi::report::tid_supply_lines $run $tables]
+    betsi::spice::write_file [file join $betsi::root reports tid.md] [betsi::report::tid_report $run $studies $tables]
+    puts "tid: wrote results/tid_supply.tsv and reports/tid.md"
+  }
+  if {$committed ne ""} {
+    set searched [dict create]
+    dict for {key search} $searches {
+      dict set searched $key [dict get $search supply]
+    }
+    set wrong [betsi::tid::compare $searched $committed]
+    foreach line $wrong {
+      puts stderr "tid: $line"
+    }
+    if {[llength $wrong]} {
+      error "[llength $wrong] of [dict size $searched] supplies differ from $check by more than 1 mV"
+    }
+    puts "tid: all [dict size $searched] supplies match $check within 1 mV"
+  }
+}

@@ -259,7 +259,10 @@ proc betsi::tid::compare {searched committed} {
       continue
     }
     set other [dict get $committed $key supply_v]
-    set mine [expr {$supply eq "" ? "none" : [format %.4f $supply]}]
+    set mine none
+    if {$supply ne ""} {
+      set mine [format %.4f $supply]
+    }
     if {($mine eq "none") != ($other eq "none")} {
       lappend wrong "[join $key { }]: $mine here, $other committed"
     } elseif {$mine ne "none" && abs($mine - $other) > $match + 1e-9} {
