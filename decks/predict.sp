@@ -2,6 +2,8 @@
 .include "@models@"
 @netlists@
 
+@ic@
+
 vvdd vdd 0 @vdd@
 vvss vss 0 0
 vramp ramp 0 pwl(@pwl@)

@@ -94,48 +94,69 @@ proc betsi::predict::ramp_pwl {ctx edge} {
   return [list [join [lmap value $points {fmt $value}]] [expr {$lead + $length}]]
 }
 
-# One transient per edge of the driver's input, each solving its own operating point. window is
-# the time after the ramp that each run covers; step is the largest time step.
-proc betsi::predict::bench_job {ctx base arc side window step} {
+# The bench's circuit: driver, side sources, the cell and its loads, and the files it includes
+proc betsi::predict::bench_parts {ctx base arc side} {
   variable loads
   set related [dict get $arc related]
   set output [dict get $arc pin]
   set sides {}
-  dict for {pin level} $side {
-    lappend sides "vside_[string tolower $pin] side_[string tolower $pin] 0 [fmt [expr {$level * [dict get $ctx vdd]}]]"
-  }
   set map [dict create $related cin $output out]
   dict for {pin level} $side {
+    lappend sides "vside_[string tolower $pin] side_[string tolower $pin] 0 [fmt [expr {$level * [dict get $ctx vdd]}]]"
     dict set map $pin side_[string tolower $pin]
   }
   set load_lines {}
   for {set n 1} {$n <= $loads} {incr n} {
     lappend load_lines [instance $ctx xload$n INVx1 [dict create A out Y l$n]]
   }
-  set points {}
-  set stops {}
-  foreach edge {rise fall} n {1 2} {
-    lassign [ramp_pwl $ctx $edge] pwl ended
-    set stop [expr {$ended + $window}]
-    lappend stops $stop
-    lappend points "alter @vramp\[pwl\] = \[ $pwl \]" "tran [fmt [expr {$step / 2.0}]] [fmt $stop] 0 [fmt $step]" \
-      "wrdata wave_$n.txt v(ramp) v(cin) v(out)" "destroy all"
-  }
   set netlists [netlist_files $ctx $base]
   set models [expr {[dict exists $ctx spice_header] ? [dict get $ctx spice_header] : [dict get $ctx models]}]
-  set temps [betsi::spice::deck_temperatures [list [dict get $ctx temp]]]
-  set deck [betsi::spice::render predict.sp [list \
-    title "[betsi::kit::cell_name $base [dict get $ctx flavour]] $related to $output ([betsi::cells::when $side]) in the predictors' bench at [dict get $ctx corner]" \
-    models $models netlists [join [lmap path $netlists {string cat ".include \"" $path "\""}] \n] \
-    vdd [fmt [dict get $ctx vdd]] pwl [lindex [ramp_pwl $ctx rise] 0] driver [instance $ctx xdriver INVx1 [dict create A ramp Y cin]] \
-    sides [join $sides \n] dut [instance $ctx xdut $base $map] loads [join $load_lines \n] temp [lindex $temps 0] \
-    points [join $points \n]]]
-  set meta [dict create temps $temps files {wave_1.txt wave_2.txt}]
   set includes [concat [betsi::spice::included $models] [betsi::kit::osdi]]
   foreach path $netlists {
     lappend includes {*}[betsi::spice::included $path]
   }
-  return [betsi::spice::job $deck [lsort -unique $includes] $meta]
+  set temps [betsi::spice::deck_temperatures [list [dict get $ctx temp]]]
+  return [dict create models $models \
+    netlists [join [lmap path $netlists {string cat ".include \"" $path "\""}] \n] \
+    vdd [fmt [dict get $ctx vdd]] driver [instance $ctx xdriver INVx1 [dict create A ramp Y cin]] \
+    sides [join $sides \n] dut [instance $ctx xdut $base $map] loads [join $load_lines \n] temp [lindex $temps 0] \
+    includes [lsort -unique $includes] temps $temps \
+    title "[betsi::kit::cell_name $base [dict get $ctx flavour]] [arc_name $arc $side] in the predictors' bench at [dict get $ctx corner]"]
+}
+
+# The bench's operating points with the ramp low and high, solved at ngspice's default reltol and
+# stored for .ic. A transient of FAx1_R's bench that solves its own point under the characteriser's
+# reltol=1e-4 fails (A to SN with B = CI = 1, at the driver's output).
+proc betsi::predict::op_job {ctx base arc side} {
+  set parts [bench_parts $ctx $base $arc $side]
+  set values [list title "operating points of [dict get $parts title]"]
+  foreach name {models netlists vdd driver sides dut loads temp} {
+    lappend values $name [dict get $parts $name]
+  }
+  set meta [dict create temps [dict get $parts temps] files {low.ic high.ic} ic_nodes {ramp cin out}]
+  return [betsi::spice::job [betsi::spice::render predict_op.sp $values] [dict get $parts includes] $meta]
+}
+
+# One transient of one edge of the driver's input, from the stored operating point of its start.
+# window is the time after the ramp that the run covers; step is the largest time step.
+proc betsi::predict::bench_job {ctx base arc side ramp_edge op_key window step} {
+  set parts [bench_parts $ctx $base $arc $side]
+  lassign [ramp_pwl $ctx $ramp_edge] pwl ended
+  set stop [expr {$ended + $window}]
+  set start [expr {$ramp_edge eq "rise" ? "low" : "high"}]
+  set ic {}
+  foreach line [split [betsi::spice::read_file [betsi::spice::kept $op_key $start.ic]] \n] {
+    if {[string match .ic* $line]} {
+      lappend ic $line
+    }
+  }
+  set points [list "tran [fmt [expr {$step / 2.0}]] [fmt $stop] 0 [fmt $step]" "wrdata wave.txt v(ramp) v(cin) v(out)"]
+  set values [list title "[dict get $parts title], ramp $ramp_edge" ic [join $ic \n] pwl $pwl points [join $points \n]]
+  foreach name {models netlists vdd driver sides dut loads temp} {
+    lappend values $name [dict get $parts $name]
+  }
+  set meta [dict create temps [dict get $parts temps] files {wave.txt}]
+  return [betsi::spice::job [betsi::spice::render predict.sp $values] [dict get $parts includes] $meta]
 }
 
 # The cell's input and output edges of one wave: the driver inverts the ramp
@@ -144,14 +165,15 @@ proc betsi::predict::wave_edges {arc ramp_edge from to} {
   return [dict create in $in out [betsi::charz::out_edge [dict get $arc sense] $in] from $from to $to]
 }
 
-# Delay and slews of both waves of a finished bench job. Each value is keyed by the cell's output edge.
-proc betsi::predict::bench_values {ctx key arc {probe 0}} {
+# Delay and slews of the waves of both edges' finished jobs, keys {rise fall} of the ramp. Each
+# value is keyed by the cell's output edge.
+proc betsi::predict::bench_values {ctx keys arc {probe 0}} {
   variable lead
   set vdd [dict get $ctx vdd]
   set th [dict get $ctx thresholds]
   set found [dict create]
-  foreach ramp_edge {rise fall} n {1 2} {
-    set wave [betsi::measure::read_wave [betsi::spice::kept $key wave_$n.txt] {time ramp vin vout}]
+  foreach ramp_edge {rise fall} key $keys {
+    set wave [betsi::measure::read_wave [betsi::spice::kept $key wave.txt] {time ramp vin vout}]
     set times [dict get $wave time]
     set edge [wave_edges $arc $ramp_edge $lead [lindex $times end]]
     set out [dict get $edge out]
@@ -202,6 +224,11 @@ proc betsi::predict::ngspice_runs {items} {
   variable tail
   variable step_count
   variable step_margin
+  set ops {}
+  foreach item $items {
+    lappend ops [op_job {*}$item]
+  }
+  betsi::spice::run_jobs predict.op
   set windows [lmap item $items {first_window [lindex $item 0]}]
   set settles [lrepeat [llength $items] ""]
   for {set round 1} {"" in $settles} {incr round} {
@@ -211,9 +238,11 @@ proc betsi::predict::ngspice_runs {items} {
       error "$base [arc_name $arc $side] in the predictors' bench at [dict get $ctx corner] did not settle in $probe_rounds probes"
     }
     set keys {}
-    foreach item $items window $windows settle $settles {
+    foreach item $items window $windows settle $settles op $ops {
       lassign $item ctx base arc side
-      lappend keys [expr {$settle eq "" ? [bench_job $ctx $base $arc $side $window [expr {$window / 200.0}]] : ""}]
+      lappend keys [expr {$settle eq "" ? [lmap edge {rise fall} {
+        bench_job $ctx $base $arc $side $edge $op $window [expr {$window / 200.0}]
+      }] : ""}]
     }
     betsi::spice::run_jobs predict.probe$round
     set next {}
@@ -235,11 +264,11 @@ proc betsi::predict::ngspice_runs {items} {
     set settles $found_settles
   }
   set keys {}
-  foreach item $items settle $settles {
+  foreach item $items settle $settles op $ops {
     lassign $item ctx base arc side
     set window [expr {$tail * [dict get $settle settle] + [dict get $settle window] / 200.0}]
     set step [expr {$step_margin * [dict get $settle fastest] / $step_count}]
-    lappend keys [list [bench_job $ctx $base $arc $side $window $step] $step]
+    lappend keys [list [lmap edge {rise fall} {bench_job $ctx $base $arc $side $edge $op $window $step}] $step]
   }
   betsi::spice::run_jobs predict
   set found {}
