@@ -164,8 +164,12 @@ it, and that part stands in ``signoff/pending`` until it is built.
      - Only the full study writes ``results/`` and ``reports/``. CI writes
        ``build/tid/`` and compares each sample cell's supply with the
        committed one, within 1 mV.
-     - The supply search (not built yet), through the sample's supply
-       comparison in CI. Listed as ``betsi:tid/supply``.
+     - The sample's supply comparison in CI (``bin/betsi tid --cells
+       NAND3xp33,XNOR2xp5 --check results/tid_supply.tsv``), which fails on
+       a supply more than 1 mV from the committed one, and
+       ``tests/tid.test`` 3.2 (1 mV apart and just past it). Only
+       ``--commit 1``, which refuses a search of fewer than the six study
+       cells, writes ``results/`` and ``reports/``.
    * - 10\. New grid point on a check temperature
      - A miss at the 100 C check corner, mended with a 100 C table, turns the
        check point into a grid point and leaves 100 to 125 C untested.
@@ -315,9 +319,10 @@ it, and that part stands in ``signoff/pending`` until it is built.
        outside its window is marked as an extrapolation. Its crossing is
        recorded with its distance above the window edge, and the report
        gives "no supply inside its domain" for it.
-     - The supply search and the predictors (not built yet), with a test
-       that a crossing outside the window is marked. Listed as
-       ``betsi:tid/supply`` and ``betsi:tid/predictors``.
+     - The model predictor (not built, because the weak-inversion fit is
+       not), with a test that a crossing outside the window is marked. The
+       supply search runs the ngspice and LUT predictors. Listed as
+       ``betsi:tid/predictors``.
    * - 16\. Undecided side inputs in exported paths
      - ``write_path_spice`` takes the first cube of the Boolean difference
        for the side inputs. In XNOR2xp5 and the SN output of FAx1 every side
@@ -411,9 +416,12 @@ it, and that part stands in ``signoff/pending`` until it is built.
        ``fax1_own_point.tsv`` (one transient of each kind per side state, at
        20 ps and 2.88 fF). The FAx1 build waits for its part, listed as the
        ``betsi:cell/<flavour>/<corner>/FAx1_ASAP7_75t_<flavour>`` rows, and
-       the cost of its side states as ``betsi:charz/op-cost``. The
-       predictors' bench also lets each transient solve its own point under
-       the characteriser's options, and has not been run on FAx1 yet.
+       the cost of its side states as ``betsi:charz/op-cost``. In the
+       predictors' bench, with the INVx1 driver and loads around it, FAx1_R
+       (A to SN, B = CI = 1, 0.7 V, 25 C) still failed to solve its own point
+       at ``reltol=1e-4`` ("timestep too small; initial timepoint" at
+       ``xdriver.n_m0_d``), so that bench starts every edge from operating
+       points stored at the default ``reltol``, and FAx1 then runs in it.
    * - 21\. ABC fails on a library with no buffer
      - Yosys 0.69's default ``abc -liberty`` script (with ``&nf``) stops
        with "ABC failed with status B" when the library holds no buffer. The
@@ -502,8 +510,8 @@ it, and that part stands in ``signoff/pending`` until it is built.
        measured stops (``tests/predict.test`` 5.4, a step at the bound and
        just above it). It has run on INVx1, NAND2xp33, NAND3xp33, BUFx8,
        XNOR2xp5, AOI22xp5 and MAJIxp5 in R at 0.7 V and 25 C, and on
-       NAND3xp33_R at 0.25 V, 25 C and 125 C, without an abort; FAx1 has not
-       been run in it.
+       NAND3xp33_R at 0.25 V, 25 C and 125 C, and on FAx1_R at 0.7 V and
+       25 C, without an abort.
    * - 25\. k = 1/2 against the kit's tables
      - For NAND3xp33_R (C to Y, 0.7 V, 25 C, bench load 2.46 fF, input slew
        about 8 ps) the kit's table gives 23.1 ps rising and 28.6 ps falling.
@@ -597,10 +605,9 @@ it, and that part stands in ``signoff/pending`` until it is built.
        time after its input edge. The bench's cost per supply point is
        measured and budgeted before the TID corners land.
      - The ``predict`` bench, whose job count and CPU time CI prints on every
-       landing. Each edge is its own transient and ends twice the probe's
-       settling time after the ramp. It solves its own operating point
-       rather than starting from a stored one, which finding 26 showed is
-       safe on the raised netlists.
+       landing. Each edge is its own transient from an operating point stored
+       at the default ``reltol``, and ends twice the probe's settling time
+       after the ramp.
    * - 29\. Benches inside the run cache key
      - Moving each bench into its step's module would put it inside the run
        cache key, which hashes every module of ``lib/betsi/``, so an edit to

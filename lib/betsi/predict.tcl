@@ -159,6 +159,15 @@ proc betsi::predict::bench_job {ctx base arc side ramp_edge op_key window step} 
   return [betsi::spice::job [betsi::spice::render predict.sp $values] [dict get $parts includes] $meta]
 }
 
+# A node's level in a stored operating point (low or high)
+proc betsi::predict::op_level {key state node} {
+  set text [betsi::spice::read_file [betsi::spice::kept $key $state.ic]]
+  if {![regexp -line -nocase "^\\.ic v\\($node\\) = (\\S+)" $text -> level] || ![betsi::is_number $level]} {
+    error "the bench's operating point ($state) of job $key gives no level for $node"
+  }
+  return $level
+}
+
 # The cell's input and output edges of one wave: the driver inverts the ramp
 proc betsi::predict::wave_edges {arc ramp_edge from to} {
   set in [expr {$ramp_edge eq "rise" ? "fall" : "rise"}]
@@ -167,7 +176,7 @@ proc betsi::predict::wave_edges {arc ramp_edge from to} {
 
 # Delay and slews of the waves of both edges' finished jobs, keys {rise fall} of the ramp. Each
 # value is keyed by the cell's output edge.
-proc betsi::predict::bench_values {ctx keys arc {probe 0}} {
+proc betsi::predict::bench_values {ctx keys arc op {probe 0}} {
   variable lead
   set vdd [dict get $ctx vdd]
   set th [dict get $ctx thresholds]
@@ -175,7 +184,10 @@ proc betsi::predict::bench_values {ctx keys arc {probe 0}} {
   foreach ramp_edge {rise fall} key $keys {
     set wave [betsi::measure::read_wave [betsi::spice::kept $key wave.txt] {time ramp vin vout}]
     set times [dict get $wave time]
-    set edge [wave_edges $arc $ramp_edge $lead [lindex $times end]]
+    # each edge settles at the DC levels of the other stored point, off the rails by leakage
+    set end [expr {$ramp_edge eq "rise" ? "high" : "low"}]
+    set edge [dict merge [wave_edges $arc $ramp_edge $lead [lindex $times end]] \
+      [dict create level [op_level $op $end out]]]
     set out [dict get $edge out]
     # A probe window too short for the driver's own edge is doubled like any other.
     if {$probe && ![llength [betsi::measure::crossings $times [dict get $wave vin] \
@@ -192,7 +204,7 @@ proc betsi::predict::bench_values {ctx keys arc {probe 0}} {
     set cell [betsi::measure::edge $wave $vdd $th $edge]
     set driver_wave [dict create time $times vin [dict get $wave ramp] vout [dict get $wave vin]]
     set driver [betsi::measure::edge $driver_wave $vdd $th [dict create in $ramp_edge out [dict get $edge in] \
-      from $lead to [lindex $times end]]]
+      from $lead to [lindex $times end] level [op_level $op $end cin]]]
     dict set values delay [dict get $cell delay]
     dict set values slew_out [dict get $cell slew]
     dict set values slew_in [dict get $driver slew]
@@ -247,9 +259,9 @@ proc betsi::predict::ngspice_runs {items} {
     betsi::spice::run_jobs predict.probe$round
     set next {}
     set found_settles {}
-    foreach item $items window $windows settle $settles key $keys {
+    foreach item $items window $windows settle $settles key $keys op $ops {
       if {$settle eq ""} {
-        set values [bench_values [lindex $item 0] $key [lindex $item 2] 1]
+        set values [bench_values [lindex $item 0] $key [lindex $item 2] $op 1]
         if {[dict get $values rise settled] && [dict get $values fall settled]} {
           set settle [dict create settle [expr {max([dict get $values rise settle], [dict get $values fall settle])}] \
             fastest [expr {min([dict get $values rise fastest], [dict get $values fall fastest])}] window $window]
@@ -272,10 +284,10 @@ proc betsi::predict::ngspice_runs {items} {
   }
   betsi::spice::run_jobs predict
   set found {}
-  foreach item $items entry $keys {
+  foreach item $items entry $keys op $ops {
     lassign $item ctx base arc side
     lassign $entry key step
-    set values [bench_values $ctx $key $arc]
+    set values [bench_values $ctx $key $arc $op]
     check_step $step [expr {min([dict get $values rise fastest], [dict get $values fall fastest])}] \
       "$base [arc_name $arc $side] at [dict get $ctx corner]"
     dict set values delay [expr {([dict get $values rise delay] + [dict get $values fall delay]) / 2.0}]

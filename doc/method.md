@@ -233,7 +233,7 @@ The finder assumes complementary static CMOS. The shortest path counts devices, 
 
 For every cell we predict the delay of its critical arc at any supply and temperature. The ngspice predictor simulates the cell in a bench, and the LUT predictor sums k * C * V / Ieff over the stages of the arc with currents and charges from the device tables (`lib/betsi/predict.tcl`). The model predictor, which would do the same with the weak-inversion fit, is not built, because the fit is not built (see "What is checked").
 
-**Bench.** An INVx1 of the same flavour, fed by a straight ramp of 20 ps (10 to 90%) at every supply, drives the arc's input, and four INVx1 inputs load the output (`decks/predict.sp`). The side inputs sit at their levels and any other output is left open. Each edge of the ramp is its own transient, which solves its own operating point under the characteriser's options (`klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1`). A probe run at a step of a 200th of its window doubles the window, from 200 ps, until both output edges settle within 0.5% of the supply. The measured run then ends twice the probe's settling time after the ramp, and its largest step is 0.8 of the fastest edge of the run (the cell's input, which is the driver's output, or the cell's output, between the slew thresholds) over 40. A run whose step exceeds that bound on the edges it measured stops the step. Delays are taken from 50% of the cell's input to 50% of its output, and the cell's delay is the mean of its rising and falling output delays. The critical arc is the arc and side state of largest mean delay at 0.7 V and 25 C, of equals the first.
+**Bench.** An INVx1 of the same flavour, fed by a straight ramp of 20 ps (10 to 90%) at every supply, drives the arc's input, and four INVx1 inputs load the output (`decks/predict.sp`). The side inputs sit at their levels and any other output is left open. Each edge of the ramp is its own transient under the characteriser's options (`klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1`), started from an operating point of the whole bench with the ramp low or high, solved at ngspice's default `reltol` and stored for `.ic` (`decks/predict_op.sp`). FAx1_R's bench (A to SN with B = CI = 1) failed to solve its own point at `reltol=1e-4`, at the driver's output. A probe run at a step of a 200th of its window doubles the window, from 200 ps, until both output edges settle within 0.5% of the supply. The measured run then ends twice the probe's settling time after the ramp, and its largest step is 0.8 of the fastest edge of the run (the cell's input, which is the driver's output, or the cell's output, between the slew thresholds) over 40. A run whose step exceeds that bound on the edges it measured stops the step. Delays are taken from 50% of the cell's input to 50% of its output, and the cell's delay is the mean of its rising and falling output delays. The critical arc is the arc and side state of largest mean delay at 0.7 V and 25 C, of equals the first.
 
 **Stages and currents.** The stage finder gives each stage of the critical arc for each output edge. Each stage's Ieff is Na's, from the stack solver, with the stage's path as the stack and its parallel devices beside their path devices.
 
@@ -252,6 +252,20 @@ These figures come from `bin/betsi check predict --flavour F --set sample` run o
 **Shipped corner.** The `predict` bench of `R.toml`, `L.toml` and `SL.toml` prints `lut_kit_median_pct`, the median over the set's study cells of the LUT predictor's error against the kit's table, which the locked `predict_kit` row holds to 25% at tt. The support cells set k and are never judged (`tests/predict.test` 4.3). The ngspice predictor's median error and each cell's implied k are printed beside it.
 
 `bin/betsi predict --supplies ... --temps ...` writes both predictors' delays of the set's cells to `build/predict/<flavour>_<set>.tsv`, with k from 0.7 V and 25 C, and the ratio d(125 C) / d(25 C) of each predictor at each supply to `build/predict/<flavour>_<set>_ratio.tsv`.
+
+## Supply search
+
+For each study cell, flavour and predictor, `bin/betsi tid` looks for the supply at which the critical arc's delay is the same at 25 C and 125 C, after section 4 of "A Design Methodology for Temperature Variation Insensitive Low Power Circuits" (`lib/betsi/tid.tcl`). With f(V) = d(V, 125 C) / d(V, 25 C) - 1, it scans V from 0.25 V to 0.85 V in 50 mV steps and bisects the first sign change until the bracket is 1 mV wide, which takes 6 steps and may take at most 12. The supply is where the straight line through the bracket's ends crosses zero, and both predictors are run once more there for the delays. A search without a sign change records no supply, with f at both ends, and more than one sign change is reported with each bracket. Every search's evaluations of all cells and flavours run together, so the ngspice runs of a scan or a bisection step go out as one batch. k and each cell's critical arc come from 0.7 V and 25 C and stay fixed. The load's pin capacitance at a supply that is no multiple of the pin method's 5 mV step is taken on a sweep with the step cut to fit, to whole picovolts below so that ngspice keeps the sweep's last point.
+
+A predictor finds the supply when its crossing lies within 10 mV of the ngspice one. The flavour supply is the median of the six study cells' ngspice supplies, rounded to 5 mV. A cell without a crossing is named and not counted.
+
+| File | Contents |
+|---|---|
+| `build/tid/supply.tsv` | per flavour, cell and predictor: the supply, the delays there, the sign changes, f at 0.25 V and 0.85 V, the difference from the ngspice supply, and whether the predictor finds it; a `median` row per flavour when all six cells were searched |
+| `build/tid/scan.tsv` | every supply each search evaluated, with both delays and f, for the error histograms |
+| `results/tid_supply.tsv`, `reports/tid.md` | the same table and a report, written by `bin/betsi tid --commit 1` from a search of all six study cells |
+
+CI searches NAND3xp33 and XNOR2xp5 in every flavour and fails if any supply differs by more than 1 mV from `results/tid_supply.tsv`, or has a crossing where the committed file has none or the reverse (`--check`). Only the full study writes `results/`.
 
 ## Device biases in the cells
 
@@ -397,6 +411,8 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, INVx1_R pin A through the whole method against the bench's charge over swing (5%), NAND2xp33_R pin A's falling value taken from the sweep down, the netlist reader's and sweep reader's refusals (a sweep in the wrong order among them), the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
 | `predict` | our bench, judged by signoff's `spec` | the LUT predictor's critical-arc delay of the set's study cells against the kit's table at the bench's input slew and the kit's own load capacitance, median at tt (25%) |
 | `tests/predict.test` | tcltest | INVx1_R's falling delay in the bench against ngspice's own `meas` of the same circuit (1%), delays that differ at 25 C and 125 C, the critical arc in both orders, k per edge from the support cells, each stage taking its own edge's k, BUFx8_R's two stages from table values read in the test, a given k applied unchanged, a missing table, the step bound at and just above its limit, the kit's timing group by `when`, NAND3xp33_R's kit delay at 8 ps and 2.46 fF (23.1 and 28.6 ps), and the median with support cells refused |
+| `tests/tid.test` | tcltest | the scan grid, a known root (6 steps), a curved f, no root, two roots, a root in the last interval and one exactly on a scan point, a bisection one step past its limit, the median of six with an even count and with a missing crossing, and the committed file: supplies 1 mV apart and just past it, a crossing against none, a missing row, a missing file and garbled ones |
+| supply check | `bin/betsi tid --check` in `make check` | NAND3xp33 and XNOR2xp5 in every flavour against `results/tid_supply.tsv` within 1 mV |
 | `tests/stages.test` | tcltest | switch-level levels against every cell's function in every vector, the stages of INVx1, NAND3xp33 (switching device at the rail end or the net end), BUFx8, XNOR2xp5, FAx1 to SN and AOI22xp5, the shorter of two paths in both orders, and the refusals |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
 | pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more; a `*` in the key's name or item, or a key with no item, is expanded over the configurations and their spec rows first |
