@@ -237,7 +237,7 @@ test spice-cache-4.3 {one more line in any module in the key or any deck templat
   betsi::spice::forget_digests
 } -result {1 1 {} 1}
 
-test spice-cache-4.5 {a bench, bin/betsi and the netlist, Liberty, pending, table, stack, pincap, stages, report and steps modules are outside the key; a measuring module and a new module are in it} -setup {
+test spice-cache-4.5 {a bench, bin/betsi and the netlist, Liberty, pending, table, stack, pincap, stages, tid, report and steps modules are outside the key; a measuring module and a new module are in it} -setup {
   set root $betsi::spice::code_root
 } -body {
   set tree [file join $build tree_outside]
@@ -252,7 +252,7 @@ test spice-cache-4.5 {a bench, bin/betsi and the netlist, Liberty, pending, tabl
   betsi::spice::forget_digests
   set deck [nmos_deck "nmos_rvt against another copied tree" [current_controls 25]]
   set before [betsi::spice::key $deck [list $models $osdi] {temps 25}]
-  set outside [concat [lmap name {kit liberty pending table stack pincap stages report steps} {string cat lib/betsi/ $name .tcl}] \
+  set outside [concat [lmap name {kit liberty pending table stack pincap stages tid report steps} {string cat lib/betsi/ $name .tcl}] \
     [lmap path [lsort [glob -directory [file join $tree lib betsi bench] *.tcl]] {string range $path [string length $tree]+1 end}] \
     bin/betsi]
   set same {}
@@ -268,7 +268,7 @@ test spice-cache-4.5 {a bench, bin/betsi and the netlist, Liberty, pending, tabl
 } -cleanup {
   set betsi::spice::code_root $root
   betsi::spice::forget_digests
-} -result {kit.tcl 1 liberty.tcl 1 pending.tcl 1 table.tcl 1 stack.tcl 1 pincap.tcl 1 stages.tcl 1 report.tcl 1 steps.tcl 1 common.tcl 1 lut.tcl 1 noise.tcl 1 pincap.tcl 1 predict.tcl 1 betsi 1 measure.tcl 0 extra.tcl 0}
+} -result {kit.tcl 1 liberty.tcl 1 pending.tcl 1 table.tcl 1 stack.tcl 1 pincap.tcl 1 stages.tcl 1 tid.tcl 1 report.tcl 1 steps.tcl 1 common.tcl 1 lut.tcl 1 noise.tcl 1 pincap.tcl 1 predict.tcl 1 betsi 1 measure.tcl 0 extra.tcl 0}
 
 test spice-cache-4.4 {a code root without the modules fails} -setup {
   set root $betsi::spice::code_root

@@ -12,7 +12,7 @@ namespace eval betsi::spice {
   # planted in the netlist step rebuild only the cell it changes, and a bench or report edit rerun
   # nothing.
   variable outside_key {lib/betsi/kit.tcl lib/betsi/liberty.tcl lib/betsi/pending.tcl lib/betsi/table.tcl
-    lib/betsi/stack.tcl lib/betsi/pincap.tcl lib/betsi/stages.tcl lib/betsi/report.tcl lib/betsi/steps.tcl}
+    lib/betsi/stack.tcl lib/betsi/pincap.tcl lib/betsi/stages.tcl lib/betsi/tid.tcl lib/betsi/report.tcl lib/betsi/steps.tcl}
   variable decks [file join $betsi::root decks]
   variable digests
   array set digests {}

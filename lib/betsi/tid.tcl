@@ -305,30 +305,22 @@ proc betsi::tid::evaluate {studies asked} {
     }
   }
 
-  # the ngspice bench, every run at once
+  # the ngspice bench's runs, and the corners at which the LUT predictor needs the load's pin
+  # capacitance, each set run at once
   set items {}
-  foreach entry $asked {
-    lassign $entry key v
-    lassign $key flavour base predictor
-    if {$predictor eq "ngspice"} {
-      foreach celsius [list $cold $hot] {
-        lappend items [concat [list [dict get $ctxs $flavour $v $celsius]] [dict get $studies $flavour arcs $base]]
-      }
-    }
-  }
-  set runs [expr {[llength $items] ? [betsi::predict::ngspice_runs $items] : {}}]
-
-  # the load's pin capacitance at every corner the LUT predictor needs
   set wanted {}
   foreach entry $asked {
     lassign $entry key v
     lassign $key flavour base predictor
-    if {$predictor eq "lut"} {
-      foreach celsius [list $cold $hot] {
+    foreach celsius [list $cold $hot] {
+      if {$predictor eq "ngspice"} {
+        lappend items [concat [list [dict get $ctxs $flavour $v $celsius]] [dict get $studies $flavour arcs $base]]
+      } elseif {$predictor eq "lut"} {
         lappend wanted [list $flavour $v $celsius]
       }
     }
   }
+  set runs [expr {[llength $items] ? [betsi::predict::ngspice_runs $items] : {}}]
   set wanted [lsort -unique $wanted]
   set caps [dict create]
   if {[llength $wanted]} {

@@ -24,7 +24,7 @@ signoff simulates these same files (the `netlist` key in `signoff/sets/*.toml`),
 
 Every ngspice run goes through `lib/betsi/spice.tcl`. A deck is rendered from a template in `decks/` (`op.sp` for operating points, `arc.sp` for transients) by replacing its `@name@` tokens. A token left without a value, or a value for a token the template lacks, is an error.
 
-A job is a rendered deck together with what its run must show: the temperatures of its analyses, the measures it prints, the waves it writes and the files it keeps. Its cache key is the SHA-256 of the rendered deck, the job's description, the `sha256sum` digests of the model card, the netlist and the OSDI library, the digests of the code that builds, runs, measures or judges a run, and the ngspice version. The code is every module in `lib/betsi/` and every template in `decks/`, except `kit.tcl`, `liberty.tcl`, `pending.tcl`, `table.tcl`, `pincap.tcl`, `stages.tcl`, `report.tcl` and `steps.tcl`. Those reach a run only through files the key already holds by content (the netlists, and the header's thresholds in the job's description) or through the deck text alone, or never touch one, and leaving them out lets the card-swap fault rebuild only the cell whose netlist it changes. The signoff benches live in `lib/betsi/bench/`, one file per bench, and `bin/betsi` only parses options and calls one procedure per command, so neither is in the key: an edit to a bench or a report reruns nothing, while an edit to a measuring module such as `measure.tcl` misses the cache (`tests/spice.test` holds both lists). The job worker is `betsi::spice::run_job`, inside the key. A new module is in the key unless it is added to that list. The deck's include paths are hashed by file name and content, so a copy of the project in another folder (signoff builds its faults in one) still finds the runs it shares with the original. The parent process takes each file's digest with `sha256sum` once per step, because a pure-Tcl SHA-256 of the OSDI library alone takes seconds. The cache keeps measured figures and not waves, which is why the key holds the job's description and the code.
+A job is a rendered deck together with what its run must show: the temperatures of its analyses, the measures it prints, the waves it writes and the files it keeps. Its cache key is the SHA-256 of the rendered deck, the job's description, the `sha256sum` digests of the model card, the netlist and the OSDI library, the digests of the code that builds, runs, measures or judges a run, and the ngspice version. The code is every module in `lib/betsi/` and every template in `decks/`, except `kit.tcl`, `liberty.tcl`, `pending.tcl`, `table.tcl`, `stack.tcl`, `pincap.tcl`, `stages.tcl`, `tid.tcl`, `report.tcl` and `steps.tcl`. Those reach a run only through files the key already holds by content (the netlists, and the header's thresholds in the job's description) or through the deck text alone, or never touch one, and leaving them out lets the card-swap fault rebuild only the cell whose netlist it changes. The signoff benches live in `lib/betsi/bench/`, one file per bench, and `bin/betsi` only parses options and calls one procedure per command, so neither is in the key: an edit to a bench or a report reruns nothing, while an edit to a measuring module such as `measure.tcl` misses the cache (`tests/spice.test` holds both lists). The job worker is `betsi::spice::run_job`, inside the key. A new module is in the key unless it is added to that list. The deck's include paths are hashed by file name and content, so a copy of the project in another folder (signoff builds its faults in one) still finds the runs it shares with the original. The parent process takes each file's digest with `sha256sum` once per step, because a pure-Tcl SHA-256 of the OSDI library alone takes seconds. The cache keeps measured figures and not waves, which is why the key holds the job's description and the code.
 
 | Folder | Contents |
 |---|---|
@@ -261,9 +261,11 @@ A predictor finds the supply when its crossing lies within 10 mV of the ngspice 
 
 | File | Contents |
 |---|---|
-| `build/tid/supply.tsv` | per flavour, cell and predictor: the supply, the delays there, the sign changes, f at 0.25 V and 0.85 V, the difference from the ngspice supply, and whether the predictor finds it; a `median` row per flavour when all six cells were searched |
+| `build/tid/supply.tsv` | per flavour, cell and predictor: the supply, the delays there, the sign changes, f at 0.25 V and 0.85 V, the difference from the ngspice supply, and whether the predictor finds it; a `median` row per flavour when all six cells were searched, with the flavour supply and, in its `crossings` column, the count of cells whose supply it counts |
 | `build/tid/scan.tsv` | every supply each search evaluated, with both delays and f, for the error histograms |
 | `results/tid_supply.tsv`, `reports/tid.md` | the same table and a report, written by `bin/betsi tid --commit 1` from a search of all six study cells |
+
+The full study's search (`results/tid_supply.tsv`, `reports/tid.md`, run at commit 911d3e3 on 2026-12-20: 36 searches, 4,477 ngspice runs, 3,279 CPU s, 11 minutes on 8 cores) found exactly one crossing for every cell in every flavour, between 0.367 V (NAND3xp33_SL) and 0.577 V (BUFx8_R), and BUFx8's lies highest in every flavour. The flavour supplies are 0.530 V for R, 0.465 V for L and 0.400 V for SL. The LUT predictor's crossing lies 13 mV to 150 mV from the ngspice one and finds no cell's supply within 10 mV. Its temperature ratio is too flat at high supply: for NAND3xp33_R at 0.7 V, d(125 C)/d(25 C) is 1.026 by the LUT and 1.111 in ngspice. The bench's input slew, which grows at 125 C, and the stack nodes' swing are not in k * C * V / Ieff, which may account for part of it; we have not measured which.
 
 CI searches NAND3xp33 and XNOR2xp5 in every flavour and fails if any supply differs by more than 1 mV from `results/tid_supply.tsv`, or has a crossing where the committed file has none or the reverse (`--check`). Only the full study writes `results/`.
 
