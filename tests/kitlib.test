@@ -124,7 +124,7 @@ test kitlib-4.3 {NAND3xp33_R C to Y: one group, its sense, type, units and index
 } -result {1 {} negative_unate combinational 1e-12 1e-15 {5 10 20 40 80 160 320} {0.36 0.72 1.44 2.88 5.76 11.52 23.04}}
 
 # From asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz, NAND3xp33_ASAP7_75t_R, pin Y, related_pin C,
-# cell_fall, grepped by hand: row for slew 5 ps holds 19.6027 and 31.3444 at 1.44 and 2.88 fF, row
+# cell_fall, as the kit's text gives it: row for slew 5 ps holds 19.6027 and 31.3444 at 1.44 and 2.88 fF, row
 # for slew 10 ps holds 20.7119 and 32.4634.
 test kitlib-4.4 {NAND3xp33_R C to Y cell_fall at 10 ps and 2.88 fF is the kit's 32.4634} -body {
   betsi::kit::table_at [dict get [lindex [betsi::kit::arc_tables R NAND3xp33 Y C] 0] cell_fall] 10 2.88

@@ -97,7 +97,7 @@ test predict-4.4 {study cells alone give the judged median} -body {
   betsi::bench::predict::judged_median [list {base NAND3xp33 error 10} {base XNOR2xp5 error 20}]
 } -result 15.0
 
-# The LUT predictor at one point, by hand
+# The LUT predictor at one point, worked out in the test
 
 # BUFx8_R A rising: net 4 falls through nm0 with nm1 in parallel (nfin 2), then Y rises through
 # nm12 with seven more in parallel (nfin 3). Each Ieff is worked out here from single-device

@@ -74,7 +74,7 @@ test stack-2.1 {two identical devices against the hand bisection: unequal gates 
     set solved [betsi::stack::solve [list [device $set $top] [device $set $bottom]] $vtop $celsius]
     set vds [lindex [dict get $solved vds] 1]
     if {![near [dict get $solved current] $current 1e-6] || ![near $vds $middle 1e-6]} {
-      lappend found "$name: solved [dict get $solved current] A, bottom VDS $vds V; by hand $current A, $middle V"
+      lappend found "$name: solved [dict get $solved current] A, bottom VDS $vds V; in the test $current A, $middle V"
     }
   }
   set found
@@ -322,7 +322,7 @@ test stack-4.2 {a place with a device in parallel carries the sum of both curren
   near [dict get $alone current] $sum 1e-12
 } -result 1
 
-test stack-4.3 {two identical devices in parallel under a third give the stack of one double device, by hand bisection} -body {
+test stack-4.3 {two identical devices in parallel under a third give the stack of one double device, against a bisection written in the test} -body {
   set top [dict create set $n3 gate 0.7 parallel [list [device $n3 0.7]]]
   set solved [betsi::stack::solve [list $top [device $n3 0.7]] 0.7 25]
   set current [dict get $solved current]

@@ -9,7 +9,7 @@ namespace eval betsi::predict {
   variable lead 1e-11
   variable first_window 2e-10
   variable probe_rounds 12
-  # A measured edge ends this many of the probe's settling times after its input crossing.
+  # A measured edge ends this many of the probe's settling times after the ramp.
   variable tail 2.0
   variable step_count 40
   variable step_margin 0.8
