@@ -130,4 +130,21 @@ test tid-3.3 {a missing or garbled committed file fails} -body {
   set found
 } -match glob -result {1 {no supply file */nowhere.tsv} 1 {columns.tsv line 1 has the columns "flavour cell supply", not flavour, cell, arc, predictor, supply_v, delay_25c_ps, delay_125c_ps, crossings, f_at_low, f_at_high, minus_ngspice_mv, finds} 1 {fields.tsv line 2 has 5 fields, not 12} 1 {number.tsv line 2 gives the supply "half"} 1 {repeat.tsv line 3 repeats R NAND3xp33 ngspice} 1 {empty.tsv holds no supply table}}
 
+# The step's refusals, all before any run
+
+proc tid_step {args} {
+  set status [catch {exec tclsh [file join $::project bin betsi] tid {*}$args 2>@1} output]
+  set lines [lsearch -all -inline -exact -not [split [string trim $output] \n] "child process exited abnormally"]
+  list $status [lindex $lines end]
+}
+
+test tid-4.1 {the step refuses a support cell, the model predictor, a search without ngspice, --check with --commit, and --commit of fewer than six cells} -body {
+  list [tid_step --cells INVx1] [tid_step --predictors ngspice,model] [tid_step --predictors lut] \
+    [tid_step --check results/tid_supply.tsv --commit 1] [tid_step --cells NAND3xp33 --commit 1] [tid_step --commit yes]
+} -result {{1 {bin/betsi tid: INVx1 is no study cell (NAND3xp33, AOI22xp5, XNOR2xp5, MAJIxp5, FAx1, BUFx8)}} {1 {bin/betsi tid: a predictor is ngspice or lut, not "model"; the model predictor is not built}} {1 {bin/betsi tid: the search needs the ngspice predictor, which the others are judged against}} {1 {bin/betsi tid: --check compares with the committed file and --commit writes it; give one}} {1 {bin/betsi tid: only a search of all six study cells writes results/ and reports/}} {1 {bin/betsi tid: --commit is 0 or 1, not "yes"}}}
+
+test tid-4.2 {a missing committed file stops the step before any run} -body {
+  tid_step --cells NAND3xp33 --check [file join $build nowhere.tsv]
+} -match glob -result {1 {bin/betsi tid: no supply file */nowhere.tsv}}
+
 cleanupTests

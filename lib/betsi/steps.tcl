@@ -247,8 +247,15 @@ proc betsi::steps::tid {opts} {
     error "the search needs the ngspice predictor, which the others are judged against"
   }
   set check [dict get $opts check]
+  if {[dict get $opts commit] ni {0 1}} {
+    error "--commit is 0 or 1, not \"[dict get $opts commit]\""
+  }
   if {$check ne "" && [dict get $opts commit]} {
     error "--check compares with the committed file and --commit writes it; give one"
+  }
+  set all_cells [expr {[lsort $cells] eq [lsort $study]}]
+  if {[dict get $opts commit] && !$all_cells} {
+    error "only a search of all six study cells writes results/ and reports/"
   }
   set committed [expr {$check eq "" ? "" : [betsi::tid::read_supplies $check]}]
 
@@ -265,7 +272,6 @@ proc betsi::steps::tid {opts} {
   }
   set searches [betsi::tid::run $keys [list betsi::tid::evaluate $studies]]
 
-  set all_cells [expr {[lsort $cells] eq [lsort $study]}]
   set command "bin/betsi tid --flavours [join $flavours ,] --cells [join $cells ,] --predictors [join $predictors ,]"
   set run [betsi::report::run_line $command]
   set tables [betsi::report::tid_tables $studies $searches $all_cells]
@@ -284,9 +290,6 @@ proc betsi::steps::tid {opts} {
   puts [format "tid: %d searches; %d ngspice runs, %d from the cache, %.0f CPU s, %.0f s elapsed; wrote %s" \
     [llength $keys] [dict get $counts run] [dict get $counts cached] [dict get $counts seconds] [elapsed $started] $folder]
   if {[dict get $opts commit]} {
-    if {!$all_cells} {
-      error "only a search of all six study cells writes results/ and reports/"
-    }
     betsi::spice::write_file [file join $betsi::root results tid_supply.tsv] [betsi::report::tid_supply_lines $run $tables]
     betsi::spice::write_file [file join $betsi::root reports tid.md] [betsi::report::tid_report $run $studies $tables]
     puts "tid: wrote results/tid_supply.tsv and reports/tid.md"
