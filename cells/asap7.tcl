@@ -79,7 +79,7 @@ cell BUFx8 {
 }
 
 # Cell sets and corners, which signoff/sets and signoff/<flavour>.toml repeat
-cell_set sample {INVx1 NAND2xp33 NAND3xp33}
-cell_set full {INVx1 NAND2xp33 NAND3xp33}
+cell_set sample {INVx1 NAND2xp33 NAND3xp33 BUFx8}
+cell_set full {INVx1 NAND2xp33 NAND3xp33 BUFx8}
 
 corner tt {vdd 0.7 temp 25}

@@ -368,8 +368,8 @@ it, and that part stands in ``signoff/pending`` until it is built.
        fails CI. Stack currents are solved from the device tables instead of
        divided by the depth. Finding 25 sets the scale k.
      - The ``predict_kit`` row of each flavour in CI, fed by the ``predict``
-       bench (NAND3xp33, the sample's study cell: LUT 20.2%, 20.2% and 19.3%
-       below the kit in R, L and SL), with a test of the stack solver
+       bench (the median of the sample's study cells NAND3xp33 and BUFx8:
+       23.95%, 20.60% and 17.74% in R, L and SL), with a test of the stack solver
        against the same stack simulated in ngspice (``tests/stack.test``
        3.1, within 2%). The 0.395 holds with every gate of the stack at V/2
        at Na's second point. With only the switching device there, as

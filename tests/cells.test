@@ -140,7 +140,7 @@ test cells-3.9 {ports are VSS VDD, the inputs, then the outputs} -body {
 
 test cells-4.1 {the sample set} -body {
   betsi::cells::members sample
-} -result {INVx1 NAND2xp33 NAND3xp33}
+} -result {INVx1 NAND2xp33 NAND3xp33 BUFx8}
 
 test cells-4.2 {corner tt is 0.7 V and 25 C} -body {
   set spec [betsi::cells::corner_spec tt]

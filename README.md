@@ -1,6 +1,6 @@
 # BETSI
 
-BETSI is a Tcl study kit for the ASAP7 standard cells. It measures the R, L and SL flavours in ngspice with the kit's BSIM-CMG models and cell netlists, and writes Liberty from those runs alone. The study goes on to device tables, a fit of the weak-inversion model of "A 2.6 nW, 0.45 V Temperature-Compensated Subthreshold CMOS Voltage Reference" (section II), and the supply at which each cell's delay is the same at 25 C and 125 C, following section 4 of "A Design Methodology for Temperature Variation Insensitive Low Power Circuits". So far it builds the simulation layer and the characteriser, proved on INVx1, NAND2xp33 and NAND3xp33 in all three flavours at the kit's shipped corner (0.7 V, 25 C), the device tables of every flavour's NMOS and PMOS from VGS = -0.9 V, which signoff plays back at 10, 50 and 100 C, and each input pin's capacitance from those tables and the layout capacitance of its net, which signoff compares with ngspice charge over swing, and two of the three delay predictors (ngspice on a bench, and k * C * V / Ieff summed over the stages of each cell's critical arc with currents and charges from the device tables), whose LUT delay signoff holds to the kit's own tables at the shipped corner, and the supply at which each study cell's delay is the same at 25 C and 125 C by both predictors. The weak-inversion fit and the model predictor are not built. The cell table already holds all eight cells of the study (the five others are AOI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8), whose netlists, device biases and pin capacitance are run, and which join the libraries in a later part.
+BETSI is a Tcl study kit for the ASAP7 standard cells. It measures the R, L and SL flavours in ngspice with the kit's BSIM-CMG models and cell netlists, and writes Liberty from those runs alone. The study goes on to device tables, a fit of the weak-inversion model of "A 2.6 nW, 0.45 V Temperature-Compensated Subthreshold CMOS Voltage Reference" (section II), and the supply at which each cell's delay is the same at 25 C and 125 C, following section 4 of "A Design Methodology for Temperature Variation Insensitive Low Power Circuits". So far it builds the simulation layer and the characteriser, proved on INVx1, NAND2xp33, NAND3xp33 and BUFx8 in all three flavours at the kit's shipped corner (0.7 V, 25 C), the device tables of every flavour's NMOS and PMOS from VGS = -0.9 V, which signoff plays back at 10, 50 and 100 C, and each input pin's capacitance from those tables and the layout capacitance of its net, which signoff compares with ngspice charge over swing, and two of the three delay predictors (ngspice on a bench, and k * C * V / Ieff summed over the stages of each cell's critical arc with currents and charges from the device tables), whose LUT delay signoff holds to the kit's own tables at the shipped corner, and the supply at which each study cell's delay is the same at 25 C and 125 C by both predictors. The weak-inversion fit and the model predictor are not built. The cell table already holds all eight cells of the study (the four others are AOI22xp5, XNOR2xp5, MAJIxp5 and FAx1), whose netlists, device biases, pin capacitance and supply search are run, and which join the libraries in a later part. The CI sample and its committed libraries in `liberty/sample/` hold INVx1, NAND2xp33, NAND3xp33 and BUFx8 in every flavour at tt.
 
 The flow is a chain of steps, each reading the previous step's files under `build/`:
 

@@ -1,6 +1,6 @@
 # Method
 
-BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33 and NAND3xp33 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C), device tables of every flavour's NMOS and PMOS from VGS = -0.9 V, and the input pin capacitance of the sample cells from those tables. The cell table holds all eight cells of the study, and the other five (AOI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8) have their netlists, device biases and pin capacitance run, but are not in the libraries yet. Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
+BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33, NAND3xp33 and BUFx8 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C), device tables of every flavour's NMOS and PMOS from VGS = -0.9 V, and the input pin capacitance of the sample cells from those tables. The cell table holds all eight cells of the study, and the other four (AOI22xp5, XNOR2xp5, MAJIxp5 and FAx1) have their netlists, device biases, pin capacitance and supply search run, but are not in the libraries yet. Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
 
 ```
 bin/betsi netlists
@@ -247,7 +247,7 @@ For every cell we predict the delay of its critical arc at any supply and temper
 | L | 0.2924 | 0.3279 | 17.27 ps | 19.10 ps | 21.63 ps | -20.2% |
 | SL | 0.3327 | 0.3560 | 15.34 ps | 17.17 ps | 19.01 ps | -19.3% |
 
-These figures come from `bin/betsi check predict --flavour F --set sample` run on 2026-12-20 at 0.7 V and 25 C on this tree's sample build. NAND3xp33's critical arc is C to Y with A = B = 1. The kit's figure is its table (cell_rise and cell_fall, bilinear, and linear beyond the ends as OpenSTA reads it) at the input slew that the bench measured for each edge and at four times the kit's own INVx1 A capacitance.
+These figures come from `bin/betsi check predict --flavour F --set sample` run on 2026-12-20 at 0.7 V and 25 C on this tree's sample build. NAND3xp33's critical arc is C to Y with A = B = 1. With BUFx8 in the sample, the judged median is that of NAND3xp33 and BUFx8 (LUT 27.7%, 21.1% and 16.2% below the kit in R, L and SL): 23.95% in R, 20.60% in L and 17.74% in SL, from `signoff run` of each flavour with `-D set=sample` on the same day. The kit's figure is its table (cell_rise and cell_fall, bilinear, and linear beyond the ends as OpenSTA reads it) at the input slew that the bench measured for each edge and at four times the kit's own INVx1 A capacitance.
 
 **Shipped corner.** The `predict` bench of `R.toml`, `L.toml` and `SL.toml` prints `lut_kit_median_pct`, the median over the set's study cells of the LUT predictor's error against the kit's table, which the locked `predict_kit` row holds to 25% at tt. The support cells set k and are never judged (`tests/predict.test` 4.3). The ngspice predictor's median error and each cell's implied k are printed beside it.
 
