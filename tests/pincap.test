@@ -485,8 +485,8 @@ test pincap-8.3 {a header at another temperature than the corner fails} -body {
 } -result {1 {bin/betsi check: the header sets .temp 25, and the corner is at 125 C}}
 
 test pincap-8.4 {a cell outside the set fails} -body {
-  bench --cells BUFx8
-} -match glob -result {1 {bin/betsi check: BUFx8 is not in the sample set (*)}}
+  bench --cells XNOR2xp5
+} -match glob -result {1 {bin/betsi check: XNOR2xp5 is not in the sample set (*)}}
 
 test pincap-8.5 {the reference reads a cell behind the include lines that signoff hands the bench, and keys on the included file} -body {
   set fixture [file join $::project tests fixtures INVx1_ASAP7_75t_R.sp]

@@ -100,7 +100,7 @@ proc betsi::bench::predict::run {opts} {
       lappend ngspice_records [dict create base $base error [betsi::bench::error_pct $ngspice $kit_delay]]
     }
   }
-  puts "the model predictor writes no delay at [dict get $ctx corner]: 0.7 V lies far above the weak-inversion fit's window, and the fit is not built"
+  puts "the model predictor writes no delay at [dict get $ctx corner]: [format %g [dict get $ctx vdd]] V lies far above the weak-inversion fit's window, and the fit is not built"
   set counts $betsi::spice::counts
   puts [format "cost: %d ngspice runs, %d from the cache, %.1f CPU s, %d cells at %s" [dict get $counts run] \
     [dict get $counts cached] [dict get $counts seconds] [llength $members] [dict get $ctx corner]]
