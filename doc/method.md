@@ -249,6 +249,17 @@ For every cell we predict the delay of its critical arc at any supply and temper
 
 These figures come from `bin/betsi check predict --flavour F --set sample` run on 2026-12-20 at 0.7 V and 25 C on this tree's sample build. NAND3xp33's critical arc is C to Y with A = B = 1. With BUFx8 in the sample, the judged median is that of NAND3xp33 and BUFx8 (LUT 27.7%, 21.1% and 16.2% below the kit in R, L and SL): 23.95% in R, 20.60% in L and 17.74% in SL, from `signoff run` of each flavour with `-D set=sample` on the same day. The kit's figure is its table (cell_rise and cell_fall, bilinear, and linear beyond the ends as OpenSTA reads it) at the input slew that the bench measured for each edge and at four times the kit's own INVx1 A capacitance.
 
+**Where the LUT predictor loses delay.** `tests/cases/stage_split.tcl` runs the bench once more at a 0.1 ps step with a cell's inner net written, and sets the time from the cell's input to the inner net and from there to the output beside each stage's k * C * V / Ieff. Its output from 2026-12-20 is `tests/cases/stage_split.txt`.
+
+| Stage | ngspice | LUT |
+|---|---|---|
+| BUFx8_R first stage (net 4) | 14.1 to 15.2 ps | 14.6 to 16.0 ps |
+| BUFx8_R output stage | 8.3 to 8.9 ps | 1.6 to 1.7 ps |
+| XNOR2xp5_R first stage (net 5) | 9.6 to 10.2 ps | 5.8 to 5.9 ps |
+| XNOR2xp5_R output stage | 14.9 to 20.0 ps | 11.5 to 17.7 ps |
+
+The form has no term for a stage's input slew. BUFx8's eight output fingers switch as fast as their slow input allows, not as fast as their Ieff and load would. This is where most of the LUT predictor's shortfall on the two-stage cells lies.
+
 **Shipped corner.** The `predict` bench of `R.toml`, `L.toml` and `SL.toml` prints `lut_kit_median_pct`, the median over the set's study cells of the LUT predictor's error against the kit's table, which the locked `predict_kit` row holds to 25% at tt. The support cells set k and are never judged (`tests/predict.test` 4.3). The ngspice predictor's median error and each cell's implied k are printed beside it.
 
 `bin/betsi predict --supplies ... --temps ...` writes both predictors' delays of the set's cells to `build/predict/<flavour>_<set>.tsv`, with k from 0.7 V and 25 C, and the ratio d(125 C) / d(25 C) of each predictor at each supply to `build/predict/<flavour>_<set>_ratio.tsv`.
