@@ -227,24 +227,39 @@ proc betsi::pincap::needed {parsed pin} {
 }
 
 # Layout part over one edge, from the voltages at its two ends: the net's capacitance to ground,
-# and each coupling capacitor weighted by how far the pin moves against the node across it, so
-# one to an output that switches the other way counts twice.
-proc betsi::pincap::layout {parsed pin first last} {
-  set node [string tolower $pin]
+# and each coupling capacitor weighted by how far the net moves against the node across it, so
+# one to an output that switches the other way counts twice. An inner net without a PM_
+# subcircuit (noxref) has no capacitance to ground.
+proc betsi::pincap::net_layout {parsed net first last} {
+  set nodes [dict keys [dict filter [dict get $parsed nets] value $net]]
+  if {![llength $nodes]} {
+    error "[dict get $parsed cell] has no net $net"
+  }
+  set node [expr {[string tolower $net] in $nodes ? [string tolower $net] : [lindex $nodes 0]}]
   set swing [expr {[dict get $last $node] - [dict get $first $node]}]
   if {abs($swing) < 1e-6} {
+    error "[dict get $parsed cell] net $net does not move along its trajectory"
+  }
+  set coupling 0.0
+  foreach pair [across $parsed $net] {
+    lassign $pair value other
+    set moved [expr {[dict get $last $other] - [dict get $first $other]}]
+    set coupling [expr {$coupling + $value * (1 - $moved / $swing)}]
+  }
+  set ground [expr {[dict exists $parsed ground $net] ? [dict get $parsed ground $net] : 0.0}]
+  return [dict create ground $ground coupling $coupling]
+}
+
+# A pin's layout part; every pin has a PM_ subcircuit
+proc betsi::pincap::layout {parsed pin first last} {
+  set node [string tolower $pin]
+  if {abs([dict get $last $node] - [dict get $first $node]) < 1e-6} {
     error "[dict get $parsed cell] pin $pin does not move along its trajectory"
   }
   if {![dict exists $parsed ground $pin]} {
     error "[dict get $parsed cell] pin $pin has no PM_ subcircuit"
   }
-  set coupling 0.0
-  foreach pair [across $parsed $pin] {
-    lassign $pair value other
-    set moved [expr {[dict get $last $other] - [dict get $first $other]}]
-    set coupling [expr {$coupling + $value * (1 - $moved / $swing)}]
-  }
-  return [dict create ground [dict get $parsed ground $pin] coupling $coupling]
+  return [net_layout $parsed $pin $first $last]
 }
 
 # Gate charge

@@ -410,30 +410,8 @@ proc betsi::predict::inner_cap {ctx parsed sets net before after} {
       set charge [expr {$charge + [betsi::pincap::gate_charge $device $set $rows [dict get $ctx temp]]}]
     }
   }
-  set layout [layout_net $parsed $net [lindex $rows 0] [lindex $rows end]]
+  set layout [betsi::pincap::net_layout $parsed $net [lindex $rows 0] [lindex $rows end]]
   return [expr {$charge / $swing + [dict get $layout ground] + [dict get $layout coupling]}]
-}
-
-# A net's layout capacitance over a move of node voltages: its capacitance to ground, and each
-# coupling capacitor weighted by how far the net moves against the node across it
-proc betsi::predict::layout_net {parsed net first last} {
-  set nodes [dict keys [dict filter [dict get $parsed nets] value $net]]
-  if {![llength $nodes]} {
-    error "[dict get $parsed cell] has no net $net"
-  }
-  set node [lindex $nodes 0]
-  set swing [expr {[dict get $last $node] - [dict get $first $node]}]
-  if {abs($swing) < 1e-9} {
-    error "[dict get $parsed cell] net $net does not move"
-  }
-  set ground [expr {[dict exists $parsed ground $net] ? [dict get $parsed ground $net] : 0.0}]
-  set coupling 0.0
-  foreach pair [betsi::pincap::across $parsed $net] {
-    lassign $pair value other
-    set moved [expr {[dict get $last $other] - [dict get $first $other]}]
-    set coupling [expr {$coupling + $value * (1 - $moved / $swing)}]
-  }
-  return [dict create ground $ground coupling $coupling]
 }
 
 # Table sets of every device of the cells, keyed flavour/polarity/nfin
