@@ -162,6 +162,57 @@ test predict-5.4 {a step just past what resolves the fastest edge fails; one at 
     [catch {betsi::predict::check_step [expr {$limit * 1.001}] $fastest here} message] $message
 } -result {0 1 {here: a step of 1.001e-13 s does not resolve its fastest edge of 4e-12 s}}
 
+# The step comes from the faster of the two runs' edges
+
+test predict-5.5 {the fastest edge is the faster edge's, rise faster and then fall faster} -body {
+  list [betsi::predict::fastest {rise {fastest 3e-12 delay 2e-11} fall {fastest 5e-12 delay 1e-11}}] \
+    [betsi::predict::fastest {rise {fastest 5e-12 delay 2e-11} fall {fastest 3e-12 delay 1e-11}}]
+} -result {3e-12 3e-12}
+
+test predict-5.6 {an edge without a fastest edge, or with a garbled one, fails} -body {
+  lmap values {{rise {delay 2e-11} fall {fastest 3e-12}} {rise {fastest 3e-12}} {rise {fastest 3e-12} fall {fastest 3ps}}} {
+    catch {betsi::predict::fastest $values} message
+    set message
+  }
+} -result {{the bench's rise output gives no fastest edge} {the bench's fall output gives no fastest edge} {the bench's fall output gives no fastest edge}}
+
+# The bench's jobs are cached from predict-1.1, so this run only reads them back.
+test predict-5.7 {the probe and the final run both take the fastest edge of both edges} -setup {
+  set calls 0
+  set count [list apply {{args} {incr ::calls}}]
+  trace add execution betsi::predict::fastest enter $count
+} -body {
+  set ctx [betsi::predict::context R 0.7 25 $build]
+  lassign [betsi::predict::arc_items INVx1] item
+  set values [lindex [betsi::predict::ngspice $ctx [list $item]] 0]
+  set faster [expr {min([dict get $values rise fastest], [dict get $values fall fastest])}]
+  list $calls [expr {[dict get $values step] <= $faster / $betsi::predict::step_count}]
+} -cleanup {
+  trace remove execution betsi::predict::fastest enter $count
+} -result {2 1}
+
+# The loads' pin capacitance from the pin method's records of INVx1
+
+proc pin_record {edge total} {
+  return [dict create cell INVx1_ASAP7_75t_R pin A edge $edge state {} total $total]
+}
+
+test predict-5.8 {each edge's load is four INVx1 pin A totals of that edge} -body {
+  set loads [betsi::predict::load_per_edge [list [pin_record rise 1.5e-16] [pin_record fall 2e-16]]]
+  list [format %.3g [dict get $loads rise]] [format %.3g [dict get $loads fall]]
+} -result {6e-16 8e-16}
+
+test predict-5.9 {records without the rise edge, or without the fall edge, fail} -body {
+  lmap records [list [list [pin_record fall 2e-16]] [list [pin_record rise 1.5e-16]] {}] {
+    catch {betsi::predict::load_per_edge $records} message
+    set message
+  }
+} -result {{the pin method gave no rise capacitance of INVx1 pin A} {the pin method gave no fall capacitance of INVx1 pin A} {the pin method gave no rise capacitance of INVx1 pin A}}
+
+test predict-5.10 {a garbled total fails} -body {
+  betsi::predict::load_per_edge [list [pin_record rise 1.5e-16] [pin_record fall nan]]
+} -returnCodes error -result {the pin method gave INVx1 pin A a fall capacitance of "nan"}
+
 # The kit's tables
 
 test predict-6.1 {the kit's group whose when holds; the plain group where none has a when} -body {

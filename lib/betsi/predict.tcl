@@ -264,7 +264,7 @@ proc betsi::predict::ngspice_runs {items} {
         set values [bench_values [lindex $item 0] $key [lindex $item 2] $op 1]
         if {[dict get $values rise settled] && [dict get $values fall settled]} {
           set settle [dict create settle [expr {max([dict get $values rise settle], [dict get $values fall settle])}] \
-            fastest [expr {min([dict get $values rise fastest], [dict get $values fall fastest])}] window $window]
+            fastest [fastest $values] window $window]
         } else {
           set window [expr {2 * $window}]
         }
@@ -288,13 +288,22 @@ proc betsi::predict::ngspice_runs {items} {
     lassign $item ctx base arc side
     lassign $entry key step
     set values [bench_values $ctx $key $arc $op]
-    check_step $step [expr {min([dict get $values rise fastest], [dict get $values fall fastest])}] \
-      "$base [arc_name $arc $side] at [dict get $ctx corner]"
+    check_step $step [fastest $values] "$base [arc_name $arc $side] at [dict get $ctx corner]"
     dict set values delay [expr {([dict get $values rise delay] + [dict get $values fall delay]) / 2.0}]
     dict set values step $step
     lappend found $values
   }
   return $found
+}
+
+# The faster of the two runs' fastest edges, from bench_values
+proc betsi::predict::fastest {values} {
+  foreach edge {rise fall} {
+    if {![dict exists $values $edge fastest] || ![betsi::is_number [dict get $values $edge fastest]]} {
+      error "the bench's $edge output gives no fastest edge"
+    }
+  }
+  return [expr {min([dict get $values rise fastest], [dict get $values fall fastest])}]
 }
 
 # A run's largest step must resolve its fastest edge in step_count steps
@@ -430,7 +439,6 @@ proc betsi::predict::load_caps {ctx} {
 
 # The same for many corners, with the pin method's DC runs of all of them run together
 proc betsi::predict::load_caps_many {ctxs} {
-  variable loads
   set work {}
   foreach ctx $ctxs {
     set pctx [betsi::pincap::context [dict get $ctx flavour] [dict get $ctx vdd] [dict get $ctx temp] [dict get $ctx build]]
@@ -443,20 +451,30 @@ proc betsi::predict::load_caps_many {ctxs} {
   set all {}
   foreach entry $work {
     lassign $entry pctx parsed sets cases key
-    set found [dict create]
-    foreach record [betsi::pincap::cell_method $pctx INVx1 $parsed $sets $cases $key] {
-      if {[dict get $record pin] eq "A"} {
-        dict set found [dict get $record edge] [expr {$loads * [dict get $record total]}]
-      }
-    }
-    foreach edge {rise fall} {
-      if {![dict exists $found $edge]} {
-        error "the pin method gave no $edge capacitance of INVx1 pin A"
-      }
-    }
-    lappend all $found
+    lappend all [load_per_edge [betsi::pincap::cell_method $pctx INVx1 $parsed $sets $cases $key]]
   }
   return $all
+}
+
+# The loads' capacitance per edge from the pin method's records of INVx1
+proc betsi::predict::load_per_edge {records} {
+  variable loads
+  set found [dict create]
+  foreach record $records {
+    if {[dict get $record pin] eq "A"} {
+      set total [dict get $record total]
+      if {![betsi::is_number $total]} {
+        error "the pin method gave INVx1 pin A a [dict get $record edge] capacitance of \"$total\""
+      }
+      dict set found [dict get $record edge] [expr {$loads * $total}]
+    }
+  }
+  foreach edge {rise fall} {
+    if {![dict exists $found $edge]} {
+      error "the pin method gave no $edge capacitance of INVx1 pin A"
+    }
+  }
+  return $found
 }
 
 proc betsi::predict::input_edge {arc out_edge} {
