@@ -262,6 +262,109 @@ test table-2.7 {current, gm/ID and gds in the first interval above -0.1 V} -body
     [misses [points gm_id {{-0.095 0.02} {-0.095 0.45}} {10 50 100}]]
 } -result {}
 
+# The stencil near the end of an axis
+#
+# Any four points of a cubic give that cubic back, so the tables above can't tell one stencil
+# from another. These tables hold a cgg that is no polynomial in VGS or VDS (it is linear in
+# u = 1000 / T, which the cubic over 1/T gives back), and the test works out each answer from
+# the four points that the stencil must use on each axis. In the second-to-last interval those
+# are the axis's last four, as in the last interval.
+
+proc bent {g d celsius} {
+  return [expr {1e-17 * (1.5 + (1 + 0.05 * [inverse $celsius]) * exp(1.2 * $g + 2 * $d))}]
+}
+
+proc bent_lines {celsius} {
+  set lines [table_lines $celsius]
+  set start [lsearch -exact $lines "table dc"]
+  set end [lsearch -exact $lines "table noise"]
+  set column [lsearch -exact [split [lindex $lines $start+1] \t] cgg]
+  for {set at [expr {$start + 2}]} {$at < $end} {incr at} {
+    set fields [split [lindex $lines $at] \t]
+    lset fields $column [number [bent [lindex $fields 0] [lindex $fields 1] $celsius]]
+    lset lines $at [join $fields \t]
+  }
+  return $lines
+}
+
+foreach celsius $temperatures {
+  write_lines [table_path bent $celsius] [bent_lines $celsius]
+}
+
+proc lagrange {nodes x} {
+  lmap node $nodes {
+    set weight 1.0
+    foreach other $nodes {
+      if {$other != $node} {
+        set weight [expr {$weight * ($x - $other) / ($node - $other)}]
+      }
+    }
+    set weight
+  }
+}
+
+# cgg at g and d from the cubics through the points gs by ds
+proc patch {gs ds g d celsius} {
+  set sum 0.0
+  foreach y $ds down [lagrange $ds $d] {
+    foreach x $gs across [lagrange $gs $g] {
+      set sum [expr {$sum + $down * $across * [bent $x $y $celsius]}]
+    }
+  }
+  return $sum
+}
+
+# Each case is a bias, the stencil's points on both axes, and a stencil one point lower on the
+# axis whose second-to-last interval it tests, which must answer differently.
+set bent_cases {
+  {0.6 0.2 {0.2 0.45 0.7 0.9} {0.005 0.01 0.3 0.6} {0 0.2 0.45 0.7} {0.005 0.01 0.3 0.6}}
+  {0.33 0.45 {0 0.2 0.45 0.7} {0.01 0.3 0.6 0.9} {0 0.2 0.45 0.7} {0.005 0.01 0.3 0.6}}
+  {0.6 0.45 {0.2 0.45 0.7 0.9} {0.01 0.3 0.6 0.9} {0 0.2 0.45 0.7} {0.005 0.01 0.3 0.6}}
+  {0.8 0.75 {0.2 0.45 0.7 0.9} {0.01 0.3 0.6 0.9} {} {}}
+}
+
+# Cases where the query misses the stencil's value by more than a relative 1e-12, or where the
+# stencil one point lower comes within 1e-6 of it and so can't be told apart
+proc stencil_misses {set temperatures} {
+  set found {}
+  foreach case $::bent_cases {
+    lassign $case g d gs ds lower_gs lower_ds
+    foreach celsius $temperatures {
+      set want [patch $gs $ds $g $d $celsius]
+      set got [betsi::table::query $set cgg $g $d $celsius]
+      if {![near $got $want 1e-12]} {
+        lappend found [list $g $d $celsius $got $want]
+      }
+      if {[llength $lower_gs] && [near [patch $lower_gs $lower_ds $g $d $celsius] $want 1e-6]} {
+        lappend found [list $g $d $celsius "the stencil one point lower gives the same"]
+      }
+    }
+  }
+  return $found
+}
+
+test table-2.8 {the bent cgg differs at the corners of its grid at 0 C and 125 C} -body {
+  set corners {}
+  foreach celsius {0 125} {
+    foreach g {-0.9 0.9} {
+      foreach d {0 0.9} {
+        lappend corners [bent $g $d $celsius]
+      }
+    }
+  }
+  llength [lsort -unique -real $corners]
+} -result 8
+
+test table-2.9 {second-to-last interval of VGS, of VDS and of both, and the last of both, on the bent cgg} -body {
+  set bent_tables [betsi::table::load [file join $folder bent] R n 2 $temperatures]
+  stencil_misses $bent_tables {25 50}
+} -result {}
+
+test table-2.10 {the same through a set of one temperature, whose queries take the general path} -body {
+  set single [betsi::table::from_tables [list [lindex [dict get $bent_tables tables] 1]]]
+  stencil_misses $single 25
+} -result {}
+
 # Below 10 mV
 
 test table-3.1 {current, gds and capacitances at 0.3 mV and 7 mV} -body {
