@@ -36,7 +36,7 @@ proc betsi::worst {records what} {
   return [extreme $records error high $what]
 }
 
-foreach module {kit spice measure cells grid charz liberty pending devices table stack pincap stages predict tid report steps
+foreach module {kit spice measure cells grid charz liberty pending devices tabledev table stack pincap stages predict tid report steps
                 bench/common bench/lut bench/noise bench/pincap bench/predict} {
   source [file join [file dirname [info script]] $module.tcl]
 }

@@ -1,8 +1,14 @@
-# Delay predictors: ngspice on the predictors' bench, and k*C*V/Ieff summed over the stages of the
-# critical arc with currents and charges from the device tables
+# Delay predictors: ngspice on the predictors' bench, the same bench with table devices (LUT), and
+# k*C*V/Ieff summed over the stages of the critical arc with currents and charges from the device
+# tables (ieff)
 
 namespace eval betsi::predict {
   variable support {INVx1 NAND2xp33}
+  # table files checked in this process, by path, with their size and time
+  variable checked
+  array set checked {}
+  # runs and CPU seconds of each transient predictor's benches in this process
+  variable costs {ngspice {runs 0 seconds 0.0} lut {runs 0 seconds 0.0}}
   variable loads 4
   # The driver's input ramp (10-90%) at every supply; the driver sets the slew the cell sees.
   variable ramp_slew 2e-11
@@ -112,6 +118,12 @@ proc betsi::predict::bench_parts {ctx base arc side} {
   set netlists [netlist_files $ctx $base]
   set models [expr {[dict exists $ctx spice_header] ? [dict get $ctx spice_header] : [dict get $ctx models]}]
   set includes [concat [betsi::spice::included $models] [betsi::kit::osdi]]
+  set cells {}
+  if {[dict exists $ctx devices]} {
+    lassign [table_netlist $ctx $base] netlist table_files cells
+    set netlists [list $netlist]
+    lappend includes {*}$table_files
+  }
   foreach path $netlists {
     lappend includes {*}[betsi::spice::included $path]
   }
@@ -120,7 +132,7 @@ proc betsi::predict::bench_parts {ctx base arc side} {
     netlists [join [lmap path $netlists {string cat ".include \"" $path "\""}] \n] \
     vdd [fmt [dict get $ctx vdd]] driver [instance $ctx xdriver INVx1 [dict create A ramp Y cin]] \
     sides [join $sides \n] dut [instance $ctx xdut $base $map] loads [join $load_lines \n] temp [lindex $temps 0] \
-    includes [lsort -unique $includes] temps $temps \
+    includes [lsort -unique $includes] temps $temps cells $cells \
     title "[betsi::kit::cell_name $base [dict get $ctx flavour]] [arc_name $arc $side] in the predictors' bench at [dict get $ctx corner]"]
 }
 
@@ -159,8 +171,15 @@ proc betsi::predict::bench_job {ctx base arc side ramp_edge op_key window step} 
   return [betsi::spice::job [betsi::spice::render predict.sp $values] [dict get $parts includes] $meta]
 }
 
-# A node's level in a stored operating point (low or high)
+# A node's level in a stored operating point (low or high), or in levels {low {node volts} high ...}
+# read from a table run's own wave
 proc betsi::predict::op_level {key state node} {
+  if {[llength $key] > 1} {
+    if {![dict exists $key $state $node]} {
+      error "the table bench's wave gives no $state level for $node"
+    }
+    return [dict get $key $state $node]
+  }
   set text [betsi::spice::read_file [betsi::spice::kept $key $state.ic]]
   if {![regexp -line -nocase "^\\.ic v\\($node\\) = (\\S+)" $text -> level] || ![betsi::is_number $level]} {
     error "the bench's operating point ($state) of job $key gives no level for $node"
@@ -174,15 +193,21 @@ proc betsi::predict::wave_edges {arc ramp_edge from to} {
   return [dict create in $in out [betsi::charz::out_edge [dict get $arc sense] $in] from $from to $to]
 }
 
-# Delay and slews of the waves of both edges' finished jobs, keys {rise fall} of the ramp. Each
-# value is keyed by the cell's output edge.
+# Delay and slews of the waves of both edges' finished jobs, keys {rise fall} of the ramp, each a
+# job, or a table job and its wave {file F} or the part of its one wave that holds the edge
+# {split S edge E} (table_part). Each value is keyed by the cell's output edge.
 proc betsi::predict::bench_values {ctx keys arc op {probe 0}} {
   variable lead
   set vdd [dict get $ctx vdd]
   set th [dict get $ctx thresholds]
   set found [dict create]
   foreach ramp_edge {rise fall} key $keys {
-    set wave [betsi::measure::read_wave [betsi::spice::kept $key wave.txt] {time ramp vin vout}]
+    lassign $key key part
+    set file [expr {[dict exists $part file] ? [dict get $part file] : "wave.txt"}]
+    set wave [betsi::measure::read_wave [betsi::spice::kept $key $file] {time ramp vin vout}]
+    if {[dict exists $part split]} {
+      set wave [table_part $wave $part]
+    }
     set times [dict get $wave time]
     # each edge settles at the DC levels of the other stored point, off the rails by leakage
     set end [expr {$ramp_edge eq "rise" ? "high" : "low"}]
@@ -232,15 +257,53 @@ proc betsi::predict::first_window {ctx} {
 
 # The same for items {ctx base arc side}, each at its own corner, all run together
 proc betsi::predict::ngspice_runs {items} {
+  return [bench_runs ngspice $items]
+}
+
+# The LUT predictor: the same bench and measurement with every device a table device
+proc betsi::predict::lut_runs {items} {
+  return [bench_runs table [lmap item $items {lset item 0 [dict merge [lindex $item 0] {devices table}]}]]
+}
+
+# The jobs of one round of an item, as {keys op}: keys for the rise and fall of the ramp, op the
+# job that holds the operating points. BSIM-CMG benches run each edge from a point stored by a
+# run of its own. ngspice parses every table2d file again at each analysis, so a table bench runs
+# both edges in one deck, each transient solving its own point, and a table probe, which only
+# times the edges, runs both in one transient. Their levels come from the waves (table_levels).
+proc betsi::predict::round_jobs {kind item op window step probe} {
+  lassign $item ctx base arc side
+  if {$kind eq "table" && $probe} {
+    lassign [table_probe_job $ctx $base $arc $side $window $step] key split
+    set part [dict create split $split]
+    return [list [list [list $key [dict merge $part {edge rise}]] [list $key [dict merge $part {edge fall}]]] [list $key $split]]
+  }
+  if {$kind eq "table"} {
+    set key [table_job $ctx $base $arc $side $window $step]
+    return [list [list [list $key {file wave_rise.txt}] [list $key {file wave_fall.txt}]] [list $key]]
+  }
+  return [list [lmap edge {rise fall} {bench_job $ctx $base $arc $side $edge $op $window $step}] $op]
+}
+
+# Runs a step of a predictor's jobs and counts their runs and CPU seconds against it
+proc betsi::predict::run_counted {kind step} {
+  variable costs
+  set before $betsi::spice::counts
+  betsi::spice::run_jobs $step
+  set name [expr {$kind eq "table" ? "lut" : $kind}]
+  dict set costs $name runs [expr {[dict get $costs $name runs] + [dict get $betsi::spice::counts run] - [dict get $before run]}]
+  dict set costs $name seconds [expr {[dict get $costs $name seconds] + [dict get $betsi::spice::counts seconds] - [dict get $before seconds]}]
+}
+
+proc betsi::predict::bench_runs {kind items} {
   variable probe_rounds
   variable tail
   variable step_count
   variable step_margin
-  set ops {}
-  foreach item $items {
-    lappend ops [op_job {*}$item]
+  set ops [lrepeat [llength $items] ""]
+  if {$kind eq "ngspice"} {
+    set ops [lmap item $items {op_job {*}$item}]
+    run_counted $kind predict.op
   }
-  betsi::spice::run_jobs predict.op
   set windows [lmap item $items {first_window [lindex $item 0]}]
   set settles [lrepeat [llength $items] ""]
   for {set round 1} {"" in $settles} {incr round} {
@@ -249,19 +312,17 @@ proc betsi::predict::ngspice_runs {items} {
       lassign [lindex $items $late] ctx base arc side
       error "$base [arc_name $arc $side] in the predictors' bench at [dict get $ctx corner] did not settle in $probe_rounds probes"
     }
-    set keys {}
+    set jobs {}
     foreach item $items window $windows settle $settles op $ops {
-      lassign $item ctx base arc side
-      lappend keys [expr {$settle eq "" ? [lmap edge {rise fall} {
-        bench_job $ctx $base $arc $side $edge $op $window [expr {$window / 200.0}]
-      }] : ""}]
+      lappend jobs [expr {$settle eq "" ? [round_jobs $kind $item $op $window [expr {$window / 200.0}] 1] : ""}]
     }
-    betsi::spice::run_jobs predict.probe$round
+    run_counted $kind predict.$kind.probe$round
     set next {}
     set found_settles {}
-    foreach item $items window $windows settle $settles key $keys op $ops {
+    foreach item $items window $windows settle $settles entry $jobs {
       if {$settle eq ""} {
-        set values [bench_values [lindex $item 0] $key [lindex $item 2] $op 1]
+        lassign $entry keys op
+        set values [bench_values [lindex $item 0] $keys [lindex $item 2] [levels $kind $op] 1]
         if {[dict get $values rise settled] && [dict get $values fall settled]} {
           set settle [dict create settle [expr {max([dict get $values rise settle], [dict get $values fall settle])}] \
             fastest [fastest $values] window $window]
@@ -275,25 +336,288 @@ proc betsi::predict::ngspice_runs {items} {
     set windows $next
     set settles $found_settles
   }
-  set keys {}
+  set jobs {}
   foreach item $items settle $settles op $ops {
-    lassign $item ctx base arc side
     set window [expr {$tail * [dict get $settle settle] + [dict get $settle window] / 200.0}]
     set step [expr {$step_margin * [dict get $settle fastest] / $step_count}]
-    lappend keys [list [lmap edge {rise fall} {bench_job $ctx $base $arc $side $edge $op $window $step}] $step]
+    lappend jobs [list {*}[round_jobs $kind $item $op $window $step 0] $step]
   }
-  betsi::spice::run_jobs predict
+  run_counted $kind predict.$kind
   set found {}
-  foreach item $items entry $keys op $ops {
+  foreach item $items entry $jobs {
     lassign $item ctx base arc side
-    lassign $entry key step
-    set values [bench_values $ctx $key $arc $op]
+    lassign $entry keys op step
+    set values [bench_values $ctx $keys $arc [levels $kind $op]]
+    if {$kind eq "table"} {
+      check_biases [betsi::spice::results [lindex $op 0]] "$base [arc_name $arc $side] at [dict get $ctx corner]"
+    }
     check_step $step [fastest $values] "$base [arc_name $arc $side] at [dict get $ctx corner]"
     dict set values delay [expr {([dict get $values rise delay] + [dict get $values fall delay]) / 2.0}]
     dict set values step $step
     lappend found $values
   }
   return $found
+}
+
+# Table devices
+
+# The bench's netlist with every device a table device of its flavour, polarity and fins at the
+# corner's temperature, written once per content under build/predict/tables. Returns the netlist,
+# the table files it reads, which the run's key must hold, and its subcircuits (table_text).
+proc betsi::predict::table_netlist {ctx base} {
+  set flavour [dict get $ctx flavour]
+  set celsius [dict get $ctx temp]
+  if {[lsearch -exact -real $betsi::tabledev::temperatures $celsius] < 0} {
+    error "the table devices are built at [join $betsi::tabledev::temperatures { C and }] C, not at [format %g $celsius] C"
+  }
+  set folder [betsi::tabledev::folder [dict get $ctx build]]
+  set library [betsi::tabledev::library_file $folder $flavour $celsius]
+  if {![file isfile $library]} {
+    error "no table devices $library; run bin/betsi devices first"
+  }
+  set texts {}
+  foreach path [netlist_files $ctx $base] {
+    foreach file [betsi::spice::included $path] {
+      lappend texts [betsi::spice::read_file $file]
+    }
+  }
+  lassign [table_text [join $texts \n] $flavour] text devices cells
+  set files [list $library]
+  foreach device $devices {
+    lassign $device polarity nfin
+    foreach quantity $betsi::tabledev::quantities {
+      set table [betsi::tabledev::table_file $folder [list $flavour $polarity $nfin $celsius] $quantity]
+      check_table $table
+      lappend files $table
+    }
+  }
+  set text "* $base and INVx1 with table devices of $flavour at [format %g $celsius] C, written by the LUT predictor\n.include \"[file normalize $library]\"\n$text"
+  set place [expr {[dict exists $ctx table_netlists] ? [dict get $ctx table_netlists] : [file join [dict get $ctx build] predict]}]
+  set path [file join $place tables [betsi::spice::sha256 $text].sp]
+  if {![file isfile $path]} {
+    betsi::spice::write_file $path $text
+  }
+  return [list [file normalize $path] $files $cells]
+}
+
+# Netlist text with each device line an instance of its table device. Returns the text, the
+# {polarity nfin} pairs it uses, and per subcircuit its ports and each device's {d g s} nodes.
+proc betsi::predict::table_text {text flavour} {
+  set out {}
+  set used {}
+  set number 0
+  set subckt ""
+  set cells [dict create]
+  foreach line [split $text \n] {
+    incr number
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> subckt ports]} {
+      dict set cells $subckt [dict create ports [string tolower $ports] devices {}]
+    }
+    if {[regexp -nocase {^(n\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name d g s b model params]} {
+      if {$subckt eq ""} {
+        error "netlist line $number holds a device outside any subcircuit: $line"
+      }
+      dict with cells $subckt {
+        lappend devices [string tolower [list $d $g $s]]
+      }
+      if {![regexp -nocase {\mnfin=(\d+)} $params -> nfin] || ![regexp -nocase {\mL=(\S+)} $params -> length]} {
+        error "netlist line $number gives no nfin or L: $line"
+      }
+      if {abs($length - $betsi::devices::length) > 1e-12} {
+        error "netlist line $number has L = $length, and the table devices are drawn at $betsi::devices::length"
+      }
+      set polarity [betsi::tabledev::device_polarity $flavour $model]
+      lappend used [list $polarity $nfin]
+      lappend out "x$name $d $g $s $b [betsi::tabledev::subcircuit_name $flavour $polarity $nfin]"
+    } else {
+      lappend out $line
+    }
+  }
+  if {![llength $used]} {
+    error "the bench's netlist holds no device"
+  }
+  return [list [join $out \n] [lsort -unique $used] $cells]
+}
+
+# A table2d file as the element reads it: counts, two axes in order and one row of VDS values per
+# VGS, every value a number. table2d itself names no file when a row is short, and leaves its
+# output unset when a file can't be opened, so each file is checked once per process here.
+proc betsi::predict::check_table {path} {
+  variable checked
+  if {![file isfile $path]} {
+    error "no table device file $path; run bin/betsi devices first"
+  }
+  set stamp [list [file size $path] [file mtime $path]]
+  if {[info exists checked($path)] && $checked($path) eq $stamp} {
+    return
+  }
+  set lines [lsearch -all -inline -not -regexp [split [string trim [betsi::spice::read_file $path]] \n] {^\*|^\s*$}]
+  if {[llength $lines] < 6} {
+    error "$path holds [llength $lines] lines of data, too few for a table"
+  }
+  lassign $lines columns rows
+  if {![string is integer -strict $columns] || ![string is integer -strict $rows] || $columns < 2 || $rows < 2} {
+    error "$path gives \"$columns\" VDS and \"$rows\" VGS values"
+  }
+  if {[llength $lines] != $rows + 4} {
+    error "$path has [expr {[llength $lines] - 4}] rows of values, and $rows VGS values"
+  }
+  foreach index {2 3} count [list $columns $rows] name {VDS VGS} {
+    set axis [lindex $lines $index]
+    if {[llength $axis] != $count} {
+      error "$path gives [llength $axis] $name values, not $count"
+    }
+    foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] {
+      if {![betsi::is_number $a] || ![betsi::is_number $b] || $b <= $a} {
+        error "$path: the $name axis does not rise at $a, $b"
+      }
+    }
+  }
+  set number 4
+  foreach row [lrange $lines 4 end] {
+    incr number
+    if {[llength $row] != $columns} {
+      error "$path: row $number holds [llength $row] values, not $columns"
+    }
+  }
+  if {[regexp {[^-+0-9.eE \t\n]} [join [lrange $lines 2 end] \n]] || [regexp -nocase {\m(nan|inf)} [join [lrange $lines 2 end] \n]]} {
+    error "$path holds a value that is no number"
+  }
+  set checked($path) $stamp
+}
+
+# Both edges of the bench with table devices in one transient, for a probe: the ramp rises after
+# the lead, holds for the window, falls and holds again. The transient solves its own operating
+# point. Returns the job and the time at which the falling half begins.
+proc betsi::predict::table_probe_job {ctx base arc side window step} {
+  variable lead
+  set parts [bench_parts $ctx $base $arc $side]
+  set vdd [dict get $ctx vdd]
+  set rise [betsi::charz::ramp $ctx $betsi::predict::ramp_slew rise]
+  set fall [betsi::charz::ramp $ctx $betsi::predict::ramp_slew fall]
+  set split [expr {$lead + $rise + $window}]
+  set points [concat [list 0 0] [betsi::charz::ramp_points $lead $rise 0 $vdd] \
+    [betsi::charz::ramp_points [expr {$split + $lead}] $fall $vdd 0]]
+  set stop [expr {2 * $lead + $rise + $fall + 2 * $window}]
+  set lines [list "tran [fmt [expr {$step / 2.0}]] [fmt $stop] 0 [fmt $step]" "wrdata wave.txt v(ramp) v(cin) v(out)"]
+  set values [list title "[dict get $parts title], table devices" ic "* the transient solves its own operating point" \
+    pwl [join [lmap value $points {fmt $value}]] points [join $lines \n]]
+  foreach name {models netlists vdd driver sides dut loads temp} {
+    lappend values $name [dict get $parts $name]
+  }
+  set meta [dict create temps [dict get $parts temps] files {wave.txt}]
+  return [list [betsi::spice::job [betsi::spice::render predict.sp $values] [dict get $parts includes] $meta] $split]
+}
+
+# Both edges of the bench with table devices, each its own transient from the operating point
+# that it solves, in one deck
+proc betsi::predict::table_job {ctx base arc side window step} {
+  set parts [bench_parts $ctx $base $arc $side]
+  set lines {}
+  foreach ramp_edge {rise fall} {
+    lassign [ramp_pwl $ctx $ramp_edge] pwl ended
+    lappend lines "alter @vramp\[pwl\] = \[ $pwl \]" \
+      "tran [fmt [expr {$step / 2.0}]] [fmt [expr {$ended + $window}]] 0 [fmt $step]" \
+      "wrdata wave_$ramp_edge.txt v(ramp) v(cin) v(out)" {*}[bias_peak_lines $parts bias_peak_$ramp_edge] "destroy all"
+  }
+  set values [list title "[dict get $parts title], table devices" ic "* each transient solves its own operating point" \
+    pwl [lindex [ramp_pwl $ctx rise] 0] points [join $lines \n]]
+  foreach name {models netlists vdd driver sides dut loads temp} {
+    lappend values $name [dict get $parts $name]
+  }
+  set meta [dict create temps [dict get $parts temps] files {wave_rise.txt wave_fall.txt} measures {bias_peak_rise bias_peak_fall}]
+  return [betsi::spice::job [betsi::spice::render predict.sp $values] [dict get $parts includes] $meta]
+}
+
+# Control lines that print as name the largest |VGS| or |VDS| that any table device of the bench
+# saw at an accepted time point. table2d leaves its output unset outside its table without a word
+# at the default verbosity, and at a higher one it also speaks of Newton's trial points, so the
+# bench reads the peak off the solution instead.
+proc betsi::predict::bias_peak_lines {parts name} {
+  set lines [list "let $name = 0"]
+  foreach line [split [join [lmap key {driver dut loads} {dict get $parts $key}] \n] \n] {
+    if {[string trim $line] eq ""} {
+      continue
+    }
+    set words [string tolower $line]
+    set instance [lindex $words 0]
+    set cell [lindex $line end]
+    set nodes [lrange $words 1 end-1]
+    if {![dict exists $parts cells $cell]} {
+      error "the bench's netlist has no subcircuit $cell"
+    }
+    set ports [dict get $parts cells $cell ports]
+    if {[llength $ports] != [llength $nodes]} {
+      error "$instance gives [llength $nodes] nodes to $cell, which has [llength $ports] ports"
+    }
+    set map [dict create]
+    foreach port $ports node $nodes {
+      dict set map $port $node
+    }
+    foreach device [dict get $parts cells $cell devices] {
+      lassign [lmap local $device {expr {[dict exists $map $local] ? [dict get $map $local] : "$instance.$local"}}] d g s
+      foreach terminal [list $d $g] {
+        lappend lines "let bias_now = vecmax(abs(v($terminal) - v($s)))" \
+          "let $name = $name + (bias_now - $name) * (bias_now gt $name)"
+      }
+    }
+  }
+  lappend lines "echo $name = \$&$name"
+  return $lines
+}
+
+# One edge of a table run's wave, {split edge}: the rising half up to the split, or the falling
+# half from the split on, its times moved so that its ramp starts after the lead as in a run of
+# its own
+proc betsi::predict::table_part {wave part} {
+  set split [dict get $part split]
+  set times [dict get $wave time]
+  set at [lsearch -real -bisect $times $split]
+  lassign [expr {[dict get $part edge] eq "rise" ? [list 0 $at 0.0] : [list $at [llength $times]-1 $split]}] first last shift
+  set out [dict create]
+  dict for {name values} $wave {
+    set values [lrange $values $first $last]
+    if {$name eq "time"} {
+      set values [lmap value $values {expr {$value - $shift}}]
+    }
+    dict set out $name $values
+  }
+  return $out
+}
+
+# Levels of a table run, {key} or a probe's {key split}: each state from the operating point that
+# a transient solved at its start. A probe's high state is where the ramp has held high for the
+# window, just before it falls.
+proc betsi::predict::table_levels {key {split ""}} {
+  set found [dict create]
+  foreach state {low high} file {wave_rise.txt wave_fall.txt} {
+    if {$split ne ""} {
+      set file wave.txt
+    }
+    set wave [betsi::measure::read_wave [betsi::spice::kept $key $file] {time ramp cin out}]
+    set index [expr {$split ne "" && $state eq "high" ? [lsearch -real -bisect [dict get $wave time] $split] : 0}]
+    foreach node {cin out} {
+      dict set found $state $node [lindex [dict get $wave $node] $index]
+    }
+  }
+  return $found
+}
+
+proc betsi::predict::levels {kind op} {
+  return [expr {$kind eq "table" ? [table_levels {*}$op] : $op}]
+}
+
+# A table run's devices must stay inside their tables' range
+proc betsi::predict::check_biases {results what} {
+  foreach name {bias_peak_rise bias_peak_fall} {
+    if {![dict exists $results $name] || ![betsi::is_number [dict get $results $name]]} {
+      error "$what: the table run gives no $name"
+    }
+    if {[dict get $results $name] > $betsi::tabledev::range + 1e-9} {
+      error [format "%s: a table device saw %.4f V across its terminals, beyond the tables' %.2f V" $what \
+        [dict get $results $name] $betsi::tabledev::range]
+    }
+  }
 }
 
 # The faster of the two runs' fastest edges, from bench_values
@@ -350,7 +674,7 @@ proc betsi::predict::pick_critical {items delays} {
   return $found
 }
 
-# LUT predictor
+# Effective-current form (ieff)
 
 # Node voltages of a cell for net levels (0 or 1), every node at its net's rail. A stack node
 # that no device drives (level z) keeps its level from other, the cell's state on the other side
@@ -482,7 +806,7 @@ proc betsi::predict::input_edge {arc out_edge} {
 }
 
 # The stages of one output edge of an arc, each {net edge C ieff}: C and Ieff from the tables
-proc betsi::predict::lut_stages {ctx parsed sets arc side out_edge load_caps} {
+proc betsi::predict::ieff_stages {ctx parsed sets arc side out_edge load_caps} {
   set vdd [dict get $ctx vdd]
   set related [dict get $arc related]
   set in_edge [input_edge $arc $out_edge]
@@ -523,11 +847,11 @@ proc betsi::predict::lut_stages {ctx parsed sets arc side out_edge load_caps} {
   return $found
 }
 
-# The LUT predictor's delays of one arc: {rise fall delay}
-proc betsi::predict::lut_delay {ctx parsed sets caps arc side k} {
+# The effective-current form's delays of one arc: {rise fall delay}
+proc betsi::predict::ieff_delay {ctx parsed sets caps arc side k} {
   set found [dict create]
   foreach edge {rise fall} {
-    dict set found $edge [stage_sum [lut_stages $ctx $parsed $sets $arc $side $edge $caps] $k]
+    dict set found $edge [stage_sum [ieff_stages $ctx $parsed $sets $arc $side $edge $caps] $k]
   }
   dict set found delay [expr {([dict get $found rise] + [dict get $found fall]) / 2.0}]
   return $found
@@ -586,10 +910,11 @@ proc betsi::predict::median {values} {
   return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# The ngspice and LUT predictors of every cell at one corner. Without k, k comes from the support
-# cells at this corner; without arcs, each cell's critical arc is found at this corner, else arcs
-# gives each cell's {base arc side}. Returns {k {rise fall} cells {base {item ngspice lut stages implied}}}.
-proc betsi::predict::predictors {ctx bases {k ""} {arcs ""}} {
+# The ngspice, LUT and ieff predictors of every cell at one corner. Without k, k comes from the
+# support cells at this corner; without arcs, each cell's critical arc is found at this corner, else
+# arcs gives each cell's {base arc side}. The LUT predictor runs for the cells of lut_bases (all
+# when "all"). Returns {k {rise fall} cells {base {item ngspice lut ieff stages implied}}}.
+proc betsi::predict::predictors {ctx bases {k ""} {arcs ""} {lut_bases all}} {
   variable support
   if {$arcs eq ""} {
     set critical [critical $ctx $bases]
@@ -608,7 +933,7 @@ proc betsi::predict::predictors {ctx bases {k ""} {arcs ""}} {
     lassign [dict get $record item] - arc side
     set stages [dict create]
     foreach edge {rise fall} {
-      dict set stages $edge [lut_stages $ctx [dict get $parsed $base] $sets $arc $side $edge $caps]
+      dict set stages $edge [ieff_stages $ctx [dict get $parsed $base] $sets $arc $side $edge $caps]
     }
     dict set cells $base [dict create item [dict get $record item] ngspice [dict get $record values] stages $stages]
   }
@@ -627,13 +952,20 @@ proc betsi::predict::predictors {ctx bases {k ""} {arcs ""}} {
     set k [scale $ratios]
   }
   dict for {base cell} $cells {
-    set lut [dict create]
+    set ieff [dict create]
     foreach edge {rise fall} {
-      dict set lut $edge [stage_sum [dict get $cell stages $edge] $k]
+      dict set ieff $edge [stage_sum [dict get $cell stages $edge] $k]
       dict set cells $base implied $edge [expr {[dict get $cell ngspice $edge delay] / [stage_sum [dict get $cell stages $edge] {rise 1.0 fall 1.0}]}]
     }
-    dict set lut delay [expr {([dict get $lut rise] + [dict get $lut fall]) / 2.0}]
-    dict set cells $base lut $lut
+    dict set ieff delay [expr {([dict get $ieff rise] + [dict get $ieff fall]) / 2.0}]
+    dict set cells $base ieff $ieff
+  }
+
+  # the table-device bench of each cell's critical arc
+  set lut_cells [expr {$lut_bases eq "all" ? [dict keys $cells] : [lmap base $lut_bases {expr {[dict exists $cells $base] ? $base : [continue]}}]}]
+  set runs [expr {[llength $lut_cells] ? [lut_runs [lmap base $lut_cells {linsert [dict get $cells $base item] 0 $ctx}]] : {}}]
+  foreach base $lut_cells values $runs {
+    dict set cells $base lut $values
   }
   return [dict create k $k cells $cells]
 }

@@ -75,40 +75,60 @@ proc betsi::report::bias_lines {extremes} {
 proc betsi::report::predict_row {flavour base vdd celsius cell} {
   lassign [dict get $cell item] - arc side
   set ps {value {format %.4f [expr {1e12 * $value}]}}
-  return [list $flavour $base [betsi::predict::arc_name $arc $side] $vdd $celsius \
-    [apply $ps [dict get $cell ngspice rise delay]] [apply $ps [dict get $cell ngspice fall delay]] \
-    [apply $ps [dict get $cell ngspice delay]] [apply $ps [dict get $cell lut rise]] [apply $ps [dict get $cell lut fall]] \
-    [apply $ps [dict get $cell lut delay]] [format %.4f [dict get $cell implied rise]] [format %.4f [dict get $cell implied fall]]]
+  set row [list $flavour $base [betsi::predict::arc_name $arc $side] $vdd $celsius]
+  foreach predictor {ngspice lut ieff} {
+    if {![dict exists $cell $predictor]} {
+      lappend row - - -
+      continue
+    }
+    set delays [dict get $cell $predictor]
+    if {$predictor eq "ieff"} {
+      lappend row [apply $ps [dict get $delays rise]] [apply $ps [dict get $delays fall]]
+    } else {
+      lappend row [apply $ps [dict get $delays rise delay]] [apply $ps [dict get $delays fall delay]]
+    }
+    lappend row [apply $ps [dict get $delays delay]]
+  }
+  return [concat $row [format %.4f [dict get $cell implied rise]] [format %.4f [dict get $cell implied fall]]]
 }
 
 # The predictors' table: a row per flavour, cell, supply and temperature, delays in ps
 proc betsi::report::predict_lines {k rows} {
-  set lines [list [format "# k from the support cells at 0.7 V and 25 C: rise %.6f, fall %.6f" [dict get $k rise] [dict get $k fall]] \
+  set lines [list [format "# k of the ieff form, from the support cells at 0.7 V and 25 C: rise %.6f, fall %.6f" [dict get $k rise] [dict get $k fall]] \
     "# the model predictor is not built: it needs the weak-inversion fit" \
-    [join {flavour cell arc vdd temp ngspice_rise_ps ngspice_fall_ps ngspice_ps lut_rise_ps lut_fall_ps lut_ps implied_k_rise implied_k_fall} \t]]
+    [join {flavour cell arc vdd temp ngspice_rise_ps ngspice_fall_ps ngspice_ps lut_rise_ps lut_fall_ps lut_ps
+      ieff_rise_ps ieff_fall_ps ieff_ps implied_k_rise implied_k_fall} \t]]
   foreach row $rows {
     lappend lines [join $row \t]
   }
   return [join $lines \n]\n
 }
 
-# d(125 C) / d(25 C) of the ngspice and LUT predictors at each supply where a table row gives both
+# d(125 C) / d(25 C) of each predictor at each supply where the table gives both temperatures
 proc betsi::report::ratio_lines {rows} {
   set delays [dict create]
   foreach row $rows {
-    lassign $row flavour base arc vdd celsius - - ngspice - - lut
-    dict set delays [list $flavour $base $arc $vdd] [format %g $celsius] [list $ngspice $lut]
+    lassign $row flavour base arc vdd celsius - - ngspice - - lut - - ieff
+    dict set delays [list $flavour $base $arc $vdd] [format %g $celsius] [list $ngspice $lut $ieff]
   }
-  set lines [list [join {flavour cell arc vdd ngspice_ratio lut_ratio lut_minus_ngspice} \t]]
+  set lines [list [join {flavour cell arc vdd ngspice_ratio lut_ratio ieff_ratio lut_minus_ngspice ieff_minus_ngspice} \t]]
   dict for {key temps} $delays {
     if {![dict exists $temps 25] || ![dict exists $temps 125]} {
       continue
     }
-    lassign [dict get $temps 25] ngspice_cold lut_cold
-    lassign [dict get $temps 125] ngspice_hot lut_hot
-    set ngspice [expr {$ngspice_hot / $ngspice_cold}]
-    set lut [expr {$lut_hot / $lut_cold}]
-    lappend lines [join [concat $key [format %.5f $ngspice] [format %.5f $lut] [format %+.5f [expr {$lut - $ngspice}]]] \t]
+    set ratios {}
+    foreach cold [dict get $temps 25] hot [dict get $temps 125] {
+      lappend ratios [expr {$cold eq "-" || $hot eq "-" ? "-" : $hot / $cold}]
+    }
+    set reference [lindex $ratios 0]
+    set row $key
+    foreach ratio $ratios {
+      lappend row [expr {$ratio eq "-" ? "-" : [format %.5f $ratio]}]
+    }
+    foreach ratio [lrange $ratios 1 end] {
+      lappend row [expr {$ratio eq "-" ? "-" : [format %+.5f [expr {$ratio - $reference}]]}]
+    }
+    lappend lines [join $row \t]
   }
   return [join $lines \n]\n
 }
@@ -191,13 +211,15 @@ proc betsi::report::tid_scan_lines {run searches} {
 
 proc betsi::report::tid_report {run studies tables} {
   set lines [list "# Supply for temperature-insensitive delay" "" "Run: $run." ""]
-  lappend lines "For each study cell and flavour, f(V) = d(V, 125 C) / d(V, 25 C) - 1 of the critical arc's delay in the predictors'\
-    bench is scanned from 0.25 V to 0.85 V in 50 mV steps, and its first sign change bisected to 1 mV. A predictor finds the\
-    supply when its crossing lies within 10 mV of the ngspice one. The flavour supply is the median of the six cells' ngspice\
-    supplies, rounded to 5 mV. The model predictor and the hand check of equation (6) of \"A 2.6 nW, 0.45 V\
-    Temperature-Compensated Subthreshold CMOS Voltage Reference\" are not built, because the weak-inversion fit is not." ""
+  lappend lines "For each study cell and flavour, f(V) = d(V, 125 C) / d(V, 25 C) - 1 of the critical arc's delay is\
+    scanned from 0.25 V to 0.85 V in 50 mV steps, and its first sign change bisected to 1 mV. The ngspice predictor runs the\
+    predictors' bench with the kit's BSIM-CMG devices, the lut predictor runs the same bench with every device a table device\
+    played back from the device step's table2d files, and the ieff predictor sums k * C * V / Ieff over the arc's stages. A\
+    predictor finds the supply when its crossing lies within 10 mV of the ngspice one. The flavour supply is the median of\
+    the six cells' ngspice supplies, rounded to 5 mV. The model predictor and the hand check of equation (6) of \"A 2.6 nW,\
+    0.45 V Temperature-Compensated Subthreshold CMOS Voltage Reference\" are not built, because the weak-inversion fit is not." ""
   dict for {flavour study} $studies {
-    lappend lines [format "k from INVx1 and NAND2xp33 at 0.7 V and 25 C in %s: rise %.4f, fall %.4f." $flavour \
+    lappend lines [format "k of the ieff form, from INVx1 and NAND2xp33 at 0.7 V and 25 C in %s: rise %.4f, fall %.4f." $flavour \
       [dict get $study k rise] [dict get $study k fall]]
   }
   lappend lines "" "| flavour | cell | critical arc | predictor | supply (V) | delay at 25 C / 125 C (ps) | sign changes | from ngspice (mV) | finds it |" \

@@ -39,6 +39,10 @@ namespace eval betsi::spice {
     {^\s*\S+\s*=\s*failed\s*$}
     {\mmeas\w*\M.*\mfailed}
     {No such file or directory}
+    {exceeds table limits}
+    {cannot open file}
+    {(too many|not enough) numbers in}
+    {not enough data in file}
     {unrecognized parameter(?! \((version|coremod|capmod|nseg)\) - ignored\s*$)}
   }
 }
@@ -526,6 +530,9 @@ proc betsi::spice::run_job {folder} {
     set values [dict merge $values [betsi::measure::job_waves $run $meta]]
     if {[dict exists $meta device]} {
       set values [dict merge $values [betsi::devices::job_table $run $meta $key]]
+    }
+    if {[dict exists $meta tabledev]} {
+      set values [dict merge $values [betsi::tabledev::job_result $run $meta $key]]
     }
   } message]} {
     set failure $message

@@ -110,6 +110,25 @@ proc betsi::steps::devices {opts} {
   set counts $betsi::spice::counts
   puts [format "devices: %d tables in %s (%d playback files written); %d ngspice sessions run, %d from the cache, %.1f CPU s, %.1f s elapsed" \
     [llength $tables] $folder $written [dict get $counts run] [dict get $counts cached] [dict get $counts seconds] [elapsed $started]]
+
+  # table devices of every cell of the study, for the LUT predictor
+  betsi::spice::reset_step
+  set started [clock milliseconds]
+  load_cells
+  set found [betsi::tabledev::build [words [dict get $opts flavours]] [betsi::cells::names] $build]
+  set counts $betsi::spice::counts
+  set worst [dict create]
+  dict for {name miss} [dict get $found worst] {
+    set quantity [lindex [split $name /] end]
+    if {![dict exists $worst $quantity] || $miss > [lindex [dict get $worst $quantity] 0]} {
+      dict set worst $quantity [list $miss [lindex [split $name /] 0]]
+    }
+  }
+  puts [format "devices: %d table device files in %s; worst centre: current %.3f%% (%s), qg %.3g C (%s), qd %.3g C (%s); %d ngspice runs, %d from the cache, %.1f CPU s, %.1f s elapsed" \
+    [llength [dict get $found tables]] [betsi::tabledev::folder $build] \
+    [expr {100 * [lindex [dict get $worst id] 0]}] [lindex [dict get $worst id] 1] \
+    [lindex [dict get $worst qg] 0] [lindex [dict get $worst qg] 1] [lindex [dict get $worst qd] 0] [lindex [dict get $worst qd] 1] \
+    [dict get $counts run] [dict get $counts cached] [dict get $counts seconds] [elapsed $started]]
 }
 
 # Pin capacitance of the set's cells by the method, at the corners of the cell table
@@ -181,8 +200,8 @@ proc betsi::steps::playback_benchmark {opts} {
   puts [join [betsi::table::benchmark_report [dict get $opts tables]] \n]
 }
 
-# The ngspice and LUT predictors of the set's cells at each supply and temperature, with k and
-# each cell's critical arc from 0.7 V and 25 C
+# The ngspice, LUT and ieff predictors of the set's cells at each supply and temperature, with k
+# and each cell's critical arc from 0.7 V and 25 C
 proc betsi::steps::predict {opts} {
   load_cells
   set build [dict get $opts build]
@@ -220,7 +239,7 @@ proc betsi::steps::predict {opts} {
   }
 }
 
-# The supply search of the study cells in each flavour, by the ngspice and LUT predictors
+# The supply search of the study cells in each flavour, by the ngspice, LUT and ieff predictors
 proc betsi::steps::tid {opts} {
   load_cells
   set build [dict get $opts build]
@@ -239,8 +258,8 @@ proc betsi::steps::tid {opts} {
   }
   set predictors [words [dict get $opts predictors]]
   foreach predictor $predictors {
-    if {$predictor ni {ngspice lut}} {
-      error "a predictor is ngspice or lut, not \"$predictor\"; the model predictor is not built"
+    if {$predictor ni {ngspice lut ieff}} {
+      error "a predictor is ngspice, lut or ieff, not \"$predictor\"; the model predictor is not built"
     }
   }
   if {"ngspice" ni $predictors} {

@@ -278,7 +278,7 @@ proc betsi::tid::compare {searched committed} {
 # the cells' netlists and their table sets
 proc betsi::tid::study {flavour bases build} {
   set shipped [betsi::predict::predictors [betsi::predict::context $flavour 0.7 25 $build] \
-    [lsort -unique [concat $betsi::predict::support $bases]]]
+    [lsort -unique [concat $betsi::predict::support $bases]] "" "" {}]
   set parsed [dict create]
   set ctx [betsi::predict::context $flavour 0.7 25 $build]
   foreach base $bases {
@@ -305,22 +305,29 @@ proc betsi::tid::evaluate {studies asked} {
     }
   }
 
-  # the ngspice bench's runs, and the corners at which the LUT predictor needs the load's pin
-  # capacitance, each set run at once
-  set items {}
+  # the benches' runs of both transient predictors, and the corners at which the ieff form needs
+  # the load's pin capacitance, each set run at once
+  set items [dict create ngspice {} lut {}]
   set wanted {}
   foreach entry $asked {
     lassign $entry key v
     lassign $key flavour base predictor
     foreach celsius [list $cold $hot] {
-      if {$predictor eq "ngspice"} {
-        lappend items [concat [list [dict get $ctxs $flavour $v $celsius]] [dict get $studies $flavour arcs $base]]
-      } elseif {$predictor eq "lut"} {
+      if {$predictor in {ngspice lut}} {
+        dict lappend items $predictor [concat [list [dict get $ctxs $flavour $v $celsius]] [dict get $studies $flavour arcs $base]]
+      } elseif {$predictor eq "ieff"} {
         lappend wanted [list $flavour $v $celsius]
+      } else {
+        error "no predictor $predictor"
       }
     }
   }
-  set runs [expr {[llength $items] ? [betsi::predict::ngspice_runs $items] : {}}]
+  set runs [dict create]
+  foreach predictor {ngspice lut} {
+    set list [dict get $items $predictor]
+    dict set runs $predictor [expr {![llength $list] ? {} : $predictor eq "ngspice"
+      ? [betsi::predict::ngspice_runs $list] : [betsi::predict::lut_runs $list]}]
+  }
   set wanted [lsort -unique $wanted]
   set caps [dict create]
   if {[llength $wanted]} {
@@ -330,26 +337,20 @@ proc betsi::tid::evaluate {studies asked} {
   }
 
   set found {}
-  set at 0
+  set at [dict create ngspice 0 lut 0]
   foreach entry $asked {
     lassign $entry key v
     lassign $key flavour base predictor
     set delays {}
     foreach celsius [list $cold $hot] {
-      switch -- $predictor {
-        ngspice {
-          lappend delays [dict get [lindex $runs $at] delay]
-          incr at
-        }
-        lut {
-          lassign [dict get $studies $flavour arcs $base] - arc side
-          lappend delays [dict get [betsi::predict::lut_delay [dict get $ctxs $flavour $v $celsius] \
-            [dict get $studies $flavour parsed $base] [dict get $studies $flavour sets] \
-            [dict get $caps [list $flavour $v $celsius]] $arc $side [dict get $studies $flavour k]] delay]
-        }
-        default {
-          error "no predictor $predictor"
-        }
+      if {$predictor eq "ieff"} {
+        lassign [dict get $studies $flavour arcs $base] - arc side
+        lappend delays [dict get [betsi::predict::ieff_delay [dict get $ctxs $flavour $v $celsius] \
+          [dict get $studies $flavour parsed $base] [dict get $studies $flavour sets] \
+          [dict get $caps [list $flavour $v $celsius]] $arc $side [dict get $studies $flavour k]] delay]
+      } else {
+        lappend delays [dict get [lindex [dict get $runs $predictor] [dict get $at $predictor]] delay]
+        dict incr at $predictor
       }
     }
     lappend found [list [ratio {*}$delays] {*}$delays]

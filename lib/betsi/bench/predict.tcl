@@ -1,5 +1,5 @@
 # The predict bench: the LUT predictor's critical-arc delay of the set's study cells against the
-# kit's own tables at the bench's input slew and load
+# kit's own tables at the bench's input slew and load, with the ngspice and ieff predictors beside it
 
 namespace eval betsi::bench::predict {}
 
@@ -50,8 +50,9 @@ proc betsi::bench::predict::judged_median {records} {
 }
 
 # bin/betsi check predict, run by signoff at each corner of a flavour's configuration. The
-# ngspice predictor simulates the header and netlist that signoff gives; the pin method and the
-# device tables are the build's own.
+# ngspice and LUT predictors simulate the header and netlist that signoff gives, the LUT with every
+# device a table device from the build's own table2d files; the pin method and the device tables
+# of the ieff form are the build's own too.
 proc betsi::bench::predict::run {opts} {
   betsi::bench::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR}
   set flavour [dict get $opts flavour]
@@ -73,14 +74,15 @@ proc betsi::bench::predict::run {opts} {
   }
   dict set ctx spice_header $header
   dict set ctx spice_netlist [file normalize $::env(SIGNOFF_NETLIST)]
-  set found [betsi::predict::predictors $ctx $members]
+  # the jobs run under signoff's folder, the table devices' netlists too
+  dict set ctx table_netlists [file join $::env(SIGNOFF_DIR) betsi]
+  set found [betsi::predict::predictors $ctx $members "" "" $study]
   set k [dict get $found k]
-  puts [format "k from %s at %s: rise %.4f, fall %.4f" [join $betsi::predict::support " and "] [dict get $ctx corner] \
-    [dict get $k rise] [dict get $k fall]]
+  puts [format "k of the ieff form from %s at %s: rise %.4f, fall %.4f" [join $betsi::predict::support " and "] \
+    [dict get $ctx corner] [dict get $k rise] [dict get $k fall]]
 
   set load [expr {$betsi::predict::loads * [betsi::kit::pin_capacitance $flavour INVx1 A]}]
-  set lut_records {}
-  set ngspice_records {}
+  set records [dict create lut {} ngspice {} ieff {}]
   dict for {base cell} [dict get $found cells] {
     lassign [dict get $cell item] - arc side
     set kit {}
@@ -88,22 +90,40 @@ proc betsi::bench::predict::run {opts} {
       lappend kit [kit_delay $flavour $base $arc $side $edge [dict get $cell ngspice $edge slew_in] $load]
     }
     set kit_delay [expr {([lindex $kit 0] + [lindex $kit 1]) / 2.0}]
-    set lut [dict get $cell lut delay]
-    set ngspice [dict get $cell ngspice delay]
+    set delays [dict create ngspice [dict get $cell ngspice delay] ieff [dict get $cell ieff delay]]
+    if {[dict exists $cell lut]} {
+      dict set delays lut [dict get $cell lut delay]
+    }
+    set parts {}
+    foreach predictor {ngspice lut ieff} {
+      if {[dict exists $delays $predictor]} {
+        set delay [dict get $delays $predictor]
+        lappend parts [format "%s %.2f ps (%+.1f%%)" $predictor [expr {1e12 * $delay}] [expr {100 * ($delay / $kit_delay - 1)}]]
+      }
+    }
     set role [expr {$base in $betsi::predict::support ? "support cell, sets k, not judged" : "judged"}]
-    puts [format "%s %s: kit %.2f ps, ngspice %.2f ps (%+.1f%%), LUT %.2f ps (%+.1f%%), implied k rise %.4f fall %.4f; %s" \
-      $base [betsi::predict::arc_name $arc $side] [expr {1e12 * $kit_delay}] [expr {1e12 * $ngspice}] \
-      [expr {100 * ($ngspice / $kit_delay - 1)}] [expr {1e12 * $lut}] [expr {100 * ($lut / $kit_delay - 1)}] \
-      [dict get $cell implied rise] [dict get $cell implied fall] $role]
+    puts [format "%s %s: kit %.2f ps, %s, implied k rise %.4f fall %.4f; %s" $base [betsi::predict::arc_name $arc $side] \
+      [expr {1e12 * $kit_delay}] [join $parts ", "] [dict get $cell implied rise] [dict get $cell implied fall] $role]
     if {$base in $study} {
-      lappend lut_records [dict create base $base error [betsi::bench::error_pct $lut $kit_delay]]
-      lappend ngspice_records [dict create base $base error [betsi::bench::error_pct $ngspice $kit_delay]]
+      dict for {predictor delay} $delays {
+        dict lappend records $predictor [dict create base $base error [betsi::bench::error_pct $delay $kit_delay]]
+      }
     }
   }
   puts "the model predictor writes no delay at [dict get $ctx corner]: [format %g [dict get $ctx vdd]] V lies far above the weak-inversion fit's window, and the fit is not built"
   set counts $betsi::spice::counts
   puts [format "cost: %d ngspice runs, %d from the cache, %.1f CPU s, %d cells at %s" [dict get $counts run] \
     [dict get $counts cached] [dict get $counts seconds] [llength $members] [dict get $ctx corner]]
-  puts [format "ngspice predictor against the kit, median over %d study cells: %.4f%%" [llength $ngspice_records] [judged_median $ngspice_records]]
-  puts [format "lut_kit_median_pct = %.4f" [judged_median $lut_records]]
+  foreach kind {ngspice lut} {
+    set cost [dict get $betsi::predict::costs $kind]
+    puts [format "cost of the %s predictor's bench: %d runs, %.1f CPU s, table loading included" $kind [dict get $cost runs] [dict get $cost seconds]]
+  }
+  puts [format "ngspice predictor against the kit, median over %d study cells: %.4f%%" [llength [dict get $records ngspice]] \
+    [judged_median [dict get $records ngspice]]]
+  puts [format "ieff form against the kit, median over %d study cells: %.4f%%" [llength [dict get $records ieff]] \
+    [judged_median [dict get $records ieff]]]
+  if {[llength [dict get $records lut]] != [llength $study]} {
+    error "the LUT predictor gave [llength [dict get $records lut]] of the [llength $study] study cells' delays"
+  }
+  puts [format "lut_kit_median_pct = %.4f" [judged_median [dict get $records lut]]]
 }
