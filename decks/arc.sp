@@ -9,7 +9,7 @@ vvss vss 0 0
 @sides@
 vin @pin@ 0 pwl(@pwl@)
 @instance@
-cload @out@ 0 @load@
+@loads@
 
 .option noinit klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 .control

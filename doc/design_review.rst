@@ -564,8 +564,9 @@ it, and that part stands in ``signoff/pending`` until it is built.
        header). ``tests/fax1.test``: FAx1_R's sweep of pin A with B = CI = 0
        finishes on the raised netlist with 141 points each way, and one
        FAx1_R delay point against the raw netlist within 0.01 ps, which
-       misses (``cell_rise`` 0.0140 ps apart, the other three tables within
-       0.0002 ps) and is a listed miss in ``tests/known_misses.txt``.
+       misses (with CON loaded like SN, ``cell_rise`` 0.0136 ps apart,
+       ``rise_transition`` 0.0040 ps and the other two tables within
+       0.0001 ps) and is a listed miss in ``tests/known_misses.txt``.
        ``tests/netlists.test`` and the card-swap ``[[fault]]`` of
        ``signoff/R.toml``.
    * - 27\. Off devices far below VGS = 0

@@ -39,7 +39,7 @@ test charz-1.4 {the input source rests, rises, holds and falls, and rests at the
 test charz-1.5 {each edge is 21 vertices, 20 equal segments from rail to rail, in the deck as rendered} -body {
   set timing [betsi::charz::timing $ctx 20e-12 1e-9]
   set deck [betsi::spice::render arc.sp [list title t models m netlist n ic "" vdd 0.7 sides "" pin a \
-    pwl [betsi::charz::pwl $ctx $timing] instance x out y load 1e-15 temp 25 points ""]]
+    pwl [betsi::charz::pwl $ctx $timing] instance x loads "cload_y y 0 1e-15" temp 25 points ""]]
   regexp {pwl\(([^)]*)\)} $deck -> pwl
   set found {}
   foreach {from length high} [list [dict get $timing start] [dict get $timing rise] 0.7 [dict get $timing second] [dict get $timing fall] 0] {
@@ -271,6 +271,53 @@ test charz-10.3 {the print step is the shorter ramp over 20, here the falling on
 test charz-10.4 {the same with the rising ramp the shorter one} -body {
   tran_lines [dict replace $thresholds lower_rise 0.1 upper_rise 0.9 lower_fall 0.2 upper_fall 0.8]
 } -result {{1.25e-12 3.78333333e-10 0 2.5e-13} {2.5e-12 7.56666667e-10 0 5e-13}}
+
+# Loads on every output
+
+# Stored operating points of a cell under key KEY: every vector's inputs and outputs at their levels
+proc stored_points {key base} {
+  set n 0
+  foreach levels [betsi::charz::vectors $base] {
+    set lines {}
+    dict for {pin level} $levels {
+      lappend lines ".ic v([betsi::charz::node $pin]) = [expr {0.7 * $level}]"
+    }
+    foreach output [betsi::cells::outputs $base] {
+      lappend lines ".ic v([betsi::charz::node $output]) = [expr {0.7 * [betsi::cells::evaluate [betsi::cells::function $base $output] $levels]}]"
+    }
+    betsi::spice::write_file [file join $::fake_build cache $key op_$n.ic] [join $lines \n]\n
+    incr n
+  }
+}
+
+# The load capacitors of an arc's deck at two points: {capacitor lines} {alter lines}
+proc arc_loads {base related output side} {
+  betsi::spice::configure -build $::fake_build
+  betsi::spice::reset_step
+  stored_points OP_$base $base
+  foreach arc [betsi::cells::arcs $base] {
+    if {[dict get $arc related] eq $related && [dict get $arc pin] eq $output && $side in [dict get $arc states]} {
+      break
+    }
+  }
+  set points [list [betsi::charz::point 20e-12 1e-15 1e-10 2.5e-13] [betsi::charz::point 40e-12 2e-15 2e-10 5e-13]]
+  set key [betsi::charz::arc_job [dict replace $::ctx models [betsi::kit::model_card]] $base $arc $side $points OP_$base]
+  set deck [betsi::spice::read_file [file join $::fake_build jobs $key deck.sp]]
+  betsi::spice::reset_step
+  list [regexp -all -inline -line -nocase {^c\S*\s.*$} $deck] [regexp -all -inline -line {^alter cload\S*.*$} $deck]
+}
+
+test charz-14.1 {FAx1's arc deck loads CON and SN alike, and each point alters both} -body {
+  arc_loads FAx1 B SN {A 1 CI 0}
+} -result {{{cload_con con 0 1e-15} {cload_sn sn 0 1e-15}} {{alter cload_con = 1e-15} {alter cload_sn = 1e-15} {alter cload_con = 2e-15} {alter cload_sn = 2e-15}}}
+
+test charz-14.2 {a CON arc of FAx1 loads SN too} -body {
+  lindex [arc_loads FAx1 A CON {B 1 CI 0}] 0
+} -result {{cload_con con 0 1e-15} {cload_sn sn 0 1e-15}}
+
+test charz-14.3 {a single-output cell's deck holds exactly one load capacitor, on its output} -body {
+  arc_loads INVx1 A Y {}
+} -result {{{cload_y y 0 1e-15}} {{alter cload_y = 1e-15} {alter cload_y = 2e-15}}}
 
 # Expected settling and edges at refined points
 

@@ -41,19 +41,19 @@ set header [betsi::kit::liberty_header R]
 set ctx [dict create flavour R corner tt vdd 0.7 temp 25 header $header]
 set path [file join [test_build liberty] R_tt.lib]
 
-proc library_text {} {
-  set handle [open $::path]
+proc library_text {{path ""}} {
+  set handle [open [expr {$path eq "" ? $::path : $path}]]
   set text [read $handle]
   close $handle
   return $text
 }
 
 # The text of one cell group
-proc cell_text {name} {
-  set text [library_text]
+proc cell_text {name {path ""}} {
+  set text [library_text $path]
   set start [string first "  cell ($name) \{" $text]
   if {$start < 0} {
-    error "no cell $name in $::path"
+    error "no cell $name in [expr {$path eq "" ? $::path : $path}]"
   }
   set end [string first "\n  cell (" $text [expr {$start + 1}]]
   return [string range $text $start [expr {$end < 0 ? "end" : $end}]]
@@ -155,12 +155,46 @@ test liberty-3.2 {condition name of a whole volt and a negative temperature} -bo
   betsi::liberty::condition_name 1 -40
 } -result PVT_1P0V_M40C
 
+# A cell with two outputs
+
+set two_path [file join [test_build liberty_two] R_tt.lib]
+set fax1 [dict create \
+  arcs [list [dict replace [arc A negative_unate ""] pin CON] [dict replace [arc B positive_unate "A * !CI"] pin SN]] \
+  pins {A {rise 0.6e-15 fall 0.6e-15} B {rise 0.6e-15 fall 0.6e-15} CI {rise 0.5e-15 fall 0.5e-15}} \
+  leakage {{{!A * !B * !CI} 1e-11} {{A * B * CI} 2e-11}} \
+  area 0.2187]
+betsi::liberty::write $two_path $ctx [dict create INVx1 [dict get $cells INVx1] FAx1 $fax1] test
+
+proc comments {name} {
+  return [regexp -all -inline -line {^\s*/\*.*\*/\s*$} [cell_text $name $::two_path]]
+}
+
+test liberty-5.1 {FAx1's cell says that both outputs carried the arc's load, in one comment line; INVx1's has none} -body {
+  list [comments FAx1_ASAP7_75t_R] [comments INVx1_ASAP7_75t_R]
+} -result {{{    /* Every output (CON, SN) carried the arc's load when this cell was characterised. */}} {}}
+
+test liberty-5.2 {the comment stands inside the cell group, ahead of its area} -body {
+  set text [cell_text FAx1_ASAP7_75t_R $two_path]
+  list [string first "  cell (FAx1_ASAP7_75t_R) \{" $text] \
+    [expr {[string first "/* Every output" $text] < [string first "area :" $text]}]
+} -result {0 1}
+
 # OpenSTA reads the library back
 
 test liberty-4.1 {OpenSTA reads the library with no warning or error} -body {
   set script [file join [test_build liberty_sta] read.tcl]
   set handle [open $script w]
   puts $handle "read_liberty $path"
+  puts $handle {puts "lib cells: [llength [get_lib_cells betsi_asap7_R_tt/*]]"}
+  close $handle
+  set code [catch {exec sta -no_init -exit $script 2>@1} output]
+  list $code [regexp -all -inline -nocase -line {^.*(warning|error).*$} $output] [regexp -inline {lib cells: \d+} $output]
+} -result {0 {} {{lib cells: 2}}}
+
+test liberty-4.2 {OpenSTA reads the two-output library, comment and all, with no warning or error} -body {
+  set script [file join [test_build liberty_sta_two] read.tcl]
+  set handle [open $script w]
+  puts $handle "read_liberty $two_path"
   puts $handle {puts "lib cells: [llength [get_lib_cells betsi_asap7_R_tt/*]]"}
   close $handle
   set code [catch {exec sta -no_init -exit $script 2>@1} output]

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 set build [test_build predict]
 betsi::spice::configure -build $build
 betsi::spice::reset_step
-betsi::kit::write_netlists asap7 R {INVx1 NAND2xp33 NAND3xp33 BUFx8} [file join $build netlists R]
+betsi::kit::write_netlists asap7 R {INVx1 NAND2xp33 NAND3xp33 BUFx8 FAx1} [file join $build netlists R]
 # the cells use nfin 1 to 3, and the unit tests run before the device tables step
 betsi::devices::build R {1 2 3} [file join $build devices]
 
@@ -47,6 +47,58 @@ test predict-1.2 {the bench's delays differ at 25 C and 125 C} -body {
   }
   expr {abs([lindex $found 0] / [lindex $found 1] - 1) > 0.02}
 } -result 1
+
+# Loads on every output, read from the rendered decks. A stored bench point of our own stands in
+# for the operating points, since the decks are only rendered here.
+betsi::spice::write_file [file join $build cache BENCH_OP low.ic] ".ic v(ramp) = 0\n"
+betsi::spice::write_file [file join $build cache BENCH_OP high.ic] ".ic v(ramp) = 0.7\n"
+
+proc bench_item {base related output side} {
+  foreach arc [betsi::cells::arcs $base] {
+    if {[dict get $arc related] eq $related && [dict get $arc pin] eq $output && $side in [dict get $arc states]} {
+      return [list $base $arc $side]
+    }
+  }
+  error "$base has no arc from $related to $output in the side state $side"
+}
+
+# The bench's op deck and its rising-ramp transient for one item. The jobs are dropped once read,
+# so that no later step runs them.
+proc bench_decks {item} {
+  set ctx [betsi::predict::context R 0.7 25 $::build]
+  set keys [list [betsi::predict::op_job $ctx {*}$item] [betsi::predict::bench_job $ctx {*}$item rise BENCH_OP 1e-10 5e-13]]
+  set decks [lmap key $keys {betsi::spice::read_file [file join $::build jobs $key deck.sp]}]
+  betsi::spice::reset_step
+  return $decks
+}
+
+# A deck's INVx1 loads by the node they load, their count of output nodes, and the DUT's line
+proc deck_loads {deck} {
+  set inputs [dict create]
+  set outputs {}
+  foreach {- name input output} [regexp -all -inline -line {^(xload\S*) vss vdd (\S+) (\S+) INVx1_ASAP7_75t_R$} $deck] {
+    dict incr inputs $input
+    lappend outputs $output
+  }
+  regexp -line {^xdut .*$} $deck dut
+  list [lsort -stride 2 -index 0 $inputs] [llength [lsort -unique $outputs]] $dut
+}
+
+test predict-1.3 {FAx1's bench loads CON like SN, four INVx1 each, in the transient and the op deck} -body {
+  lmap deck [bench_decks [bench_item FAx1 B SN {A 1 CI 0}]] {deck_loads $deck}
+} -result [lrepeat 2 {{out 4 out_con 4} 8 {xdut vss vdd side_a cin side_ci out_con out FAx1_ASAP7_75t_R}}]
+
+test predict-1.4 {a CON arc of FAx1 loads SN the same way} -body {
+  deck_loads [lindex [bench_decks [bench_item FAx1 A CON {B 1 CI 0}]] 1]
+} -result {{out 4 out_sn 4} 8 {xdut vss vdd cin side_b side_ci out out_sn FAx1_ASAP7_75t_R}}
+
+test predict-1.5 {a single-output cell's bench holds its four loads alone, in the transient and the op deck} -body {
+  lmap deck [bench_decks [bench_item NAND2xp33 A Y {B 1}]] {deck_loads $deck}
+} -result [lrepeat 2 {{out 4} 4 {xdut vss vdd cin side_b out NAND2xp33_ASAP7_75t_R}}]
+
+test predict-1.6 {an output that the bench gives no node is an error} -body {
+  betsi::predict::instance [betsi::predict::context R 0.7 25 $build] xdut FAx1 {A cin B side_b CI side_ci SN out}
+} -returnCodes error -result {FAx1_ASAP7_75t_R port CON is no supply, and the bench gives it no node}
 
 # Critical arc
 
@@ -148,6 +200,21 @@ test predict-5.2 {k given is applied unchanged, and the support cells' own ratio
   list [dict get $found k] [near [dict get $cell lut rise] [betsi::predict::stage_sum [dict get $cell stages rise] {rise 0.5 fall 0.25}] 1e-12] \
     [expr {abs([dict get $found cells INVx1 implied rise] - 0.5) > 0.05}]
 } -result {{rise 0.5 fall 0.25} 1 1}
+
+# FAx1_R B to SN with A = 1 and CI = 0 runs through CON, which carries the bench's loads as well
+test predict-5.5 {FAx1_R's CON stage takes the loads' capacitance of CON's own edge, and SN's stage that of SN's} -body {
+  set ctx [betsi::predict::context R 0.7 25 $build]
+  set parsed [betsi::pincap::read_cell $ctx FAx1]
+  set sets [betsi::predict::table_sets $ctx [list $parsed]]
+  set arc [lindex [bench_item FAx1 B SN {A 1 CI 0}] 1]
+  lmap edge {rise fall} {
+    set loaded [betsi::predict::lut_stages $ctx $parsed $sets $arc {A 1 CI 0} $edge {rise 1e-15 fall 2e-15}]
+    set bare [betsi::predict::lut_stages $ctx $parsed $sets $arc {A 1 CI 0} $edge {rise 0.0 fall 0.0}]
+    concat {*}[lmap with $loaded without $bare {
+      list [dict get $with net] [dict get $with edge] [format %.4g [expr {1e15 * ([dict get $with cap] - [dict get $without cap])}]]
+    }]
+  }
+} -result {{CON fall 2 SN rise 1} {CON rise 1 SN fall 2}}
 
 test predict-5.3 {the LUT predictor without its tables fails} -body {
   set ctx [betsi::predict::context R 0.7 25 [file join $build nowhere]]

@@ -263,7 +263,10 @@ proc betsi::charz::arc_job {ctx base arc side points op_key {probe 0} {stored 1}
     set timing [timing $ctx $slew [dict get $point settle]]
     set end [dict get $timing end]
     set print [expr {min([dict get $timing rise], [dict get $timing fall]) / 20.0}]
-    lappend lines "alter @vin\[pwl\] = \[ [pwl $ctx $timing] \]" "alter cload = [fmt [dict get $point load]]"
+    lappend lines "alter @vin\[pwl\] = \[ [pwl $ctx $timing] \]"
+    foreach output [betsi::cells::outputs $base] {
+      lappend lines "alter cload_[node $output] = [fmt [dict get $point load]]"
+    }
     lappend lines "tran [fmt $print] [fmt $end] 0 $step"
     lappend lines "wrdata wave_$k.txt v([node $pin]) v([node $out]) i(vin)" "destroy all"
     set edges [list \
@@ -278,12 +281,18 @@ proc betsi::charz::arc_job {ctx base arc side points op_key {probe 0} {stored 1}
     incr k
   }
   set first [lindex $points 0]
+  # Every output carries the point's load, as the kit's tables assume. FAx1's CON drives the gates
+  # of its SN stage, and an SN arc read about 41% fast with CON open.
+  set loads {}
+  foreach output [betsi::cells::outputs $base] {
+    lappend loads "cload_[node $output] [node $output] 0 [fmt [dict get $first load]]"
+  }
   set temps [betsi::spice::deck_temperatures [list [dict get $ctx temp]]]
   set deck [betsi::spice::render arc.sp [list \
     title "[betsi::kit::cell_name $base [dict get $ctx flavour]] $pin to $out ([betsi::cells::when $side]) at [dict get $ctx corner]" \
     models [dict get $ctx models] netlist [netlist $ctx $base] ic $ic vdd [fmt $vdd] sides [join $sides \n] \
     pin [node $pin] pwl [pwl $ctx [timing $ctx [dict get $first slew] [dict get $first settle]]] \
-    instance [instance $ctx $base] out [node $out] load [fmt [dict get $first load]] temp [lindex $temps 0] \
+    instance [instance $ctx $base] loads [join $loads \n] temp [lindex $temps 0] \
     points [join $lines \n]]]
   set meta [dict create temps $temps vdd $vdd thresholds [dict get $ctx thresholds] waves $waves]
   return [betsi::spice::job $deck [includes $ctx $base] $meta]

@@ -119,7 +119,12 @@ proc betsi::liberty::write {path ctx cells command} {
   foreach base [lsort [dict keys $cells]] {
     set cell [dict get $cells $base]
     set full [betsi::kit::cell_name $base $flavour]
-    lappend out "  cell ($full) \{" "    area : [number [dict get $cell area]];"
+    lappend out "  cell ($full) \{"
+    set outputs [betsi::cells::outputs $base]
+    if {[llength $outputs] > 1} {
+      lappend out "    /* Every output ([join $outputs {, }]) carried the arc's load when this cell was characterised. */"
+    }
+    lappend out "    area : [number [dict get $cell area]];"
     set total 0.0
     foreach state [dict get $cell leakage] {
       set total [expr {$total + [lindex $state 1]}]

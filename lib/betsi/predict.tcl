@@ -62,7 +62,7 @@ proc betsi::predict::read_cell {ctx base} {
   return $parsed
 }
 
-# An instance of base with its ports on the nodes that map names; any other output gets a node of its own
+# An instance of base with its ports on the nodes that map names
 proc betsi::predict::instance {ctx name base map} {
   set cell [betsi::kit::cell_name $base [dict get $ctx flavour]]
   if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" [cell_text $ctx $base] -> ports]} {
@@ -74,10 +74,8 @@ proc betsi::predict::instance {ctx name base map} {
       lappend nodes [dict get $map $port]
     } elseif {[string toupper $port] in {VDD VSS}} {
       lappend nodes [string tolower $port]
-    } elseif {$port in [betsi::cells::outputs $base]} {
-      lappend nodes ${name}_[string tolower $port]
     } else {
-      error "$cell port $port is neither supply nor output, and the bench gives it no node"
+      error "$cell port $port is no supply, and the bench gives it no node"
     }
   }
   return "$name [join $nodes] $cell"
@@ -109,6 +107,19 @@ proc betsi::predict::bench_parts {ctx base arc side} {
   for {set n 1} {$n <= $loads} {incr n} {
     lappend load_lines [instance $ctx xload$n INVx1 [dict create A out Y l$n]]
   }
+
+  # every other output carries the same loads
+  foreach other [betsi::cells::outputs $base] {
+    if {$other eq $output} {
+      continue
+    }
+    set node out_[string tolower $other]
+    dict set map $other $node
+    for {set n 1} {$n <= $loads} {incr n} {
+      lappend load_lines [instance $ctx xload_[string tolower $other]$n INVx1 [dict create A $node Y l_[string tolower $other]$n]]
+    }
+  }
+
   set netlists [netlist_files $ctx $base]
   set models [expr {[dict exists $ctx spice_header] ? [dict get $ctx spice_header] : [dict get $ctx models]}]
   set includes [concat [betsi::spice::included $models] [betsi::kit::osdi]]
@@ -498,6 +509,10 @@ proc betsi::predict::lut_stages {ctx parsed sets arc side out_edge load_caps} {
       set cap [expr {[dict get $load_caps [dict get $stage edge]] + [output_cgd $ctx $parsed $sets [dict get $stage net] $after]}]
     } else {
       set cap [inner_cap $ctx $parsed $sets [dict get $stage net] $before $after]
+      # another output of the cell (FAx1's CON) carries the bench's loads too
+      if {[dict get $stage net] in [dict get [betsi::stages::pins $parsed] outputs]} {
+        set cap [expr {$cap + [dict get $load_caps [dict get $stage edge]]}]
+      }
     }
     lappend found [dict create net [dict get $stage net] edge [dict get $stage edge] cap $cap ieff $current \
       form [expr {$cap * $vdd / $current}]]

@@ -233,11 +233,11 @@ The finder assumes complementary static CMOS. The shortest path counts devices, 
 
 For every cell we predict the delay of its critical arc at any supply and temperature. The ngspice predictor simulates the cell in a bench, and the LUT predictor sums k * C * V / Ieff over the stages of the arc with currents and charges from the device tables (`lib/betsi/predict.tcl`). The model predictor, which would do the same with the weak-inversion fit, is not built, because the fit is not built (see "What is checked").
 
-**Bench.** An INVx1 of the same flavour, fed by a straight ramp of 20 ps (10 to 90%) at every supply, drives the arc's input, and four INVx1 inputs load the output (`decks/predict.sp`). The side inputs sit at their levels and any other output is left open. Each edge of the ramp is its own transient under the characteriser's options (`klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1`), started from an operating point of the whole bench with the ramp low or high, solved at ngspice's default `reltol` and stored for `.ic` (`decks/predict_op.sp`). FAx1_R's bench (A to SN with B = CI = 1) failed to solve its own point at `reltol=1e-4`, at the driver's output. A probe run at a step of a 200th of its window doubles the window, from 200 ps, until both output edges settle within 0.5% of the supply. The measured run then ends twice the probe's settling time after the ramp, and its largest step is 0.8 of the fastest edge of the run (the cell's input, which is the driver's output, or the cell's output, between the slew thresholds) over 40. A run whose step exceeds that bound on the edges it measured stops the step. Delays are taken from 50% of the cell's input to 50% of its output, and the cell's delay is the mean of its rising and falling output delays. The critical arc is the arc and side state of largest mean delay at 0.7 V and 25 C, of equals the first.
+**Bench.** An INVx1 of the same flavour, fed by a straight ramp of 20 ps (10 to 90%) at every supply, drives the arc's input, and four INVx1 inputs load the output (`decks/predict.sp`). The side inputs sit at their levels, and every other output of the cell carries four INVx1 inputs of its own as well, in the transient and in the operating point. Each edge of the ramp is its own transient under the characteriser's options (`klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1`), started from an operating point of the whole bench with the ramp low or high, solved at ngspice's default `reltol` and stored for `.ic` (`decks/predict_op.sp`). FAx1_R's bench (A to SN with B = CI = 1) failed to solve its own point at `reltol=1e-4`, at the driver's output. A probe run at a step of a 200th of its window doubles the window, from 200 ps, until both output edges settle within 0.5% of the supply. The measured run then ends twice the probe's settling time after the ramp, and its largest step is 0.8 of the fastest edge of the run (the cell's input, which is the driver's output, or the cell's output, between the slew thresholds) over 40. A run whose step exceeds that bound on the edges it measured stops the step. Delays are taken from 50% of the cell's input to 50% of its output, and the cell's delay is the mean of its rising and falling output delays. The critical arc is the arc and side state of largest mean delay at 0.7 V and 25 C, of equals the first.
 
 **Stages and currents.** The stage finder gives each stage of the critical arc for each output edge. Each stage's Ieff is Na's, from the stack solver, with the stage's path as the stack and its parallel devices beside their path devices.
 
-**Capacitance.** The last stage's C is the pin capacitance of the four INVx1 inputs by the pin method, for the edge that the output makes, plus the gate capacitance toward the output of every device with a drain or source on it, read with the output at half the supply and every gate at its level after the edge. An inner stage's C is the gate charge that its net moves in the devices it drives, integrated with the C-V tables from the cell's levels before the edge to those after it, over the net's swing, plus the net's layout capacitance to ground and its couplings, each weighted by how far the net moves against the node across it. A stack node that no device drives in a state keeps its level from the state on the other side of the edge, or else sits at half the supply.
+**Capacitance.** The last stage's C is the pin capacitance of the four INVx1 inputs by the pin method, for the edge that the output makes, plus the gate capacitance toward the output of every device with a drain or source on it, read with the output at half the supply and every gate at its level after the edge. An inner stage's C is the gate charge that its net moves in the devices it drives, integrated with the C-V tables from the cell's levels before the edge to those after it, over the net's swing, plus the net's layout capacitance to ground and its couplings, each weighted by how far the net moves against the node across it. A stack node that no device drives in a state keeps its level from the state on the other side of the edge, or else sits at half the supply. An inner stage whose net is another output of the cell (CON on FAx1's SN arcs) also takes the pin capacitance of the four INVx1 inputs that the bench puts on it, for the edge that net makes.
 
 **Scale.** k is measured once per flavour and output edge on INVx1 and NAND2xp33 at 0.7 V and 25 C, as the mean over the two cells of the ngspice delay over C * V / Ieff, and applied unchanged to every cell at every supply and temperature. A stage takes the k of its own net's edge.
 
@@ -323,6 +323,8 @@ Every table starts on 7 by 7 points, each axis a factor of 2 apart.
 | input slew | 5 ps × 0.7 V / VDD | 5 to 320 ps |
 | load | 0.72 fF × drive | INVx1 (drive 1) 0.72 to 46.08 fF, NAND2xp33 and NAND3xp33 (drive 0.5) 0.36 to 23.04 fF |
 
+The load is a capacitor on the output, and a cell with more than one output carries the same capacitor on every output at every point of the table (`cload_con` and `cload_sn` in FAx1's decks), which is what the kit's tables assume. FAx1's CON also drives the gates of its SN stage, so an SN arc depends on CON's load and runs fast with CON open (see the predictors' bench below).
+
 One transient gives both edges of a point (the input rises, the output settles, the input falls). The input is a straight ramp from rail to rail whose time between the header's slew thresholds, divided by `slew_derate_from_library`, equals the index. Each ramp is written as 20 equal segments of a PWL source, 21 vertices from rail to rail (see the time step below). Each transient starts from the stored operating point of its starting vector, given as `.ic` without `uic`. With `uic`, ngspice leaves the BSIM-CMG devices' internal nodes at 0 V, since they take no `.ic`, and a NAND2 stack node fell from 0.67 V to 0.22 V at the first step. Without `uic` ngspice holds the stored nodes while it solves the rest. The transients use KLU, gear integration, `reltol=1e-4`, `chgtol=1e-16` and `trtol=1`, with a print step of 1/20 of the shorter ramp.
 
 ### Time step
@@ -387,7 +389,7 @@ Each flavour and corner gives one library, `build/lib/<set>/<flavour>_<corner>.l
 | `cell_leakage_power`, `leakage_power` with `when` | the operating points |
 | `timing` groups | the characterised arcs |
 
-Every timing group has `related_pin`, `timing_sense`, `timing_type : combinational` and the tables `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`. An arc whose input has both senses also gets `when` and an `sdf_cond` that gives the same condition in SDF's terms (`B == 1'b0`). There is one `lu_table_template` per table size, and each table gives its own `index_1` (input slew) and `index_2` (load). Values are written in the header's units. No arc starts at an output pin, and no `internal_power` is written yet.
+Every timing group has `related_pin`, `timing_sense`, `timing_type : combinational` and the tables `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`. An arc whose input has both senses also gets `when` and an `sdf_cond` that gives the same condition in SDF's terms (`B == 1'b0`). There is one `lu_table_template` per table size, and each table gives its own `index_1` (input slew) and `index_2` (load). Values are written in the header's units. No arc starts at an output pin, and no `internal_power` is written yet. A cell with more than one output (FAx1) gets one comment line inside its cell group saying that every output carried the arc's load when it was characterised. The sample's cells have one output each, so the sample libraries hold no such line.
 
 ## What is checked
 
@@ -405,16 +407,16 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `tests/kit.test` | tcltest | the netlist text for ngspice, cell extraction, a wrong kit (`nokit`), flavour or `PDK_ROOT`, LEF area, the Liberty header reader and unit scales, SPICE numbers with a scale, and the resistor rule (0.99 mOhm raised, 1 and 1.01 mOhm kept, a garbled or short line refused, the count in the header) |
 | `tests/kitlib.test` | tcltest | the reader of the kit's own delay tables: a made-up 3 x 4 table whose corners all differ read on every grid point, off the grid in both axes, in the last interval of each axis and beyond each end, and garbled tables refused; the TT file of each of the eight cells; NAND3xp33_R C to Y `cell_fall` on a grid point against the number in the kit's text and between points against a hand bilinear value; the `when` groups of XNOR2xp5 and MAJIxp5; a cell, pin or arc the kit lacks; and on a made-up kit, a cell in two files, a template with swapped axes, a missing table or template, garbled values and a changed file |
 | `tests/netlists.test` | tcltest | every written netlist, element by element, against the kit's text, and that a swapped card or a wrong resistor in a copy is named |
-| `tests/fax1.test` | tcltest | FAx1_R's DC sweep of pin A with B = CI = 0 finishes on the raised netlist (141 points each way), and one FAx1_R delay point against the raw netlist within 0.01 ps, a listed miss (`cell_rise` 0.0140 ps apart) |
+| `tests/fax1.test` | tcltest | FAx1_R's DC sweep of pin A with B = CI = 0 finishes on the raised netlist (141 points each way), and one FAx1_R delay point against the raw netlist within 0.01 ps, a listed miss (`cell_rise` 0.0136 ps apart with CON loaded like SN) |
 | `tests/biases.test` | tcltest | every device of the eight cells on the tables' axes at 0.25, 0.7 and 0.85 V and 25 and 125 C in every flavour, the AOI22xp5_R case, and the sweep's refusals and picks in both orders |
 | `tests/spice.test` | tcltest | templates, the files behind include lines (quoted or bare, four levels deep and not five, a missing one, a changed one in the key), temperatures in one session, forged logs and log patterns, the cache key (a line added to any module in the key or any template changes it, while one added to a bench, `bin/betsi` or a module outside the key does not), kept node files, failed runs (including 398.15 C and a non-zero exit code), the jobs option, the temperature note, the stored operating point against the transient's own |
 | `tests/measure.test` | tcltest | delay, slew, charge and settling on waveforms with known crossings, swapped edges, garbled wave files, and the step bound exactly at and just above its limit |
 | `tests/grid.test` | tcltest | interpolation off the grid, the worst side state in both orders, ragged tables, the 2% trigger and the cap of 6 points |
 | `tests/step.test` | tcltest | the INVx1_R points at 320 ps against a run at a 0.1 ps step, and INVx1_R and NAND3xp33_R pin C at 5 ps against a run at a 0.05 ps step (0.3%) |
 | `tests/handcheck.test` | tcltest | one NAND3xp33_R point of `liberty/sample/R_tt.lib` (delays, slews, pin A's capacitance and one leakage state) against two decks of our own in `tests/cases/` |
-| `tests/charz.test` | tcltest | ramp and edge timing, 21 vertices per edge of the input (19 and 21 segments told apart), the print step with either ramp the shorter, the largest step from the output edge, the start grid, the instance's port order, the merged tables, the stored output levels, what a refined point expects from its neighbours, the grid rounds with the simulator replaced (round count, its limit, a rerun and a second miss), stale stored cells in a partial rebuild, and a pin's input charge as the largest over its arcs with unequal charges in both orders |
+| `tests/charz.test` | tcltest | ramp and edge timing, 21 vertices per edge of the input (19 and 21 segments told apart), the print step with either ramp the shorter, the largest step from the output edge, the start grid, the instance's port order, the merged tables, the stored output levels, the load capacitors in the rendered arc deck (FAx1's CON and SN both loaded and altered at every point, exactly one on INVx1), what a refined point expects from its neighbours, the grid rounds with the simulator replaced (round count, its limit, a rerun and a second miss), stale stored cells in a partial rebuild, and a pin's input charge as the largest over its arcs with unequal charges in both orders |
 | `tests/cells.test` | tcltest | Liberty functions, side states, senses and `when` against a truth table worked out in the test, every cell's pins, directions and truth tables against the kit's own Liberty, and the sets and corner against `signoff/` |
-| `tests/liberty.test` | tcltest | the writer's header, units, tables, `when` and `sdf_cond`, read back and read by OpenSTA |
+| `tests/liberty.test` | tcltest | the writer's header, units, tables, `when` and `sdf_cond`, read back and read by OpenSTA, and the comment of a two-output cell (in FAx1's cell group, not in INVx1's) |
 | `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%); below VGS = -0.1 V the capacitances only |
 | `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that the benches check one point in every interval of their grids and none on a grid line |
 | `tests/playback.test` | tcltest | playback on synthetic tables on the real bias grids and four temperatures, written by the test from smooth functions whose corners all differ, against the former tcllib Lagrange form at 261 fixed-seed points (every quantity, VGS below and above -0.1 V, VDS near each quantity's first row, the last interval of every axis, temperatures off the grid) to 1e-9, grid points against the file's values, slack at the axis ends and refusals just past them, one parse per file and a new parse after a change of size or time, garbled, cut and reordered files, the quick reader's pattern against `string is double` on 3,000 drawn fields, the draw at one temperature off the grid and at a table's own through the rows kept over 1/T, and playback files (the text's values exactly, a file made from an earlier text passed over, a cut or garbled one refused) |
@@ -423,7 +425,7 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
 | `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, INVx1_R pin A through the whole method against the bench's charge over swing (5%), NAND2xp33_R pin A's falling value taken from the sweep down, the netlist reader's and sweep reader's refusals (a sweep in the wrong order among them), the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
 | `predict` | our bench, judged by signoff's `spec` | the LUT predictor's critical-arc delay of the set's study cells against the kit's table at the bench's input slew and the kit's own load capacitance, median at tt (25%) |
-| `tests/predict.test` | tcltest | INVx1_R's falling delay in the bench against ngspice's own `meas` of the same circuit (1%), delays that differ at 25 C and 125 C, the critical arc in both orders, k per edge from the support cells, each stage taking its own edge's k, BUFx8_R's two stages from table values read in the test, a given k applied unchanged, a missing table, the step bound at and just above its limit, the kit's timing group by `when`, NAND3xp33_R's kit delay at 8 ps and 2.46 fF (23.1 and 28.6 ps), and the median with support cells refused |
+| `tests/predict.test` | tcltest | INVx1_R's falling delay in the bench against ngspice's own `meas` of the same circuit (1%), delays that differ at 25 C and 125 C, the loads in the rendered transient and operating-point decks (four INVx1 on each of FAx1's outputs, four on NAND2xp33's one, an output given no node refused), the critical arc in both orders, k per edge from the support cells, each stage taking its own edge's k, BUFx8_R's two stages from table values read in the test, FAx1_R's CON stage on B to SN taking the loads of CON's own edge, a given k applied unchanged, a missing table, the step bound at and just above its limit, the kit's timing group by `when`, NAND3xp33_R's kit delay at 8 ps and 2.46 fF (23.1 and 28.6 ps), and the median with support cells refused |
 | `tests/tid.test` | tcltest | the scan grid, a known root (6 steps), a curved f, no root, two roots, a root in the last interval and one exactly on a scan point, a bisection one step past its limit, the median of six with an even count and with a missing crossing, and the committed file: supplies 1 mV apart and just past it, a crossing against none, a missing row, a missing file and garbled ones |
 | supply check | `bin/betsi tid --check` in `make check` | NAND3xp33 and XNOR2xp5 in every flavour against `results/tid_supply.tsv` within 1 mV |
 | `tests/stages.test` | tcltest | switch-level levels against every cell's function in every vector, the stages of INVx1, NAND3xp33 (switching device at the rail end or the net end), BUFx8, XNOR2xp5, FAx1 to SN and AOI22xp5, the shorter of two paths in both orders, and the refusals |
