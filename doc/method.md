@@ -233,7 +233,7 @@ The finder assumes complementary static CMOS. The shortest path counts devices, 
 
 For every cell we predict the delay of its critical arc at any supply and temperature. The ngspice predictor simulates the cell in a bench, and the LUT predictor sums k * C * V / Ieff over the stages of the arc with currents and charges from the device tables (`lib/betsi/predict.tcl`). The model predictor, which would do the same with the weak-inversion fit, is not built, because the fit is not built (see "What is checked").
 
-**Bench.** An INVx1 of the same flavour, fed by a straight ramp of 20 ps (10 to 90%) at every supply, drives the arc's input, and four INVx1 inputs load the output (`decks/predict.sp`). The side inputs sit at their levels, and every other output of the cell carries four INVx1 inputs of its own as well, in the transient and in the operating point. Each edge of the ramp is its own transient under the characteriser's options (`klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1`), started from an operating point of the whole bench with the ramp low or high, solved at ngspice's default `reltol` and stored for `.ic` (`decks/predict_op.sp`). FAx1_R's bench (A to SN with B = CI = 1) failed to solve its own point at `reltol=1e-4`, at the driver's output. A probe run at a step of a 200th of its window doubles the window, from 200 ps, until both output edges settle within 0.5% of the supply. The measured run then ends twice the probe's settling time after the ramp, and its largest step is 0.8 of the fastest edge of the run (the cell's input, which is the driver's output, or the cell's output, between the slew thresholds) over 40. A run whose step exceeds that bound on the edges it measured stops the step. Delays are taken from 50% of the cell's input to 50% of its output, and the cell's delay is the mean of its rising and falling output delays. The critical arc is the arc and side state of largest mean delay at 0.7 V and 25 C, of equals the first.
+**Bench.** An INVx1 of the same flavour, fed by a straight ramp of 20 ps (10 to 90%) at every supply, drives the arc's input, and four INVx1 inputs load the output (`decks/predict.sp`). The side inputs sit at their levels, and every other output of the cell carries four INVx1 inputs of its own as well, in the transient and in the operating point. On FAx1_R B to SN with A = 1 and CI = 0 at 0.7 V and 25 C, the bench reads 70.65 ps with CON loaded, against 71.24 ps in the kit's table at the bench's input slews and four times the kit's INVx1 A capacitance (-0.8%), and 41.33 ps with CON open (`tests/cases/fax1_con_loaded.tcl`, run on 2026-12-20). Each edge of the ramp is its own transient under the characteriser's options (`klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1`), started from an operating point of the whole bench with the ramp low or high, solved at ngspice's default `reltol` and stored for `.ic` (`decks/predict_op.sp`). FAx1_R's bench (A to SN with B = CI = 1) failed to solve its own point at `reltol=1e-4`, at the driver's output. A probe run at a step of a 200th of its window doubles the window, from 200 ps, until both output edges settle within 0.5% of the supply. The measured run then ends twice the probe's settling time after the ramp, and its largest step is 0.8 of the fastest edge of the run (the cell's input, which is the driver's output, or the cell's output, between the slew thresholds) over 40. A run whose step exceeds that bound on the edges it measured stops the step. Delays are taken from 50% of the cell's input to 50% of its output, and the cell's delay is the mean of its rising and falling output delays. The critical arc is the arc and side state of largest mean delay at 0.7 V and 25 C, of equals the first.
 
 **Stages and currents.** The stage finder gives each stage of the critical arc for each output edge. Each stage's Ieff is Na's, from the stack solver, with the stage's path as the stack and its parallel devices beside their path devices.
 
