@@ -161,7 +161,7 @@ test predict-5.1 {both stages of BUFx8_R, k*C*V/Ieff from table values read here
   set sets [betsi::predict::table_sets $ctx [list $parsed]]
   set arc [lindex [betsi::cells::arcs BUFx8] 0]
   set caps [betsi::predict::load_caps $ctx]
-  set stages [betsi::predict::lut_stages $ctx $parsed $sets $arc {} rise $caps]
+  set stages [betsi::predict::ieff_stages $ctx $parsed $sets $arc {} rise $caps]
   set n2 [dict get $sets R/n/2]
   set p3 [dict get $sets R/p/3]
   set n3 [dict get $sets R/n/3]
@@ -195,9 +195,9 @@ test predict-5.1 {both stages of BUFx8_R, k*C*V/Ieff from table values read here
 
 test predict-5.2 {k given is applied unchanged, and the support cells' own ratios differ from it} -body {
   set ctx [betsi::predict::context R 0.7 25 $build]
-  set found [betsi::predict::predictors $ctx {INVx1 NAND2xp33 NAND3xp33} {rise 0.5 fall 0.25}]
+  set found [betsi::predict::predictors $ctx {INVx1 NAND2xp33 NAND3xp33} {rise 0.5 fall 0.25} "" {}]
   set cell [dict get $found cells NAND3xp33]
-  list [dict get $found k] [near [dict get $cell lut rise] [betsi::predict::stage_sum [dict get $cell stages rise] {rise 0.5 fall 0.25}] 1e-12] \
+  list [dict get $found k] [near [dict get $cell ieff rise] [betsi::predict::stage_sum [dict get $cell stages rise] {rise 0.5 fall 0.25}] 1e-12] \
     [expr {abs([dict get $found cells INVx1 implied rise] - 0.5) > 0.05}]
 } -result {{rise 0.5 fall 0.25} 1 1}
 
@@ -208,8 +208,8 @@ test predict-5.5 {FAx1_R's CON stage takes the loads' capacitance of CON's own e
   set sets [betsi::predict::table_sets $ctx [list $parsed]]
   set arc [lindex [bench_item FAx1 B SN {A 1 CI 0}] 1]
   lmap edge {rise fall} {
-    set loaded [betsi::predict::lut_stages $ctx $parsed $sets $arc {A 1 CI 0} $edge {rise 1e-15 fall 2e-15}]
-    set bare [betsi::predict::lut_stages $ctx $parsed $sets $arc {A 1 CI 0} $edge {rise 0.0 fall 0.0}]
+    set loaded [betsi::predict::ieff_stages $ctx $parsed $sets $arc {A 1 CI 0} $edge {rise 1e-15 fall 2e-15}]
+    set bare [betsi::predict::ieff_stages $ctx $parsed $sets $arc {A 1 CI 0} $edge {rise 0.0 fall 0.0}]
     concat {*}[lmap with $loaded without $bare {
       list [dict get $with net] [dict get $with edge] [format %.4g [expr {1e15 * ([dict get $with cap] - [dict get $without cap])}]]
     }]

@@ -141,7 +141,7 @@ proc tid_step {args} {
 test tid-4.1 {the step refuses a support cell, the model predictor, a search without ngspice, --check with --commit, and --commit of fewer than six cells} -body {
   list [tid_step --cells INVx1] [tid_step --predictors ngspice,model] [tid_step --predictors lut] \
     [tid_step --check results/tid_supply.tsv --commit 1] [tid_step --cells NAND3xp33 --commit 1] [tid_step --commit yes]
-} -result {{1 {bin/betsi tid: INVx1 is no study cell (NAND3xp33, AOI22xp5, XNOR2xp5, MAJIxp5, FAx1, BUFx8)}} {1 {bin/betsi tid: a predictor is ngspice or lut, not "model"; the model predictor is not built}} {1 {bin/betsi tid: the search needs the ngspice predictor, which the others are judged against}} {1 {bin/betsi tid: --check compares with the committed file and --commit writes it; give one}} {1 {bin/betsi tid: only a search of all six study cells writes results/ and reports/}} {1 {bin/betsi tid: --commit is 0 or 1, not "yes"}}}
+} -result {{1 {bin/betsi tid: INVx1 is no study cell (NAND3xp33, AOI22xp5, XNOR2xp5, MAJIxp5, FAx1, BUFx8)}} {1 {bin/betsi tid: a predictor is ngspice, lut or ieff, not "model"; the model predictor is not built}} {1 {bin/betsi tid: the search needs the ngspice predictor, which the others are judged against}} {1 {bin/betsi tid: --check compares with the committed file and --commit writes it; give one}} {1 {bin/betsi tid: only a search of all six study cells writes results/ and reports/}} {1 {bin/betsi tid: --commit is 0 or 1, not "yes"}}}
 
 test tid-4.2 {a missing committed file stops the step before any run} -body {
   tid_step --cells NAND3xp33 --check [file join $build nowhere.tsv]
