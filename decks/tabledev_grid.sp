@@ -11,7 +11,7 @@ bvds d 0 v = pwl(v(vds_index), @vds_pwl@)
 xdut d g 0 0 @cell@
 
 * The sweep steps across a pwl breakpoint at every point, and at the default reltol Newton stops
-* up to 0.5 mV short of the new segment, so the bias sources converge to 1 nV.
+* up to 0.5 mV short of the new segment, so the bias sources converge to about 1 uV.
 .option noinit reltol=1e-6 vntol=1e-9
 .control
 set wr_singlescale

@@ -360,7 +360,7 @@ proc betsi::predict::bench_runs {kind items} {
     lassign $entry keys op step
     set values [bench_values $ctx $keys $arc [levels $kind $op]]
     if {$kind eq "table"} {
-      check_biases [betsi::spice::results [lindex $op 0]] "$base [arc_name $arc $side] at [dict get $ctx corner]"
+      dict set values bias_peak [check_biases [betsi::spice::results [lindex $op 0]] "$base [arc_name $arc $side] at [dict get $ctx corner]"]
     }
     check_step $step [fastest $values] "$base [arc_name $arc $side] at [dict get $ctx corner]"
     dict set values delay [expr {([dict get $values rise delay] + [dict get $values fall delay]) / 2.0}]
@@ -618,17 +618,20 @@ proc betsi::predict::levels {kind op} {
   return [expr {$kind eq "table" ? [table_levels {*}$op] : $op}]
 }
 
-# A table run's devices must stay inside their tables' range
+# A table run's devices must stay inside their tables' range. Returns the larger peak.
 proc betsi::predict::check_biases {results what} {
+  set peak 0.0
   foreach name {bias_peak_rise bias_peak_fall} {
     if {![dict exists $results $name] || ![betsi::is_number [dict get $results $name]]} {
       error "$what: the table run gives no $name"
     }
-    if {[dict get $results $name] > $betsi::tabledev::range + 1e-9} {
+    if {[dict get $results $name] > $betsi::tabledev::range} {
       error [format "%s: a table device saw %.4f V across its terminals, beyond the tables' %.2f V" $what \
         [dict get $results $name] $betsi::tabledev::range]
     }
+    set peak [expr {max($peak, [dict get $results $name])}]
   }
+  return $peak
 }
 
 # The faster of the two runs' fastest edges, from bench_values

@@ -111,11 +111,11 @@ proc betsi::steps::devices {opts} {
   puts [format "devices: %d tables in %s (%d playback files written); %d ngspice sessions run, %d from the cache, %.1f CPU s, %.1f s elapsed" \
     [llength $tables] $folder $written [dict get $counts run] [dict get $counts cached] [dict get $counts seconds] [elapsed $started]]
 
-  # table devices of every cell of the study, for the LUT predictor
+  # table devices of every cell of the study at the temperatures asked, for the LUT predictor
   betsi::spice::reset_step
   set started [clock milliseconds]
   load_cells
-  set found [betsi::tabledev::build [words [dict get $opts flavours]] [betsi::cells::names] $build]
+  set found [betsi::tabledev::build [words [dict get $opts flavours]] [betsi::cells::names] $build [words [dict get $opts table-temps]]]
   set counts $betsi::spice::counts
   set worst [dict create]
   dict for {name miss} [dict get $found worst] {
@@ -233,9 +233,15 @@ proc betsi::steps::predict {opts} {
     betsi::spice::write_file [file join $build predict ${flavour}_[dict get $opts set]_ratio.tsv] \
       [betsi::report::ratio_lines $rows]
     set counts $betsi::spice::counts
-    puts [format "predict %s: k rise %.4f, fall %.4f; %d rows; %d ngspice jobs run, %d from the cache, %.0f CPU s, %.0f s elapsed; wrote %s" \
+    puts [format "predict %s: k of ieff rise %.4f, fall %.4f; %d rows; %d ngspice jobs run, %d from the cache, %.0f CPU s, %.0f s elapsed; wrote %s" \
       $flavour [dict get $k rise] [dict get $k fall] [llength $rows] [dict get $counts run] [dict get $counts cached] \
       [dict get $counts seconds] [elapsed $started] $path]
+    foreach kind {ngspice lut} {
+      set cost [dict get $betsi::predict::costs $kind]
+      puts [format "predict %s: the %s predictor's benches ran %d jobs in %.0f CPU s, table loading included" $flavour $kind \
+        [dict get $cost runs] [dict get $cost seconds]]
+    }
+    set betsi::predict::costs {ngspice {runs 0 seconds 0.0} lut {runs 0 seconds 0.0}}
   }
 }
 

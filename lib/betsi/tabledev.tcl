@@ -257,11 +257,11 @@ proc betsi::tabledev::allowed {points} {
   return $found
 }
 
-# An axis over samples {x allowed width}, graded so that neighbouring cells differ by growth at most:
-# the width at x may exceed the one allowed at y by (growth - 1) |x - y| only, as in a geometric
-# run of cells. Each cell is then the narrowest graded width over its own span.
-proc betsi::tabledev::graded {samples widths growth} {
-  set slope [expr {$growth - 1.0}]
+# Widths over samples {x allowed width}, graded so that neighbouring cells differ by growth at
+# most: the width at x may exceed the one allowed at y by (growth - 1) |x - y| only, as in a
+# geometric run of cells, with a quarter of that to spare for the placement
+proc betsi::tabledev::grade {samples widths growth} {
+  set slope [expr {0.75 * ($growth - 1.0)}]
   set count [llength $samples]
   set graded $widths
   for {set i 1} {$i < $count} {incr i} {
@@ -276,56 +276,76 @@ proc betsi::tabledev::graded {samples widths growth} {
       lset graded $i $reach
     }
   }
-  set end [lindex $samples end]
-  set x [lindex $samples 0]
-  set axis [list [volts $x]]
+  return $graded
+}
+
+# Points from the first sample to the last at equal steps of the integral of 1 / width, so the
+# cells follow the widths smoothly and the last one ends on the last sample
+proc betsi::tabledev::place {samples widths} {
+  set count [llength $samples]
+  set integral [list 0.0]
+  for {set i 1} {$i < $count} {incr i} {
+    set step [expr {[lindex $samples $i] - [lindex $samples $i-1]}]
+    lappend integral [expr {[lindex $integral end] + $step * (0.5 / [lindex $widths $i-1] + 0.5 / [lindex $widths $i])}]
+  }
+  set total [lindex $integral end]
+  set cells [expr {max(1, int(ceil($total - 1e-9)))}]
+  set axis [list [volts [lindex $samples 0]]]
   set at 0
-  while {$end - $x > 1e-9} {
-    while {$at < $count - 1 && [lindex $samples $at+1] <= $x + 1e-12} {
+  for {set k 1} {$k < $cells} {incr k} {
+    set target [expr {$total * $k / $cells}]
+    while {[lindex $integral $at+1] < $target} {
       incr at
     }
-    set width [lindex $graded $at]
-    for {set j [expr {$at + 1}]} {$j < $count && [lindex $samples $j] < $x + $width} {incr j} {
-      set width [expr {min($width, [lindex $graded $j])}]
-    }
-    if {$end - $x <= $width * (1 + 1e-9)} {
-      # a last cell under half its neighbour is shared out with it
-      if {[llength $axis] > 1 && $end - $x < ($x - [lindex $axis end-1]) / 2.0} {
-        set before [lindex $axis end-1]
-        lset axis end [volts [expr {($before + $end) / 2.0}]]
-      }
-      break
-    }
-    set x [expr {$x + $width}]
-    lappend axis [volts $x]
+    set low [lindex $integral $at]
+    set share [expr {($target - $low) / ([lindex $integral $at+1] - $low)}]
+    lappend axis [volts [expr {[lindex $samples $at] + $share * ([lindex $samples $at+1] - [lindex $samples $at])}]]
   }
-  lappend axis [volts $end]
+  lappend axis [volts [lindex $samples end]]
   return $axis
 }
 
-# An axis from probe lines, through zero when zero lies inside
+# An axis over samples {x allowed width}: graded over the whole range, and placed on each side of
+# zero apart when zero lies inside, so that zero is a point of it
+proc betsi::tabledev::graded {samples widths growth} {
+  set widths [grade $samples $widths $growth]
+  set zero [lsearch -exact -real $samples 0.0]
+  if {$zero <= 0 || $zero >= [llength $samples] - 1} {
+    return [place $samples $widths]
+  }
+  set left [place [lrange $samples 0 $zero] [lrange $widths 0 $zero]]
+  set right [place [lrange $samples $zero end] [lrange $widths $zero end]]
+  return [concat [lrange $left 0 end-1] $right]
+}
+
+# An axis from probe lines. Each probe point allows the width of the cell that the widest-cell
+# choice (run on each side of zero) puts it in; the axis is then graded.
 proc betsi::tabledev::axis {x lines tolerance relative floor widest} {
   variable growth
   set zero [lsearch -exact -real $x 0.0]
   set pieces [expr {$zero > 0 && $zero < [llength $x] - 1 ? [list [list 0 $zero] [list $zero [llength $x]-1]] : [list [list 0 [llength $x]-1]]}]
-  set axis {}
+  set widths {}
   foreach piece $pieces {
     lassign $piece first last
     set part [lrange $x $first $last]
     set points [choose_points $part [lmap line $lines {lrange $line $first $last}] $tolerance $relative $floor $widest]
-    # each probe point allows the width of the chosen cell it lies in
-    set widths {}
     set cell 0
+    set found {}
     foreach value $part {
       while {$cell < [llength $points] - 2 && $value >= [lindex $points $cell+1] - 1e-12} {
         incr cell
       }
-      lappend widths [expr {[lindex $points $cell+1] - [lindex $points $cell]}]
+      lappend found [expr {[lindex $points $cell+1] - [lindex $points $cell]}]
     }
-    set piece_axis [graded $part $widths $growth]
-    set axis [concat [lrange $axis 0 end-1] $piece_axis]
+    # zero belongs to both sides, so it keeps the narrower
+    if {[llength $widths]} {
+      set shared [expr {min([lindex $widths end], [lindex $found 0])}]
+      set widths [concat [lrange $widths 0 end-1] $shared [lrange $found 1 end]]
+    } else {
+      set widths $found
+    }
   }
-  return $axis
+  return [graded $x $widths $growth]
 }
 
 # VDS lines: the 1 mV sweep with its points near zero replaced by the 0.1 mV sweep
@@ -440,7 +460,7 @@ proc betsi::tabledev::read_grid {path vgs vds} {
       if {[llength $fields] != 4 || ![betsi::is_number $vg] || ![betsi::is_number $vd] || ![betsi::is_number $value]} {
         error "[file tail $path] line $number can't be read: \"$fields\""
       }
-      if {abs($vg - $x) > 1e-7 || abs($vd - $y) > 1e-7} {
+      if {abs($vg - $x) > 2e-6 || abs($vd - $y) > 2e-6} {
         error "[file tail $path] line $number lies at VG = $vg, VD = $vd, not at $x, $y"
       }
       lappend row $value
@@ -502,6 +522,45 @@ proc betsi::tabledev::header {device key version} {
   return $lines
 }
 
+# A table2d file: the header's comment lines, the counts of VDS and VGS values, both axes, then
+# one line per VGS value across VDS, in the quantity's unit. grid holds rows over VDS, each over VGS.
+proc betsi::tabledev::write_table {path header quantity vgs vds grid} {
+  variable units
+  variable capacitor
+  # amperes, or coulombs over the subcircuit's 1 fF, divided by the gain
+  set scale [expr {($quantity eq "id" ? 1.0 : 1.0 / $capacitor) / [lindex [dict get $units $quantity] 1]}]
+  if {[llength $grid] != [llength $vds]} {
+    error "a table of [llength $vds] VDS values has [llength $grid] rows"
+  }
+  foreach row $grid {
+    if {[llength $row] != [llength $vgs]} {
+      error "a table of [llength $vgs] VGS values has a row of [llength $row]"
+    }
+  }
+  set lines [concat $header [list [llength $vds] [llength $vgs] [join $vds] [join $vgs]]]
+  for {set index 0} {$index < [llength $vgs]} {incr index} {
+    lappend lines [join [lmap row $grid {format %.7g [expr {[lindex $row $index] * $scale}]}]]
+  }
+  betsi::spice::write_file $path [join $lines \n]\n
+}
+
+# Bilinear playback of a grid (rows over VDS, each over VGS) at one bias, as table2d reads it
+proc betsi::tabledev::bilinear {vgs vds grid x y} {
+  foreach axis [list $vgs $vds] value [list $x $y] name {VGS VDS} {
+    if {$value < [lindex $axis 0] - 1e-12 || $value > [lindex $axis end] + 1e-12} {
+      error "$name = $value V lies outside the table"
+    }
+  }
+  set i [expr {min([llength $vgs] - 2, max(0, [lsearch -real -bisect $vgs $x]))}]
+  set j [expr {min([llength $vds] - 2, max(0, [lsearch -real -bisect $vds $y]))}]
+  set tx [expr {($x - [lindex $vgs $i]) / ([lindex $vgs $i+1] - [lindex $vgs $i])}]
+  set ty [expr {($y - [lindex $vds $j]) / ([lindex $vds $j+1] - [lindex $vds $j])}]
+  set low [lindex $grid $j]
+  set high [lindex $grid $j+1]
+  return [expr {(1 - $tx) * (1 - $ty) * [lindex $low $i] + $tx * (1 - $ty) * [lindex $low $i+1]
+    + (1 - $tx) * $ty * [lindex $high $i] + $tx * $ty * [lindex $high $i+1]}]
+}
+
 # The worker's part of a grid run: the table2d file and the check of its cells' centres
 proc betsi::tabledev::grid_table {folder meta key} {
   variable units
@@ -511,14 +570,7 @@ proc betsi::tabledev::grid_table {folder meta key} {
   set grid [read_grid [file join $folder grid.txt] $vgs $vds]
   set centres [read_grid [file join $folder centres.txt] [centres $vgs] [centres $vds]]
   set check [check_centres $grid $centres $quantity [dict get $device nfin]]
-  set scale [expr {$quantity eq "id" ? 1e6 : 1e18}]
-  set lines [header $device $key [betsi::spice::ngspice_version]]
-  lappend lines [llength $vds] [llength $vgs] [join $vds] [join $vgs]
-  # table2d wants one line per VGS value across VDS
-  for {set index 0} {$index < [llength $vgs]} {incr index} {
-    lappend lines [join [lmap row $grid {format %.7g [expr {[lindex $row $index] * $scale}]}]]
-  }
-  betsi::spice::write_file [file join $folder table.txt] [join $lines \n]\n
+  write_table [file join $folder table.txt] [header $device $key [betsi::spice::ngspice_version]] $quantity $vgs $vds $grid
   betsi::spice::write_file [file join $folder check.tcl] $check
   file delete [file join $folder grid.txt] [file join $folder centres.txt]
   return [dict create points [expr {[llength $vgs] * [llength $vds]}] worst_centre [dict get $check worst]]
@@ -548,16 +600,7 @@ proc betsi::tabledev::refine {axes failing} {
         lset widths $point [expr {min([lindex $widths $point], $half)}]
       }
     }
-    set pieces [expr {[lsearch -exact -real $axis 0.0] > 0 ? [list [lrange $axis 0 [lsearch -exact -real $axis 0.0]] \
-      [lrange $axis [lsearch -exact -real $axis 0.0] end]] : [list $axis]}]
-    set out {}
-    set at 0
-    foreach piece $pieces {
-      set part [graded $piece [lrange $widths $at [expr {$at + [llength $piece] - 1}]] $growth]
-      set out [concat [lrange $out 0 end-1] $part]
-      incr at [expr {[llength $piece] - 1}]
-    }
-    dict set found $name $out
+    dict set found $name [graded $axis $widths $growth]
   }
   return $found
 }
@@ -601,13 +644,22 @@ proc betsi::tabledev::write_library {folder flavour celsius pairs} {
 
 # Step
 
-# Every table device that the cells of flavours use, at the LUT predictor's temperatures. Each
+# Every table device that the cells of flavours use, at the LUT predictor's temperatures (or those
+# of temps). Each
 # quantity's axes come from its probe lines and gain points where a cell's centre misses, for at
 # most rounds runs. Returns {written {device names} tables {paths} worst {name/quantity worst}}.
-proc betsi::tabledev::build {flavours bases build} {
+proc betsi::tabledev::build {flavours bases build {temps ""}} {
   variable temperatures
   variable quantities
   variable rounds
+  if {$temps eq ""} {
+    set temps $temperatures
+  }
+  foreach celsius $temps {
+    if {[lsearch -exact -real $temperatures $celsius] < 0} {
+      error "table devices are built at [join $temperatures { C and }] C, the LUT predictor's temperatures, not at $celsius C"
+    }
+  }
   set folder [folder $build]
   set netlists [file join $build netlists]
   # Current scales with the fin count, so one probe of each polarity, at its most fins, gives the
@@ -618,7 +670,7 @@ proc betsi::tabledev::build {flavours bases build} {
     foreach pair [cell_devices $netlists $flavour $bases] {
       lassign $pair polarity nfin
       set netlist [betsi::devices::subcircuit_file [file join $build devices netlist] $flavour $polarity $nfin]
-      foreach celsius $temperatures {
+      foreach celsius $temps {
         lappend work [list $flavour $polarity $nfin $celsius $netlist]
         dict set probes [list $flavour $polarity $celsius] [list $flavour $polarity $nfin $celsius $netlist]
       }
