@@ -2,7 +2,10 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set build [test_build tabledev]
+# The table devices and the benches on them run in the project's build folder, so that they share
+# the device step's runs (make check runs that step first); the test's own files go to scratch.
+set scratch [test_build tabledev]
+set build [file join $project build]
 betsi::spice::configure -build $build
 betsi::spice::reset_step
 betsi::kit::write_netlists asap7 R [betsi::cells::names] [file join $build netlists R]
@@ -36,7 +39,7 @@ test tabledev-1.1 {the table2d writer read back by ngspice off both grids and in
   foreach y $vds {
     lappend grid [lmap x $vgs {expr {1e-6 * (1.0 + 2.0 * $x + 3.0 * $y + 5.0 * $x * $y + 0.7 * $x * $x)}}]
   }
-  set path [file join $build writer id.tbl]
+  set path [file join $scratch writer id.tbl]
   betsi::tabledev::write_table $path {{* written by the test}} id $vgs $vds $grid
   set points {{0.1 0.05} {-0.2 0.2} {0.5 0.4} {0.55 0.45} {0.33 -0.1}}
   set lines [list "* table2d read back" "vg g 0 0" "vd d 0 0" "aid %vd(d 0) %vd(g 0) %id(d 0) readback" \
@@ -47,7 +50,7 @@ test tabledev-1.1 {the table2d writer read back by ngspice off both grids and in
     lappend lines "alter vg dc=$x" "alter vd dc=$y" op "print -i(vd)"
   }
   lappend lines quit .endc .end
-  set log [own_deck [file join $build writer] readback [join $lines \n]\n]
+  set log [own_deck [file join $scratch writer] readback [join $lines \n]\n]
   set got [lmap {- value} [regexp -all -inline -line {^-i\(vd\) = (\S+)} $log] {set value}]
   set wrong {}
   foreach point $points value $got {
@@ -71,7 +74,7 @@ test tabledev-1.3 {playback outside the table fails} -body {
 } -returnCodes error -result {VGS = 1.01 V lies outside the table}
 
 test tabledev-1.4 {a grid whose rows don't fit its axes is refused} -body {
-  betsi::tabledev::write_table [file join $build writer bad.tbl] {} id {0 1} {0 1 2} {{1 2} {3 4}}
+  betsi::tabledev::write_table [file join $scratch writer bad.tbl] {} id {0 1} {0 1 2} {{1 2} {3 4}}
 } -returnCodes error -result {a table of 3 VDS values has 2 rows}
 
 # Axes
@@ -125,7 +128,7 @@ test tabledev-2.4 {the centre check judges current above the floor only, and cha
 # Both in one deck at each bias: the table device's current and its charges (the voltage on each
 # 1 fF) against the OSDI device's terminal drain current and its qg and qd.
 proc against_bsim {polarity nfin celsius points} {
-  set netlist [betsi::devices::subcircuit_file [file join $::build devices netlist] R $polarity $nfin]
+  set netlist [betsi::devices::subcircuit_file [file join $::scratch netlist] R $polarity $nfin]
   set bsim [lindex [betsi::devices::subcircuit R $polarity $nfin] 0]
   set lines [list "* R $polarity nfin $nfin table device against BSIM-CMG" ".include \"[betsi::kit::model_card]\"" \
     ".include \"$netlist\"" ".include \"[betsi::tabledev::library_file $::folder R $celsius]\"" \
@@ -137,14 +140,14 @@ proc against_bsim {polarity nfin celsius points} {
       "print -i(vdt) @n.xb.n1\[ideff\] v(xt.qg) v(xt.qd) @n.xb.n1\[qg\] @n.xb.n1\[qd\]"
   }
   lappend lines quit .endc .end
-  set log [own_deck [file join $::build bsim] R_${polarity}_f${nfin}_$celsius [join $lines \n]\n]
+  set log [own_deck [file join $::scratch bsim] R_${polarity}_f${nfin}_$celsius [join $lines \n]\n]
   set found {}
   foreach {- table model qg_volts qd_volts qg qd} [regexp -all -inline {\-i\(vdt\) = (\S+)\s+@n\.xb\.n1\[ideff\] = (\S+)\s+v\(xt\.qg\) = (\S+)\s+v\(xt\.qd\) = (\S+)\s+@n\.xb\.n1\[qg\] = (\S+)\s+@n\.xb\.n1\[qd\] = (\S+)} $log] {
     lappend found [dict create table $table model $model qg [expr {$qg_volts * 1e-15}] qd [expr {$qd_volts * 1e-15}] \
       model_qg $qg model_qd $qd]
   }
   if {[llength $found] != [llength $points]} {
-    error "the deck gave [llength $found] of [llength $points] points; log in $::build/bsim"
+    error "the deck gave [llength $found] of [llength $points] points; log in $::scratch/bsim"
   }
   return $found
 }
@@ -202,13 +205,13 @@ test tabledev-3.3 {every table's centres were judged and held, by the device ste
 # Table files
 
 proc broken_table {name text} {
-  set path [file join $::build broken $name.tbl]
+  set path [file join $::scratch broken $name.tbl]
   betsi::spice::write_file $path $text
   return $path
 }
 
 test tabledev-4.1 {a missing table file fails with the file named} -body {
-  betsi::predict::check_table [file join $build broken none.tbl]
+  betsi::predict::check_table [file join $scratch broken none.tbl]
 } -returnCodes error -match glob -result "no table device file */broken/none.tbl; run bin/betsi devices first"
 
 test tabledev-4.2 {a short row, a word, a falling axis and wrong counts each fail with the file named} -body {
