@@ -3,13 +3,21 @@ Design review
 
 The first table holds the findings of the review of the plan, one row per
 finding, with what we did about each and the test or run that covers it. The
-second holds the cases of a second review of the plan. Three more reviews
-followed, of the revised plan, of the plan's latest changes and of the repair
-before the fit, and their findings carry on the numbering in the last three
-tables (15 to 21, 22 to 25 and 26 to 29). Where a later finding changed an
-earlier fix, the earlier row says so.
-A finding or case whose part is not built yet names the part that will carry
-it, and that part stands in ``signoff/pending`` until it is built.
+second holds the cases of a second review of the plan. Later reviews of the
+revised plan, of the plan's latest changes, of the repair before the fit and
+after the fit was blocked, and one reading of the plan that this last review
+changed, carry on the numbering in the last five tables (15 to 21, 22 to 25,
+26 to 29, 30 to 33 and 34 to 37). Where a later finding changed an earlier
+fix, the earlier row says so. A finding or case whose part is not built yet
+names the part that will carry it, and that part stands in
+``signoff/pending`` until it is built.
+
+Until finding 32, "LUT predictor" meant the delay form k*C*V/Ieff with
+currents and charges from the device tables. That form is now the
+effective-current form (``ieff`` in the code and the output files), and the
+LUT predictor (``lut``) is the predictors' bench run with table devices. The
+rows below use the new names. The ``lut`` bench of ``signoff/devices.toml``
+is neither of them: it checks the device tables' playback.
 
 .. list-table:: Findings of the review of the plan
    :header-rows: 1
@@ -116,9 +124,9 @@ it, and that part stands in ``signoff/pending`` until it is built.
        of BUFx8_R from table values read in the test (each Ieff from single
        devices with the parallel fingers counted, the inner C against the
        C-V tables at mid-swing with the net's layout capacitance, within
-       20%), and 5.2, which applies a given k unchanged. The LUT predictor
-       is built. The model predictor is not, because the fit is not; it is
-       listed as ``betsi:tid/predictors``.
+       20%), and 5.2, which applies a given k unchanged. The
+       effective-current form is built. The model predictor is not, because
+       the fit is not, and it is listed as ``betsi:tid/predictors``.
    * - 7\. Operating point solved for every transient
      - FAx1_R with A=0, B=1, CI=0 at 0.7 V took 53 s (about 188,000
        iterations) to find its operating point before a 0.5 s transient, and
@@ -256,17 +264,19 @@ it, and that part stands in ``signoff/pending`` until it is built.
        the first stage is 66% of the rising delay and 68% of the falling
        one (``tests/cases/review2/case3_bufx8_stage_split.sp``).
      - holds
-     - The LUT and model predictors sum k*C*V/Ieff over every stage of the
-       critical arc. Each stage uses its own devices and edge, and an inner
-       stage's C is the gate and layout capacitance of the internal net it
-       drives.
+     - The effective-current form and the model predictor sum k*C*V/Ieff
+       over every stage of the critical arc. Each stage uses its own devices
+       and edge, and an inner stage's C is the gate and layout capacitance
+       of the internal net it drives. The LUT predictor simulates the whole
+       cell, so it has every stage by construction.
      - The stage finder (``tests/stages.test``: two stages for BUFx8, and
        for XNOR2xp5 and FAx1 to SN in the side states that have them) and
        ``tests/predict.test`` 5.1, which sums both stages of BUFx8_R from
-       table values read in the test. The LUT predictor sums every stage;
-       BUFx8_R's LUT delay is 16.9 ps against 23.3 ps in its ngspice bench
-       at 0.7 V and 25 C (a run of ``betsi::predict::predictors`` on this
-       tree's sample build, 2026-12-20). The model predictor is not built.
+       table values read in the test. The effective-current form sums every
+       stage. BUFx8_R's delay by this form was 16.9 ps against 23.3 ps in
+       its ngspice bench at 0.7 V and 25 C (a run of
+       ``betsi::predict::predictors`` on the sample build of 63c6177,
+       2026-12-20). The model predictor is not built.
    * - 4\. Paths that never time FAx1 or BUFx8
      - Yosys with ``abc -liberty`` mapped a 4-bit adder onto a probe
        library of the eight cells (cut from the shipped Liberty for this
@@ -321,8 +331,8 @@ it, and that part stands in ``signoff/pending`` until it is built.
        gives "no supply inside its domain" for it.
      - The model predictor (not built, because the weak-inversion fit is
        not), with a test that a crossing outside the window is marked. The
-       supply search runs the ngspice and LUT predictors. Listed as
-       ``betsi:tid/predictors``.
+       supply search runs the ngspice, LUT and effective-current predictors.
+       Listed as ``betsi:tid/predictors``.
    * - 16\. Undecided side inputs in exported paths
      - ``write_path_spice`` takes the first cube of the Boolean difference
        for the side inputs. In XNOR2xp5 and the SN output of FAx1 every side
@@ -363,15 +373,18 @@ it, and that part stands in ``signoff/pending`` until it is built.
        rather than 1/3, so dividing by the depth makes NAND3xp33's fall about
        19% slow before k adds its own error.
      - medium
-     - The LUT predictor's kit median is a locked ``spec`` row
+     - The gated predictor's kit median is a locked ``spec`` row
        (``predict_kit``, tt only) fed by the ``predict`` bench, and a miss
        fails CI. Stack currents are solved from the device tables instead of
-       divided by the depth. Finding 25 sets the scale k.
+       divided by the depth. Finding 25 sets the scale k, and finding 32
+       later moved the gate from the effective-current form to the LUT
+       predictor.
      - The ``predict_kit`` row of each flavour in CI, fed by the ``predict``
-       bench (the median of the sample's study cells NAND3xp33 and BUFx8:
-       23.95%, 20.60% and 17.74% in R, L and SL), with a test of the stack solver
-       against the same stack simulated in ngspice (``tests/stack.test``
-       3.1, within 2%). The 0.395 holds with every gate of the stack at V/2
+       bench. While the row judged the effective-current form, the median
+       of the sample's study cells NAND3xp33 and BUFx8 was 23.95%, 20.60%
+       and 17.74% in R, L and SL (the signoff runs committed with 6ffffda).
+       The stack solver is tested against the same stack simulated in
+       ngspice (``tests/stack.test`` 3.1, within 2%). The 0.395 holds with every gate of the stack at V/2
        at Na's second point. With only the switching device there, as
        ``betsi::stack::ieff`` places it, the ratio is 0.431 in the tables and
        in ngspice.
@@ -422,6 +435,10 @@ it, and that part stands in ``signoff/pending`` until it is built.
        at ``reltol=1e-4`` ("timestep too small; initial timepoint" at
        ``xdriver.n_m0_d``), so that bench starts every edge from operating
        points stored at the default ``reltol``, and FAx1 then runs in it.
+       The LUT predictor's bench stores no point, because ngspice loads the
+       table files again at each analysis, so each of its transients solves
+       its own point under ``reltol=1e-4``. ``tests/tabledev.test`` 5.3 runs
+       FAx1_R's critical arc that way at 0.85 V.
    * - 21\. ABC fails on a library with no buffer
      - Yosys 0.69's default ``abc -liberty`` script (with ``&nf``) stops
        with "ABC failed with status B" when the library holds no buffer. The
@@ -464,8 +481,9 @@ it, and that part stands in ``signoff/pending`` until it is built.
        VDS values below 10 mV, at 10, 50 and 100 C), and
        ``tests/stack.test`` 4.1, which solves the XNOR2xp5_R pull-down at
        0.5 V and 25 C against an ngspice operating point of the same two
-       devices (0.2925 uA, with the B device at 0.855 mV, within 2%). The LUT
-       predictor solves every stack this way.
+       devices (0.2925 uA, with the B device at 0.855 mV, within 2%). The
+       effective-current form solves every stack this way. The LUT
+       predictor's table devices answer at any VDS of their range.
    * - 23\. A library that lacks BUFx8
      - A BUFx8 that misses its bound is left out of its library, which then
        holds no buffer. The default ABC script fails on it ("status B"), the
@@ -525,12 +543,15 @@ it, and that part stands in ``signoff/pending`` until it is built.
        supply and temperature, as Na et al. took their scale from inverters.
        ``predict_kit`` judges the study cells only. The model predictor stays
        out of the comparison at 0.7 V (case 2 of the second review) and
-       writes no delay there.
-     - The ``predict_kit`` row of each flavour in CI, with
-       ``tests/predict.test`` 5.2 (a given k applied unchanged) and 4.3 (a
-       support cell in the judged median is refused). Measured k at 0.7 V
-       and 25 C: R 0.260 rising and 0.296 falling, L 0.292 and 0.328, SL
-       0.333 and 0.356 (``bin/betsi check predict``, 2026-12-20).
+       writes no delay there. Since finding 32, k serves the
+       effective-current form only, and ``predict_kit`` judges the LUT
+       predictor, which needs no k.
+     - ``tests/predict.test`` 5.2 (a given k applied unchanged) and 4.3 (a
+       support cell in the judged median is refused), and the ``predict``
+       bench, which prints k and the effective-current form's median beside
+       the gated figure. Measured k at 0.7 V and 25 C: R 0.260 rising and
+       0.296 falling, L 0.292 and 0.328, SL 0.333 and 0.356
+       (``bin/betsi check predict`` at 63c6177, 2026-12-20).
 
 .. list-table:: Findings of the review of the repair before the fit
    :header-rows: 1
@@ -573,9 +594,9 @@ it, and that part stands in ``signoff/pending`` until it is built.
      - The floor of -0.1 V came from pin-driven devices only. In AOI22xp5_R
        with A1 falling and A2 = B2 = 1, B1 = 0, the node between the PMOS
        pairs sits at 42.5 mV while Y is low, so B2's PMOS has VGS = -0.657 V
-       in the tables' magnitude form. The LUT predictor reads Cgd of the
-       stage's output devices there at every supply of the scan, and the
-       query would fail.
+       in the tables' magnitude form. The effective-current form reads Cgd
+       of the stage's output devices there at every supply of the scan, and
+       the query would fail.
      - high
      - The tables run from -0.9 V, in 50 mV steps up to -0.1 V and 10 mV
        above, with ``lut`` check points in every new interval. Building
@@ -606,9 +627,13 @@ it, and that part stands in ``signoff/pending`` until it is built.
        time after its input edge. The bench's cost per supply point is
        measured and budgeted before the TID corners land.
      - The ``predict`` bench, whose job count and CPU time CI prints on every
-       landing. Each edge is its own transient from an operating point stored
-       at the default ``reltol``, and ends twice the probe's settling time
-       after the ramp.
+       landing, with the cost of each transient predictor's benches apart.
+       Each edge of the ngspice predictor is its own transient from an
+       operating point stored at the default ``reltol``, and ends twice the
+       probe's settling time after the ramp. The LUT predictor keeps the
+       step and the window but runs both edges in one deck, each transient
+       solving its own point, and its probe runs both edges in one
+       transient, because every analysis loads the table files again.
    * - 29\. Benches inside the run cache key
      - Moving each bench into its step's module would put it inside the run
        cache key, which hashes every module of ``lib/betsi/``, so an edit to
@@ -623,3 +648,209 @@ it, and that part stands in ``signoff/pending`` until it is built.
        ``bin/betsi``, ``report.tcl`` or ``steps.tcl`` leaves a job's key
        unchanged, and one more line in ``measure.tcl`` or a new module
        changes it; 4.3 holds every module in the key.
+
+.. list-table:: Findings of the review after the fit was blocked
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 30\. Fit window in moderate inversion
+     - The window's upper edge, 2 m VT below the fitted threshold, lies in
+       moderate inversion. With the card's S mu VT^2 as the prefactor, the
+       fitted threshold sits where ID is about 2 uA per fin, and over the
+       window's top 60 mV the local slope factor of nmos_rvt at 25 C rises
+       from 1.03 to 1.2. The best fit of the lead paper's model then misses
+       by 15% to 21% (NMOS) and 34% to 51% (PMOS) at 10, 50 and 100 C, worst
+       at the window's top VGS and VDS 0.8875 V, so ``fit_id`` could never
+       pass. Margins of 3 or 4 m VT still left 10% to 21%, because the card's
+       NMOS slope factor also grows with VDS (1.025 at 0.14 V, 1.045 at
+       0.89 V), which one m can't follow.
+     - high
+     - The window comes from the device's own slope factor n = 1/(VT gm/ID).
+       Along VGS a row stays in the window while n lies within 2% of the
+       row's least n, and across VDS the window keeps the rows whose least n
+       lies within 1% of the 4VT row's. The fit is minimax (Lawson's
+       reweighted least squares), because the bound is on the worst point.
+       A probe for the review gave 3.45% to 3.64% worst at 10, 50 and 100 C,
+       nfin 1 and 3, for all six devices, against 4.84% to 5.00% by least
+       squares on the same windows. The report keeps the model's error over
+       the old window beside the gated figure.
+     - The weak-inversion fit and its ``fit`` bench (not built yet), with
+       tests of each window edge on both sides, and the kt1 fault. Listed as
+       ``devices:spec:fit_id`` and ``betsi:fault/kt1``.
+   * - 31\. FAx1's CON left open
+     - The characteriser and the predictors' bench left FAx1's CON open,
+       although CON drives the gates of the SN stage. B to SN (A = 1,
+       CI = 0, R, 0.7 V, 25 C) read 41.3 ps in the bench, against 71.5 ps in
+       the kit's table and 70.2 ps with CON loaded like SN. Over the kit's
+       load index the kit lies 17% to 59% above runs with CON open and
+       within +1% to +4.5% of runs with both outputs loaded alike. FAx1's SN
+       tables would miss the kit's by up to 59%, and its supply would move by
+       about 16 mV.
+     - high
+     - Every output of a cell carries the arc's load. The characteriser puts
+       one load capacitor on every output and alters all of them at every
+       point, and the predictors' bench puts four INVx1 inputs on every
+       output, in the transient and in the operating point. The
+       effective-current form adds those loads to an inner stage whose net
+       is another output (CON on FAx1's SN arcs). A Liberty cell with more
+       than one output says so in a comment.
+     - ``tests/charz.test`` 14.1 to 14.3 (FAx1's arc deck loads CON and SN
+       alike and alters both at every point, a CON arc loads SN, a
+       single-output cell's deck holds exactly one load),
+       ``tests/predict.test`` 1.3 to 1.6 (four INVx1 on each of FAx1's
+       outputs in the transient and the operating-point deck, four alone on
+       a single-output cell, an output given no node refused) and 5.5 on
+       FAx1's CON stage (the loads of CON's own edge; the file holds a
+       second 5.5, on the fastest edge), and ``tests/liberty.test`` 5.1 and
+       5.2 (one comment line inside FAx1's cell group, ahead of its area,
+       and none in INVx1's). FAx1 is not in the sample, so the ``predict``
+       bench does not run it yet. ``tests/cases/fax1_con_loaded.tcl`` runs
+       the same comparison and wrote ``fax1_con_loaded.txt`` (tree
+       d5c36ab): 70.65 ps with CON loaded against 71.24 ps in the kit's
+       table (-0.8%), and 41.33 ps with CON open.
+   * - 32\. Effective-current form misses the temperature ratio
+     - The closed form k*C*V/Ieff (Na's Ieff from the tables, k from INVx1
+       and NAND2xp33) reads the temperature ratio wrong. For NAND3xp33_R it
+       gives 1.026 against 1.111 in ngspice at 0.7 V, and 0.859 against
+       0.908 at 0.45 V, so its supplies lay 13 mV to 150 mV from ngspice's.
+       With all six study cells, R's ``predict_kit`` median would be 28.9%
+       against 25%, and CI would fail once they joined the sample. A
+       slew-limited stage is the form's blind spot (BUFx8_R's output stage:
+       1.6 ps against 8.3 ps).
+     - high
+     - The LUT predictor runs the predictors' bench itself in ngspice with
+       table devices. XSPICE ``table2d`` elements play back the drain current
+       and the total charges Qg and Qd over signed VGS and VDS, and the
+       netlist's ``PM_*`` wiring stays. A probe for the review on INVx1_R and
+       NAND3xp33_R at 0.7 and 0.45 V, 25 and 125 C, gave delays within 0.12%
+       of BSIM-CMG and ratios within 0.0006. The effective-current form stays
+       as the study's baseline (``ieff``), reported beside the others and not
+       gated, and ``predict_kit`` judges the LUT predictor (its text in the
+       lock changed, its bound did not).
+     - ``tests/tabledev.test`` 5.1 (INVx1_R at 0.7 V and 0.25 V, 25 C: the
+       LUT predictor within 0.5% of ngspice on both edges) and 5.2
+       (NAND3xp33_R at 0.45 V: its d(125 C)/d(25 C) within 0.002 of
+       ngspice's), the table devices against BSIM-CMG off both grids (3.1
+       per polarity and 3.2: current within 0.5% above the floor, charges
+       within 1e-19 C), and the ``predict`` bench's ``predict_kit`` row in
+       CI, which judges the LUT predictor and prints the ngspice and ieff
+       medians and both transient predictors' costs beside it. The supply
+       search's sample check will hold the LUT predictor's crossings once a
+       full search has written them to ``results/tid_supply.tsv``, whose
+       ``lut`` rows are still the effective-current form of 911d3e3.
+   * - 33\. Mutants that survived
+     - A mutation draw over the predictors, stack, stages, supply search,
+       table and kit modules (seed 1797780988) left three real survivors.
+       The check that the pin method gave both edges of INVx1's capacitance
+       looked at the fall edge twice, the bench's fastest edge was taken
+       from the rise edge only, and the start of the cubic stencil could
+       move in an axis's second-to-last interval, which no test with
+       non-cubic data saw. Four more were equivalent (the stack's switching
+       device taken from the other end of a one-element list, a benchmark's
+       temperature draw, a window shortened by 1/200, and an unreachable
+       branch).
+     - medium
+     - Tests that fail on each. The loads' capacitance per edge and the
+       bench's fastest edge each come from a procedure of their own
+       (``load_per_edge``, ``fastest``).
+     - ``tests/predict.test`` 5.5 to 5.10 of ``fastest`` and
+       ``load_per_edge`` (the faster edge taken with rise faster and with
+       fall faster, a missing or garbled edge refused, the probe and the
+       final run both taking both edges, each edge's load from that edge's
+       records, a missing edge and a garbled total refused), and
+       ``tests/table.test`` 2.8 to 2.10 (a bent Cgg that is no polynomial and
+       whose grid corners all differ, read in the second-to-last interval of
+       VGS, of VDS and of both and in the last of both against the cubic
+       through the points the stencil must use, told apart from the stencil
+       one point lower, and the same through a set of one temperature).
+
+.. list-table:: Findings of the reading of the changed plan
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 34\. Outputs overshoot the table devices' range
+     - The table devices stopped at +-0.9 V, but outputs overshoot. At
+       0.85 V a BUFx8_R bench (ramp, INVx1 driver, four INVx1 loads, 0.25 ps
+       step) drives each load's output to 0.907 V at 25 C and 0.9001 V at
+       125 C (L 0.892 V, SL 0.875 V, NAND3xp33_R 0.875 V). ``table2d``
+       returns without setting its output when an input leaves the table,
+       and says nothing, so the bench must refuse such a run, and one
+       refusal would stop BUFx8_R's supply search at the scan's 0.85 V
+       point.
+     - high
+     - The table devices' axes run from -1.05 V to 1.05 V. Each transient of
+       a table bench's measured run prints the largest abs(VGS) or abs(VDS)
+       that any table device saw at an accepted time point, and a run that
+       prints none, or one beyond 1.05 V, fails. A test runs every study cell's bench at
+       0.85 V with its fastest edge.
+     - The tables' range (``tests/tabledev.test`` 2.1 reads -1.05 V and
+       1.05 V at the ends of both axes of R_n_f3_25C's current), tabledev-5.3 (every study cell's
+       critical arc in R at 0.85 V and 25 C, the final runs at the step of
+       their fastest edge: every peak within 1.05 V, and the largest above
+       0.85 V) and tabledev-5.4 (a bench at 1.1 V fails, and the check takes
+       1.0499 V and refuses 1.0501 V), with 5.5 (a run without its peaks is
+       no pass).
+   * - 35\. CON open in the path replay
+     - With every output loaded in the characteriser and the bench, the
+       ``paths`` replay would still leave FAx1's CON open, because
+       ``write_path_spice`` writes the loads and parasitics of the path's own
+       output pin only. An SN stage (B to SN, A = 1, CI = 0) would replay at
+       about 41.3 ps against the Liberty's 70.2 ps, 15% to 30% on a path of
+       four to eight stages, against the locked 10%. signoff's own ``arcs``
+       loads other outputs with the arc's load, as we now do.
+     - high
+     - The ``paths`` bench adds each multi-output stage's other output net,
+       with its design loads and parasitics, to the exported deck, and the
+       every-cell design drives CON and SN with equal loads.
+     - The timed paths (not built yet), with a test that a replayed SN stage
+       has CON loaded. Listed as ``R:spec:paths``, ``L:spec:paths`` and
+       ``SL:spec:paths``.
+   * - 36\. A transient of the model aborts
+     - A transient with the fitted current as a B source and charges from
+       the tables, on INVx1_R at 25 C, fails its operating point at 0.85 V
+       ("timestep too small"), aborts at 2e-18 s when started from the
+       rails, aborts at 0.8 V, and reads 0.38 to 0.53 ps at 0.7 to 0.75 V
+       against 13 to 14 ps, because the exponential gives about 1.6 kA per
+       device with VGS - Vth = 0.51 V. One abort would stop the supply
+       search.
+     - high
+     - The model predictor keeps the effective-current form only, evaluated
+       over the whole scan as a marked extrapolation. There is no model
+       transient.
+     - The model predictor (not built, because the fit is not), through the
+       supply search's sample in CI. Listed as ``betsi:tid/predictors``.
+   * - 37\. Fit check outside the fit window
+     - On the tables' 25 mV VDS grid the fit window's VDS edge for
+       nmos_slvt is 0.45 V (set at 0 C), while the same rule on the check
+       points at 10, 50 and 100 C gives 0.4875 V. The worst check error,
+       4.26%, lay at 0.4875 V, outside the fit window, so ``fit_id`` judged
+       an extrapolation with 0.74% to spare. Other devices read 3.49% to
+       3.80%.
+     - medium
+     - The check deck uses the tables' VDS rows, bounds VDS by the edge that
+       the fit stored, and applies the VGS rule to its own points. The
+       device's own wider window is reported apart and not gated.
+     - The ``fit`` bench (not built yet). Listed as ``devices:spec:fit_id``
+       and ``betsi:fault/kt1``.
+
+The same reading found that ``table2d`` plays values back bilinearly (its ENO
+fit serves only the derivatives), so on a 10 mV grid weak-inversion current
+read up to 1.8% high between points and the conductance near VDS = 0 about
+17% low, which a bound of 0.5% of the largest current can't see. The table
+devices' axes are therefore chosen from probe lines and refined where a
+cell's centre misses, and the current is bounded relatively (0.5% wherever it
+exceeds 1e-11 A per fin). ``tests/tabledev.test`` 2.1 to 2.4 cover the axes
+and the centre check, and 3.3 holds every table's worst centre from the
+device step. Each ``table2d`` instance parses its own file, so the LUT
+predictor's cost includes loading its tables, and ``bin/betsi predict`` and
+the ``predict`` bench print it with the runs.
