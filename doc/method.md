@@ -1,12 +1,14 @@
 # Method
 
-BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33, NAND3xp33 and BUFx8 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C), device tables of every flavour's NMOS and PMOS from VGS = -0.9 V, and the input pin capacitance of the sample cells from those tables. The cell table holds all eight cells of the study, and the other four (AOI22xp5, XNOR2xp5, MAJIxp5 and FAx1) have their netlists, device biases, pin capacitance and supply search run, but are not in the libraries yet. Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
+BETSI characterises ASAP7 cells in ngspice with the kit's BSIM-CMG models and the kit's own cell netlists, and writes Liberty from what it measures. What is built so far covers INVx1, NAND2xp33, NAND3xp33 and BUFx8 in the R, L and SL flavours at the kit's shipped corner tt (0.7 V, 25 C), device tables of every flavour's NMOS and PMOS from VGS = -0.9 V, table devices that play those devices back inside ngspice at 25 C and 125 C, the input pin capacitance from the tables, three delay predictors and the supply search that uses them. The cell table holds all eight cells of the study, and the other four (AOI22xp5, XNOR2xp5, MAJIxp5 and FAx1) have their netlists, device biases, table devices, pin capacitance and supply search run, but are not in the libraries yet. Each step reads the previous step's files under `build/` and writes its own there, so we can rerun any step alone:
 
 ```
 bin/betsi netlists
-bin/betsi devices --set sample --flavours R,L,SL
+bin/betsi devices --set sample --flavours R,L,SL --table-temps 25,125
 bin/betsi liberty --set sample --flavours R,L,SL --corners tt
 bin/betsi pincap --set sample --flavours R,L,SL --corners tt
+bin/betsi predict --set sample --flavours R,L,SL --supplies 0.7,0.45 --temps 25,125
+bin/betsi tid --cells NAND3xp33,XNOR2xp5
 bin/betsi biases
 ```
 
@@ -123,9 +125,46 @@ The points the earlier benches skipped hold no larger error than those they chec
 
 Noise has the least margin, and its worst points all lie in the noise grid's 0.1 to 0.2 V interval of VDS. A missing or garbled table, a failed run, a header at another temperature than the corner, or a device that `betsi_devices` lacks stops the bench with a non-zero exit.
 
+## Table devices
+
+The LUT predictor runs the predictors' bench with every BSIM-CMG device replaced by a table device, a subcircuit of ngspice's XSPICE `table2d` elements that plays back the device's drain current and charges. `bin/betsi devices` writes them after the device tables (`lib/betsi/tabledev.tcl`), for every flavour, polarity and fin count that the eight cells use (NMOS with 2 and 3 fins, PMOS with 1, 2 and 3) at the temperatures of `--table-temps`. It takes only 25 C and 125 C, the supply search's temperatures, so the LUT predictor never interpolates in temperature and refuses a bench at any other.
+
+Each device gets three files at each temperature, in `build/devices/table2d/`:
+
+| File | Quantity | From the OSDI device | Unit in the file |
+|---|---|---|---|
+| `<flavour>_<pol>_f<nfin>_<temp>C_id.tbl` | drain current, from drain to source | `ideff` | uA |
+| `<flavour>_<pol>_f<nfin>_<temp>C_qg.tbl` | total gate charge | `qg` | aC |
+| `<flavour>_<pol>_f<nfin>_<temp>C_qd.tbl` | total drain charge | `qd` | aC |
+
+Both axes are signed and run from -1.05 V to 1.05 V, with source and bulk at 0 V. Unlike the device tables they hold no magnitudes, so a PMOS is tabulated at its own negative biases, and a device in a cell takes whichever terminal the netlist names its source. The current is `ideff`, the terminal drain current, because `ids` keeps its forward sign when VDS < 0. The range reaches past the scan's highest supply (0.85 V) because outputs overshoot their rail (finding 34 of the design review). A file starts with comment lines that name the flavour, polarity, nfin, temperature, quantity, unit, the deck hash (the key of the grid run that made it) and the ngspice version. Then comes the `table2d` format: the number of VDS values, the number of VGS values, the VDS axis, the VGS axis, and one line per VGS value across VDS. Beside the tables the step writes one subcircuit library per flavour and temperature (`tabledev_<flavour>_<temp>C.sp`).
+
+**Axes.** `table2d` plays values back bilinearly, so an axis must be fine where the current is exponential and may be coarse elsewhere. For each flavour, polarity and temperature, one probe run (`decks/tabledev_probe.sp`) of the device with the most fins sweeps VGS in 1 mV steps along 15 lines of VDS (-1.05 V to 1.05 V, 150 mV apart), VDS in 1 mV steps along 15 lines of VGS, and VDS again in 0.1 mV steps within 20 mV of zero. Current scales with the fin count, and the charges, held to an absolute bound, are hardest at the most fins, so these axes serve every fin count. Along each axis we take the widest cells whose straight line meets half the final bound on every probe line, which is 0.25% of the current wherever it exceeds a floor of 1e-11 A per fin, or 0.5e-19 C of charge. The other half is left for the other axis at a cell's centre. A cell is at most 50 mV wide for current and 100 mV for charges, and zero is a point of both axes. The widths are then graded so that neighbouring cells differ by a factor of 1.5 at most, and the points are placed smoothly along them.
+
+The grading is for Newton's sake. `table2d` hands Newton derivatives from an ENO fit over the table's indices, scaled by the mean width of the two cells beside the point, so on an uneven axis the Jacobian is off by up to the ratio of neighbouring cells. The current's element takes a third-order fit and the charges' a second-order one. Benches aborted with "timestep too small" with a third-order fit on the charges, and with a second-order fit throughout on axes whose neighbouring cells differed by 2 (the template `decks/tabledev.sp` names the cells).
+
+**Refinement.** One grid run per device, quantity and temperature (`decks/tabledev_grid.sp`) sweeps every table point and every cell's centre. Gate and drain follow `pwl` B sources of a swept index, so whole indices land on the table's points and half indices on the centres. Every step of that sweep crosses a `pwl` breakpoint, where Newton at the default `reltol` stops up to 0.5 mV short, so the deck runs at `reltol=1e-6` and `vntol=1e-9`. At every centre the bilinear value (the mean of the cell's four corners) must lie within 0.5% of the run's current wherever that exceeds the floor, and within 1e-19 C of the run's charge. A cell that misses allows half its width in both axes, the axes are graded again, and the grid runs again. After 4 rounds a table that still misses stops the step. The step prints the worst centre of each quantity.
+
+**Subcircuit.** A table device has the ports d, g, s and b.
+
+| Element | Inputs | Output |
+|---|---|---|
+| `aid` | VDS, VGS | current from d to s (third-order fit) |
+| `aqg`, `aqd` | VDS, VGS | Qg or Qd as the voltage of an internal node, 1 V per fC (second-order fit) |
+| `cqg`, `cqd` | that node | 1 fF into a 0 V source (`vqg`, `vqd`) that senses dQ/dt |
+| `fqg`, `fqd` | the sensed current | the same current from g, or from d, to s |
+
+The source therefore carries -(dQg/dt + dQd/dt), and charge is conserved. The bulk port connects to nothing inside, so whatever charge the card gives the bulk is carried by the source. The tables hold each device with its body on its source, as the device tables do, and the card's current does not depend on the body (see the stack currents below).
+
+**In the bench.** `betsi::predict::table_netlist` rewrites the bench's netlist with every device line an instance of its table device (flavour and polarity from the model, fins from `nfin`, and L must be 20 nm), keeps the `PM_*` subcircuits, and writes it once per content under `build/predict/tables/`. The run's key holds every table file it reads by content, so a rebuilt table misses the cache. Before a run each table file is checked once per process (the counts, rising axes, full rows and numbers), because `table2d` names no file when a row is short and leaves its output unset when it can't open one. Its own error lines (`exceeds table limits`, `cannot open file`, `too many numbers in`, `not enough numbers in`, `not enough data in file`) void a run.
+
+ngspice parses every `table2d` file again at each analysis, once per instance, so every analysis of a table bench pays for loading all its tables. A stored operating point would cost one more analysis, so the table bench stores none. It runs both edges in one deck, each transient solving its own operating point, and its probe runs both edges in one transient (the ramp rises, holds for the window and falls). The levels that the measurement needs are read from the waves, at the start of each transient and, in the probe, just before the ramp falls.
+
+**Range.** An input outside its table leaves the `table2d` output unset, and ngspice says nothing at the default verbosity (at a higher one it also reports Newton's trial points). Every transient of a measured table run therefore works out from the solution the largest abs(VGS) or abs(VDS) that any table device of the driver, the cell or the loads saw at an accepted time point, and prints it (`bias_peak_rise`, `bias_peak_fall`). A run that prints no peak, or one beyond 1.05 V, fails, and the peak is kept with the delays.
+
 ## Stack currents
 
-`lib/betsi/stack.tcl` solves a series stack on the device tables, so that every device in it carries the same current. It gives the LUT predictor its Ieff. A stack is a list of devices from the top node down to the rail, each a table set and a gate voltage. Every voltage is a magnitude measured from the stack's rail, so for a PMOS pull-up the rail is VDD and a gate at 0 V has VG = VDD. The tables hold each device with its body on its source, while a stack's bodies sit on the rail. The card's devices carry the same current either way (41.486 uA and 41.486 uA for the three-high stack below, in `tests/stack.test` 3.1), so the solver needs no body term.
+`lib/betsi/stack.tcl` solves a series stack on the device tables, so that every device in it carries the same current. It gives the effective-current form (`ieff`) its Ieff. A stack is a list of devices from the top node down to the rail, each a table set and a gate voltage. Every voltage is a magnitude measured from the stack's rail, so for a PMOS pull-up the rail is VDD and a gate at 0 V has VG = VDD. The tables hold each device with its body on its source, while a stack's bodies sit on the rail. The card's devices carry the same current either way (41.486 uA and 41.486 uA for the three-high stack below, in `tests/stack.test` 3.1), so the solver needs no body term.
 
 | Procedure | Gives |
 |---|---|
@@ -154,7 +193,7 @@ The ratio of 0.395 in the design review (finding 18) is the one with every gate 
 
 ## Pin capacitance from the C-V tables
 
-`lib/betsi/pincap.tcl` gives each input pin's capacitance from the device tables and the cell's layout capacitance, for a rising and a falling input, in every side state that an arc of the pin names. It is the C of the delay predictors, and `bin/betsi pincap` writes it to `build/pincap/<set>/<flavour>_<corner>.tsv`.
+`lib/betsi/pincap.tcl` gives each input pin's capacitance from the device tables and the cell's layout capacitance, for a rising and a falling input, in every side state that an arc of the pin names. It is the C of the effective-current form, and `bin/betsi pincap` writes it to `build/pincap/<set>/<flavour>_<corner>.tsv`.
 
 **Netlist.** The reader takes the cell from the same netlist as the characteriser (`build/netlists/<flavour>/<cell>.sp`; the bench reads the same files behind the include lines that signoff hands it). Every node of a `PM_<cell>%<net>` instance lies on that net, and a port on its own net. A diffusion node that devices share and the extraction left out (`noxref_6` in XNOR2xp5, between stacked devices) is a net of its own. A node on two nets, one that a single device terminal alone touches, a capacitor end on no net, an instance that is no `PM_` subcircuit, or any line it does not know stops it. A net's capacitance to ground is the sum of the capacitors in its `PM_` subcircuit that end on its ground port. A capacitor in the cell body (`cc_*`) couples the nets of its two ends.
 
@@ -198,7 +237,7 @@ NAND3xp33_R pin A (B = C = 1) splits into devices 0.2705 fF, layout to ground 0.
 
 ## Stages of an arc
 
-The delay predictors sum k * C * V / Ieff over every stage of a cell's critical arc, so they need to know which nets an arc moves, in what order, and which devices pull each one. `lib/betsi/stages.tcl` reads that from the same netlist as the pin method, by switch-level logic and without a simulation. `betsi::stages::arc` takes the cell, the pin, its edge, the output and the side inputs, and returns one record per stage from the pin to the output.
+The effective-current form sums k * C * V / Ieff over every stage of a cell's critical arc, so it needs to know which nets an arc moves, in what order, and which devices pull each one. `lib/betsi/stages.tcl` reads that from the same netlist as the pin method, by switch-level logic and without a simulation. `betsi::stages::arc` takes the cell, the pin, its edge, the output and the side inputs, and returns one record per stage from the pin to the output.
 
 | Field | Meaning |
 |---|---|
@@ -227,58 +266,68 @@ Every arc of the eight cells has one stage except the ones below, and L and SL g
 
 For example, NAND3xp33_R with C rising and A = B = 1 gives one stage: Y falls to VSS through NM0 (A), net 7, NM1 (B), net 8 and NM2 (C), with only NM2 switching. With A1 falling and A2 = B2 = 1, B1 = 0, AOI22xp5_R's Y rises through NM7 (B1) to noxref_7 and NM4 (A1) to VDD.
 
-The finder assumes complementary static CMOS. The shortest path counts devices, not current. A parallel device is listed but not merged into the path, and the predictor hands it to the stack solver beside its path device. CON is an output of FAx1 and also drives NM8 and NM20 inside the cell, so its `loads` are not empty.
+The finder assumes complementary static CMOS. The shortest path counts devices, not current. A parallel device is listed but not merged into the path, and the `ieff` form hands it to the stack solver beside its path device. CON is an output of FAx1 and also drives NM8 and NM20 inside the cell, so its `loads` are not empty.
 
 ## Delay predictors
 
-For every cell we predict the delay of its critical arc at any supply and temperature. The ngspice predictor simulates the cell in a bench, and the LUT predictor sums k * C * V / Ieff over the stages of the arc with currents and charges from the device tables (`lib/betsi/predict.tcl`). The model predictor, which would do the same with the weak-inversion fit, is not built, because the fit is not built (see "What is checked").
+For every cell we predict the delay of its critical arc at any supply and temperature, in three ways (`lib/betsi/predict.tcl`):
 
-**Bench.** An INVx1 of the same flavour, fed by a straight ramp of 20 ps (10 to 90%) at every supply, drives the arc's input, and four INVx1 inputs load the output (`decks/predict.sp`). The side inputs sit at their levels, and every other output of the cell carries four INVx1 inputs of its own as well, in the transient and in the operating point. On FAx1_R B to SN with A = 1 and CI = 0 at 0.7 V and 25 C, the bench reads 70.65 ps with CON loaded, against 71.24 ps in the kit's table at the bench's input slews and four times the kit's INVx1 A capacitance (-0.8%), and 41.33 ps with CON open (`tests/cases/fax1_con_loaded.tcl`, run on 2026-12-20). Each edge of the ramp is its own transient under the characteriser's options (`klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1`), started from an operating point of the whole bench with the ramp low or high, solved at ngspice's default `reltol` and stored for `.ic` (`decks/predict_op.sp`). FAx1_R's bench (A to SN with B = CI = 1) failed to solve its own point at `reltol=1e-4`, at the driver's output. A probe run at a step of a 200th of its window doubles the window, from 200 ps, until both output edges settle within 0.5% of the supply. The measured run then ends twice the probe's settling time after the ramp, and its largest step is 0.8 of the fastest edge of the run (the cell's input, which is the driver's output, or the cell's output, between the slew thresholds) over 40. A run whose step exceeds that bound on the edges it measured stops the step. Delays are taken from 50% of the cell's input to 50% of its output, and the cell's delay is the mean of its rising and falling output delays. The critical arc is the arc and side state of largest mean delay at 0.7 V and 25 C, of equals the first.
+| Predictor | Devices | Delay |
+|---|---|---|
+| `ngspice` | BSIM-CMG | a transient of the predictors' bench |
+| `lut` | table devices | the same bench and measurement, with every device of the driver, the cell and the loads a table device |
+| `ieff` | device tables | k * C * V / Ieff summed over the stages of the critical arc |
 
-**Stages and currents.** The stage finder gives each stage of the critical arc for each output edge. Each stage's Ieff is Na's, from the stack solver, with the stage's path as the stack and its parallel devices beside their path devices.
+The two kinds of table playback let us tell the error of the tables from the error of the delay form. The model predictor, which would take the weak-inversion fit's current in the `ieff` form, is not built, because the fit is not (see "What is checked"). Until the table devices landed, the `ieff` form was called the LUT predictor, and the figures below from runs of that time say so.
 
-**Capacitance.** The last stage's C is the pin capacitance of the four INVx1 inputs by the pin method, for the edge that the output makes, plus the gate capacitance toward the output of every device with a drain or source on it, read with the output at half the supply and every gate at its level after the edge. An inner stage's C is the gate charge that its net moves in the devices it drives, integrated with the C-V tables from the cell's levels before the edge to those after it, over the net's swing, plus the net's layout capacitance to ground and its couplings, each weighted by how far the net moves against the node across it. A stack node that no device drives in a state keeps its level from the state on the other side of the edge, or else sits at half the supply. An inner stage whose net is another output of the cell (CON on FAx1's SN arcs) also takes the pin capacitance of the four INVx1 inputs that the bench puts on it, for the edge that net makes.
+**Bench.** An INVx1 of the same flavour, fed by a straight ramp of 20 ps (10 to 90%) at every supply, drives the arc's input, and four INVx1 inputs load the output (`decks/predict.sp`). The side inputs sit at their levels, and every other output of the cell carries four INVx1 inputs of its own as well, in the transient and in the operating point. On FAx1_R B to SN with A = 1 and CI = 0 at 0.7 V and 25 C, the bench reads 70.65 ps with CON loaded, against 71.24 ps in the kit's table at the bench's input slews and four times the kit's INVx1 A capacitance (-0.8%), and 41.33 ps with CON open (`tests/cases/fax1_con_loaded.tcl`, run on 2026-12-20). In the `ngspice` predictor each edge of the ramp is its own transient under the characteriser's options (`klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1`), started from an operating point of the whole bench with the ramp low or high, solved at ngspice's default `reltol` and stored for `.ic` (`decks/predict_op.sp`). FAx1_R's bench (A to SN with B = CI = 1) failed to solve its own point at `reltol=1e-4`, at the driver's output. A probe run at a step of a 200th of its window doubles the window, from 200 ps, until both output edges settle within 0.5% of the supply. The measured run then ends twice the probe's settling time after the ramp, and its largest step is 0.8 of the fastest edge of the run (the cell's input, which is the driver's output, or the cell's output, between the slew thresholds) over 40. A run whose step exceeds that bound on the edges it measured stops the step. Delays are taken from 50% of the cell's input to 50% of its output, and the cell's delay is the mean of its rising and falling output delays. The critical arc is the arc and side state of largest mean `ngspice` delay at 0.7 V and 25 C, of equals the first.
 
-**Scale.** k is measured once per flavour and output edge on INVx1 and NAND2xp33 at 0.7 V and 25 C, as the mean over the two cells of the ngspice delay over C * V / Ieff, and applied unchanged to every cell at every supply and temperature. A stage takes the k of its own net's edge.
+**Table bench.** The `lut` predictor runs the same bench at the same supplies, with the same probe, window, largest step and measurement, on the netlist of table devices described under "Table devices". Because every analysis loads the tables again, it stores no operating point. Each of its transients solves its own under the characteriser's options, both edges share one deck, and its probe times both edges in one transient. It runs at 25 C and 125 C only, and a run whose devices leave the tables' range fails. `tests/tabledev.test` holds it to the `ngspice` predictor on INVx1_R at 0.7 V and 0.25 V and 25 C (0.5% on both edges) and on NAND3xp33_R's d(125 C) / d(25 C) at 0.45 V (0.002).
 
-| Flavour | k rise | k fall | NAND3xp33 LUT | ngspice | kit | LUT against the kit |
+**Effective-current form.** The `ieff` form follows Na et al. For each stage of the critical arc and each output edge, the stage finder gives the path and the stack solver gives Na's Ieff, with the stage's path as the stack and its parallel devices beside their path devices.
+
+The last stage's C is the pin capacitance of the four INVx1 inputs by the pin method, for the edge that the output makes, plus the gate capacitance toward the output of every device with a drain or source on it, read with the output at half the supply and every gate at its level after the edge. An inner stage's C is the gate charge that its net moves in the devices it drives, integrated with the C-V tables from the cell's levels before the edge to those after it, over the net's swing, plus the net's layout capacitance to ground and its couplings, each weighted by how far the net moves against the node across it. A stack node that no device drives in a state keeps its level from the state on the other side of the edge, or else sits at half the supply. An inner stage whose net is another output of the cell (CON on FAx1's SN arcs) also takes the pin capacitance of the four INVx1 inputs that the bench puts on it, for the edge that net makes.
+
+k is measured once per flavour and output edge on INVx1 and NAND2xp33 at 0.7 V and 25 C, as the mean over the two cells of the `ngspice` delay over C * V / Ieff, and applied unchanged to every cell at every supply and temperature. A stage takes the k of its own net's edge.
+
+| Flavour | k rise | k fall | NAND3xp33 `ieff` | `ngspice` | kit | `ieff` against the kit |
 |---|---|---|---|---|---|---|
 | R | 0.2602 | 0.2961 | 20.82 ps | 22.40 ps | 26.09 ps | -20.2% |
 | L | 0.2924 | 0.3279 | 17.27 ps | 19.10 ps | 21.63 ps | -20.2% |
 | SL | 0.3327 | 0.3560 | 15.34 ps | 17.17 ps | 19.01 ps | -19.3% |
 
-These figures come from `bin/betsi check predict --flavour F --set sample` run on 2026-12-20 at 0.7 V and 25 C on this tree's sample build. NAND3xp33's critical arc is C to Y with A = B = 1. With BUFx8 in the sample, the judged median is that of NAND3xp33 and BUFx8 (LUT 27.7%, 21.1% and 16.2% below the kit in R, L and SL): 23.95% in R, 20.60% in L and 17.74% in SL, from `signoff run` of each flavour with `-D set=sample` on the same day. The kit's figure is its table (cell_rise and cell_fall, bilinear, and linear beyond the ends as OpenSTA reads it) at the input slew that the bench measured for each edge and at four times the kit's own INVx1 A capacitance.
+These figures come from `bin/betsi check predict --flavour F --set sample` at 63c6177, run on 2026-12-20 at 0.7 V and 25 C on that tree's sample build, when the form was the LUT predictor and `predict_kit` judged it. NAND3xp33's critical arc is C to Y with A = B = 1. Once BUFx8 joined the sample (6ffffda), the judged median was that of NAND3xp33 and BUFx8 (BUFx8 27.7%, 21.1% and 16.2% below the kit in R, L and SL), 23.95% in R, 20.60% in L and 17.74% in SL, from `signoff run` of each flavour with `-D set=sample` on the same day.
 
-**Where the LUT predictor loses delay.** `tests/cases/stage_split.tcl` runs the bench once more at a 0.1 ps step with a cell's inner net written, and sets the time from the cell's input to the inner net and from there to the output beside each stage's k * C * V / Ieff. Its output from 2026-12-20 is `tests/cases/stage_split.txt`.
+**Where the effective-current form loses delay.** `tests/cases/stage_split.tcl` runs the bench once more at a 0.1 ps step with a cell's inner net written, and sets the time from the cell's input to the inner net and from there to the output beside each stage's k * C * V / Ieff. Its output from 2026-12-20 is `tests/cases/stage_split.txt`, which still calls the form LUT.
 
-| Stage | ngspice | LUT |
+| Stage | `ngspice` | `ieff` |
 |---|---|---|
 | BUFx8_R first stage (net 4) | 14.1 to 15.2 ps | 14.6 to 16.0 ps |
 | BUFx8_R output stage | 8.3 to 8.9 ps | 1.6 to 1.7 ps |
 | XNOR2xp5_R first stage (net 5) | 9.6 to 10.2 ps | 5.8 to 5.9 ps |
 | XNOR2xp5_R output stage | 14.9 to 20.0 ps | 11.5 to 17.7 ps |
 
-The form has no term for a stage's input slew. BUFx8's eight output fingers switch as fast as their slow input allows, not as fast as their Ieff and load would. This is where most of the LUT predictor's shortfall on the two-stage cells lies.
+The form has no term for a stage's input slew. BUFx8's eight output fingers switch as fast as their slow input allows, not as fast as their Ieff and load would. This is where most of the form's shortfall on the two-stage cells lies. The form also leaves out the charge of a stack's inner nodes and the loads' own switching, which a probe made for the design review (finding 32) found to set much of the temperature ratio. The `lut` predictor carries both by construction, which is why it is the one that is gated.
 
-**Shipped corner.** The `predict` bench of `R.toml`, `L.toml` and `SL.toml` prints `lut_kit_median_pct`, the median over the set's study cells of the LUT predictor's error against the kit's table, which the locked `predict_kit` row holds to 25% at tt. The support cells set k and are never judged (`tests/predict.test` 4.3). The ngspice predictor's median error and each cell's implied k are printed beside it.
+**Shipped corner.** The `predict` bench of `R.toml`, `L.toml` and `SL.toml` prints `lut_kit_median_pct`, the median over the set's study cells of the `lut` predictor's error against the kit's table, which the locked `predict_kit` row holds to 25% at tt. The kit's figure is its table (`cell_rise` and `cell_fall`, bilinear, and linear beyond the ends as OpenSTA reads it) at the input slew that the `ngspice` bench measured for each edge and at four times the kit's own INVx1 A capacitance. The `ngspice` and `lut` predictors simulate signoff's header and netlist, the `lut` one with the build's own table files. Beside the gated figure the bench prints the `ngspice` and `ieff` medians, the `ieff` form's k and each cell's implied k, and the runs and CPU seconds of each transient predictor's benches, table loading included. The support cells set k and are never judged (`tests/predict.test` 4.3).
 
-`bin/betsi predict --supplies ... --temps ...` writes both predictors' delays of the set's cells to `build/predict/<flavour>_<set>.tsv`, with k from 0.7 V and 25 C, and the ratio d(125 C) / d(25 C) of each predictor at each supply to `build/predict/<flavour>_<set>_ratio.tsv`.
+`bin/betsi predict --supplies ... --temps ...` writes the three predictors' rise, fall and mean delays of the set's cells to `build/predict/<flavour>_<set>.tsv`, with k from 0.7 V and 25 C and each cell's implied k, and the ratio d(125 C) / d(25 C) of each predictor at each supply, with the `lut` and `ieff` ratios less the `ngspice` one, to `build/predict/<flavour>_<set>_ratio.tsv`. It prints the runs and CPU seconds of both transient predictors' benches.
 
 ## Supply search
 
-For each study cell, flavour and predictor, `bin/betsi tid` looks for the supply at which the critical arc's delay is the same at 25 C and 125 C, after section 4 of "A Design Methodology for Temperature Variation Insensitive Low Power Circuits" (`lib/betsi/tid.tcl`). With f(V) = d(V, 125 C) / d(V, 25 C) - 1, it scans V from 0.25 V to 0.85 V in 50 mV steps and bisects the first sign change until the bracket is 1 mV wide, which takes 6 steps and may take at most 12. The supply is where the straight line through the bracket's ends crosses zero, and both predictors are run once more there for the delays. A search without a sign change records no supply, with f at both ends, and more than one sign change is reported with each bracket. Every search's evaluations of all cells and flavours run together, so the ngspice runs of a scan or a bisection step go out as one batch. k and each cell's critical arc come from 0.7 V and 25 C and stay fixed. The load's pin capacitance at a supply that is no multiple of the pin method's 5 mV step is taken on a sweep with the step cut to fit, to whole picovolts below so that ngspice keeps the sweep's last point.
+For each study cell, flavour and predictor, `bin/betsi tid` looks for the supply at which the critical arc's delay is the same at 25 C and 125 C, after section 4 of "A Design Methodology for Temperature Variation Insensitive Low Power Circuits" (`lib/betsi/tid.tcl`). It runs `ngspice`, `lut` and `ieff` unless `--predictors` names fewer, and always needs `ngspice`, against which the others are judged. With f(V) = d(V, 125 C) / d(V, 25 C) - 1, it scans V from 0.25 V to 0.85 V in 50 mV steps and bisects the first sign change until the bracket is 1 mV wide, which takes 6 steps and may take at most 12. The supply is where the straight line through the bracket's ends crosses zero, and the predictor is run once more there for the delays. A search without a sign change records no supply, with f at both ends, and more than one sign change is reported with each bracket. Every search's evaluations of all cells and flavours run together, so the runs of a scan or a bisection step go out as one batch per predictor. k and each cell's critical arc come from 0.7 V and 25 C and stay fixed. For the `ieff` form, the load's pin capacitance at a supply that is no multiple of the pin method's 5 mV step is taken on a sweep with the step cut to fit, to whole picovolts below so that ngspice keeps the sweep's last point.
 
-A predictor finds the supply when its crossing lies within 10 mV of the ngspice one. The flavour supply is the median of the six study cells' ngspice supplies, rounded to 5 mV. A cell without a crossing is named and not counted.
+A predictor finds the supply when its crossing lies within 10 mV of the `ngspice` one. The flavour supply is the median of the six study cells' `ngspice` supplies, rounded to 5 mV. A cell without a crossing is named and not counted.
 
 | File | Contents |
 |---|---|
-| `build/tid/supply.tsv` | per flavour, cell and predictor: the supply, the delays there, the sign changes, f at 0.25 V and 0.85 V, the difference from the ngspice supply, and whether the predictor finds it; a `median` row per flavour when all six cells were searched, with the flavour supply and, in its `crossings` column, the count of cells whose supply it counts |
+| `build/tid/supply.tsv` | per flavour, cell and predictor: the supply, the delays there, the sign changes, f at 0.25 V and 0.85 V, the difference from the `ngspice` supply, and whether the predictor finds it; a `median` row per flavour when all six cells were searched, with the flavour supply and, in its `crossings` column, the count of cells whose supply it counts |
 | `build/tid/scan.tsv` | every supply each search evaluated, with both delays and f, for the error histograms |
 | `results/tid_supply.tsv`, `reports/tid.md` | the same table and a report, written by `bin/betsi tid --commit 1` from a search of all six study cells |
 
-The full study's search (`results/tid_supply.tsv`, `reports/tid.md`, run at commit 911d3e3 on 2026-12-20: 36 searches, 4,477 ngspice runs, 3,279 CPU s, 11 minutes on 8 cores) found exactly one crossing for every cell in every flavour, between 0.367 V (NAND3xp33_SL) and 0.577 V (BUFx8_R), and BUFx8's lies highest in every flavour. The flavour supplies are 0.530 V for R, 0.465 V for L and 0.400 V for SL. The LUT predictor's crossing lies 13 mV to 150 mV from the ngspice one and finds no cell's supply within 10 mV. Its temperature ratio is too flat at high supply: for NAND3xp33_R at 0.7 V, d(125 C)/d(25 C) is 1.026 by the LUT and 1.111 in ngspice. The bench's input slew, which grows at 125 C, and the stack nodes' swing are not in k * C * V / Ieff, which may account for part of it; we have not measured which.
+The full study's search (`results/tid_supply.tsv`, `reports/tid.md`, run at commit 911d3e3 on 2026-12-20: 36 searches, 4,477 ngspice runs, 3,279 CPU s, 11 minutes on 8 cores) ran before the table devices and before finding 31. Its `lut` rows are the effective-current form, now `ieff`, and FAx1's bench left CON open. It found exactly one crossing for every cell in every flavour, between 0.367 V (NAND3xp33_SL) and 0.577 V (BUFx8_R), and BUFx8's lies highest in every flavour. The flavour supplies are 0.530 V for R, 0.465 V for L and 0.400 V for SL. The effective-current form's crossing lies 13 mV to 150 mV from the `ngspice` one and finds no cell's supply within 10 mV. Its temperature ratio is too flat at high supply: for NAND3xp33_R at 0.7 V, d(125 C)/d(25 C) is 1.026 by the form and 1.111 in ngspice.
 
-CI searches NAND3xp33 and XNOR2xp5 in every flavour and fails if any supply differs by more than 1 mV from `results/tid_supply.tsv`, or has a crossing where the committed file has none or the reverse (`--check`). Only the full study writes `results/`.
+CI searches NAND3xp33 and XNOR2xp5 in every flavour by every predictor and fails if any supply differs by more than 1 mV from `results/tid_supply.tsv`, has a crossing where the committed file has none or the reverse, or has no row there (`--check`). Only the full study writes `results/`, so the committed file must be written again by a full search before this check can match the `lut` and `ieff` rows.
 
 ## Device biases in the cells
 
@@ -418,16 +467,19 @@ Every timing group has `related_pin`, `timing_sense`, `timing_type : combination
 | `tests/cells.test` | tcltest | Liberty functions, side states, senses and `when` against a truth table worked out in the test, every cell's pins, directions and truth tables against the kit's own Liberty, and the sets and corner against `signoff/` |
 | `tests/liberty.test` | tcltest | the writer's header, units, tables, `when` and `sdf_cond`, read back and read by OpenSTA, and the comment of a two-output cell (in FAx1's cell group, not in INVx1's) |
 | `lut`, `noise` | our benches, judged by signoff's `spec` | device tables against fresh operating points and `.noise` runs at 10, 50 and 100 C (5%); below VGS = -0.1 V the capacitances only |
-| `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that the benches check one point in every interval of their grids and none on a grid line |
+| `tests/table.test` | tcltest | playback of a synthetic table whose corners all differ (off the grid in both axes, first and last intervals, between temperatures, below 10 mV, VDS = 0 against gds0 * VT, at -0.875 and -0.105 V), the cubic stencil in the second-to-last interval of VGS, of VDS and of both and in the last of both, on a Cgg that is no polynomial, against the cubic through the points the stencil must use (also through a set of one temperature), the refusal of current, gm/ID and gds just below -0.1 V and the floor check both ways, every refusal just past its limit, refused temperature points, the worst record in both orders, broken table files, sweep files and noise logs, and that the benches check one point in every interval of their grids and none on a grid line |
 | `tests/playback.test` | tcltest | playback on synthetic tables on the real bias grids and four temperatures, written by the test from smooth functions whose corners all differ, against the former tcllib Lagrange form at 261 fixed-seed points (every quantity, VGS below and above -0.1 V, VDS near each quantity's first row, the last interval of every axis, temperatures off the grid) to 1e-9, grid points against the file's values, slack at the axis ends and refusals just past them, one parse per file and a new parse after a change of size or time, garbled, cut and reordered files, the quick reader's pattern against `string is double` on 3,000 drawn fields, the draw at one temperature off the grid and at a table's own through the rows kept over 1/T, and playback files (the text's values exactly, a file made from an earlier text passed over, a cut or garbled one refused) |
 | `tests/stack.test` | tcltest | one device against the table exactly, devices in parallel against the sum of their currents and a hand bisection, two devices against a bisection of the middle node written in the test (unequal gates in both orders, both polarities, temperatures off the grid), a solved stack walked back to its top, the three-high nmos_rvt stack and the XNOR2xp5_R pull-down against direct operating points (2%), and the refusals: a current past what the stack carries, a solution below VGS = -0.1 V, a missing set, garbled devices, voltages and switching index, and a search one step short of its need |
 | `tests/devices.test` | tcltest | Cgg, Cgs and Cgd of the tables against AC gate currents of the same device, gm against the slope of the current table, noise at 1 MHz against sqrt(2 q ID) in weak inversion, the benches on good tables (each printed figure above 0 and within 5%) and on broken inputs, and withheld devices |
 | `pincap` | our bench, judged by signoff's `spec` | pin capacitance from the C-V tables and the layout capacitance against ngspice charge over swing, every pin, side state and edge of the set at each corner (5%) |
 | `tests/pincap.test` | tcltest | the layout part of INVx1_R and NAND3xp33_R pins summed in the test from the capacitor lines of the kit's netlist, the gate-charge integral on a synthetic table with a closed form (NMOS, PMOS, a swapped drain, a moving source, VDS = 0, the table's edges just inside and just past), the device part of an inverter against a transient of the same devices, INVx1_R pin A through the whole method against the bench's charge over swing (5%), NAND2xp33_R pin A's falling value taken from the sweep down, the netlist reader's and sweep reader's refusals (a sweep in the wrong order among them), the worst pin and held-back pins in both orders, the Liberty reader and the bench's refusals |
-| `predict` | our bench, judged by signoff's `spec` | the LUT predictor's critical-arc delay of the set's study cells against the kit's table at the bench's input slew and the kit's own load capacitance, median at tt (25%) |
-| `tests/predict.test` | tcltest | INVx1_R's falling delay in the bench against ngspice's own `meas` of the same circuit (1%), delays that differ at 25 C and 125 C, the loads in the rendered transient and operating-point decks (four INVx1 on each of FAx1's outputs, four on NAND2xp33's one, an output given no node refused), the critical arc in both orders, k per edge from the support cells, each stage taking its own edge's k, BUFx8_R's two stages from table values read in the test, FAx1_R's CON stage on B to SN taking the loads of CON's own edge, a given k applied unchanged, a missing table, the step bound at and just above its limit, the kit's timing group by `when`, NAND3xp33_R's kit delay at 8 ps and 2.46 fF (23.1 and 28.6 ps), and the median with support cells refused |
+| `predict` | our bench, judged by signoff's `spec` | the `lut` predictor's critical-arc delay of the set's study cells against the kit's table at the bench's input slew and the kit's own load capacitance, median at tt (25%), with the `ngspice` and `ieff` medians and both transient predictors' costs printed beside it |
+| `tests/predict.test` | tcltest | INVx1_R's falling delay in the bench against ngspice's own `meas` of the same circuit (1%), delays that differ at 25 C and 125 C, the loads in the rendered transient and operating-point decks (four INVx1 on each of FAx1's outputs, four on NAND2xp33's one, an output given no node refused), the critical arc in both orders, k per edge from the support cells, each stage taking its own edge's k, the `ieff` form's two stages of BUFx8_R from table values read in the test, FAx1_R's CON stage on B to SN taking the loads of CON's own edge, a given k applied unchanged, the `ieff` form without its device tables, the step bound at and just above its limit, the fastest edge taken from both edges in both orders, missing or garbled, and taken by both the probe and the final run, each edge's load from that edge's pin records, with a missing edge or a garbled total refused, the kit's timing group by `when`, NAND3xp33_R's kit delay at 8 ps and 2.46 fF (23.1 and 28.6 ps), and the median with support cells refused |
+| `tests/tabledev.test` | tcltest | the `table2d` writer read back by ngspice off both grids and in the last intervals, bilinear playback and its refusals, the axes (zero kept, ends at -1.05 and 1.05 V, neighbouring cells within 1.5, graded widths, a failing cell split both ways), the centre check just inside and just past both bounds, R table devices against BSIM-CMG at biases off both grids (nfin 3 of each polarity at 25 C, NMOS nfin 2 at 125 C, in weak and strong inversion, reversed and in the last intervals; current within 0.5% above the floor, charges within 1e-19 C), every table's worst centre from the device step, missing and garbled table files, INVx1_R's `lut` delays within 0.5% of `ngspice` at 0.7 and 0.25 V, NAND3xp33_R's `lut` ratio within 0.002 of `ngspice` at 0.45 V, every study cell's table bench at 0.85 V inside the tables, a bench at 1.1 V failing and the peak check at 1.0499 and 1.0501 V, a run without its peaks, and a temperature without table devices |
 | `tests/tid.test` | tcltest | the scan grid, a known root (6 steps), a curved f, no root, two roots, a root in the last interval and one exactly on a scan point, a bisection one step past its limit, the median of six with an even count and with a missing crossing, and the committed file: supplies 1 mV apart and just past it, a crossing against none, a missing row, a missing file and garbled ones |
-| supply check | `bin/betsi tid --check` in `make check` | NAND3xp33 and XNOR2xp5 in every flavour against `results/tid_supply.tsv` within 1 mV |
+| supply check | `bin/betsi tid --check` in `make check` | NAND3xp33 and XNOR2xp5 in every flavour, by every predictor, against `results/tid_supply.tsv` within 1 mV |
+| table device centres | every run of the devices step | each table's cells at their centres, 0.5% of the current above the floor or 1e-19 C of charge, refined for at most 4 rounds |
+| table device range | every measured run of the `lut` predictor | the largest abs(VGS) or abs(VDS) of any table device within 1.05 V |
 | `tests/stages.test` | tcltest | switch-level levels against every cell's function in every vector, the stages of INVx1, NAND3xp33 (switching device at the rail end or the net end), BUFx8, XNOR2xp5, FAx1 to SN and AOI22xp5, the shorter of two paths in both orders, and the refusals |
 | `tests/pending.test` | tcltest | the rules of `bin/betsi pending-check` below, on rows that keep and rows that break each rule |
 | pending rules | `bin/betsi pending-check` in `make check` | a row naming an accuracy check (`arcs`, `reference` or a `spec` row of the locked limits) may only say `not built:` or `tool:`, a `not built:` row may not name a bench that exists, and every row gives a reason of three words or more; a `*` in the key's name or item, or a key with no item, is expanded over the configurations and their spec rows first |
