@@ -704,9 +704,9 @@ is neither of them: it checks the device tables' playback.
        single-output cell's deck holds exactly one load),
        ``tests/predict.test`` 1.3 to 1.6 (four INVx1 on each of FAx1's
        outputs in the transient and the operating-point deck, four alone on
-       a single-output cell, an output given no node refused) and 5.5 on
-       FAx1's CON stage (the loads of CON's own edge; the file holds a
-       second 5.5, on the fastest edge), and ``tests/liberty.test`` 5.1 and
+       a single-output cell, an output given no node refused) and 5.11 on
+       FAx1's CON stage (the loads of CON's own edge), and
+       ``tests/liberty.test`` 5.1 and
        5.2 (one comment line inside FAx1's cell group, ahead of its area,
        and none in INVx1's). FAx1 is not in the sample, so the ``predict``
        bench does not run it yet. ``tests/cases/fax1_con_loaded.tcl`` runs

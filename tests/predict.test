@@ -202,7 +202,7 @@ test predict-5.2 {k given is applied unchanged, and the support cells' own ratio
 } -result {{rise 0.5 fall 0.25} 1 1}
 
 # FAx1_R B to SN with A = 1 and CI = 0 runs through CON, which carries the bench's loads as well
-test predict-5.5 {FAx1_R's CON stage takes the loads' capacitance of CON's own edge, and SN's stage that of SN's} -body {
+test predict-5.11 {FAx1_R's CON stage takes the loads' capacitance of CON's own edge, and SN's stage that of SN's} -body {
   set ctx [betsi::predict::context R 0.7 25 $build]
   set parsed [betsi::pincap::read_cell $ctx FAx1]
   set sets [betsi::predict::table_sets $ctx [list $parsed]]
@@ -216,7 +216,7 @@ test predict-5.5 {FAx1_R's CON stage takes the loads' capacitance of CON's own e
   }
 } -result {{CON fall 2 SN rise 1} {CON rise 1 SN fall 2}}
 
-test predict-5.3 {the LUT predictor without its tables fails} -body {
+test predict-5.3 {the ieff form without its device tables fails} -body {
   set ctx [betsi::predict::context R 0.7 25 [file join $build nowhere]]
   dict set ctx netlists [file join $build netlists R]
   betsi::predict::table_sets $ctx [list [betsi::pincap::read_cell $ctx INVx1]]

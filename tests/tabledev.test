@@ -269,6 +269,16 @@ test tabledev-5.2 {NAND3xp33_R at 0.45 V: the LUT predictor's d(125 C)/d(25 C) w
   list [expr {abs($lut - $ngspice) <= 0.002}] [format %.4f $ngspice] [format %.4f $lut]
 } -match glob -result {1 * *}
 
+test tabledev-5.7 {the supply search's lut predictor is the table bench: its f and delays at 0.45 V are the bench's own} -body {
+  set item [item NAND3xp33 {C to Y (A * B)}]
+  set studies [dict create R [dict create build $build arcs [dict create NAND3xp33 $item]]]
+  lassign [lindex [betsi::tid::evaluate $studies {{{R NAND3xp33 lut} 0.45}}] 0] f cold hot
+  set delays [lmap celsius {25 125} {
+    dict get [lindex [betsi::predict::lut_runs [list [linsert $item 0 [betsi::predict::context R 0.45 $celsius $build]]]] 0] delay
+  }]
+  list [expr {$cold == [lindex $delays 0]}] [expr {$hot == [lindex $delays 1]}] [expr {abs($f - ($hot / $cold - 1)) < 1e-12}]
+} -result {1 1 1}
+
 # Every study cell's bench at 0.85 V, where outputs overshoot most: each device's peak across its
 # terminals in the final runs (at the step of their fastest edge) lies inside the tables, on the
 # critical arcs of the committed supply search

@@ -1,7 +1,9 @@
-# Where the LUT predictor loses delay on a two-stage cell: the bench's time from the cell's input to
-# its inner net and from there to the output, at 50% of the supply, against each stage's k*C*V/Ieff.
-# Usage: tclsh tests/cases/stage_split.tcl FLAVOUR CELL INNER_NODE, from the project's root after
-# bin/betsi netlists and bin/betsi devices; writes to standard output.
+# Where the effective-current form (ieff) loses delay on a two-stage cell: the bench's time from the
+# cell's input to its inner net and from there to the output, at 50% of the supply, against each
+# stage's k*C*V/Ieff. Usage: tclsh tests/cases/stage_split.tcl FLAVOUR CELL INNER_NODE, from the
+# project's root after bin/betsi netlists and bin/betsi devices; writes to standard output. The
+# output in stage_split.txt was written before the rename, when this form was the LUT predictor,
+# so its lines say "LUT" where this script now says "ieff".
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root lib]
 package require betsi
@@ -9,7 +11,7 @@ betsi::steps::load_cells
 betsi::spice::configure -build [file join $root build stage_split]
 lassign $argv flavour base probe_node
 set ctx [betsi::predict::context $flavour 0.7 25 [file join $root build]]
-set tt [betsi::predict::predictors $ctx [list INVx1 NAND2xp33 $base]]
+set tt [betsi::predict::predictors $ctx [list INVx1 NAND2xp33 $base] "" "" {}]
 set k [dict get $tt k]
 set cell [dict get $tt cells $base]
 lassign [dict get $cell item] - arc side
@@ -39,7 +41,7 @@ foreach ramp {rise fall} {
 }
 foreach edge {rise fall} {
   foreach st [dict get $cell stages $edge] {
-    puts [format "LUT out %s: stage to %s (%s): k*C*V/I = %.2f ps (C %.3f fF, Ieff %.2f uA)" $edge [dict get $st net] [dict get $st edge] [expr {1e12*[dict get $k [dict get $st edge]]*[dict get $st form]}] [expr {1e15*[dict get $st cap]}] [expr {1e6*[dict get $st ieff]}]]
+    puts [format "ieff out %s: stage to %s (%s): k*C*V/I = %.2f ps (C %.3f fF, Ieff %.2f uA)" $edge [dict get $st net] [dict get $st edge] [expr {1e12*[dict get $k [dict get $st edge]]*[dict get $st form]}] [expr {1e15*[dict get $st cap]}] [expr {1e6*[dict get $st ieff]}]]
   }
   puts [format "ngspice out %s delay in the bench's measured run %.2f ps" $edge [expr {1e12*[dict get $cell ngspice $edge delay]}]]
 }
