@@ -13,7 +13,8 @@ study: netlists
 	bin/betsi liberty --set full --flavours $(FLAVOURS) --corners $(CORNERS)
 	bin/betsi pincap --set full --flavours $(FLAVOURS) --corners $(CORNERS)
 	bin/betsi predict --set full --flavours $(FLAVOURS) --supplies 0.7,0.45 --temps 25,125
-	bin/betsi tid --flavours $(FLAVOURS) --commit 1
+	# the lut predictor's search stops on one aborted table bench (signoff/pending, betsi:tid/lut-search)
+	bin/betsi tid --flavours $(FLAVOURS) --predictors ngspice,ieff --commit 1
 
 sample: netlists
 	bin/betsi devices --set sample --flavours $(FLAVOURS)

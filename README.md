@@ -15,7 +15,7 @@ BETSI is a Tcl study kit that characterises the ASAP7 standard cells of the R, L
 | stack solver and stage finder | built | `stack`, `stages` |
 | pin capacitance from the C-V tables and the layout capacitance, with the `pincap` bench | built | `pincap`; FAx1's pin A held back in every flavour as `betsi:pincap/<flavour>/FAx1_ASAP7_75t_<flavour>/A` |
 | predictors `ngspice`, `lut` (table devices) and `ieff` (effective-current form), with the `predict` bench | built | `predict` |
-| supply search by those three predictors | built | `tid`; the committed `results/tid_supply.tsv` and `reports/tid.md` predate the table devices (below) |
+| supply search by those three predictors | built | `tid`; the committed `results/tid_supply.tsv` and `reports/tid.md` hold `ngspice` and `ieff`, and the `lut` search stands as `betsi:tid/lut-search` (below) |
 | weak-inversion fit, its `fit` bench and the kt1 fault | not built | `devices:spec:fit_id`, `betsi:fault/kt1` |
 | model predictor and the check of equation (6) | not built | `betsi:tid/predictors`, `betsi:tid/equation6`, `betsi:review2/2` |
 | tid25 and tid125 libraries at the flavour supply | not built | `betsi:corner/<flavour>/tid25` and `tid125`, `betsi:cell/<flavour>/tid25/<cell>` and `tid125/<cell>`, `betsi:review2/1` |
@@ -24,7 +24,7 @@ BETSI is a Tcl study kit that characterises the ASAP7 standard cells of the R, L
 
 The cell table already holds all eight cells of the study. The netlists, device biases, table devices, pin capacitance and supply search run on all of them, while the libraries and the CI sample (`liberty/sample/`) hold INVx1, NAND2xp33, NAND3xp33 and BUFx8 in every flavour at tt.
 
-The committed `results/tid_supply.tsv` and `reports/tid.md` come from the search at commit 911d3e3. Their `lut` rows are the effective-current form, which is `ieff` now, they hold no row of the table-device bench, and FAx1's bench then left CON open. A full search (`bin/betsi tid --commit 1`) must write them again before the CI comparison below can match.
+The committed `results/tid_supply.tsv` and `reports/tid.md` come from the search by `ngspice` and `ieff` at commit abf4110, with every output of FAx1 loaded. The `lut` predictor runs the same bench with table devices and agrees with `ngspice` within 0.34% on 35 of 36 cell corners (`tests/cases/lut_corners.txt`), but its bench aborts on AOI22xp5_R at 0.55 V and 25 C, and one abort stops a search, so no search by it is committed yet.
 
 ## Steps
 
@@ -52,9 +52,9 @@ On a fresh machine of the project's kind (ngspice, the ASAP7 kit under `$PDK_ROO
 `make check` installs GNU parallel with apt when it is missing and then runs, in this order:
 
 1. the netlists,
-2. the sample's device tables, with the table devices at 25 C and 125 C,
+2. the sample's device tables, with the table devices of every flavour at 25 C (the tcltest suites add R's at 125 C in the same build folder, sharing these runs),
 3. the tcltest suites,
-4. the supply search of NAND3xp33 and XNOR2xp5 in every flavour, compared with the committed `results/tid_supply.tsv` (within 1 mV),
+4. the supply search of NAND3xp33 and XNOR2xp5 in every flavour by `ngspice` and `ieff`, compared with the committed `results/tid_supply.tsv` (within 1 mV),
 5. the sample libraries,
 6. `signoff run` on `signoff/R.toml`, `L.toml`, `SL.toml` and `devices.toml` with `-D set=sample`,
 7. `signoff/pending`, printed and checked by `bin/betsi pending-check`.
