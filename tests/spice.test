@@ -521,4 +521,13 @@ test spice-include-9.4 {a change in a file behind an include changes the key of 
   expr {$before ne $after}
 } -result 1
 
+test spice-13.1 {a job's cost counts each key once, and a key taken from the cache counts for nothing} -setup {
+  set saved $betsi::spice::job_seconds
+  set betsi::spice::job_seconds [dict create a 1.5 b 2.0]
+} -body {
+  list [betsi::spice::cost_of {a b a c}] [betsi::spice::cost_of {c}]
+} -cleanup {
+  set betsi::spice::job_seconds $saved
+} -result {{runs 2 seconds 3.5} {runs 0 seconds 0.0}}
+
 cleanupTests

@@ -317,6 +317,8 @@ proc betsi::predict::bench_runs {kind items} {
   }
   set windows [lmap item $items {first_window [lindex $item 0]}]
   set settles [lrepeat [llength $items] ""]
+  # every job of each item, for its cost
+  set used [lmap op $ops {lindex $op 0}]
   for {set round 1} {"" in $settles} {incr round} {
     if {$round > $probe_rounds} {
       set late [lsearch -exact $settles ""]
@@ -330,9 +332,11 @@ proc betsi::predict::bench_runs {kind items} {
     run_counted $kind predict.$kind.probe$round
     set next {}
     set found_settles {}
+    set at 0
     foreach item $items window $windows settle $settles entry $jobs {
       if {$settle eq ""} {
         lassign $entry keys op
+        lset used $at [concat [lindex $used $at] [lmap key $keys {lindex $key 0}]]
         set values [bench_values [lindex $item 0] $keys [lindex $item 2] [levels $kind $op] 1]
         if {[dict get $values rise settled] && [dict get $values fall settled]} {
           set settle [dict create settle [expr {max([dict get $values rise settle], [dict get $values fall settle])}] \
@@ -343,6 +347,7 @@ proc betsi::predict::bench_runs {kind items} {
       }
       lappend next $window
       lappend found_settles $settle
+      incr at
     }
     set windows $next
     set settles $found_settles
@@ -355,10 +360,11 @@ proc betsi::predict::bench_runs {kind items} {
   }
   run_counted $kind predict.$kind
   set found {}
-  foreach item $items entry $jobs {
+  foreach item $items entry $jobs keys_used $used {
     lassign $item ctx base arc side
     lassign $entry keys op step
     set values [bench_values $ctx $keys $arc [levels $kind $op]]
+    dict set values cost [betsi::spice::cost_of [concat $keys_used [lmap key $keys {lindex $key 0}]]]
     if {$kind eq "table"} {
       dict set values bias_peak [check_biases [betsi::spice::results [lindex $op 0]] "$base [arc_name $arc $side] at [dict get $ctx corner]"]
     }

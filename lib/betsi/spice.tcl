@@ -20,6 +20,8 @@ namespace eval betsi::spice {
   variable notes {}
   variable jobs [dict create]
   variable counts [dict create run 0 cached 0 transients 0 cached_transients 0 seconds 0.0 points 0]
+  # CPU seconds of each job run in this process, by key, from GNU parallel's job log
+  variable job_seconds [dict create]
   variable cores ""
   # Lines of an ngspice log that void its results. The asap7 cards set version, coremod, capmod
   # and nseg, which ngspice ignores with a warning on every run, so those four alone pass.
@@ -300,11 +302,27 @@ proc betsi::spice::job_cores {} {
   return [string trim [exec nproc]]
 }
 
+# The runs and CPU seconds of those of keys that ran in this process; a job taken from the cache
+# counts for nothing
+proc betsi::spice::cost_of {keys} {
+  variable job_seconds
+  set runs 0
+  set seconds 0.0
+  foreach key [lsort -unique $keys] {
+    if {[dict exists $job_seconds $key]} {
+      incr runs
+      set seconds [expr {$seconds + [dict get $job_seconds $key]}]
+    }
+  }
+  return [dict create runs $runs seconds $seconds]
+}
+
 # Run every job not yet cached, through GNU parallel, and stop at the first failure.
 proc betsi::spice::run_jobs {step} {
   variable build
   variable jobs
   variable counts
+  variable job_seconds
   if {![dict size $jobs]} {
     return
   }
@@ -329,6 +347,7 @@ proc betsi::spice::run_jobs {step} {
     foreach line [lrange [split [string trim [read_file $joblog]] \n] 1 end] {
       set fields [split $line \t]
       set seconds [expr {$seconds + [lindex $fields 3]}]
+      dict set job_seconds [file tail [lindex [lindex $fields 8] end]] [lindex $fields 3]
       if {[lindex $fields 6] != 0} {
         lappend failed [lindex [lindex $fields 8] end]
       }

@@ -104,6 +104,10 @@ proc betsi::bench::predict::run {opts} {
     set role [expr {$base in $betsi::predict::support ? "support cell, sets k, not judged" : "judged"}]
     puts [format "%s %s: kit %.2f ps, %s, implied k rise %.4f fall %.4f; %s" $base [betsi::predict::arc_name $arc $side] \
       [expr {1e12 * $kit_delay}] [join $parts ", "] [dict get $cell implied rise] [dict get $cell implied fall] $role]
+    if {[dict exists $cell lut]} {
+      puts [format "%s cost of the critical arc's bench at %s: ngspice %d runs, %.1f CPU s; lut %d runs, %.1f CPU s, table loading included" \
+        $base [dict get $ctx corner] {*}[dict values [dict get $cell ngspice cost]] {*}[dict values [dict get $cell lut cost]]]
+    }
     if {$base in $study} {
       dict for {predictor delay} $delays {
         dict lappend records $predictor [dict create base $base error [betsi::bench::error_pct $delay $kit_delay]]
@@ -116,7 +120,8 @@ proc betsi::bench::predict::run {opts} {
     [dict get $counts cached] [dict get $counts seconds] [llength $members] [dict get $ctx corner]]
   foreach kind {ngspice lut} {
     set cost [dict get $betsi::predict::costs $kind]
-    puts [format "cost of the %s predictor's bench: %d runs, %.1f CPU s, table loading included" $kind [dict get $cost runs] [dict get $cost seconds]]
+    puts [format "cost of every %s bench of this corner: %d runs, %.1f CPU s%s" $kind [dict get $cost runs] [dict get $cost seconds] \
+      [expr {$kind eq "ngspice" ? " (the critical-arc search over every arc of every cell)" : ", table loading included"}]]
   }
   puts [format "ngspice predictor against the kit, median over %d study cells: %.4f%%" [llength [dict get $records ngspice]] \
     [judged_median [dict get $records ngspice]]]
