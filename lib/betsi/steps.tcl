@@ -238,8 +238,8 @@ proc betsi::steps::predict {opts} {
       [dict get $counts seconds] [elapsed $started] $path]
     foreach kind {ngspice lut} {
       set cost [dict get $betsi::predict::costs $kind]
-      puts [format "predict %s: the %s predictor's benches ran %d jobs in %.0f CPU s, table loading included" $flavour $kind \
-        [dict get $cost runs] [dict get $cost seconds]]
+      puts [format "predict %s: the %s predictor's benches ran %d jobs in %.0f CPU s%s" $flavour $kind \
+        [dict get $cost runs] [dict get $cost seconds] [expr {$kind eq "lut" ? ", table loading included" : ""}]]
     }
     set betsi::predict::costs {ngspice {runs 0 seconds 0.0} lut {runs 0 seconds 0.0}}
   }

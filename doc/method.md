@@ -162,6 +162,8 @@ ngspice parses every `table2d` file again at each analysis, once per instance, s
 
 **Range.** An input outside its table leaves the `table2d` output unset, and ngspice says nothing at the default verbosity (at a higher one it also reports Newton's trial points). Every transient of a measured table run therefore works out from the solution the largest abs(VGS) or abs(VDS) that any table device of the driver, the cell or the loads saw at an accepted time point, and prints it (`bias_peak_rise`, `bias_peak_fall`). A run that prints no peak, or one beyond 1.05 V, fails, and the peak is kept with the delays.
 
+**Size and cost.** The current tables are the large ones, because a device reversed in the cell (VDS < 0) is exponential in both VGS and VDS along a diagonal band, and a grid of rows and columns must be fine across both axes to follow it. In the build at abf4110 (`bin/betsi devices --set sample --table-temps 25`, 2026-12-20) the current tables at 25 C held 433 to 440 VDS by 437 to 479 VGS values (about 190,000 to 211,000 values, 2.2 to 2.5 MB each), and the charge tables about 80 to 110 values a side. R's at 125 C, from `tests/tabledev.test` at 07d2d29, held 300 to 403 a side. The 45 files of the three flavours at 25 C took 516.6 CPU s in CI at 07d2d29, and all 90 at both temperatures 1,093 CPU s at 46034ca on 4 cores beside a CI run. Every table's worst centre met its bound (current 0.499%, SL_p_f3 at 125 C, against 0.5%; charges 9.54e-20 C against 1e-19 C).
+
 ## Stack currents
 
 `lib/betsi/stack.tcl` solves a series stack on the device tables, so that every device in it carries the same current. It gives the effective-current form (`ieff`) its Ieff. A stack is a list of devices from the top node down to the rail, each a table set and a gate voltage. Every voltage is a magnitude measured from the stack's rail, so for a PMOS pull-up the rail is VDD and a gate at 0 V has VG = VDD. The tables hold each device with its body on its source, while a stack's bodies sit on the rail. The card's devices carry the same current either way (41.486 uA and 41.486 uA for the three-high stack below, in `tests/stack.test` 3.1), so the solver needs no body term.
@@ -310,6 +312,10 @@ These figures come from `bin/betsi check predict --flavour F --set sample` at 63
 The form has no term for a stage's input slew. BUFx8's eight output fingers switch as fast as their slow input allows, not as fast as their Ieff and load would. This is where most of the form's shortfall on the two-stage cells lies. The form also leaves out the charge of a stack's inner nodes and the loads' own switching, which a probe made for the design review (finding 32) found to set much of the temperature ratio. The `lut` predictor carries both by construction, which is why it is the one that is gated.
 
 **Shipped corner.** The `predict` bench of `R.toml`, `L.toml` and `SL.toml` prints `lut_kit_median_pct`, the median over the set's study cells of the `lut` predictor's error against the kit's table, which the locked `predict_kit` row holds to 25% at tt. The kit's figure is its table (`cell_rise` and `cell_fall`, bilinear, and linear beyond the ends as OpenSTA reads it) at the input slew that the `ngspice` bench measured for each edge and at four times the kit's own INVx1 A capacitance. The `ngspice` and `lut` predictors simulate signoff's header and netlist, the `lut` one with the build's own table files. Beside the gated figure the bench prints the `ngspice` and `ieff` medians, the `ieff` form's k and each cell's implied k, and the runs and CPU seconds of each transient predictor's benches, table loading included. The support cells set k and are never judged (`tests/predict.test` 4.3).
+
+In CI at 46034ca (`signoff run` of each flavour with `-D set=sample`, 2026-12-20) the gated `lut_kit_median_pct` over NAND3xp33 and BUFx8 was 7.41% in R, 6.50% in L and 5.63% in SL, the `ngspice` medians the same to 0.001%, and the `ieff` medians 23.95%, 20.60% and 17.74%. The critical arc's bench of NAND3xp33 cost 2.6 to 2.8 CPU s in 5 `ngspice` runs against 1.8 to 2.3 CPU s in 2 `lut` runs, table loading included, and BUFx8's 2.8 to 3.1 against 2.0 to 2.7 CPU s.
+
+Over the sample's four cells at 0.7 V and 0.45 V, 25 C and 125 C, `bin/betsi predict --set sample --supplies 0.7,0.45 --temps 25,125` at 46034ca (2026-12-20) put the `lut` delays within 0.21% of the `ngspice` ones on either edge in every flavour (R NAND3xp33's falling output at 0.7 V and 25 C is the worst) and their d(125 C) / d(25 C) within 0.001, while the `ieff` ratios missed by up to 0.12 (SL NAND2xp33 at 0.45 V, 0.970 against 1.093). At 0.45 V the `lut` benches cost about three times the `ngspice` ones (202 against 67 CPU s in R, of which `ngspice` includes the critical-arc search at 0.7 V), because every analysis loads the tables again. `tests/cases/lut_corners.txt` (at abf4110) sets the two on the six study cells of R at 0.25 V, 0.55 V, 0.7 V and 0.85 V: within 0.34% on 35 of 36 cell corners. On AOI22xp5_R A1 to Y at 0.55 V and 25 C the table bench aborted with "timestep too small" at the drain-charge sense source of the PMOS between the pull-up pairs, while that node sat still at VDS of about 0.03 mV. Probes outside the committed cases, with either fit order on the charges and with a half, a quarter and an eighth of the largest step, aborted at the same time point. Since one abort stops a search, the supply search by `lut` stands in `signoff/pending` (`betsi:tid/lut-search`).
 
 `bin/betsi predict --supplies ... --temps ...` writes the three predictors' rise, fall and mean delays of the set's cells to `build/predict/<flavour>_<set>.tsv`, with k from 0.7 V and 25 C and each cell's implied k, and the ratio d(125 C) / d(25 C) of each predictor at each supply, with the `lut` and `ieff` ratios less the `ngspice` one, to `build/predict/<flavour>_<set>_ratio.tsv`. It prints the runs and CPU seconds of both transient predictors' benches.
 
