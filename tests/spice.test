@@ -530,4 +530,15 @@ test spice-13.1 {a job's cost counts each key once, and a key taken from the cac
   set betsi::spice::job_seconds $saved
 } -result {{runs 2 seconds 3.5} {runs 0 seconds 0.0}}
 
+test spice-13.2 {table2d's own complaints about its file or its inputs void a run} -body {
+  lmap line {
+    "Instance: a.xdut.xnm0.aid   Message: cannot open file /nowhere/R_n_f3_25C_id.tbl"
+    "Instance: a.xdut.xnm0.aid   Message: Not enough numbers in y row no. 12."
+    "Instance: a.xdut.xnm0.aqg   Message: Too many numbers in x row."
+    "Instance: a.xdut.xnm0.aqd   Message: Not enough data in file /nowhere/R_n_f3_25C_qd.tbl"
+    "Instance: a.xdut.xnm0.aid   Message: x value -1.2 exceeds table limits,"
+    "Reducing trtol to 1 for xspice 'A' devices"
+  } {llength [betsi::spice::log_errors $line]}
+} -result {1 1 1 1 1 0}
+
 cleanupTests
