@@ -136,7 +136,7 @@ test charz-5.3 {the input charge of a pin is its largest over arcs, unequal char
   list [betsi::charz::largest_charges [concat $first $second]] [betsi::charz::largest_charges [concat $second $first]]
 } -result {{A {rise 3e-16 fall 1e-16} B {rise 4e-16}} {A {rise 3e-16 fall 1e-16} B {rise 4e-16}}}
 
-test charz-5.3 {merged tables hold the slower side state at each point, where two states cross} -body {
+test charz-5.4 {merged tables hold the slower side state at each point, where two states cross} -body {
   set done [dict create]
   foreach slew {1 2} {
     foreach load {10 20} {
