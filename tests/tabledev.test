@@ -211,7 +211,7 @@ proc broken_table {name text} {
 }
 
 test tabledev-4.1 {a missing table file fails with the file named} -body {
-  betsi::predict::check_table [file join $scratch broken none.tbl]
+  betsi::tabledev::check_table [file join $scratch broken none.tbl]
 } -returnCodes error -match glob -result "no table device file */broken/none.tbl; run bin/betsi devices first"
 
 test tabledev-4.2 {a short row, a word, a falling axis and wrong counts each fail with the file named} -body {
@@ -220,9 +220,9 @@ test tabledev-4.2 {a short row, a word, a falling axis and wrong counts each fai
   foreach {name text} [list short "* t\n3\n2\n0 0.5 1\n0 1\n1 2 3\n4 5\n" word "* t\n3\n2\n0 0.5 1\n0 1\n1 2 x\n4 5 6\n" \
       falling "* t\n3\n2\n0 1 0.5\n0 1\n1 2 3\n4 5 6\n" counts "* t\n3\n3\n0 0.5 1\n0 1\n1 2 3\n4 5 6\n"] {
     set path [broken_table $name $text]
-    lappend found [expr {[catch {betsi::predict::check_table $path} message] && [string first $path $message] >= 0}]
+    lappend found [expr {[catch {betsi::tabledev::check_table $path} message] && [string first $path $message] >= 0}]
   }
-  betsi::predict::check_table [broken_table good $good]
+  betsi::tabledev::check_table [broken_table good $good]
   set found
 } -result {1 1 1 1}
 

@@ -4,9 +4,6 @@
 
 namespace eval betsi::predict {
   variable support {INVx1 NAND2xp33}
-  # table files checked in this process, by path, with their size and time
-  variable checked
-  array set checked {}
   # runs and CPU seconds of each transient predictor's benches in this process
   variable costs {ngspice {runs 0 seconds 0.0} lut {runs 0 seconds 0.0}}
   variable loads 4
@@ -295,14 +292,13 @@ proc betsi::predict::round_jobs {kind item op window step probe} {
   return [list [lmap edge {rise fall} {bench_job $ctx $base $arc $side $edge $op $window $step}] $op]
 }
 
-# Runs a step of a predictor's jobs and counts their runs and CPU seconds against it
-proc betsi::predict::run_counted {kind step} {
+# An item's cost added to its predictor's total in this process
+proc betsi::predict::add_cost {kind cost} {
   variable costs
-  set before $betsi::spice::counts
-  betsi::spice::run_jobs $step
   set name [expr {$kind eq "table" ? "lut" : $kind}]
-  dict set costs $name runs [expr {[dict get $costs $name runs] + [dict get $betsi::spice::counts run] - [dict get $before run]}]
-  dict set costs $name seconds [expr {[dict get $costs $name seconds] + [dict get $betsi::spice::counts seconds] - [dict get $before seconds]}]
+  foreach field {runs seconds} {
+    dict set costs $name $field [expr {[dict get $costs $name $field] + [dict get $cost $field]}]
+  }
 }
 
 proc betsi::predict::bench_runs {kind items} {
@@ -313,7 +309,7 @@ proc betsi::predict::bench_runs {kind items} {
   set ops [lrepeat [llength $items] ""]
   if {$kind eq "ngspice"} {
     set ops [lmap item $items {op_job {*}$item}]
-    run_counted $kind predict.op
+    betsi::spice::run_jobs predict.op
   }
   set windows [lmap item $items {first_window [lindex $item 0]}]
   set settles [lrepeat [llength $items] ""]
@@ -329,7 +325,7 @@ proc betsi::predict::bench_runs {kind items} {
     foreach item $items window $windows settle $settles op $ops {
       lappend jobs [expr {$settle eq "" ? [round_jobs $kind $item $op $window [expr {$window / 200.0}] 1] : ""}]
     }
-    run_counted $kind predict.$kind.probe$round
+    betsi::spice::run_jobs predict.$kind.probe$round
     set next {}
     set found_settles {}
     set at 0
@@ -358,13 +354,14 @@ proc betsi::predict::bench_runs {kind items} {
     set step [expr {$step_margin * [dict get $settle fastest] / $step_count}]
     lappend jobs [list {*}[round_jobs $kind $item $op $window $step 0] $step]
   }
-  run_counted $kind predict.$kind
+  betsi::spice::run_jobs predict.$kind
   set found {}
   foreach item $items entry $jobs keys_used $used {
     lassign $item ctx base arc side
     lassign $entry keys op step
     set values [bench_values $ctx $keys $arc [levels $kind $op]]
     dict set values cost [betsi::spice::cost_of [concat $keys_used [lmap key $keys {lindex $key 0}]]]
+    add_cost $kind [dict get $values cost]
     if {$kind eq "table"} {
       dict set values bias_peak [check_biases [betsi::spice::results [lindex $op 0]] "$base [arc_name $arc $side] at [dict get $ctx corner]"]
     }
@@ -404,7 +401,7 @@ proc betsi::predict::table_netlist {ctx base} {
     lassign $device polarity nfin
     foreach quantity $betsi::tabledev::quantities {
       set table [betsi::tabledev::table_file $folder [list $flavour $polarity $nfin $celsius] $quantity]
-      check_table $table
+      betsi::tabledev::check_table $table
       lappend files $table
     }
   }
@@ -456,56 +453,6 @@ proc betsi::predict::table_text {text flavour} {
   return [list [join $out \n] [lsort -unique $used] $cells]
 }
 
-# A table2d file as the element reads it: counts, two axes in order and one row of VDS values per
-# VGS, every value a number. table2d itself names no file when a row is short, and leaves its
-# output unset when a file can't be opened, so each file is checked once per process here.
-proc betsi::predict::check_table {path} {
-  variable checked
-  if {![file isfile $path]} {
-    error "no table device file $path; run bin/betsi devices first"
-  }
-  set stamp [list [file size $path] [file mtime $path]]
-  if {[info exists checked($path)] && $checked($path) eq $stamp} {
-    return
-  }
-  set lines [lsearch -all -inline -not -regexp [split [string trim [betsi::spice::read_file $path]] \n] {^\*|^\s*$}]
-  if {[llength $lines] < 6} {
-    error "$path holds [llength $lines] lines of data, too few for a table"
-  }
-  lassign $lines columns rows
-  if {![string is integer -strict $columns] || ![string is integer -strict $rows] || $columns < 2 || $rows < 2} {
-    error "$path gives \"$columns\" VDS and \"$rows\" VGS values"
-  }
-  if {[llength $lines] != $rows + 4} {
-    error "$path has [expr {[llength $lines] - 4}] rows of values, and $rows VGS values"
-  }
-  foreach index {2 3} count [list $columns $rows] name {VDS VGS} {
-    set axis [lindex $lines $index]
-    if {[llength $axis] != $count} {
-      error "$path gives [llength $axis] $name values, not $count"
-    }
-    foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] {
-      if {![betsi::is_number $a] || ![betsi::is_number $b] || $b <= $a} {
-        error "$path: the $name axis does not rise at $a, $b"
-      }
-    }
-  }
-  set number 4
-  foreach row [lrange $lines 4 end] {
-    incr number
-    if {[llength $row] != $columns} {
-      error "$path: row $number holds [llength $row] values, not $columns"
-    }
-  }
-  if {[regexp {[^-+0-9.eE \t\n]} [join [lrange $lines 2 end] \n]] || [regexp -nocase {\m(nan|inf)} [join [lrange $lines 2 end] \n]]} {
-    error "$path holds a value that is no number"
-  }
-  set checked($path) $stamp
-}
-
-# Both edges of the bench with table devices in one transient, for a probe: the ramp rises after
-# the lead, holds for the window, falls and holds again. The transient solves its own operating
-# point. Returns the job and the time at which the falling half begins.
 proc betsi::predict::table_probe_job {ctx base arc side window step} {
   variable lead
   set parts [bench_parts $ctx $base $arc $side]

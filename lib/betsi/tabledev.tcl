@@ -28,6 +28,9 @@ namespace eval betsi::tabledev {
   variable units {id {uA 1e-6} qg {aC 1e-3} qd {aC 1e-3}}
   variable probes {id ideff qg qg qd qd}
   variable capacitor 1e-15
+  # table files checked in this process, by path, with their size and time
+  variable checked
+  array set checked {}
 }
 
 proc betsi::tabledev::fmt {value} {
@@ -42,10 +45,6 @@ proc betsi::tabledev::volts {value} {
 proc betsi::tabledev::floor {nfin} {
   variable floor_per_fin
   return [expr {$floor_per_fin * $nfin}]
-}
-
-proc betsi::tabledev::name {flavour polarity nfin celsius} {
-  return ${flavour}_${polarity}_f${nfin}_[format %g $celsius]C
 }
 
 # Devices the cells use
@@ -113,7 +112,7 @@ proc betsi::tabledev::probe_names {} {
 proc betsi::tabledev::probe_job {flavour polarity nfin celsius netlist} {
   set cell [lindex [betsi::devices::subcircuit $flavour $polarity $nfin] 0]
   set deck [betsi::spice::render tabledev_probe.sp [list \
-    title "[name $flavour $polarity $nfin $celsius] table device probe lines" \
+    title "[betsi::devices::name $flavour $polarity $nfin $celsius] table device probe lines" \
     models [betsi::kit::model_card] netlist $netlist cell $cell temp [fmt $celsius] \
     probes [join [probe_names]] sweeps [join [probe_sweeps [probe_names]] \n]]]
   set meta [dict create temps [betsi::spice::deck_temperatures $celsius] files {axes.tcl} \
@@ -424,7 +423,7 @@ proc betsi::tabledev::grid_job {flavour polarity nfin celsius netlist quantity a
   set cell [lindex [betsi::devices::subcircuit $flavour $polarity $nfin] 0]
   lassign [lmap name {vgs vds} {dict get $axes $name}] vgs vds
   set deck [betsi::spice::render tabledev_grid.sp [list \
-    title "[name $flavour $polarity $nfin $celsius] table device, $quantity over [llength $vgs] VGS by [llength $vds] VDS" \
+    title "[betsi::devices::name $flavour $polarity $nfin $celsius] table device, $quantity over [llength $vgs] VGS by [llength $vds] VDS" \
     models [betsi::kit::model_card] netlist $netlist cell $cell temp [fmt $celsius] \
     vgs_pwl [pwl $vgs] vds_pwl [pwl $vds] probe @n.xdut.n1\[[dict get $probes $quantity]\] \
     vgs_last [expr {[llength $vgs] - 1}] vds_last [expr {[llength $vds] - 1}] \
@@ -605,6 +604,56 @@ proc betsi::tabledev::refine {axes failing} {
   return $found
 }
 
+# A table2d file as the element reads it: counts, two axes in order and one row of VDS values per
+# VGS, every value a number. table2d itself names no file when a row is short, and leaves its
+# output unset when a file can't be opened, so each file is checked once per process here.
+proc betsi::tabledev::check_table {path} {
+  variable checked
+  if {![file isfile $path]} {
+    error "no table device file $path; run bin/betsi devices first"
+  }
+  set stamp [list [file size $path] [file mtime $path]]
+  if {[info exists checked($path)] && $checked($path) eq $stamp} {
+    return
+  }
+  set lines [lsearch -all -inline -not -regexp [split [string trim [betsi::spice::read_file $path]] \n] {^\*|^\s*$}]
+  if {[llength $lines] < 6} {
+    error "$path holds [llength $lines] lines of data, too few for a table"
+  }
+  lassign $lines columns rows
+  if {![string is integer -strict $columns] || ![string is integer -strict $rows] || $columns < 2 || $rows < 2} {
+    error "$path gives \"$columns\" VDS and \"$rows\" VGS values"
+  }
+  if {[llength $lines] != $rows + 4} {
+    error "$path has [expr {[llength $lines] - 4}] rows of values, and $rows VGS values"
+  }
+  foreach index {2 3} count [list $columns $rows] name {VDS VGS} {
+    set axis [lindex $lines $index]
+    if {[llength $axis] != $count} {
+      error "$path gives [llength $axis] $name values, not $count"
+    }
+    foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] {
+      if {![betsi::is_number $a] || ![betsi::is_number $b] || $b <= $a} {
+        error "$path: the $name axis does not rise at $a, $b"
+      }
+    }
+  }
+  set number 4
+  foreach row [lrange $lines 4 end] {
+    incr number
+    if {[llength $row] != $columns} {
+      error "$path: row $number holds [llength $row] values, not $columns"
+    }
+  }
+  if {[regexp {[^-+0-9.eE \t\n]} [join [lrange $lines 2 end] \n]] || [regexp -nocase {\m(nan|inf)} [join [lrange $lines 2 end] \n]]} {
+    error "$path holds a value that is no number"
+  }
+  set checked($path) $stamp
+}
+
+# Both edges of the bench with table devices in one transient, for a probe: the ramp rises after
+# the lead, holds for the window, falls and holds again. The transient solves its own operating
+# point. Returns the job and the time at which the falling half begins.
 # Files
 
 proc betsi::tabledev::folder {build} {
@@ -612,7 +661,7 @@ proc betsi::tabledev::folder {build} {
 }
 
 proc betsi::tabledev::table_file {folder device quantity} {
-  return [file join $folder [name {*}$device]_$quantity.tbl]
+  return [file join $folder [betsi::devices::name {*}$device]_$quantity.tbl]
 }
 
 proc betsi::tabledev::subcircuit_name {flavour polarity nfin} {
@@ -630,7 +679,7 @@ proc betsi::tabledev::write_library {folder flavour celsius pairs} {
   foreach pair $pairs {
     lassign $pair polarity nfin
     set device [list $flavour $polarity $nfin $celsius]
-    set text [betsi::spice::render tabledev.sp [list title "[name {*}$device] table device" \
+    set text [betsi::spice::render tabledev.sp [list title "[betsi::devices::name {*}$device] table device" \
       name [subcircuit_name $flavour $polarity $nfin] \
       id_gain [lindex [dict get $units id] 1] charge_gain [lindex [dict get $units qg] 1] \
       id_file [file normalize [table_file $folder $device id]] qg_file [file normalize [table_file $folder $device qg]] \
@@ -691,7 +740,7 @@ proc betsi::tabledev::build {flavours bases build {temps ""}} {
   set done {}
   for {set round 1} {[llength $pending]} {incr round} {
     if {$round > $rounds} {
-      set names [lmap item $pending {string cat [name {*}[lrange [lindex $item 0] 0 3]] / [lindex $item 1]}]
+      set names [lmap item $pending {string cat [betsi::devices::name {*}[lrange [lindex $item 0] 0 3]] / [lindex $item 1]}]
       error "table devices [join $names {, }] still miss at a cell's centre after $rounds refinements"
     }
     set keys [lmap item $pending {grid_job {*}[lindex $item 0] [lindex $item 1] [lindex $item 2]}]
@@ -722,7 +771,7 @@ proc betsi::tabledev::build {flavours bases build {temps ""}} {
       file copy -force $source $target
     }
     lappend tables $target
-    dict set worst [name {*}$device]/$quantity $miss
+    dict set worst [betsi::devices::name {*}$device]/$quantity $miss
     lassign $device flavour polarity nfin celsius
     dict lappend pairs [list $flavour $celsius] [list $polarity $nfin]
   }
