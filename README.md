@@ -19,7 +19,7 @@ BETSI is a Tcl study kit that characterises the ASAP7 standard cells of the R, L
 | weak-inversion fit, its `fit` bench and the kt1 fault | not built | `devices:spec:fit_id`, `betsi:fault/kt1` |
 | model predictor and the check of equation (6) | not built | `betsi:tid/predictors`, `betsi:tid/equation6`, `betsi:review2/2` |
 | tid25 and tid125 libraries at the flavour supply | not built | `betsi:corner/<flavour>/tid25` and `tid125`, `betsi:cell/<flavour>/tid25/<cell>` and `tid125/<cell>`, `betsi:review2/1` |
-| timed paths: Yosys mapping, OpenSTA, SDF and the `paths` bench | not built | `R:spec:paths`, `L:spec:paths`, `SL:spec:paths`, `betsi:sta/mapping`, `betsi:sta/sdf`, `betsi:review2/4` |
+| timed paths: Yosys mapping, OpenSTA, SDF and the `paths` bench | not built; the sample libraries already fail the specification's 10% on timed paths of real cells | `R:spec:paths`, `L:spec:paths`, `SL:spec:paths`, `betsi:sta/mapping`, `betsi:sta/sdf`, `betsi:review2/4` |
 | error histograms | not built | `betsi:report/histograms` |
 
 The cell table already holds all eight cells of the study. The netlists, device biases, table devices, pin capacitance and supply search run on all of them, while the libraries and the CI sample (`liberty/sample/`) hold INVx1, NAND2xp33, NAND3xp33 and BUFx8 in every flavour at tt.
